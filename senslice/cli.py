@@ -1,0 +1,82 @@
+"""The senslice command."""
+
+import argparse
+import json
+import sys
+from pathlib import Path
+
+from senslice import slice as template
+from senslice.kit import KitError, check_kit
+from senslice.layout import finish, generate, lcinput
+from senslice.views import lef
+
+
+def _layout(args) -> None:
+    seconds = generate.raw_layout(args.cell, Path(args.schematic or f"cells/{args.cell}.spice"),
+                                  Path(f"cells/placement/{args.cell}.json"), Path(args.build), args.place)
+    result = finish.finish(Path(args.build) / "raw" / f"{args.cell}.gds",
+                           Path(args.build) / "gds" / f"{args.cell}.gds", args.cell)
+    print(f"layout: {args.cell} {result['width_nm'] / 1000:.2f} um wide, lclayout {seconds:.1f} s")
+
+
+def _lef(args) -> None:
+    if args.site:
+        Path(args.site).write_text(lef.site_lef())
+    for cell in args.cells:
+        text = lef.cell_lef(Path(args.build) / "gds" / f"{cell}.gds", Path(f"cells/{cell}.spice"), cell)
+        out = Path(args.out) / f"{cell}.lef"
+        out.parent.mkdir(parents=True, exist_ok=True)
+        out.write_text(text)
+
+
+def _times(args) -> None:
+    for path in sorted((Path(args.build) / "raw").glob("*.time.json")):
+        record = json.loads(path.read_text())
+        print(f"{record['cell']:24s} lclayout {record['lclayout_s']:6.1f} s")
+
+
+def _slice(args) -> None:
+    rows = template.margins(template.Slice())
+    for rule, value in rows.items():
+        print(f"{rule:8s} {value / 1000:6.3f} um  (limit {template.RULES[rule] / 1000:.3f})")
+    broken = template.violations(template.Slice())
+    if broken:
+        raise SystemExit(f"slice: the template breaks {', '.join(r for r, _, _ in broken)}")
+
+
+def main(argv=None) -> int:
+    parser = argparse.ArgumentParser(prog="senslice", description="senslice cell library tools")
+    parser.add_argument("--kit", default=template.KIT, help=f"process kit (only {template.KIT})")
+    parser.add_argument("--build", default="build", help="build folder")
+    commands = parser.add_subparsers(dest="command", required=True)
+
+    command = commands.add_parser("layout", help="raw layout from lclayout, then the finish step")
+    command.add_argument("cell")
+    command.add_argument("--schematic")
+    command.add_argument("--place", action="store_true", help="compute a missing placement and commit it")
+    command.set_defaults(run=_layout)
+
+    command = commands.add_parser("lef", help="LEF abstracts of finished cells")
+    command.add_argument("cells", nargs="*")
+    command.add_argument("--out", default="lef")
+    command.add_argument("--site", help="also write the site LEF here")
+    command.set_defaults(run=_lef)
+
+    command = commands.add_parser("times", help="lclayout's time for each cell of the last build")
+    command.set_defaults(run=_times)
+
+    command = commands.add_parser("slice", help="the template's rule margins")
+    command.set_defaults(run=_slice)
+
+    args = parser.parse_args(argv)
+    try:
+        check_kit(args.kit)
+        args.run(args)
+    except (KitError, generate.LayoutError, finish.FinishError, lef.LefError, lcinput.NetlistError) as error:
+        print(f"senslice: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

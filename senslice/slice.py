@@ -1,0 +1,169 @@
+"""The slice template shared by every row cell of the library.
+
+Coordinates are integers in nanometres (the GDS database unit of 1 nm), with
+the origin at the lower left corner of the cell boundary. doc/slice.rst states
+the same numbers with the rules that set them.
+"""
+
+from dataclasses import dataclass
+
+KIT = "ihp-sg13g2"
+DBU_UM = 0.001
+
+# layers of the kit (layer, datatype)
+ACTIV = (1, 0)
+GATPOLY = (5, 0)
+CONT = (6, 0)
+NSD = (7, 0)
+METAL1 = (8, 0)
+METAL1_PIN = (8, 2)
+METAL1_TEXT = (8, 25)
+METAL2 = (10, 0)
+METAL2_PIN = (10, 2)
+METAL2_TEXT = (10, 25)
+PSD = (14, 0)
+VIA1 = (19, 0)
+NWELL = (31, 0)
+THICKGATEOX = (44, 0)
+PRBOUNDARY = (189, 0)
+
+SITE_NAME = "senslice_hv"
+SITE_WIDTH = 480
+HEIGHT = 5040
+GATE_PITCH = 960
+
+RAIL_WIDTH = 440
+VSS_Y = 0
+VDD_Y = HEIGHT
+
+# substrate tie under the VSS rail and well tie under the VDD rail
+TIE_HALF = 150
+TIE_EDGE = 270
+TIE_CONTACT_PITCH = 480
+SUBSTRATE_TIE_Y = (-TIE_HALF, TIE_HALF)
+WELL_TIE_Y = (HEIGHT - TIE_HALF, HEIGHT + TIE_HALF)
+
+# device bands (Activ of the channels)
+NMOS_BAND = (580, 1780)
+PMOS_BAND = (3020, 4460)
+GATE_LENGTH = 450
+MIN_WIDTH = 300
+
+# lclayout centres the first gate one pitch in and draws Activ 0.63 um either
+# side of a gate, just enough for one contact (Cnt.a 0.16 um, Cnt.c 0.07 um) on
+# a Metal2 track half a pitch away
+ACTIV_REACH = GATE_PITCH // 2 + 80 + 70
+ACTIV_EDGE = GATE_PITCH - ACTIV_REACH
+GATE_EDGE = GATE_PITCH - GATE_LENGTH // 2
+
+# wells and implants
+NWELL_Y = (2400, 5810)
+NWELL_OVERHANG = 350
+PSD_PMOS_Y = (2400, 4860)
+PSD_TIE_Y = (-180, 180)
+TGO_Y = (-420, 5460)
+
+# routing
+POLY_CONTACT_TRACKS = (2100, 2520)
+METAL1_PITCH_Y = 420
+METAL1_SIGNAL_TRACKS = tuple(METAL1_PITCH_Y * k for k in range(2, 11))
+NMOS_CONTACT_TRACKS = (840, 1260)
+PMOS_CONTACT_TRACKS = (3360, 3780, 4200)
+METAL2_PITCH_X = 480
+METAL2_OFFSET_X = 240
+
+# lclayout's grid: the rails' centre lines and the signal tracks but 1.68 um,
+# where a contact on a wide NMOS would break Cnt.c at the top of its band
+LCLAYOUT_TRACKS = tuple(sorted({VSS_Y, VDD_Y, *METAL1_SIGNAL_TRACKS} - {1680}))
+
+# rule values, SG13G2 Layout Rules (section 5 and 6), in nm
+RULES = {
+    "NW.c1": 620,   # NWell enclosure of P+Activ inside ThickGateOx
+    "NW.d1": 620,   # NWell space to external N+Activ inside ThickGateOx
+    "NW.e1": 620,   # NWell enclosure of NWell tie inside ThickGateOx
+    "NW.f1": 620,   # NWell space to substrate tie inside ThickGateOx
+    "pSD.c": 180,   # pSD enclosure of P+Activ in NWell
+    "pSD.c1": 30,   # pSD enclosure of P+Activ in PWell
+    "pSD.d1": 30,   # pSD space to N+Activ in NWell
+    "pSD.i1": 400,  # pSD enclosure of PFET gate inside ThickGateOx
+    "pSD.j1": 400,  # pSD space to NFET gate inside ThickGateOx
+    "TGO.a": 270,   # ThickGateOx extension over Activ
+    "TGO.c": 340,   # ThickGateOx extension over GatPoly over Activ
+    "Gat.a3": 450,  # GatPoly width for the channel length of a 3.3 V NFET
+    "Gat.b1": 250,  # space between unrelated 3.3 V GatPoly over Activ
+    "Gat.c": 180,   # GatPoly extension over Activ
+    "Act.b": 210,   # Activ space
+    "Cnt.a": 160,   # Cont width
+    "Cnt.c": 70,    # Activ enclosure of Cont
+    "Cnt.e": 140,   # Cont on GatPoly space to Activ
+    "M1.a": 160,    # Metal1 width
+    "M1.b": 180,    # Metal1 space
+}
+
+
+@dataclass(frozen=True)
+class Slice:
+    """The template's numbers, gathered so that a test can vary one of them."""
+
+    height: int = HEIGHT
+    nmos_band: tuple = NMOS_BAND
+    pmos_band: tuple = PMOS_BAND
+    nwell_y: tuple = NWELL_Y
+    nwell_overhang: int = NWELL_OVERHANG
+    psd_pmos_y: tuple = PSD_PMOS_Y
+    psd_tie_y: tuple = PSD_TIE_Y
+    tgo_y: tuple = TGO_Y
+    substrate_tie_y: tuple = SUBSTRATE_TIE_Y
+    well_tie_y: tuple = WELL_TIE_Y
+    tie_edge: int = TIE_EDGE
+    activ_edge: int = ACTIV_EDGE
+    gate_edge: int = GATE_EDGE
+    gate_extension: int = RULES["Gat.c"]
+    nmos_contact_tracks: tuple = NMOS_CONTACT_TRACKS
+    poly_contact_tracks: tuple = POLY_CONTACT_TRACKS
+
+
+def margins(s: Slice) -> dict:
+    """Each rule-bound distance of the template, keyed by the rule that bounds it."""
+    half_contact = RULES["Cnt.a"] // 2
+    return {
+        "NW.c1": min(s.pmos_band[0] - s.nwell_y[0], s.nwell_overhang + s.activ_edge),
+        "NW.d1": s.nwell_y[0] - s.nmos_band[1],
+        "NW.e1": min(s.nwell_y[1] - s.well_tie_y[1], s.nwell_overhang + s.tie_edge),
+        "NW.f1": s.nwell_y[0] - s.substrate_tie_y[1],
+        "pSD.c1": min(s.psd_tie_y[1] - s.substrate_tie_y[1], s.substrate_tie_y[0] - s.psd_tie_y[0]),
+        "pSD.d1": s.well_tie_y[0] - s.psd_pmos_y[1],
+        "pSD.i1": min(s.pmos_band[0] - s.psd_pmos_y[0], s.psd_pmos_y[1] - s.pmos_band[1]),
+        "pSD.j1": min(s.psd_pmos_y[0] - s.nmos_band[1], s.nmos_band[0] - s.psd_tie_y[1]),
+        "TGO.a": min(s.tie_edge, s.activ_edge, s.tgo_y[1] - s.well_tie_y[1],
+                     s.substrate_tie_y[0] - s.tgo_y[0]),
+        "TGO.c": min(s.gate_edge, s.nmos_band[0] - s.tgo_y[0], s.tgo_y[1] - s.pmos_band[1]),
+        "Gat.c": s.gate_extension,
+        "Cnt.c": min(min(t - half_contact - s.nmos_band[0], s.nmos_band[1] - t - half_contact)
+                     for t in s.nmos_contact_tracks),
+        "Cnt.e": min(min(t - half_contact - s.nmos_band[1], s.pmos_band[0] - t - half_contact)
+                     for t in s.poly_contact_tracks),
+    }
+
+
+def violations(s: Slice) -> list:
+    """The rules that the template breaks, as (rule, distance, limit) rows."""
+    return [(rule, value, RULES[rule]) for rule, value in margins(s).items() if value < RULES[rule]]
+
+
+def contact_safe_width(width: int, nmos: bool) -> bool:
+    """True when no grid track touches the device's free Activ edge without
+    lying a full contact enclosure inside it. lclayout takes any grid point
+    that touches Activ as a contact place, so a track just inside or on the
+    edge would give a contact that Activ does not enclose by Cnt.c."""
+    reach = RULES["Cnt.a"] // 2 + RULES["Cnt.c"]
+    if nmos:
+        edge = NMOS_BAND[0] + width
+        return all(not (edge - reach < y <= edge + 1) for y in LCLAYOUT_TRACKS)
+    edge = PMOS_BAND[1] - width
+    return all(not (edge - 1 <= y < edge + reach) for y in LCLAYOUT_TRACKS)
+
+
+def cell_width(gate_columns: int) -> int:
+    """Width of a cell with the given number of gate columns, as lclayout draws it."""
+    return (gate_columns + 1) * GATE_PITCH

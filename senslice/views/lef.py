@@ -1,0 +1,205 @@
+"""LEF abstracts of finished cells, and the site LEF of the slice."""
+
+import argparse
+import sys
+from pathlib import Path
+
+import klayout.db as db
+
+from senslice import slice as template
+from senslice.layout.lcinput import NetlistError, read_subckt
+
+POWER = {"VDD": "POWER", "VSS": "GROUND"}
+
+# GDS layer of each routing layer, with its pin purpose
+METALS = (
+    ("Metal1", template.METAL1, template.METAL1_PIN, template.METAL1_TEXT),
+    ("Metal2", template.METAL2, template.METAL2_PIN, template.METAL2_TEXT),
+)
+CUTS = (("Via1", template.VIA1),)
+
+
+class LefError(Exception):
+    pass
+
+
+def _um(value: int) -> str:
+    return f"{value * template.DBU_UM:.3f}"
+
+
+def _rects(region: db.Region) -> list:
+    boxes = []
+    for piece in region.merged().decompose_trapezoids_to_region(db.Polygon.TD_htrapezoids).each():
+        if not piece.is_box():
+            raise LefError(f"a shape at {piece.bbox()} is not rectilinear")
+        boxes.append(piece.bbox())
+    return sorted(boxes, key=lambda b: (b.bottom, b.left))
+
+
+def _rect_lines(region: db.Region, indent: str) -> list:
+    return [f"{indent}RECT {_um(b.left)} {_um(b.bottom)} {_um(b.right)} {_um(b.top)} ;" for b in _rects(region)]
+
+
+def port_directions(schematic: Path, cell: str) -> dict:
+    """INPUT for ports that reach only gates, OUTPUT for the others."""
+    ports, devices = read_subckt(schematic, cell)
+    channel = {net for d in devices for net in (d.drain, d.source)}
+    directions = {}
+    for port in ports:
+        if port in POWER:
+            directions[port] = "INOUT"
+        else:
+            directions[port] = "OUTPUT" if port in channel else "INPUT"
+    return directions
+
+
+def read_cell(gds: Path, cell: str):
+    gds = Path(gds)
+    if not gds.is_file():
+        raise LefError(f"{gds}: no such layout")
+    layout = db.Layout()
+    try:
+        layout.read(str(gds))
+    except RuntimeError as error:
+        raise LefError(f"{gds}: cannot be read as GDS ({error.args[0] if error.args else error})") from None
+    top = layout.cell(cell)
+    if top is None:
+        raise LefError(f"{gds}: no cell named {cell}")
+    return layout, top
+
+
+def macro(gds: Path, schematic: Path, cell: str) -> str:
+    layout, top = read_cell(gds, cell)
+    try:
+        directions = port_directions(schematic, cell)
+    except NetlistError as error:
+        raise LefError(str(error)) from None
+
+    def region(pair, recursive=True):
+        index = layout.find_layer(*pair)
+        if index is None:
+            return db.Region()
+        return db.Region(top.begin_shapes_rec(index)) if recursive else db.Region(top.shapes(index))
+
+    boundary = region(template.PRBOUNDARY)
+    if boundary.is_empty():
+        raise LefError(f"{gds}: {cell} has no boundary on {template.PRBOUNDARY}")
+    box = boundary.bbox()
+    if box.left != 0 or box.bottom != 0 or box.height() != template.HEIGHT:
+        raise LefError(f"{gds}: {cell} boundary {box} is not on the {_um(template.HEIGHT)} um slice")
+
+    pins = {}
+    for name, drawn, pin, text in METALS:
+        metal = region(drawn)
+        pin_shapes = region(pin)
+        index = layout.find_layer(*text)
+        if index is None:
+            continue
+        for shape in top.shapes(index).each():
+            if not shape.is_text():
+                continue
+            point = db.Box(shape.text.x - 1, shape.text.y - 1, shape.text.x + 1, shape.text.y + 1)
+            under = pin_shapes.interacting(db.Region(point)) & metal
+            if under.is_empty():
+                raise LefError(f"{gds}: label {shape.text.string} has no pin shape on {name}")
+            pins.setdefault(shape.text.string, []).append((name, under))
+
+    missing = sorted(set(directions) - set(pins))
+    if missing:
+        raise LefError(f"{gds}: {cell} has no pin for {', '.join(missing)}")
+    extra = sorted(set(pins) - set(directions))
+    if extra:
+        raise LefError(f"{gds}: {cell} labels {', '.join(extra)}, which the schematic does not have")
+
+    lines = [f"MACRO {cell}",
+             "  CLASS CORE ;",
+             "  ORIGIN 0 0 ;",
+             f"  FOREIGN {cell} 0 0 ;",
+             f"  SIZE {_um(box.width())} BY {_um(box.height())} ;",
+             "  SYMMETRY X Y ;",
+             f"  SITE {template.SITE_NAME} ;"]
+    for name in sorted(pins, key=lambda n: (n in POWER, n)):
+        lines.append(f"  PIN {name}")
+        lines.append(f"    DIRECTION {directions[name]} ;")
+        lines.append(f"    USE {POWER.get(name, 'SIGNAL')} ;")
+        if name in POWER:
+            lines.append("    SHAPE ABUTMENT ;")
+        lines.append("    PORT")
+        for layer_name, shapes in pins[name]:
+            lines.append(f"      LAYER {layer_name} ;")
+            lines.extend(_rect_lines(shapes, "        "))
+        lines.append("    END")
+        lines.append(f"  END {name}")
+
+    obstruction = []
+    for name, drawn, pin, _ in METALS:
+        covered = db.Region()
+        for pin_name, places in pins.items():
+            for layer_name, shapes in places:
+                if layer_name == name:
+                    covered += shapes
+        rest = region(drawn) - covered
+        if not rest.is_empty():
+            obstruction.append(f"    LAYER {name} ;")
+            obstruction.extend(_rect_lines(rest, "      "))
+    for name, drawn in CUTS:
+        cuts = region(drawn)
+        if not cuts.is_empty():
+            obstruction.append(f"    LAYER {name} ;")
+            obstruction.extend(_rect_lines(cuts, "      "))
+    if obstruction:
+        lines.append("  OBS")
+        lines.extend(obstruction)
+        lines.append("  END")
+    lines.append(f"END {cell}")
+    return "\n".join(lines) + "\n"
+
+
+def _header(source: str) -> list:
+    return [f"# Generated by senslice.views.lef from {source}. Do not edit: run make.",
+            "VERSION 5.8 ;",
+            'BUSBITCHARS "[]" ;',
+            'DIVIDERCHAR "/" ;']
+
+
+def cell_lef(gds: Path, schematic: Path, cell: str) -> str:
+    return "\n".join(_header(Path(gds).name) + [macro(gds, schematic, cell), "END LIBRARY"]) + "\n"
+
+
+def site_lef() -> str:
+    lines = _header("senslice.slice")
+    lines += [f"SITE {template.SITE_NAME}",
+              "  CLASS CORE ;",
+              "  SYMMETRY Y ;",
+              f"  SIZE {_um(template.SITE_WIDTH)} BY {_um(template.HEIGHT)} ;",
+              f"END {template.SITE_NAME}",
+              "END LIBRARY"]
+    return "\n".join(lines) + "\n"
+
+
+def main(argv=None) -> int:
+    parser = argparse.ArgumentParser(prog="senslice lef", description="Write LEF abstracts of finished cells.")
+    parser.add_argument("--site", metavar="LEF", help="write the site LEF here")
+    parser.add_argument("--gds", metavar="GDS", help="finished layout")
+    parser.add_argument("--schematic", metavar="SPICE", help="the cell's schematic, for pin directions")
+    parser.add_argument("--cell", metavar="NAME")
+    parser.add_argument("--out", metavar="LEF")
+    args = parser.parse_args(argv)
+    try:
+        if args.site:
+            Path(args.site).parent.mkdir(parents=True, exist_ok=True)
+            Path(args.site).write_text(site_lef())
+        if args.gds or args.cell or args.out:
+            if not (args.gds and args.cell and args.out and args.schematic):
+                raise LefError("--gds, --schematic, --cell and --out go together")
+            text = cell_lef(Path(args.gds), Path(args.schematic), args.cell)
+            Path(args.out).parent.mkdir(parents=True, exist_ok=True)
+            Path(args.out).write_text(text)
+    except LefError as error:
+        print(f"lef: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,69 @@
+from dataclasses import replace
+from pathlib import Path
+
+import pytest
+
+from senslice import slice as template
+from senslice.layout.lcinput import read_subckt
+
+ROOT = Path(__file__).resolve().parent.parent
+BASE = template.Slice()
+
+# one number of the template moved 5 nm past the limit of each rule
+JUST_PAST = {
+    "NW.c1": dict(nwell_y=(2405, 5810)),
+    "NW.d1": dict(nwell_y=(2395, 5810)),
+    "NW.e1": dict(nwell_y=(2400, 5805)),
+    "NW.f1": dict(nwell_y=(template.SUBSTRATE_TIE_Y[1] + 615, 5810)),
+    "pSD.c1": dict(psd_tie_y=(-180, 175)),
+    "pSD.d1": dict(psd_pmos_y=(2400, 4865)),
+    "pSD.i1": dict(psd_pmos_y=(2400, 4855)),
+    "pSD.j1": dict(psd_pmos_y=(2175, 4860)),
+    "TGO.a": dict(tie_edge=265),
+    "TGO.c": dict(tgo_y=(-420, 4795)),
+    "Gat.c": dict(gate_extension=175),
+    "Cnt.c": dict(nmos_contact_tracks=(840, 1635)),
+    "Cnt.e": dict(poly_contact_tracks=(1995, 2520)),
+}
+
+
+def test_template_keeps_every_rule():
+    assert template.violations(BASE) == []
+
+
+@pytest.mark.parametrize("rule", sorted(JUST_PAST))
+def test_a_template_just_past_the_rule_fails(rule):
+    broken = {r for r, _, _ in template.violations(replace(BASE, **JUST_PAST[rule]))}
+    assert rule in broken
+
+
+@pytest.mark.parametrize("rule", ["NW.c1", "NW.d1", "NW.e1", "pSD.i1", "pSD.j1", "TGO.a"])
+def test_rules_met_exactly_by_the_template_still_pass(rule):
+    assert template.margins(BASE)[rule] == template.RULES[rule]
+
+
+def test_bands_and_wells_follow_the_thick_oxide_rules():
+    assert template.NMOS_BAND[1] - template.NMOS_BAND[0] == 1200
+    assert template.PMOS_BAND[1] - template.PMOS_BAND[0] == 1440
+    assert template.HEIGHT % template.METAL1_PITCH_Y == 0
+    assert template.GATE_PITCH == 2 * template.METAL2_PITCH_X
+
+
+@pytest.mark.parametrize("width,nmos,safe", [
+    (1200, True, True), (600, True, True), (830, True, True), (820, True, False), (690, True, False),
+    (1300, False, True), (1250, False, True), (1240, False, False), (1200, False, False), (400, False, False),
+])
+def test_contact_safe_width(width, nmos, safe):
+    assert template.contact_safe_width(width, nmos) is safe
+
+
+@pytest.mark.parametrize("schematic", sorted((ROOT / "cells").glob("*.spice")), ids=lambda p: p.stem)
+def test_every_drawn_finger_fits_its_band_and_the_contact_tracks(schematic):
+    _, devices = read_subckt(schematic, schematic.stem)
+    for device in devices:
+        nmos = device.model.endswith("nmos")
+        finger = round(device.w / device.ng * 1e9)
+        band = template.NMOS_BAND if nmos else template.PMOS_BAND
+        assert template.MIN_WIDTH <= finger <= band[1] - band[0], device.name
+        assert template.contact_safe_width(finger, nmos), device.name
+        assert round(device.l * 1e9) == template.GATE_LENGTH, device.name
