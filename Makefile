@@ -46,7 +46,10 @@ test: $(VENV)/.installed
 signoff: lef
 	signoff run signoff/senslice.toml
 
-check: test signoff
+# the unit tests first, then the whole sign-off, each with its wall time
+check:
+	@start=$$(date +%s); $(MAKE) --no-print-directory test; echo "=== unit tests: $$(( $$(date +%s) - start )) s"
+	@start=$$(date +%s); $(MAKE) --no-print-directory signoff; echo "=== signoff run: $$(( $$(date +%s) - start )) s"
 
 clean:
 	rm -rf $(BUILD)
