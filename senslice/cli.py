@@ -20,10 +20,15 @@ def _layout(args) -> None:
 
 
 def _lef(args) -> None:
+    if args.gds and len(args.cells) != 1:
+        raise lef.LefError("--gds names the layout of one cell")
     if args.site:
+        Path(args.site).parent.mkdir(parents=True, exist_ok=True)
         Path(args.site).write_text(lef.site_lef())
     for cell in args.cells:
-        text = lef.cell_lef(Path(args.build) / "gds" / f"{cell}.gds", Path(f"cells/{cell}.spice"), cell)
+        gds = Path(args.gds) if args.gds else Path(args.build) / "gds" / f"{cell}.gds"
+        schematic = Path(args.schematic) if args.schematic else Path(f"cells/{cell}.spice")
+        text = lef.cell_lef(gds, schematic, cell)
         out = Path(args.out) / f"{cell}.lef"
         out.parent.mkdir(parents=True, exist_ok=True)
         out.write_text(text)
@@ -60,6 +65,8 @@ def main(argv=None) -> int:
     command.add_argument("cells", nargs="*")
     command.add_argument("--out", default="lef")
     command.add_argument("--site", help="also write the site LEF here")
+    command.add_argument("--gds", help="the finished layout (default: BUILD/gds/CELL.gds)")
+    command.add_argument("--schematic", help="the schematic, for pin directions (default: cells/CELL.spice)")
     command.set_defaults(run=_lef)
 
     command = commands.add_parser("times", help="lclayout's time for each cell of the last build")

@@ -52,21 +52,20 @@ def test_site_lef():
 
 
 def test_lef_writer_on_a_missing_gds_exits_non_zero(tmp_path):
-    result = run("-m", "senslice.views.lef", "--gds", str(tmp_path / "absent.gds"), "--schematic", str(INV),
-                 "--cell", "senslice_inv_1", "--out", str(tmp_path / "x.lef"))
+    result = run("-m", "senslice.cli", "lef", "senslice_inv_1", "--gds", str(tmp_path / "absent.gds"),
+                 "--out", str(tmp_path))
     assert result.returncode != 0
     assert "no such layout" in result.stderr
-    assert not (tmp_path / "x.lef").exists()
+    assert not (tmp_path / "senslice_inv_1.lef").exists()
 
 
 def test_lef_writer_on_a_garbled_gds_exits_non_zero(tmp_path):
     garbled = tmp_path / "garbled.gds"
     garbled.write_bytes(b"\x00\x06\x00\x02\x02\x58" + b"not a stream file" * 8)
-    result = run("-m", "senslice.views.lef", "--gds", str(garbled), "--schematic", str(INV),
-                 "--cell", "senslice_inv_1", "--out", str(tmp_path / "x.lef"))
+    result = run("-m", "senslice.cli", "lef", "senslice_inv_1", "--gds", str(garbled), "--out", str(tmp_path))
     assert result.returncode != 0
     assert "cannot be read as GDS" in result.stderr
-    assert not (tmp_path / "x.lef").exists()
+    assert not (tmp_path / "senslice_inv_1.lef").exists()
 
 
 def test_lef_writer_refuses_a_cell_without_a_pin_for_each_port(tmp_path):
@@ -107,7 +106,7 @@ def test_finish_draws_the_template_layers(tmp_path):
     assert contacts.count() == 6
 
 
-@pytest.mark.parametrize("argv", [["slice"], ["times"], ["lef", "senslice_inv_1"]])
+@pytest.mark.parametrize("argv", [["slice"], ["times"], ["lef", "senslice_inv_1"], ["layout", "senslice_inv_1"]])
 def test_any_command_given_the_kit_nokit_fails(argv):
     result = run("-m", "senslice.cli", "--kit", "nokit", *argv)
     assert result.returncode != 0

@@ -6,8 +6,6 @@ boundary, and a Metal1 pin shape and port label for every port, all in the
 top cell.
 """
 
-import argparse
-import sys
 from pathlib import Path
 
 import klayout.db as db
@@ -114,22 +112,3 @@ def finish(raw: Path, out: Path, cell: str) -> dict:
     out.parent.mkdir(parents=True, exist_ok=True)
     layout.write(str(out))
     return {"cell": cell, "width_nm": width, "ports": sorted(ports)}
-
-
-def main(argv=None) -> int:
-    parser = argparse.ArgumentParser(prog="senslice-finish", description=__doc__.splitlines()[0])
-    parser.add_argument("raw")
-    parser.add_argument("out")
-    parser.add_argument("--cell", required=True)
-    args = parser.parse_args(argv)
-    try:
-        result = finish(Path(args.raw), Path(args.out), args.cell)
-    except FinishError as error:
-        print(f"finish: {error}", file=sys.stderr)
-        return 1
-    print(f"finish: {result['cell']} {result['width_nm'] / 1000:.2f} um wide, ports {' '.join(result['ports'])}")
-    return 0
-
-
-if __name__ == "__main__":
-    sys.exit(main())

@@ -1,7 +1,5 @@
 """LEF abstracts of finished cells, and the site LEF of the slice."""
 
-import argparse
-import sys
 from pathlib import Path
 
 import klayout.db as db
@@ -175,31 +173,3 @@ def site_lef() -> str:
               f"END {template.SITE_NAME}",
               "END LIBRARY"]
     return "\n".join(lines) + "\n"
-
-
-def main(argv=None) -> int:
-    parser = argparse.ArgumentParser(prog="senslice lef", description="Write LEF abstracts of finished cells.")
-    parser.add_argument("--site", metavar="LEF", help="write the site LEF here")
-    parser.add_argument("--gds", metavar="GDS", help="finished layout")
-    parser.add_argument("--schematic", metavar="SPICE", help="the cell's schematic, for pin directions")
-    parser.add_argument("--cell", metavar="NAME")
-    parser.add_argument("--out", metavar="LEF")
-    args = parser.parse_args(argv)
-    try:
-        if args.site:
-            Path(args.site).parent.mkdir(parents=True, exist_ok=True)
-            Path(args.site).write_text(site_lef())
-        if args.gds or args.cell or args.out:
-            if not (args.gds and args.cell and args.out and args.schematic):
-                raise LefError("--gds, --schematic, --cell and --out go together")
-            text = cell_lef(Path(args.gds), Path(args.schematic), args.cell)
-            Path(args.out).parent.mkdir(parents=True, exist_ok=True)
-            Path(args.out).write_text(text)
-    except LefError as error:
-        print(f"lef: {error}", file=sys.stderr)
-        return 1
-    return 0
-
-
-if __name__ == "__main__":
-    sys.exit(main())
