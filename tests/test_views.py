@@ -18,20 +18,21 @@ def run(*args, cwd=ROOT, env=None):
     return subprocess.run([sys.executable, *args], capture_output=True, text=True, cwd=cwd, env=env)
 
 
-def small_cell(path: Path, width=1920, labels=("A", "Y", "VDD", "VSS")):
+def small_cell(path: Path, width=1920, labels=("A", "Y", "VDD", "VSS"), a_box=db.Box(830, 1970, 1090, 3070),
+               other=db.Box(1300, 1000, 1600, 1400)):
     """A finished-looking cell with one Metal1 pin shape for each label."""
     layout = db.Layout()
     layout.dbu = 0.001
     top = layout.create_cell("senslice_inv_1")
     top.shapes(layout.layer(*template.PRBOUNDARY)).insert(db.Box(0, 0, width, template.HEIGHT))
     places = {"VSS": db.Box(0, -220, width, 220), "VDD": db.Box(0, 4820, width, 5260),
-              "A": db.Box(830, 1970, 1090, 3070), "Y": db.Box(350, 900, 610, 3440)}
+              "A": a_box, "Y": db.Box(350, 900, 610, 3440)}
     for name in labels:
         box = places[name]
         top.shapes(layout.layer(*template.METAL1)).insert(box)
         top.shapes(layout.layer(*template.METAL1_PIN)).insert(box)
         top.shapes(layout.layer(*template.METAL1_TEXT)).insert(db.Text(name, box.center().x, box.center().y))
-    top.shapes(layout.layer(*template.METAL1)).insert(db.Box(1300, 1000, 1600, 1400))
+    top.shapes(layout.layer(*template.METAL1)).insert(other)
     layout.write(str(path))
     return path
 
@@ -88,6 +89,14 @@ def test_finish_refuses_a_width_off_the_gate_pitch(tmp_path):
     raw = small_cell(tmp_path / "raw.gds", width=2000)
     with pytest.raises(finish.FinishError, match="gate pitch"):
         finish.finish(raw, tmp_path / "out.gds", "senslice_inv_1")
+
+
+def test_finish_refuses_a_pin_that_reaches_one_track_crossing(tmp_path):
+    # A spans one Metal1 track, and Metal1 of another net leaves room for one landing beside it
+    raw = small_cell(tmp_path / "raw.gds", a_box=db.Box(830, 2400, 1090, 2660), other=db.Box(1530, 2300, 1800, 2800))
+    with pytest.raises(finish.FinishError, match="pin A reaches 1 Metal1/Metal2 track crossings"):
+        finish.finish(raw, tmp_path / "out.gds", "senslice_inv_1")
+    assert not (tmp_path / "out.gds").exists()
 
 
 def test_finish_draws_the_template_layers(tmp_path):

@@ -1,9 +1,9 @@
 """Finish a raw lclayout cell on the slice template.
 
 lclayout draws the devices, contacts and wiring. This step adds ThickGateOx,
-pSD, the NWell extents, the substrate and well ties under the rails, the cell
-boundary, and a Metal1 pin shape and port label for every port, all in the
-top cell.
+pSD, the NWell extents, the substrate and well ties under the rails, Metal1
+stubs that give each signal pin two track crossings, and a Metal1 pin shape
+and port label for every port, all in the top cell.
 """
 
 from pathlib import Path
@@ -11,6 +11,7 @@ from pathlib import Path
 import klayout.db as db
 
 from senslice import slice as template
+from senslice.layout import pins
 
 
 class FinishError(Exception):
@@ -100,15 +101,26 @@ def finish(raw: Path, out: Path, cell: str) -> dict:
     for name in ("VDD", "VSS"):
         if name not in ports:
             raise FinishError(f"{cell}: the raw layout has no {name} label")
+    metal1_shapes = top.shapes(_layer(layout, template.METAL1))
     pin_shapes = top.shapes(_layer(layout, template.METAL1_PIN))
     pin_shapes.clear()
     text_shapes = top.shapes(_layer(layout, template.METAL1_TEXT))
     text_shapes.clear()
+    reached = {}
     for name, places in sorted(ports.items()):
         point, under = places[0]
+        if name not in ("VDD", "VSS"):
+            stubs = pins.add_access(db.Region(metal1_shapes), under, width)
+            for stub in stubs:
+                metal1_shapes.insert(stub)
+                under = (under + db.Region(stub)).merged()
+            reached[name] = pins.covered(under, width)
+            if len(reached[name]) < pins.CROSSINGS_PER_PIN:
+                raise FinishError(f"{cell}: pin {name} reaches {len(reached[name])} Metal1/Metal2 track "
+                                  f"crossings, the template asks for {pins.CROSSINGS_PER_PIN}")
         pin_shapes.insert(under)
         text_shapes.insert(db.Text(name, point.x, point.y))
 
     out.parent.mkdir(parents=True, exist_ok=True)
     layout.write(str(out))
-    return {"cell": cell, "width_nm": width, "ports": sorted(ports)}
+    return {"cell": cell, "width_nm": width, "ports": sorted(ports), "crossings": reached}

@@ -1,0 +1,187 @@
+Slice template
+==============
+
+Every row cell of senslice is a slice of one template. Cells stand on the site
+``senslice_hv`` and abut in rows that are flipped about their shared rails, so
+that neighbouring rows share a VSS rail with its substrate tie or a VDD rail
+with its well tie and NWell. The template's numbers are held in
+``senslice/slice.py``, which the technology file, the finish step and the LEF
+writer read. This page states the same numbers with the rules of the SG13G2
+Layout Rules (sections 5 and 6) that set them. The thick-oxide values apply
+everywhere, and the relaxed values inside DigiBnd (section 8.1) are not used,
+so a cell is legal wherever it is placed.
+
+Template
+--------
+
+Coordinates are in um from the lower left corner of the cell boundary. W is
+the cell width.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 48 30
+
+   * - Item
+     - Value
+     - Rules
+   * - Site
+     - ``senslice_hv``, CLASS CORE, 0.48 x 5.04, SYMMETRY Y
+     -
+   * - Cell width
+     - a multiple of the gate pitch of 0.96. lclayout gives a cell of n gate
+       columns a width of (n + 1) x 0.96.
+     -
+   * - Rails
+     - Metal1, 0.44 wide, centred on y = 0 (VSS) and y = 5.04 (VDD), across
+       the full width
+     - M1.a
+   * - Substrate tie
+     - Activ y = -0.15 to 0.15, x = 0.27 to W - 0.27, under pSD y = -0.18 to
+       0.18, contacts at x = 0.48 k
+     - TGO.a, pSD.c1, Cnt.c, Cnt.g2
+   * - Well tie
+     - Activ y = 4.89 to 5.19, x = 0.27 to W - 0.27, in NWell, contacts at
+       x = 0.48 k
+     - NW.e1, pSD.d1, Cnt.g1
+   * - NMOS Activ
+     - y = 0.58 to 0.58 + W\ :sub:`n`, at most 1.20 a finger
+     - NW.d1, pSD.j1
+   * - PMOS Activ
+     - y = 4.46 - W\ :sub:`p` to 4.46, at most 1.44 a finger
+     - NW.c1, pSD.i1
+   * - Device Activ across
+     - 0.63 either side of its gate, so the first device's Activ starts 0.33
+       from the left edge
+     - TGO.a, Cnt.c
+   * - Gate
+     - L = 0.45 for both types, first gate centred at x = 0.96, so the gate
+       keeps 0.735 from the cell edge
+     - Gat.a3, TGO.c
+   * - NWell
+     - y = 2.40 to 5.81, x = -0.35 to W + 0.35
+     - NW.c1, NW.d1, NW.e1
+   * - pSD
+     - y = 2.40 to 4.86 (PMOS) and y = -0.18 to 0.18 (substrate tie), x = 0 to W
+     - pSD.c, pSD.i1, pSD.j1, pSD.c1, pSD.d1
+   * - ThickGateOx
+     - x = 0 to W, y = -0.42 to 5.46
+     - TGO.a, TGO.c
+   * - Metal1 tracks
+     - y = 0.42 k, signal tracks k = 2 to 10. lclayout's grid leaves out
+       y = 1.68 and adds a line 0.15 inside each Activ edge.
+     - Cnt.c
+   * - Poly contacts
+     - on a Metal1 track between the device bands, 0.14 or more from Activ
+     - Cnt.e, Cnt.d
+   * - Diffusion contacts
+     - on a track that lies 0.15 or more inside Activ, or on lclayout's lines
+       0.15 inside the Activ edges
+     - Cnt.c
+   * - Metal2 tracks
+     - x = 0.24 + 0.48 j, vertical
+     -
+   * - Pins
+     - Metal1 (8/0) with a pin shape (8/2) and a label (8/25) in the top cell.
+       Each signal pin holds a whole Via1 landing (0.29 by 0.21) on at least
+       two Metal1/Metal2 track crossings. lclayout centres its vertical wires
+       halfway between Metal2 tracks, so the finish step adds horizontal
+       stubs to free crossings, each keeping 0.18 from other nets and 0.09
+       from the left and right edges.
+     - V1.a, V1.c, V1.c1, M1.b
+   * - Boundary
+     - layer 189/0, 0 to W by 0 to 5.04
+     -
+
+Finger widths
+-------------
+
+lclayout offers a diffusion contact on every grid point that touches Activ,
+whether or not Activ encloses the contact by Cnt.c (0.07). A track that lies
+less than 0.15 inside the free edge of a device's Activ would therefore give a
+contact that breaks Cnt.c. The free edge is the upper edge of an NMOS and the
+lower edge of a PMOS, because lclayout aligns NMOS Activ to the bottom of its
+band and PMOS Activ to the top. Two changes keep every contact legal.
+
+* The lclayout grid leaves out the Metal1 track at y = 1.68, which a 1.20
+  NMOS would otherwise reach 0.10 below its top edge. NMOS diffusion contacts
+  therefore use only the tracks at 0.84 and 1.26 and lclayout's own lines.
+* Each finger width must keep the tracks clear of its free edge, which
+  ``slice.contact_safe_width`` checks and the unit tests apply to every drawn
+  device.
+
+The widths allowed a finger are these:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - Allowed widths (um)
+   * - NMOS
+     - 0.41 to 0.67, 0.83 to 1.20
+   * - PMOS
+     - 0.41 to 0.67, 0.83 to 1.09, 1.25 to 1.44
+
+This raises the smallest finger from the 0.30 that one contact needs to 0.41.
+
+Rule margins
+------------
+
+``senslice slice`` prints each rule-bound distance of the template against
+its limit. NW.c1, NW.d1, NW.e1, pSD.c1, pSD.d1, pSD.i1, pSD.j1, TGO.a and
+Gat.c are met exactly, with no spare margin.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Rule
+     - Distance (um)
+     - Limit (um)
+   * - NW.c1
+     - 0.620
+     - 0.620
+   * - NW.d1
+     - 0.620
+     - 0.620
+   * - NW.e1
+     - 0.620
+     - 0.620
+   * - NW.f1
+     - 2.250
+     - 0.620
+   * - pSD.c1
+     - 0.030
+     - 0.030
+   * - pSD.d1
+     - 0.030
+     - 0.030
+   * - pSD.i1
+     - 0.400
+     - 0.400
+   * - pSD.j1
+     - 0.400
+     - 0.400
+   * - TGO.a
+     - 0.270
+     - 0.270
+   * - TGO.c
+     - 0.735
+     - 0.340
+   * - Gat.c
+     - 0.180
+     - 0.180
+   * - Cnt.c
+     - 0.180
+     - 0.070
+   * - Cnt.e
+     - 0.240
+     - 0.140
+
+The kit's DRC confirms the template on the cells as drawn: signoff's ``drc``
+runs the kit's KLayout deck on each lone cell, and ``abutment`` runs it on
+rows of every pair of cells in every flip, with the rows stacked about shared
+rails.
+
+Cells
+-----
+
+RUN_FIGURES
