@@ -6,8 +6,9 @@ Every row cell of senslice is a slice of one template. Cells stand on the site
 that neighbouring rows share a VSS rail with its substrate tie or a VDD rail
 with its well tie and NWell. The template's numbers are held in
 ``senslice/slice.py``, which the technology file, the finish step and the LEF
-writer read. This page states the same numbers with the rules of the SG13G2
-Layout Rules (sections 5 and 6) that set them. The thick-oxide values apply
+writer read. This page states the same numbers with the rules that set them,
+all from section 5 of the SG13G2 Layout Rules (NWell 5.1, Activ 5.5,
+ThickGateOxide 5.7, GatPoly 5.8, pSD 5.10, Cont 5.14, Metal1 5.16, Via1 5.19). The thick-oxide values apply
 everywhere, and the relaxed values inside DigiBnd (section 8.1) are not used,
 so a cell is legal wherever it is placed.
 

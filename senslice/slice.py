@@ -76,7 +76,7 @@ METAL2_OFFSET_X = 240
 # where a contact on a wide NMOS would break Cnt.c at the top of its band
 LCLAYOUT_TRACKS = tuple(sorted({VSS_Y, VDD_Y, *METAL1_SIGNAL_TRACKS} - {1680}))
 
-# rule values, SG13G2 Layout Rules (section 5 and 6), in nm
+# rule values of the SG13G2 Layout Rules, section 5, in nm
 RULES = {
     "NW.c1": 620,   # NWell enclosure of P+Activ inside ThickGateOx
     "NW.d1": 620,   # NWell space to external N+Activ inside ThickGateOx

@@ -1,16 +1,11 @@
-"""Finish a raw lclayout cell on the slice template.
-
-lclayout draws the devices, contacts and wiring. This step adds ThickGateOx,
-pSD, the NWell extents, the substrate and well ties under the rails, Metal1
-stubs that give each signal pin two track crossings, and a Metal1 pin shape
-and port label for every port, all in the top cell.
-"""
+"""Finish a raw lclayout cell on the slice template."""
 
 from pathlib import Path
 
 import klayout.db as db
 
 from senslice import slice as template
+from senslice.gds import GdsError, open_cell
 from senslice.layout import pins
 
 
@@ -64,19 +59,11 @@ def _ports(layout, top):
 
 
 def finish(raw: Path, out: Path, cell: str) -> dict:
-    raw, out = Path(raw), Path(out)
-    if not raw.is_file():
-        raise FinishError(f"{raw}: no such layout")
-    layout = db.Layout()
+    out = Path(out)
     try:
-        layout.read(str(raw))
-    except RuntimeError as error:
-        raise FinishError(f"{raw}: cannot be read ({error})") from None
-    top = layout.cell(cell)
-    if top is None:
-        raise FinishError(f"{raw}: no cell named {cell}")
-    if layout.dbu != template.DBU_UM:
-        raise FinishError(f"{raw}: database unit {layout.dbu} um, expected {template.DBU_UM}")
+        layout, top = open_cell(raw, cell)
+    except GdsError as error:
+        raise FinishError(str(error)) from None
 
     box = _boundary(layout, top)
     width = box.width()

@@ -1,10 +1,8 @@
 """lclayout technology file for 3.3 V cells of sg13_hv_nmos and sg13_hv_pmos.
 
-Rule names refer to the SG13G2 Layout Rules, Rev. 0.4: section 5 (Activ,
-GatPoly, pSD, Cont, Metal1, Via1, Metal(n)) and section 6 (NWell, ThickGateOx).
-Lengths are in nanometres. The slice template's numbers come from
-senslice.slice. lclayout draws the devices, Cont, Metal1, Via1 and Metal2;
-senslice.layout.finish adds NWell, pSD, ThickGateOx, the ties and the pins.
+Rule names refer to the SG13G2 Layout Rules, Rev. 0.4, section 5: NWell (5.1),
+Activ (5.5), ThickGateOxide (5.7), GatPoly (5.8), pSD (5.10), Cont (5.14),
+Metal1 (5.16), Metal(n=2-5) (5.17) and Via1 (5.19). Lengths are in nanometres.
 """
 
 from lclayout.layout.layers import *

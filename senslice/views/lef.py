@@ -5,6 +5,7 @@ from pathlib import Path
 import klayout.db as db
 
 from senslice import slice as template
+from senslice.gds import GdsError, open_cell
 from senslice.layout.lcinput import NetlistError, read_subckt
 
 POWER = {"VDD": "POWER", "VSS": "GROUND"}
@@ -51,23 +52,11 @@ def port_directions(schematic: Path, cell: str) -> dict:
     return directions
 
 
-def read_cell(gds: Path, cell: str):
-    gds = Path(gds)
-    if not gds.is_file():
-        raise LefError(f"{gds}: no such layout")
-    layout = db.Layout()
-    try:
-        layout.read(str(gds))
-    except RuntimeError as error:
-        raise LefError(f"{gds}: cannot be read as GDS ({error.args[0] if error.args else error})") from None
-    top = layout.cell(cell)
-    if top is None:
-        raise LefError(f"{gds}: no cell named {cell}")
-    return layout, top
-
-
 def macro(gds: Path, schematic: Path, cell: str) -> str:
-    layout, top = read_cell(gds, cell)
+    try:
+        layout, top = open_cell(gds, cell)
+    except GdsError as error:
+        raise LefError(str(error)) from None
     try:
         directions = port_directions(schematic, cell)
     except NetlistError as error:
