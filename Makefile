@@ -48,8 +48,10 @@ signoff: lef
 
 # the unit tests first, then the whole sign-off, each with its wall time
 check:
-	@start=$$(date +%s); $(MAKE) --no-print-directory test; echo "=== unit tests: $$(( $$(date +%s) - start )) s"
-	@start=$$(date +%s); $(MAKE) --no-print-directory signoff; echo "=== signoff run: $$(( $$(date +%s) - start )) s"
+	@start=$$(date +%s); status=0; $(MAKE) --no-print-directory test || status=$$?; \
+	echo "=== unit tests: $$(( $$(date +%s) - start )) s"; exit $$status
+	@start=$$(date +%s); status=0; $(MAKE) --no-print-directory signoff || status=$$?; \
+	echo "=== signoff run: $$(( $$(date +%s) - start )) s"; exit $$status
 
 clean:
 	rm -rf $(BUILD)
