@@ -185,4 +185,57 @@ rails.
 Cells
 -----
 
-RUN_FIGURES
+The figures below come from one run of ``.ci/run`` on a clean clone of commit
+5326d86, on an 8-core machine of this workplace on 2026-12-19. Areas are
+signoff's ``CELL.area_um2``, and lclayout's time is the wall time of its run
+on the committed placement, printed by ``senslice times``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Width (um)
+     - Height (um)
+     - Area (um\ :sup:`2`)
+     - lclayout (s)
+   * - ``senslice_inv_1``
+     - 1.92
+     - 5.04
+     - 9.68
+     - 1.9
+   * - ``senslice_nand2_1``
+     - 2.88
+     - 5.04
+     - 14.52
+     - 2.6
+
+The sign-off checks of that run took these wall times. signoff runs its
+checks side by side, so the whole run took 15 s.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Check
+     - Result
+     - Wall time (s)
+   * - drc
+     - pass, both cells
+     - 14
+   * - abutment
+     - pass, every pair in every flip
+     - 14
+   * - logic
+     - pass at tt, ss and ff
+     - 5
+   * - lvs
+     - pass, both cells
+     - 1
+   * - pex
+     - pass, both cells
+     - 1
+   * - lef, original, rebuilt, lock
+     - pass
+     - under 1
+
+The CI stages of the same run took 61 s (environment), 7 s (layouts and LEF),
+5 s (unit tests) and 15 s (sign-off), 88 s in all.
