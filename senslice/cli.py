@@ -35,9 +35,16 @@ def _lef(args) -> None:
 
 
 def _times(args) -> None:
-    for path in sorted((Path(args.build) / "raw").glob("*.time.json")):
-        record = json.loads(path.read_text())
-        print(f"{record['cell']:24s} lclayout {record['lclayout_s']:6.1f} s")
+    paths = sorted((Path(args.build) / "raw").glob("*.time.json"))
+    if not paths:
+        raise generate.LayoutError(f"no lclayout times under {args.build}/raw: build the layouts first")
+    for path in paths:
+        try:
+            record = json.loads(path.read_text())
+            cell, seconds = record["cell"], float(record["lclayout_s"])
+        except (ValueError, KeyError, TypeError):
+            raise generate.LayoutError(f"{path}: not a time record") from None
+        print(f"{cell:24s} lclayout {seconds:6.1f} s")
 
 
 def _slice(args) -> None:

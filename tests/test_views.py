@@ -127,3 +127,15 @@ def test_a_missing_kit_folder_fails(tmp_path):
     result = run("-m", "senslice.cli", "slice", env=env)
     assert result.returncode != 0
     assert "not installed under PDK_ROOT" in result.stderr
+
+
+def test_times_fail_on_a_missing_and_a_garbled_record(tmp_path):
+    result = run("-m", "senslice.cli", "--build", str(tmp_path), "times")
+    assert result.returncode != 0 and "no lclayout times" in result.stderr
+    (tmp_path / "raw").mkdir()
+    (tmp_path / "raw" / "senslice_inv_1.time.json").write_text('{"cell": "senslice_inv_1"')
+    result = run("-m", "senslice.cli", "--build", str(tmp_path), "times")
+    assert result.returncode != 0 and "not a time record" in result.stderr
+    (tmp_path / "raw" / "senslice_inv_1.time.json").write_text('{"cell": "senslice_inv_1", "lclayout_s": 1.5}')
+    result = run("-m", "senslice.cli", "--build", str(tmp_path), "times")
+    assert result.returncode == 0 and "senslice_inv_1" in result.stdout and "1.5 s" in result.stdout
