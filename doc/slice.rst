@@ -8,9 +8,9 @@ with its well tie and NWell. The template's numbers are held in
 ``senslice/slice.py``, which the technology file, the finish step and the LEF
 writer read. This page states the same numbers with the rules that set them,
 all from section 5 of the SG13G2 Layout Rules (NWell 5.1, Activ 5.5,
-ThickGateOxide 5.7, GatPoly 5.8, pSD 5.10, Cont 5.14, Metal1 5.16, Via1 5.19). The thick-oxide values apply
-everywhere, and the relaxed values inside DigiBnd (section 8.1) are not used,
-so a cell is legal wherever it is placed.
+ThickGateOxide 5.7, GatPoly 5.8, pSD 5.10, Cont 5.14, Metal1 5.16, Via1
+5.19). The thick-oxide values apply everywhere, and the relaxed values inside
+DigiBnd (section 8.1) are not used, so a cell is legal wherever it is placed.
 
 Template
 --------
@@ -103,8 +103,8 @@ contact that breaks Cnt.c. The free edge is the upper edge of an NMOS and the
 lower edge of a PMOS, because lclayout aligns NMOS Activ to the bottom of its
 band and PMOS Activ to the top. Two changes keep every contact legal.
 
-* The lclayout grid leaves out the Metal1 track at y = 1.68, which a 1.20
-  NMOS would otherwise reach 0.10 below its top edge. NMOS diffusion contacts
+* The lclayout grid leaves out the Metal1 track at y = 1.68, which lies only
+  0.10 inside the top edge of a 1.20 NMOS. NMOS diffusion contacts
   therefore use only the tracks at 0.84 and 1.26 and lclayout's own lines.
 * Each finger width must keep the tracks clear of its free edge, which
   ``slice.contact_safe_width`` checks and the unit tests apply to every drawn

@@ -34,7 +34,7 @@ def test_a_free_gate_column_wire_gets_two_stubs():
 
 @pytest.mark.parametrize("mirror", [False, True])
 def test_the_shorter_stub_is_taken_on_either_side(mirror):
-    # a wire 0.10 um nearer the crossing on its right than the one on its left
+    # the stub to the right crossing is 0.04 um shorter than the one to the left
     wire = (880, 1900, 1080, 2300)
     if mirror:
         wire = (1920 - wire[2], wire[1], 1920 - wire[0], wire[3])
@@ -53,3 +53,12 @@ def test_no_stub_within_a_metal1_space_of_another_net():
     right_gap = region((1060 + 170, 1970, 1060 + 370, 3070))
     metal = wire + left_gap + right_gap + blockers
     assert pins.add_access(metal, wire, WIDTH) == []
+
+
+@pytest.mark.parametrize("width,reached", [(1915, [(1680, 2100)]), (1910, [])])
+def test_a_landing_keeps_half_a_space_from_the_right_edge(width, reached):
+    # the landing at x = 1.68 ends at 1.825, which is 0.09 from an edge at 1.915 and 0.085 from one at 1.91
+    wire = region((1400, 1900, 1600, 2300))
+    stubs = pins.add_access(wire, wire, width, wanted=1)
+    found = pins.covered(wire + region(*stubs), width)
+    assert [p for p in found if p[0] == 1680] == reached

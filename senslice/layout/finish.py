@@ -93,7 +93,6 @@ def finish(raw: Path, out: Path, cell: str) -> dict:
     pin_shapes.clear()
     text_shapes = top.shapes(_layer(layout, template.METAL1_TEXT))
     text_shapes.clear()
-    reached = {}
     for name, places in sorted(ports.items()):
         point, under = places[0]
         if name not in ("VDD", "VSS"):
@@ -101,13 +100,13 @@ def finish(raw: Path, out: Path, cell: str) -> dict:
             for stub in stubs:
                 metal1_shapes.insert(stub)
                 under = (under + db.Region(stub)).merged()
-            reached[name] = pins.covered(under, width)
-            if len(reached[name]) < pins.CROSSINGS_PER_PIN:
-                raise FinishError(f"{cell}: pin {name} reaches {len(reached[name])} Metal1/Metal2 track "
+            reached = len(pins.covered(under, width))
+            if reached < pins.CROSSINGS_PER_PIN:
+                raise FinishError(f"{cell}: pin {name} reaches {reached} Metal1/Metal2 track "
                                   f"crossings, the template asks for {pins.CROSSINGS_PER_PIN}")
         pin_shapes.insert(under)
         text_shapes.insert(db.Text(name, point.x, point.y))
 
     out.parent.mkdir(parents=True, exist_ok=True)
     layout.write(str(out))
-    return {"cell": cell, "width_nm": width, "ports": sorted(ports), "crossings": reached}
+    return {"cell": cell, "width_nm": width, "ports": sorted(ports)}

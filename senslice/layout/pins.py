@@ -68,10 +68,14 @@ def add_access(metal1: db.Region, pin: db.Region, width: int, wanted: int = CROS
     others = metal1.merged() - pin
     stubs = []
     current = metal1.merged()
-    while len(covered(pin, width)) < wanted:
+    while True:
+        reached = set(covered(pin, width))
+        if len(reached) >= wanted:
+            break
+        faults = _rule_faults(current)
         best = None
         for x, y in crossings(width):
-            if (x, y) in covered(pin, width):
+            if (x, y) in reached:
                 continue
             stub = _stub(pin, x, y)
             if stub is None:
@@ -80,8 +84,7 @@ def add_access(metal1: db.Region, pin: db.Region, width: int, wanted: int = CROS
                 continue
             if not others.interacting(db.Region(stub.enlarged(METAL1_SPACE - 1, METAL1_SPACE - 1))).is_empty():
                 continue
-            trial = current + db.Region(stub)
-            if _rule_faults(trial) > _rule_faults(current):
+            if _rule_faults(current + db.Region(stub)) > faults:
                 continue
             added = (db.Region(stub) - pin).area()
             if best is None or added < best[0]:
