@@ -5,12 +5,15 @@ VENV := .venv
 BIN := $(VENV)/bin
 BUILD := build
 CELLS := $(basename $(notdir $(wildcard cells/*.spice)))
+FILLS := $(filter senslice_fill_%,$(CELLS))
+LOGIC := $(filter-out $(FILLS),$(CELLS))
+ARRAY := senslice_offset_array
 
 
-.PHONY: all env layouts lef views test signoff check clean
+.PHONY: all env layouts lef array views test signoff check clean
 .DELETE_ON_ERROR:
 
-all: lef
+all: lef array
 
 env: $(VENV)/.installed
 
@@ -22,9 +25,21 @@ $(VENV)/.installed: pyproject.toml
 
 layouts: $(CELLS:%=$(BUILD)/gds/%.gds)
 
-$(BUILD)/gds/%.gds: cells/%.spice cells/placement/%.json senslice/tech/sg13g2_hv.py senslice/slice.py \
-		senslice/layout/lcinput.py senslice/layout/generate.py senslice/layout/finish.py $(VENV)/.installed
+$(LOGIC:%=$(BUILD)/gds/%.gds): $(BUILD)/gds/%.gds: cells/%.spice cells/placement/%.json senslice/tech/sg13g2_hv.py \
+		senslice/slice.py senslice/layout/lcinput.py senslice/layout/generate.py senslice/layout/finish.py \
+		senslice/layout/pins.py $(VENV)/.installed
 	$(BIN)/senslice --build $(BUILD) layout $*
+
+$(FILLS:%=$(BUILD)/gds/%.gds): $(BUILD)/gds/%.gds: cells/%.spice senslice/slice.py senslice/layout/fill.py \
+		senslice/layout/finish.py $(VENV)/.installed
+	$(BIN)/senslice --build $(BUILD) layout $*
+
+# the offset array of every pair of row cells; its schematic is committed under
+# cells/arrays by 'make views', and signoff's rebuilt check holds the two equal
+array: $(BUILD)/arrays/$(ARRAY).gds
+
+$(BUILD)/arrays/$(ARRAY).gds: $(CELLS:%=$(BUILD)/gds/%.gds) signoff/senslice.toml senslice/layout/arrays.py
+	$(BIN)/senslice --build $(BUILD) array
 
 # LEF is built under build/lef; 'make views' copies it to the committed lef/,
 # and signoff's rebuilt check holds the two equal
@@ -37,13 +52,14 @@ $(BUILD)/lef/senslice_hv_site.lef: senslice/slice.py senslice/views/lef.py $(VEN
 $(BUILD)/lef/%.lef: $(BUILD)/gds/%.gds senslice/views/lef.py
 	$(BIN)/senslice --build $(BUILD) lef --out $(BUILD)/lef $*
 
-views: lef
+views: lef array
 	cp $(BUILD)/lef/*.lef lef/
+	cp $(BUILD)/arrays/$(ARRAY).spice cells/arrays/
 
 test: $(VENV)/.installed
 	$(BIN)/python -m pytest -q
 
-signoff: lef
+signoff: lef array
 	signoff run signoff/senslice.toml
 
 # the unit tests first, then the whole sign-off, each with its wall time

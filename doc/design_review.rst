@@ -1,8 +1,9 @@
 Design review
 =============
 
-Two sets of findings on the plan stand here: the first, made before any design
-work, and a second, filed later as a list of cases. Each finding is kept with
+The findings on the plan stand here: the first review, made before any design
+work, a second, filed later as a list of cases, the findings of probes on the
+first cells, and the review of the template change that answered them. Each finding is kept with
 the fix that the design carries and the test or run that covers it. "Not built yet"
 means that the part is not drawn or written yet and its row stands in
 ``signoff/pending``.
@@ -148,3 +149,102 @@ the part must meet.
        the spare pad), so that each column's current can be measured with the
        other column stopped and the ring oscillator disabled.
      - Not built yet (``plan:case:chip-separate-clocks``).
+
+Findings after the first cells
+------------------------------
+
+These came from probes run on the landed inverter and NAND2 with OpenROAD and
+the kit's DRC, outside the project.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 20 8 25 25 17
+
+   * - #
+     - Finding
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - R11
+     - Ties that stop 0.27 um short of the cell edge break Act.b where rows
+       that share a rail are offset by one site.
+     - major
+     - Two ``senslice_inv_1`` sharing the VDD rail, the upper one MX and
+       starting 0.48 left of the lower one's right edge: Act.b at x 1.65 to
+       1.71, y 4.89 to 5.19. The same placement, reproduced in this repair
+       with the kit's deck, gave that one marker.
+     - Ties run the full width, with NWell, ThickGateOx and the tie's pSD
+       reaching past the edges (the slice template page, section Ties and
+       rows). Fill cells of one, two and four sites.
+     - signoff ``drc`` and ``lvs`` on ``senslice_offset_array``; the fault
+       ``ties_pulled_back`` (the old ties) fails that ``drc`` with Act.b;
+       ``tests/test_slice.py`` (tie space just past Act.b, the old ties) and
+       ``tests/test_arrays.py``.
+   * - R12
+     - The row template relies on flipped rows for its rails.
+     - major
+     - With every row R0, each row's VDD rail lies on the next row's VSS
+       rail, so merged Metal1 carries both nets.
+     - The core block flips its rows.
+     - Not built yet (the routed block's ``lvs``).
+
+Review of the template change
+-----------------------------
+
+Before the full-width ties were drawn, one reviewer who had no part in the
+change was given the template table, the change and the repair issue, and
+worked the offset, flip, row-end and fill cases through it by reading. Only
+faults shown with a failing case are kept.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 20 8 25 25 17
+
+   * - #
+     - Finding
+     - Severity
+     - Failing case
+     - Fix or reason for none
+     - Covered by
+   * - T1
+     - A pair of rows that end where their cells overlap by one to three
+       sites breaks NBL.b, so no template makes such a pair clean on its
+       own.
+     - major
+     - The repair's case 1 as an isolated pair: NWell widths give two
+       nBuLay strips 0.46 apart against 1.50. A probe of that pair with the
+       kit's deck gave two NBL.b markers.
+     - None in the template: the NAND2's NWell alone is wide enough for
+       nBuLay. The template page states that rows end together and every
+       empty site is filled, and the offset array closes each block with
+       fill.
+     - signoff ``drc`` on ``senslice_offset_array``, whose blocks are closed;
+       the routed block's ``drc`` is not built yet.
+   * - T2
+     - The proposed array left out the offsets at which the cells do not
+       overlap.
+     - minor
+     - An inverter R0 at x = 0 with an inverter MX at x = 1.92 (corner to
+       corner) was missing.
+     - The generator takes every offset at which an edge lies within two
+       sites of an edge, with or without overlap.
+     - ``tests/test_arrays.py`` (offsets of two inverters, every required
+       offset drawn).
+   * - T3
+     - An empty gap of three sites in a row breaks NW.b with the wider NWell.
+     - minor
+     - Two inverters R0 at x = 0 and x = 3.36: NWell 0.20 apart against
+       0.62.
+     - Fill closes every empty site, as the template page states.
+     - Not built yet (the routed block's ``drc`` with fill).
+   * - T4
+     - Blocks of the array must keep their NWells NW.b1 apart, measured from
+       the drawn NWell, not from the cell boundaries.
+     - minor
+     - Two blocks 1.92 apart at their boundaries leave NWell 0.68 apart
+       against 1.80.
+     - Blocks stand 10 sites apart across and one row apart up and down,
+       which leaves 3.56 and 3.50.
+     - signoff ``drc`` on ``senslice_offset_array``;
+       ``tests/test_arrays.py`` (blocks stand apart).

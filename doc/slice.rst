@@ -7,9 +7,9 @@ that neighbouring rows share a VSS rail with its substrate tie or a VDD rail
 with its well tie and NWell. The template's numbers are held in
 ``senslice/slice.py``, which the technology file, the finish step and the LEF
 writer read. This page states the same numbers with the rules that set them,
-all from section 5 of the SG13G2 Layout Rules (NWell 5.1, Activ 5.5,
-ThickGateOxide 5.7, GatPoly 5.8, pSD 5.10, Cont 5.14, Metal1 5.16, Via1
-5.19). The thick-oxide values apply everywhere, and the relaxed values inside
+all from section 5 of the SG13G2 Layout Rules (NWell 5.1, nBuLay 5.3,
+Activ 5.5, ThickGateOxide 5.7, GatPoly 5.8, pSD 5.10, Cont 5.14, Metal1 5.16,
+Via1 5.19). The thick-oxide values apply everywhere, and the relaxed values inside
 DigiBnd (section 8.1) are not used, so a cell is legal wherever it is placed.
 
 Template
@@ -29,21 +29,22 @@ the cell width.
      - ``senslice_hv``, CLASS CORE, 0.48 x 5.04, SYMMETRY Y
      -
    * - Cell width
-     - a multiple of the gate pitch of 0.96. lclayout gives a cell of n gate
-       columns a width of (n + 1) x 0.96.
+     - a multiple of the site. A cell with gates is a multiple of the gate
+       pitch of 0.96, because lclayout gives a cell of n gate columns a width
+       of (n + 1) x 0.96. Fill cells are 1, 2 or 4 sites wide.
      -
    * - Rails
      - Metal1, 0.44 wide, centred on y = 0 (VSS) and y = 5.04 (VDD), across
        the full width
      - M1.a
    * - Substrate tie
-     - Activ y = -0.15 to 0.15, x = 0.27 to W - 0.27, under pSD y = -0.18 to
-       0.18, contacts at x = 0.48 k
-     - TGO.a, pSD.c1, Cnt.c, Cnt.g2
+     - Activ y = -0.15 to 0.15, x = 0 to W, under pSD y = -0.18 to 0.18,
+       x = -0.24 to W + 0.24, contacts at x = 0.24 + 0.48 k
+     - Act.b, pSD.c1, pSD.k, Cnt.b, Cnt.c, Cnt.g2
    * - Well tie
-     - Activ y = 4.89 to 5.19, x = 0.27 to W - 0.27, in NWell, contacts at
-       x = 0.48 k
-     - NW.e1, pSD.d1, Cnt.g1
+     - Activ y = 4.89 to 5.19, x = 0 to W, in NWell, contacts at
+       x = 0.24 + 0.48 k
+     - Act.b, NW.e1, pSD.d1, Cnt.b, Cnt.g1
    * - NMOS Activ
      - y = 0.58 to 0.58 + W\ :sub:`n`, at most 1.20 a finger
      - NW.d1, pSD.j1
@@ -59,14 +60,15 @@ the cell width.
        keeps 0.735 from the cell edge
      - Gat.a3, TGO.c
    * - NWell
-     - y = 2.40 to 5.81, x = -0.35 to W + 0.35
+     - y = 2.40 to 5.81, x = -0.62 to W + 0.62
      - NW.c1, NW.d1, NW.e1
    * - pSD
-     - y = 2.40 to 4.86 (PMOS) and y = -0.18 to 0.18 (substrate tie), x = 0 to W
-     - pSD.c, pSD.i1, pSD.j1, pSD.c1, pSD.d1
+     - y = 2.40 to 4.86, x = 0 to W (PMOS), and y = -0.18 to 0.18,
+       x = -0.24 to W + 0.24 (substrate tie)
+     - pSD.c, pSD.i1, pSD.j1, pSD.c1, pSD.d1, pSD.k
    * - ThickGateOx
-     - x = 0 to W, y = -0.42 to 5.46
-     - TGO.a, TGO.c
+     - x = -0.27 to W + 0.27, y = -0.43 to 5.47
+     - TGO.a, TGO.c, TGO.f
    * - Metal1 tracks
      - y = 0.42 k, signal tracks k = 2 to 10. lclayout's grid leaves out
        y = 1.68 and adds a line 0.15 inside each Activ edge.
@@ -124,12 +126,85 @@ The widths allowed a finger are these:
 
 This raises the smallest finger from the 0.30 that one contact needs to 0.41.
 
+Ties and rows
+-------------
+
+Both ties run the full width of the cell, so the ties of two cells that abut
+in a row touch, and the ties of two rows that share a rail overlap wherever
+their cells overlap, at any site offset and in any flip. The ties therefore
+never leave a space under Act.b (0.21). Ties that stop short of the cell
+edge cannot give this: ties 0.27 from each edge, as TGO.a would allow with
+ThickGateOx at the edge, leave 2 x 0.27 - 0.48 = 0.06 between two rows whose
+cells overlap by one site.
+
+Because the ties reach the edges, NWell reaches 0.62 past them (NW.e1),
+ThickGateOx 0.27 (TGO.a), and the substrate tie's pSD 0.24. The pSD reaches
+half a site past the edge so that a one-site cell holds 0.96 x 0.36 of it
+(pSD.k 0.25 um\ :sup:`2`), and so that the pieces of two cells one site
+apart touch. ThickGateOx reaches 0.43 past each rail centre, so the band
+that two rows share across a rail is 0.86 tall (TGO.f), and a corner where
+one row ends and the other goes on leaves no thinner neck. The tie contacts
+lie on one grid for every cell, one in the middle of each site, so the
+contacts of two rows under one rail coincide or keep 0.32 apart (Cnt.b).
+
+The template holds for cells that abut or overlap. Rows must end together,
+at a common x in every pair of rows that share a rail, and every empty site
+in a row must be filled:
+
+* Where two rows that share the VDD rail overlap by less than about four
+  sites and end there, NWell is too narrow to carry the nBuLay that the kit
+  derives from it (NWell sized by -1.495 and then +0.495), so each row gets
+  its own strip of nBuLay, and the two strips are 0.46 apart (NBL.b 1.50).
+  No template can avoid this, because the NAND2 alone already has NWell wide
+  enough for nBuLay.
+* An empty gap of two sites leaves ThickGateOx 0.42 apart (TGO.e 0.86), and
+  a gap of three sites leaves NWell 0.20 apart (NW.b 0.62).
+
+Fill cells close every gap.
+
+Fill cells
+----------
+
+``senslice_fill_1``, ``senslice_fill_2`` and ``senslice_fill_4`` are one,
+two and four sites wide (0.48, 0.96 and 1.92). Each holds the rails, both
+ties with their contacts, NWell, both pSD bands and ThickGateOx of the
+template, and no device. The finish step draws them on a raw layout of the
+boundary and the labelled rails, and their LEF class is CORE SPACER.
+
+Offset array
+------------
+
+signoff's ``abutment`` check stacks cells at aligned edges only, and every
+logic cell is a whole number of gate pitches wide, so it never places two
+rows offset by one site. ``senslice_offset_array`` does, and is signed off as
+a cell (``row = false``) with ``drc``, ``lvs`` and ``pex``.
+``senslice array`` (``senslice/layout/arrays.py``) builds it from the row
+cells that ``signoff/senslice.toml`` lists, so it grows with the library.
+
+For every ordered pair of row cells (A in the lower row, B in the upper
+row), at both rails, with B unmirrored and mirrored, the array places B at
+every site offset at which an edge of one cell lies within two sites of an
+edge of the other. Offsets further in meet no edge. At the VDD rail A is R0
+and B is MX or R180, and at the VSS rail A is MX and B is R0 or MY. The wider
+of the two cells stands once in a block, and the narrower one is placed at
+as many of its offsets as fit in the other row with four sites of fill
+between repeats. Fill closes both rows of a block at a common left and right
+end, and the blocks stand 10 sites apart across and one row apart up and
+down, which keeps their NWells 3.5 apart (NW.b1 1.80).
+
+The array's schematic, ``cells/arrays/senslice_offset_array.spice``, is
+written from the same placement as the layout, with one subcircuit for each
+kind of block. It is committed, and signoff's ``rebuilt`` check holds it
+equal to the one that the build writes. The fill cells that close the rows
+hold no device and are left out of it.
+
 Rule margins
 ------------
 
 ``senslice slice`` prints each rule-bound distance of the template against
-its limit. NW.c1, NW.d1, NW.e1, pSD.c1, pSD.d1, pSD.i1, pSD.j1, TGO.a and
-Gat.c are met exactly, with no spare margin.
+its limit. NW.c1, NW.d1, NW.e1, pSD.c1, pSD.d1, pSD.i1, pSD.j1, TGO.a, TGO.f
+and Gat.c are met exactly, with no spare margin. The ties merge at every
+offset, so Act.b has no distance to show.
 
 .. list-table::
    :header-rows: 1
@@ -161,12 +236,21 @@ Gat.c are met exactly, with no spare margin.
    * - pSD.j1
      - 0.400
      - 0.400
+   * - pSD.k
+     - 0.346 um\ :sup:`2`
+     - 0.250 um\ :sup:`2`
    * - TGO.a
      - 0.270
      - 0.270
    * - TGO.c
-     - 0.735
+     - 1.005
      - 0.340
+   * - TGO.f
+     - 0.860
+     - 0.860
+   * - Act.b
+     - merged
+     - 0.210
    * - Gat.c
      - 0.180
      - 0.180
@@ -178,9 +262,9 @@ Gat.c are met exactly, with no spare margin.
      - 0.140
 
 The kit's DRC confirms the template on the cells as drawn: signoff's ``drc``
-runs the kit's KLayout deck on each lone cell, and ``abutment`` runs it on
-rows of every pair of cells in every flip, with the rows stacked about shared
-rails.
+runs the kit's KLayout deck on each lone cell and on the offset array, and
+``abutment`` runs it on rows of every pair of cells in every flip, with the
+rows stacked about shared rails.
 
 Cells
 -----

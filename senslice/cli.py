@@ -7,16 +7,28 @@ from pathlib import Path
 
 from senslice import slice as template
 from senslice.kit import KitError, check_kit
-from senslice.layout import finish, generate, lcinput
+from senslice.layout import arrays, fill, finish, generate, lcinput
 from senslice.views import lef
 
 
 def _layout(args) -> None:
-    seconds = generate.raw_layout(args.cell, Path(args.schematic or f"cells/{args.cell}.spice"),
-                                  Path(f"cells/placement/{args.cell}.json"), Path(args.build), args.place)
+    schematic = Path(args.schematic or f"cells/{args.cell}.spice")
+    if fill.is_fill(args.cell):
+        fill.raw_layout(args.cell, schematic, Path(args.build))
+        timing = "no lclayout run"
+    else:
+        seconds = generate.raw_layout(args.cell, schematic, Path(f"cells/placement/{args.cell}.json"),
+                                      Path(args.build), args.place)
+        timing = f"lclayout {seconds:.1f} s"
     result = finish.finish(Path(args.build) / "raw" / f"{args.cell}.gds",
                            Path(args.build) / "gds" / f"{args.cell}.gds", args.cell)
-    print(f"layout: {args.cell} {result['width_nm'] / 1000:.2f} um wide, lclayout {seconds:.1f} s")
+    print(f"layout: {args.cell} {result['width_nm'] / 1000:.2f} um wide, {timing}")
+
+
+def _array(args) -> None:
+    result = arrays.build(Path(args.config), Path(args.build) / "gds", Path(args.cells), Path(args.build) / "arrays")
+    print(f"array: {arrays.NAME}, {result['offsets']} offsets in {result['blocks']} blocks, "
+          f"{result['instances']} instances, from {len(result['cells'])} row cells")
 
 
 def _lef(args) -> None:
@@ -50,7 +62,13 @@ def _times(args) -> None:
 def _slice(args) -> None:
     rows = template.margins(template.Slice())
     for rule, value in rows.items():
-        print(f"{rule:8s} {value / 1000:6.3f} um  (limit {template.RULES[rule] / 1000:.3f})")
+        limit = template.RULES[rule]
+        if value is None:
+            print(f"{rule:8s}  merged    (limit {limit / 1000:.3f})")
+        elif rule in template.AREA_RULES:
+            print(f"{rule:8s} {value / 1e6:6.3f} um2 (limit {limit / 1e6:.3f})")
+        else:
+            print(f"{rule:8s} {value / 1000:6.3f} um  (limit {limit / 1000:.3f})")
     broken = template.violations(template.Slice())
     if broken:
         raise SystemExit(f"slice: the template breaks {', '.join(r for r, _, _ in broken)}")
@@ -76,6 +94,11 @@ def main(argv=None) -> int:
     command.add_argument("--schematic", help="the schematic, for pin directions (default: cells/CELL.spice)")
     command.set_defaults(run=_lef)
 
+    command = commands.add_parser("array", help="the offset array of every pair of row cells, layout and schematic")
+    command.add_argument("--config", default="signoff/senslice.toml", help="sign-off configuration that lists the cells")
+    command.add_argument("--cells", default="cells", help="folder of the cells' schematics")
+    command.set_defaults(run=_array)
+
     command = commands.add_parser("times", help="lclayout's time for each cell of the last build")
     command.set_defaults(run=_times)
 
@@ -86,7 +109,7 @@ def main(argv=None) -> int:
     try:
         check_kit(args.kit)
         args.run(args)
-    except (KitError, generate.LayoutError, finish.FinishError, lef.LefError, lcinput.NetlistError) as error:
+    except (KitError, generate.LayoutError, arrays.ArrayError, finish.FinishError, lef.LefError, lcinput.NetlistError) as error:
         print(f"senslice: {error}", file=sys.stderr)
         return 1
     return 0

@@ -36,10 +36,14 @@ RAIL_WIDTH = 440
 VSS_Y = 0
 VDD_Y = HEIGHT
 
-# substrate tie under the VSS rail and well tie under the VDD rail
+# substrate tie under the VSS rail and well tie under the VDD rail, across the
+# full width, so that the ties of rows that share a rail overlap at any site
+# offset (Act.b). One contact sits in the middle of each site, so that the
+# contacts of two such rows coincide (Cnt.b).
 TIE_HALF = 150
-TIE_EDGE = 270
-TIE_CONTACT_PITCH = 480
+TIE_INSET = 0
+TIE_CONTACT_PITCH = SITE_WIDTH
+TIE_CONTACT_OFFSET = SITE_WIDTH // 2
 SUBSTRATE_TIE_Y = (-TIE_HALF, TIE_HALF)
 WELL_TIE_Y = (HEIGHT - TIE_HALF, HEIGHT + TIE_HALF)
 
@@ -56,12 +60,18 @@ ACTIV_REACH = GATE_PITCH // 2 + 80 + 70
 ACTIV_EDGE = GATE_PITCH - ACTIV_REACH
 GATE_EDGE = GATE_PITCH - GATE_LENGTH // 2
 
-# wells and implants
+# wells, implants and oxide. The ties end at the cell edges, so NWell reaches
+# past them by NW.e1 and ThickGateOx by TGO.a. The tie's pSD reaches half a
+# site past, which gives a one-site cell the pSD.k area.
 NWELL_Y = (2400, 5810)
-NWELL_OVERHANG = 350
+NWELL_OVERHANG = 620
 PSD_PMOS_Y = (2400, 4860)
 PSD_TIE_Y = (-180, 180)
-TGO_Y = (-420, 5460)
+PSD_TIE_OVERHANG = 240
+TGO_OVERHANG = 270
+# ThickGateOx reaches 0.43 past each rail centre, so that the band two rows share
+# is TGO.f wide and no corner of two rows leaves a thinner neck
+TGO_Y = (-430, 5470)
 
 # routing
 POLY_CONTACT_TRACKS = (2100, 2520)
@@ -87,8 +97,10 @@ RULES = {
     "pSD.d1": 30,   # pSD space to N+Activ in NWell
     "pSD.i1": 400,  # pSD enclosure of PFET gate inside ThickGateOx
     "pSD.j1": 400,  # pSD space to NFET gate inside ThickGateOx
+    "pSD.k": 250000,  # pSD area, in nm2
     "TGO.a": 270,   # ThickGateOx extension over Activ
     "TGO.c": 340,   # ThickGateOx extension over GatPoly over Activ
+    "TGO.f": 860,   # ThickGateOx width
     "Gat.a3": 450,  # GatPoly width for the channel length of a 3.3 V NFET
     "Gat.b1": 250,  # space between unrelated 3.3 V GatPoly over Activ
     "Gat.c": 180,   # GatPoly extension over Activ
@@ -115,7 +127,10 @@ class Slice:
     tgo_y: tuple = TGO_Y
     substrate_tie_y: tuple = SUBSTRATE_TIE_Y
     well_tie_y: tuple = WELL_TIE_Y
-    tie_edge: int = TIE_EDGE
+    tie_inset: int = TIE_INSET
+    tgo_overhang: int = TGO_OVERHANG
+    psd_tie_overhang: int = PSD_TIE_OVERHANG
+    site: int = SITE_WIDTH
     activ_edge: int = ACTIV_EDGE
     gate_edge: int = GATE_EDGE
     gate_extension: int = RULES["Gat.c"]
@@ -123,21 +138,39 @@ class Slice:
     poly_contact_tracks: tuple = POLY_CONTACT_TRACKS
 
 
+AREA_RULES = ("pSD.k",)
+
+
+def tie_space(s: Slice):
+    """The narrowest space between the ties of two cells that abut in a row or
+    overlap by whole sites in rows that share a rail, or None when the ties
+    touch or overlap at every such offset."""
+    spaces = [2 * s.tie_inset - k * s.site for k in range(0, 2 * s.tie_inset // s.site + 2)]
+    positive = [space for space in spaces if space > 0]
+    return min(positive) if positive else None
+
+
 def margins(s: Slice) -> dict:
-    """Each rule-bound distance of the template, keyed by the rule that bounds it."""
+    """Each rule-bound distance of the template, keyed by the rule that bounds it.
+    Distances are in nm, areas (AREA_RULES) in nm2, and None means that the
+    shapes merge wherever the rule could apply."""
     half_contact = RULES["Cnt.a"] // 2
     return {
         "NW.c1": min(s.pmos_band[0] - s.nwell_y[0], s.nwell_overhang + s.activ_edge),
         "NW.d1": s.nwell_y[0] - s.nmos_band[1],
-        "NW.e1": min(s.nwell_y[1] - s.well_tie_y[1], s.nwell_overhang + s.tie_edge),
+        "NW.e1": min(s.nwell_y[1] - s.well_tie_y[1], s.nwell_overhang + s.tie_inset),
         "NW.f1": s.nwell_y[0] - s.substrate_tie_y[1],
-        "pSD.c1": min(s.psd_tie_y[1] - s.substrate_tie_y[1], s.substrate_tie_y[0] - s.psd_tie_y[0]),
+        "pSD.c1": min(s.psd_tie_y[1] - s.substrate_tie_y[1], s.substrate_tie_y[0] - s.psd_tie_y[0],
+                      s.psd_tie_overhang + s.tie_inset),
         "pSD.d1": s.well_tie_y[0] - s.psd_pmos_y[1],
         "pSD.i1": min(s.pmos_band[0] - s.psd_pmos_y[0], s.psd_pmos_y[1] - s.pmos_band[1]),
         "pSD.j1": min(s.psd_pmos_y[0] - s.nmos_band[1], s.nmos_band[0] - s.psd_tie_y[1]),
-        "TGO.a": min(s.tie_edge, s.activ_edge, s.tgo_y[1] - s.well_tie_y[1],
-                     s.substrate_tie_y[0] - s.tgo_y[0]),
-        "TGO.c": min(s.gate_edge, s.nmos_band[0] - s.tgo_y[0], s.tgo_y[1] - s.pmos_band[1]),
+        "pSD.k": (s.site + 2 * s.psd_tie_overhang) * (s.psd_tie_y[1] - s.psd_tie_y[0]),
+        "TGO.a": min(s.tie_inset + s.tgo_overhang, s.activ_edge + s.tgo_overhang,
+                     s.tgo_y[1] - s.well_tie_y[1], s.substrate_tie_y[0] - s.tgo_y[0]),
+        "TGO.c": min(s.gate_edge + s.tgo_overhang, s.nmos_band[0] - s.tgo_y[0], s.tgo_y[1] - s.pmos_band[1]),
+        "TGO.f": 2 * min(s.tgo_y[1] - s.height, -s.tgo_y[0]),
+        "Act.b": tie_space(s),
         "Gat.c": s.gate_extension,
         "Cnt.c": min(min(t - half_contact - s.nmos_band[0], s.nmos_band[1] - t - half_contact)
                      for t in s.nmos_contact_tracks),
@@ -148,7 +181,8 @@ def margins(s: Slice) -> dict:
 
 def violations(s: Slice) -> list:
     """The rules that the template breaks, as (rule, distance, limit) rows."""
-    return [(rule, value, RULES[rule]) for rule, value in margins(s).items() if value < RULES[rule]]
+    return [(rule, value, RULES[rule]) for rule, value in margins(s).items()
+            if value is not None and value < RULES[rule]]
 
 
 def contact_safe_width(width: int, nmos: bool) -> bool:

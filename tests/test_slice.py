@@ -10,34 +10,52 @@ ROOT = Path(__file__).resolve().parent.parent
 BASE = template.Slice()
 
 # one number of the template moved 5 nm past the limit of each rule
-JUST_PAST = {
-    "NW.c1": dict(nwell_y=(2405, 5810)),
-    "NW.d1": dict(nwell_y=(2395, 5810)),
-    "NW.e1": dict(nwell_y=(2400, 5805)),
-    "NW.f1": dict(nwell_y=(template.SUBSTRATE_TIE_Y[1] + 615, 5810)),
-    "pSD.c1": dict(psd_tie_y=(-180, 175)),
-    "pSD.d1": dict(psd_pmos_y=(2400, 4865)),
-    "pSD.i1": dict(psd_pmos_y=(2400, 4855)),
-    "pSD.j1": dict(psd_pmos_y=(2175, 4860)),
-    "TGO.a": dict(tie_edge=265),
-    "TGO.c": dict(tgo_y=(-420, 4795)),
-    "Gat.c": dict(gate_extension=175),
-    "Cnt.c": dict(nmos_contact_tracks=(840, 1635)),
-    "Cnt.e": dict(poly_contact_tracks=(1995, 2520)),
-}
+JUST_PAST = [
+    ("NW.c1", dict(nwell_y=(2405, 5810))),
+    ("NW.d1", dict(nwell_y=(2395, 5810))),
+    ("NW.e1", dict(nwell_y=(2400, 5805))),
+    ("NW.e1", dict(nwell_overhang=615)),
+    ("NW.f1", dict(nwell_y=(template.SUBSTRATE_TIE_Y[1] + 615, 5810))),
+    ("pSD.c1", dict(psd_tie_y=(-180, 175))),
+    ("pSD.c1", dict(psd_tie_overhang=25)),
+    ("pSD.d1", dict(psd_pmos_y=(2400, 4865))),
+    ("pSD.i1", dict(psd_pmos_y=(2400, 4855))),
+    ("pSD.j1", dict(psd_pmos_y=(2175, 4860))),
+    ("pSD.k", dict(psd_tie_overhang=105)),
+    ("TGO.a", dict(tgo_overhang=265)),
+    ("TGO.a", dict(tgo_y=(-415, 5470))),
+    ("TGO.c", dict(tgo_y=(-430, 4795))),
+    ("TGO.f", dict(tgo_y=(-425, 5470))),
+    ("TGO.f", dict(tgo_y=(-430, 5465))),
+    ("Act.b", dict(tie_inset=245)),
+    ("Act.b", dict(tie_inset=340)),
+    ("Gat.c", dict(gate_extension=175)),
+    ("Cnt.c", dict(nmos_contact_tracks=(840, 1635))),
+    ("Cnt.e", dict(poly_contact_tracks=(1995, 2520))),
+]
 
 
 def test_template_keeps_every_rule():
     assert template.violations(BASE) == []
 
 
-@pytest.mark.parametrize("rule", sorted(JUST_PAST))
-def test_a_template_just_past_the_rule_fails(rule):
-    broken = {r for r, _, _ in template.violations(replace(BASE, **JUST_PAST[rule]))}
+@pytest.mark.parametrize("rule,change", JUST_PAST, ids=[f"{r}-{'-'.join(c)}" for r, c in JUST_PAST])
+def test_a_template_just_past_the_rule_fails(rule, change):
+    broken = {r for r, _, _ in template.violations(replace(BASE, **change))}
     assert rule in broken
 
 
-@pytest.mark.parametrize("rule", ["NW.c1", "NW.d1", "NW.e1", "pSD.i1", "pSD.j1", "TGO.a"])
+def test_the_old_ties_break_act_b_at_a_one_site_offset():
+    assert template.tie_space(replace(BASE, tie_inset=270)) == 60
+
+
+@pytest.mark.parametrize("inset,space", [(0, None), (240, 480), (345, 210)])
+def test_tie_insets_that_keep_act_b(inset, space):
+    assert template.tie_space(replace(BASE, tie_inset=inset)) == space
+    assert "Act.b" not in {r for r, _, _ in template.violations(replace(BASE, tie_inset=inset))}
+
+
+@pytest.mark.parametrize("rule", ["NW.c1", "NW.d1", "NW.e1", "pSD.c1", "pSD.i1", "pSD.j1", "TGO.a", "TGO.f"])
 def test_rules_met_exactly_by_the_template_still_pass(rule):
     assert template.margins(BASE)[rule] == template.RULES[rule]
 
@@ -59,7 +77,7 @@ def test_contact_safe_width(width, nmos, safe):
 
 @pytest.mark.parametrize("schematic", sorted((ROOT / "cells").glob("*.spice")), ids=lambda p: p.stem)
 def test_every_drawn_finger_fits_its_band_and_the_contact_tracks(schematic):
-    _, devices = read_subckt(schematic, schematic.stem)
+    _, devices = read_subckt(schematic, schematic.stem, allow_empty=True)
     for device in devices:
         nmos = device.model.endswith("nmos")
         finger = round(device.w / device.ng * 1e9)

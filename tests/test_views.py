@@ -19,7 +19,7 @@ def run(*args, cwd=ROOT, env=None):
 
 
 def small_cell(path: Path, width=1920, labels=("A", "Y", "VDD", "VSS"), a_box=db.Box(830, 1970, 1090, 3070),
-               other=db.Box(1300, 1000, 1600, 1400)):
+               other=db.Box(1300, 1000, 1600, 1400), gate=None):
     """A finished-looking cell with one Metal1 pin shape for each label."""
     layout = db.Layout()
     layout.dbu = 0.001
@@ -33,6 +33,8 @@ def small_cell(path: Path, width=1920, labels=("A", "Y", "VDD", "VSS"), a_box=db
         top.shapes(layout.layer(*template.METAL1_PIN)).insert(box)
         top.shapes(layout.layer(*template.METAL1_TEXT)).insert(db.Text(name, box.center().x, box.center().y))
     top.shapes(layout.layer(*template.METAL1)).insert(other)
+    if gate is not None:
+        top.shapes(layout.layer(*template.GATPOLY)).insert(gate)
     layout.write(str(path))
     return path
 
@@ -85,8 +87,14 @@ def test_finish_on_a_missing_and_a_garbled_layout(tmp_path):
     assert not (tmp_path / "out.gds").exists()
 
 
-def test_finish_refuses_a_width_off_the_gate_pitch(tmp_path):
+def test_finish_refuses_a_width_off_the_site(tmp_path):
     raw = small_cell(tmp_path / "raw.gds", width=2000)
+    with pytest.raises(finish.FinishError, match="not a multiple of the site"):
+        finish.finish(raw, tmp_path / "out.gds", "senslice_inv_1")
+
+
+def test_finish_refuses_a_cell_with_gates_off_the_gate_pitch(tmp_path):
+    raw = small_cell(tmp_path / "raw.gds", width=2400, gate=db.Box(735, 400, 1185, 4640))
     with pytest.raises(finish.FinishError, match="gate pitch"):
         finish.finish(raw, tmp_path / "out.gds", "senslice_inv_1")
 
@@ -109,10 +117,16 @@ def test_finish_draws_the_template_layers(tmp_path):
     def bbox(pair):
         return db.Region(top.shapes(layout.layer(*pair))).bbox()
 
-    assert bbox(template.NWELL) == db.Box(-350, 2400, 2270, 5810)
-    assert bbox(template.THICKGATEOX) == db.Box(0, -420, 1920, 5460)
-    contacts = db.Region(top.shapes(layout.layer(*template.CONT)))
-    assert contacts.count() == 6
+    assert bbox(template.NWELL) == db.Box(-620, 2400, 2540, 5810)
+    assert bbox(template.THICKGATEOX) == db.Box(-270, -430, 2190, 5470)
+    psd = db.Region(top.shapes(layout.layer(*template.PSD)))
+    assert db.Box(-240, -180, 2160, 180) in [p.bbox() for p in psd.each()]
+    activ = sorted((p.bbox() for p in db.Region(top.shapes(layout.layer(*template.ACTIV))).each()),
+                   key=lambda b: b.bottom)
+    assert activ == [db.Box(0, -150, 1920, 150), db.Box(0, 4890, 1920, 5190)]
+    centres = sorted((c.bbox().center().x, c.bbox().center().y)
+                     for c in db.Region(top.shapes(layout.layer(*template.CONT))).each())
+    assert centres == sorted((x, y) for x in (240, 720, 1200, 1680) for y in (0, 5040))
 
 
 @pytest.mark.parametrize("argv", [["slice"], ["times"], ["lef", "senslice_inv_1"], ["layout", "senslice_inv_1"]])

@@ -24,19 +24,22 @@ def _boundary(layout, top):
     box = region.bbox()
     if box.bottom != 0 or box.top != template.HEIGHT or box.left != 0:
         raise FinishError(f"{top.name}: boundary {box} is not 0 to W by 0 to {template.HEIGHT} nm")
-    if box.width() % template.GATE_PITCH:
+    if box.width() <= 0 or box.width() % template.SITE_WIDTH:
+        raise FinishError(f"{top.name}: width {box.width()} nm is not a multiple of the site")
+    gates = layout.find_layer(*template.GATPOLY)
+    if gates is not None and not top.bbox_per_layer(gates).empty() and box.width() % template.GATE_PITCH:
         raise FinishError(f"{top.name}: width {box.width()} nm is not a multiple of the gate pitch")
     return box
 
 
 def _tie(width, y_range):
     low, high = y_range
-    activ = db.Box(template.TIE_EDGE, low, width - template.TIE_EDGE, high)
+    activ = db.Box(template.TIE_INSET, low, width - template.TIE_INSET, high)
     centre = (low + high) // 2
     half = template.RULES["Cnt.a"] // 2
     reach = half + template.RULES["Cnt.c"]
     contacts = [db.Box(x - half, centre - half, x + half, centre + half)
-                for x in range(template.TIE_CONTACT_PITCH, width, template.TIE_CONTACT_PITCH)
+                for x in range(template.TIE_CONTACT_OFFSET, width, template.TIE_CONTACT_PITCH)
                 if activ.left + reach <= x <= activ.right - reach]
     return activ, contacts
 
@@ -69,12 +72,14 @@ def finish(raw: Path, out: Path, cell: str) -> dict:
     width = box.width()
 
     # implants, wells and oxide
-    top.shapes(_layer(layout, template.THICKGATEOX)).insert(db.Box(0, template.TGO_Y[0], width, template.TGO_Y[1]))
+    top.shapes(_layer(layout, template.THICKGATEOX)).insert(
+        db.Box(-template.TGO_OVERHANG, template.TGO_Y[0], width + template.TGO_OVERHANG, template.TGO_Y[1]))
     top.shapes(_layer(layout, template.NWELL)).insert(
         db.Box(-template.NWELL_OVERHANG, template.NWELL_Y[0], width + template.NWELL_OVERHANG, template.NWELL_Y[1]))
     psd = top.shapes(_layer(layout, template.PSD))
     psd.insert(db.Box(0, template.PSD_PMOS_Y[0], width, template.PSD_PMOS_Y[1]))
-    psd.insert(db.Box(0, template.PSD_TIE_Y[0], width, template.PSD_TIE_Y[1]))
+    psd.insert(db.Box(-template.PSD_TIE_OVERHANG, template.PSD_TIE_Y[0],
+                      width + template.PSD_TIE_OVERHANG, template.PSD_TIE_Y[1]))
 
     # ties under the rails
     for y_range in (template.SUBSTRATE_TIE_Y, template.WELL_TIE_Y):

@@ -56,8 +56,8 @@ def _logical_lines(text: str) -> list:
     return lines
 
 
-def read_subckt(path: Path, cell: str):
-    """Return the port list and devices of one subcircuit."""
+def read_subckt(path: Path, cell: str, allow_empty: bool = False):
+    """Return the port list and devices of one subcircuit. Only a fill cell may hold no device."""
     path = Path(path)
     if not path.is_file():
         raise NetlistError(f"{path}: no such schematic")
@@ -98,7 +98,7 @@ def read_subckt(path: Path, cell: str):
                               parse_value(params["w"]), parse_value(params["l"]), ng, m))
     if ports is None:
         raise NetlistError(f"{path}: no subcircuit named {cell}")
-    if not devices:
+    if not devices and not allow_empty:
         raise NetlistError(f"{path}: subcircuit {cell} holds no device")
     return ports, devices
 

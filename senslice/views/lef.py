@@ -41,7 +41,7 @@ def _rect_lines(region: db.Region, indent: str) -> list:
 
 def port_directions(schematic: Path, cell: str) -> dict:
     """INPUT for ports that reach only gates, OUTPUT for the others."""
-    ports, devices = read_subckt(schematic, cell)
+    ports, devices = read_subckt(schematic, cell, allow_empty=True)
     channel = {net for d in devices for net in (d.drain, d.source)}
     directions = {}
     for port in ports:
@@ -98,8 +98,9 @@ def macro(gds: Path, schematic: Path, cell: str) -> str:
     if extra:
         raise LefError(f"{gds}: {cell} labels {', '.join(extra)}, which the schematic does not have")
 
+    spacer = set(pins) == set(POWER)
     lines = [f"MACRO {cell}",
-             "  CLASS CORE ;",
+             "  CLASS CORE SPACER ;" if spacer else "  CLASS CORE ;",
              "  ORIGIN 0 0 ;",
              f"  FOREIGN {cell} 0 0 ;",
              f"  SIZE {_um(box.width())} BY {_um(box.height())} ;",

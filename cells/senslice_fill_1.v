@@ -1,0 +1,2 @@
+module senslice_fill_1 ();
+endmodule

@@ -1,0 +1,2 @@
+module senslice_fill_2 ();
+endmodule

@@ -1,0 +1,2 @@
+module senslice_fill_4 ();
+endmodule
