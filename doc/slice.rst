@@ -198,6 +198,13 @@ kind of block. It is committed, and signoff's ``rebuilt`` check holds it
 equal to the one that the build writes. The fill cells that close the rows
 hold no device and are left out of it.
 
+The array's DRC must stay within 3 minutes on two cores once the two
+flip-flops join. A probe on commit c9994e2, not part of CI, added two row
+cells of 16.32 um (each five NAND2 and one inverter abutted) as stand-ins
+for the flip-flops: the array of seven row cells held 2,724 offsets in 1,360
+blocks with 14,184 instances, and the kit's three deck runs that signoff
+makes took 111 s held to two cores.
+
 Rule margins
 ------------
 
@@ -270,9 +277,11 @@ Cells
 -----
 
 The figures below come from one run of ``.ci/run`` on a clean clone of commit
-5326d86, on an 8-core machine of this workplace on 2026-12-19. Areas are
-signoff's ``CELL.area_um2``, and lclayout's time is the wall time of its run
-on the committed placement, printed by ``senslice times``.
+c9994e2, on an 8-core machine of this workplace on 2026-12-19, and from
+``signoff run signoff/senslice.toml`` on the same clone held to two cores
+with ``taskset -c 0,1``. Areas are signoff's ``CELL.area_um2``, and
+lclayout's time is the wall time of its run on the committed placement,
+printed by ``senslice times``.
 
 .. list-table::
    :header-rows: 1
@@ -286,15 +295,33 @@ on the committed placement, printed by ``senslice times``.
      - 1.92
      - 5.04
      - 9.68
-     - 1.9
+     - 1.0
    * - ``senslice_nand2_1``
      - 2.88
      - 5.04
      - 14.52
-     - 2.6
+     - 2.0
+   * - ``senslice_fill_1``
+     - 0.48
+     - 5.04
+     - 2.42
+     - not run
+   * - ``senslice_fill_2``
+     - 0.96
+     - 5.04
+     - 4.84
+     - not run
+   * - ``senslice_fill_4``
+     - 1.92
+     - 5.04
+     - 9.68
+     - not run
 
-The sign-off checks of that run took these wall times. signoff runs its
-checks side by side, so the whole run took 15 s.
+The offset array of these five row cells places 1,172 offsets in 640 blocks,
+with 3,800 cell instances and 2,000 devices, on 89,104 um\ :sup:`2`.
+
+The sign-off checks of the two-core run took these wall times. signoff runs
+its checks side by side, so the whole run took 57 s.
 
 .. list-table::
    :header-rows: 1
@@ -303,23 +330,26 @@ checks side by side, so the whole run took 15 s.
      - Result
      - Wall time (s)
    * - drc
-     - pass, both cells
-     - 14
+     - pass, every cell and the offset array
+     - 31
    * - abutment
      - pass, every pair in every flip
-     - 14
+     - 16
    * - logic
-     - pass at tt, ss and ff
-     - 5
+     - pass at tt, ss and ff (the fill cells have no output)
+     - 24
    * - lvs
-     - pass, both cells
-     - 1
+     - pass, every cell and the offset array
+     - 14
    * - pex
-     - pass, both cells
-     - 1
-   * - lef, original, rebuilt, lock
+     - pass, every cell and the offset array
+     - 13
+   * - faults
+     - ``ties_pulled_back`` caught by the offset array's drc (Act.b)
+     - 25
+   * - lef, original, rebuilt
      - pass
-     - under 1
+     - 1 or less
 
-The CI stages of the same run took 61 s (environment), 7 s (layouts and LEF),
-5 s (unit tests) and 15 s (sign-off), 88 s in all.
+The CI stages of the 8-core run took 38 s (environment), 5 s (layouts, LEF
+and the offset array), 4 s (unit tests) and 42 s (sign-off), 89 s in all.
