@@ -1,4 +1,5 @@
 from itertools import product
+from pathlib import Path
 
 import klayout.db as db
 import pytest
@@ -7,6 +8,7 @@ from senslice import slice as template
 from senslice.layout import arrays
 from senslice.layout.arrays import ArrayError, RowCell
 
+ROOT = Path(__file__).resolve().parent.parent
 SITE = template.SITE_WIDTH
 H = template.HEIGHT
 INV = RowCell("senslice_inv_1", 1920, ("A", "Y", "VDD", "VSS"))
@@ -171,8 +173,32 @@ def test_a_cell_without_rails_fails():
 
 
 def test_an_unknown_cell_fails(tmp_path):
-    with pytest.raises(ArrayError, match="unknown cell senslice_nosuch_1"):
+    with pytest.raises(ArrayError, match="unknown cell senslice_nosuch_1: no layout"):
         arrays.load(["senslice_nosuch_1"], tmp_path, tmp_path)
+
+
+def test_a_garbled_layout_fails(tmp_path):
+    (tmp_path / "senslice_inv_1.gds").write_bytes(b"garbage" * 10)
+    with pytest.raises(ArrayError, match="senslice_inv_1: .*cannot be read as GDS"):
+        arrays.load(["senslice_inv_1"], tmp_path, ROOT / "cells")
+
+
+def test_a_cell_without_a_schematic_fails(tmp_path):
+    layout = db.Layout()
+    layout.dbu = template.DBU_UM
+    top = layout.create_cell("senslice_inv_1")
+    top.shapes(layout.layer(*template.PRBOUNDARY)).insert(db.Box(0, 0, 1920, H))
+    layout.write(str(tmp_path / "senslice_inv_1.gds"))
+    with pytest.raises(ArrayError, match="no such schematic"):
+        arrays.load(["senslice_inv_1"], tmp_path, tmp_path)
+    assert arrays.load(["senslice_inv_1"], tmp_path, ROOT / "cells")[0].width == 1920
+
+
+def test_a_cell_entry_without_a_name_fails(tmp_path):
+    config = tmp_path / "c.toml"
+    config.write_text('[library]\ncells = ["a_1"]\n\n[[cell]]\nrow = false\n')
+    with pytest.raises(ArrayError, match="has no name"):
+        arrays.row_cells(config)
 
 
 def test_row_cells_leave_out_blocks(tmp_path):

@@ -8,6 +8,7 @@ import klayout.db as db
 
 from senslice import slice as template
 from senslice.gds import GdsError, open_cell
+from senslice.layout.fill import is_fill
 from senslice.layout.lcinput import NetlistError, read_subckt
 
 NAME = "senslice_offset_array"
@@ -42,7 +43,7 @@ class RowCell:
 
     @property
     def fill(self) -> bool:
-        return set(self.ports) == set(POWER)
+        return is_fill(self.name)
 
 
 @dataclass(frozen=True)
@@ -108,10 +109,13 @@ def load(names, gds_dir: Path, schematic_dir: Path) -> list:
     """Width and ports of each named cell, from its finished layout and its schematic."""
     cells = []
     for name in names:
+        gds = Path(gds_dir) / f"{name}.gds"
+        if not gds.is_file():
+            raise ArrayError(f"unknown cell {name}: no layout at {gds}")
         try:
-            _, top = open_cell(Path(gds_dir) / f"{name}.gds", name)
+            _, top = open_cell(gds, name)
         except GdsError as error:
-            raise ArrayError(f"unknown cell {name}: {error}") from None
+            raise ArrayError(f"{name}: {error}") from None
         layer = top.layout().find_layer(*template.PRBOUNDARY)
         box = top.bbox_per_layer(layer) if layer is not None else db.Box()
         if box.empty():
@@ -119,7 +123,7 @@ def load(names, gds_dir: Path, schematic_dir: Path) -> list:
         try:
             ports, _ = read_subckt(Path(schematic_dir) / f"{name}.spice", name, allow_empty=True)
         except NetlistError as error:
-            raise ArrayError(f"unknown cell {name}: {error}") from None
+            raise ArrayError(f"{name}: {error}") from None
         cells.append(RowCell(name, box.width(), tuple(ports)))
     check(cells)
     return cells
