@@ -6,11 +6,13 @@ BIN := $(VENV)/bin
 BUILD := build
 CELLS := $(basename $(notdir $(wildcard cells/*.spice)))
 FILLS := $(filter senslice_fill_%,$(CELLS))
-LOGIC := $(filter-out $(FILLS),$(CELLS))
+# cells drawn by the project's own placer and router, whose placement files list columns
+COLUMNS := $(basename $(notdir $(shell grep -l '"columns"' cells/placement/*.json)))
+LOGIC := $(filter-out $(FILLS) $(COLUMNS),$(CELLS))
 ARRAY := senslice_offset_array
 
 
-.PHONY: all env layouts lef array views test signoff check clean
+.PHONY: all env layouts lef array views test functional signoff check clean
 .DELETE_ON_ERROR:
 
 all: lef array
@@ -28,6 +30,10 @@ layouts: $(CELLS:%=$(BUILD)/gds/%.gds)
 $(LOGIC:%=$(BUILD)/gds/%.gds): $(BUILD)/gds/%.gds: cells/%.spice cells/placement/%.json senslice/tech/sg13g2_hv.py \
 		senslice/slice.py senslice/layout/lcinput.py senslice/layout/generate.py senslice/layout/finish.py \
 		senslice/layout/pins.py $(VENV)/.installed
+	$(BIN)/senslice --build $(BUILD) layout $*
+
+$(COLUMNS:%=$(BUILD)/gds/%.gds): $(BUILD)/gds/%.gds: cells/%.spice cells/placement/%.json senslice/slice.py \
+		senslice/layout/columns.py senslice/layout/finish.py senslice/layout/pins.py $(VENV)/.installed
 	$(BIN)/senslice --build $(BUILD) layout $*
 
 $(FILLS:%=$(BUILD)/gds/%.gds): $(BUILD)/gds/%.gds: cells/%.spice senslice/slice.py senslice/layout/fill.py \
@@ -59,13 +65,19 @@ views: lef array
 test: $(VENV)/.installed
 	$(BIN)/python -m pytest -q
 
+# the flip-flops' functional cases on their schematics at tt, before any layout
+functional: $(VENV)/.installed
+	$(BIN)/senslice functional --corner tt
+
 signoff: lef array
 	signoff run signoff/senslice.toml
 
-# the unit tests first, then the whole sign-off, each with its wall time
+# the unit tests and functional cases first, then the whole sign-off, each with its wall time
 check:
 	@start=$$(date +%s); status=0; $(MAKE) --no-print-directory test || status=$$?; \
 	echo "=== unit tests: $$(( $$(date +%s) - start )) s"; exit $$status
+	@start=$$(date +%s); status=0; $(MAKE) --no-print-directory functional || status=$$?; \
+	echo "=== functional cases: $$(( $$(date +%s) - start )) s"; exit $$status
 	@start=$$(date +%s); status=0; $(MAKE) --no-print-directory signoff || status=$$?; \
 	echo "=== signoff run: $$(( $$(date +%s) - start )) s"; exit $$status
 

@@ -30,7 +30,12 @@ First review
      - The master closes on CK itself, and the sensing paths read the
        master's latched value instead of pin D. The no-change hold case is part
        of characterisation.
-     - Not built yet (the CSFF, the bench ``chain``, characterisation).
+     - ``senslice functional`` (``make functional``, run by ``make check`` at
+       tt on the schematics): cases ``no_change_q0`` and ``no_change_q1``, in
+       which D toggles every 0.25 ns through the high phase after an edge at
+       which D equals Q, and ``chain``, 8 slices at 500 MHz with runs of one,
+       two and three equal bits. signoff ``logic`` passes on both flip-flops.
+       The hold characterisation and the bench ``chain`` are not built yet.
    * - R2
      - lclayout reads every sg13_hv device as a PMOS and ignores ``ng``.
      - critical
@@ -43,6 +48,9 @@ First review
      - ``tests/test_lcinput.py`` reads the copies of both cells and of a
        two-finger case back through lclayout's own reader and counts device
        types and widths. signoff ``lvs`` passes for the inverter and NAND2.
+       The flip-flops are drawn by the project's own generator, which reads
+       the schematic itself and refuses a device of more than one finger
+       (``tests/test_columns.py``), and signoff ``lvs`` passes for both.
    * - R3
      - NWell stopping at the cell's left and right edges breaks NW.c1 and
        NW.e1 on a lone cell and at every row end.
@@ -83,7 +91,11 @@ First review
      - Fault builds remake only the schematic copy and the GDS. The contact
        fault deletes every contact on one CS terminal and fails when it deleted
        none.
-     - Not built yet (both faults need the CSFF).
+     - signoff ``faults``: ``csff_cs_contact_removed`` is built with ``make
+       layouts`` only and deletes the one contact on the drain of Tr4, which
+       the generator labels CS (``tests/test_columns.py``), and it turns
+       ``lvs:senslice_csff_1`` from pass to fail. ``csff_d_ck_swapped`` is not
+       built yet.
    * - R7
      - The Monte Carlo row could not fail.
      - major
@@ -141,7 +153,12 @@ the part must meet.
        unchanged through the falling edge and the low phase. The case is
        simulated at every characterised clock slew and corner, and in separate
        ``mc_capture`` cycles.
-     - Not built yet (``plan:case:csff-falling-edge``).
+     - ``senslice functional`` simulates the case on the schematics, both
+       stored levels, clock slews of 0.1 and 1 ns, at tt in ``make check``.
+       A run at ss and ff (``senslice functional --corner ss --corner ff``)
+       passed too, with Q moving at most 132 mV at ff. The characterised
+       slews, the extracted netlists and ``mc_capture`` are not built yet
+       (``plan:case:csff-falling-edge``).
    * - S2
      - One clock pad and one supply pad feed both columns, so the chip cannot
        show the clocking power of either flip-flop alone.

@@ -181,7 +181,20 @@ a cell (``row = false``) with ``drc``, ``lvs`` and ``pex``.
 ``senslice array`` (``senslice/layout/arrays.py``) builds it from the row
 cells that ``signoff/senslice.toml`` lists, so it grows with the library.
 
-For every ordered pair of row cells (A in the lower row, B in the upper
+One row cell of each width takes part, a cell with devices before a fill
+cell of the same width, and otherwise the first that the configuration
+lists. No cell draws anything within a rule's reach of its rails but the
+template's rails, ties, wells and implants. In the four logic cells built
+now, device Activ keeps 0.58 from a rail centre, poly 0.40 and Metal1 that
+is not a rail or a strap to one 0.73 or more, so the content of two rows
+that share a rail stays 1.16, 0.80 and 1.46 apart at any offset
+(``tests/test_arrays.py`` holds the flip-flops to these distances). Two cells
+of one width therefore meet the other row alike, and one stands for both.
+With the cells listed now, ``senslice_tgff_1`` stands for both flip-flops
+and ``senslice_inv_1`` for ``senslice_fill_4``. Both flip-flops meet every
+other cell at aligned edges in signoff's ``abutment``.
+
+For every ordered pair of these cells (A in the lower row, B in the upper
 row), at both rails, with B unmirrored and mirrored, the array places B at
 every site offset at which an edge of one cell lies within two sites of an
 edge of the other. Offsets further in meet no edge. At the VDD rail A is R0
@@ -198,12 +211,13 @@ kind of block. It is committed, and signoff's ``rebuilt`` check holds it
 equal to the one that the build writes. The fill cells that close the rows
 hold no device and are left out of it.
 
-The array's DRC must stay within 3 minutes on two cores once the two
-flip-flops join. A probe on commit c9994e2, not part of CI, added two row
-cells of 16.32 um (each five NAND2 and one inverter abutted) as stand-ins
-for the flip-flops: the array of seven row cells held 2,724 offsets in 1,360
-blocks with 14,184 instances, and the kit's three deck runs that signoff
-makes took 111 s held to two cores.
+With every row cell in every pair, the array of the seven cells held 2,724
+offsets and 27,858 devices, and netgen had not finished matching it after
+10 minutes of one core (a signoff run on this machine, stopped by hand).
+One cell of each width brings it to 1,300 offsets in 652 blocks, 6,200
+instances and 10,184 devices, and signoff's ``lvs`` of all cells then took
+114 s (``signoff run signoff/senslice.toml --only lvs``, on the commit that
+added the flip-flops).
 
 Rule margins
 ------------

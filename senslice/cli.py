@@ -6,19 +6,23 @@ import sys
 from pathlib import Path
 
 from senslice import slice as template
+from senslice.characterise import functional, ngspice, run as pool
 from senslice.kit import KitError, check_kit
-from senslice.layout import arrays, fill, finish, generate, lcinput
+from senslice.layout import arrays, columns, fill, finish, generate, lcinput
 from senslice.views import lef
 
 
 def _layout(args) -> None:
     schematic = Path(args.schematic or f"cells/{args.cell}.spice")
+    placement = Path(f"cells/placement/{args.cell}.json")
     if fill.is_fill(args.cell):
         fill.raw_layout(args.cell, schematic, Path(args.build))
         timing = "no lclayout run"
+    elif columns.is_column_placement(placement):
+        drawn = columns.raw_layout(args.cell, schematic, placement, Path(args.build))
+        timing = f"own placer and router {drawn['seconds']:.1f} s, {drawn['rounds']} rounds"
     else:
-        seconds = generate.raw_layout(args.cell, schematic, Path(f"cells/placement/{args.cell}.json"),
-                                      Path(args.build), args.place)
+        seconds = generate.raw_layout(args.cell, schematic, placement, Path(args.build), args.place)
         timing = f"lclayout {seconds:.1f} s"
     result = finish.finish(Path(args.build) / "raw" / f"{args.cell}.gds",
                            Path(args.build) / "gds" / f"{args.cell}.gds", args.cell)
@@ -49,14 +53,43 @@ def _lef(args) -> None:
 def _times(args) -> None:
     paths = sorted((Path(args.build) / "raw").glob("*.time.json"))
     if not paths:
-        raise generate.LayoutError(f"no lclayout times under {args.build}/raw: build the layouts first")
+        raise generate.LayoutError(f"no layout times under {args.build}/raw: build the layouts first")
+    kinds = {"lclayout_s": "lclayout", "columns_s": "own placer and router"}
     for path in paths:
         try:
             record = json.loads(path.read_text())
-            cell, seconds = record["cell"], float(record["lclayout_s"])
+            found = [key for key in kinds if key in record]
+            if len(found) != 1:
+                raise KeyError(found)
+            cell, seconds = record["cell"], float(record[found[0]])
         except (ValueError, KeyError, TypeError):
             raise generate.LayoutError(f"{path}: not a time record") from None
-        print(f"{cell:24s} lclayout {seconds:6.1f} s")
+        print(f"{cell:24s} {kinds[found[0]]:22s} {seconds:6.1f} s")
+
+
+def _functional(args) -> None:
+    table = ngspice.corners(Path(args.limits))
+    unknown = [name for name in args.corners if name not in table]
+    if unknown:
+        raise ngspice.SimulationError(f"unknown corner {', '.join(unknown)}; the limits give {', '.join(table)}")
+    cells = args.cells or list(functional.FLIP_FLOPS)
+    jobs = []
+    for corner in args.corners:
+        for cell in cells:
+            netlist = Path(args.netlists) / f"{cell}.spice"
+            if not netlist.is_file():
+                raise ngspice.SimulationError(f"{netlist}: no such netlist")
+            for case in functional.cases(cell, table[corner]):
+                folder = Path(args.build) / "functional" / args.label / corner / cell / case
+                jobs.append((cell, netlist, table[corner], case, folder))
+    failed = 0
+    for outcome in pool.map_jobs(functional.run_case, jobs):
+        failed += not outcome.passed
+        print(f"{outcome.corner:3s} {outcome.cell:18s} {outcome.case:26s} "
+              f"{'pass' if outcome.passed else 'FAIL'}  {outcome.detail}")
+    if failed:
+        raise functional.CheckError(f"{failed} of {len(jobs)} functional cases failed")
+    print(f"functional: {len(jobs)} cases pass on {args.label} netlists")
 
 
 def _slice(args) -> None:
@@ -102,14 +135,25 @@ def main(argv=None) -> int:
     command = commands.add_parser("times", help="lclayout's time for each cell of the last build")
     command.set_defaults(run=_times)
 
+    command = commands.add_parser("functional", help="functional cases of the flip-flops in ngspice")
+    command.add_argument("cells", nargs="*", help=f"default: {' '.join(functional.FLIP_FLOPS)}")
+    command.add_argument("--corner", dest="corners", action="append", help="a corner of the limits (default tt)")
+    command.add_argument("--netlists", default="cells", help="folder of CELL.spice netlists (default: the schematics)")
+    command.add_argument("--label", default="schematic", help="name of the netlist set, for the run folders")
+    command.add_argument("--limits", default=str(ngspice.LIMITS), help="the locked limits, for the corners")
+    command.set_defaults(run=_functional, corners=None)
+
     command = commands.add_parser("slice", help="the template's rule margins")
     command.set_defaults(run=_slice)
 
     args = parser.parse_args(argv)
+    if getattr(args, "corners", "") is None:
+        args.corners = ["tt"]
     try:
         check_kit(args.kit)
         args.run(args)
-    except (KitError, generate.LayoutError, arrays.ArrayError, finish.FinishError, lef.LefError, lcinput.NetlistError) as error:
+    except (KitError, generate.LayoutError, arrays.ArrayError, finish.FinishError, lef.LefError, lcinput.NetlistError,
+            ngspice.SimulationError, functional.CheckError, ValueError) as error:
         print(f"senslice: {error}", file=sys.stderr)
         return 1
     return 0

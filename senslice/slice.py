@@ -26,6 +26,7 @@ VIA1 = (19, 0)
 NWELL = (31, 0)
 THICKGATEOX = (44, 0)
 PRBOUNDARY = (189, 0)
+TEXT = (63, 0)
 
 SITE_NAME = "senslice_hv"
 SITE_WIDTH = 480

@@ -5,7 +5,7 @@ import klayout.db as db
 import pytest
 
 from senslice import slice as template
-from senslice.layout import arrays
+from senslice.layout import arrays, columns, finish
 from senslice.layout.arrays import ArrayError, RowCell
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -218,3 +218,35 @@ def test_a_garbled_configuration_fails(tmp_path):
     config.write_text("[library\ncells = \n")
     with pytest.raises(ArrayError, match="cannot be read as TOML"):
         arrays.row_cells(config)
+
+
+@pytest.mark.parametrize("cell", ["senslice_tgff_1", "senslice_csff_1"])
+def test_flip_flop_content_keeps_away_from_the_rails(cell, tmp_path):
+    columns.raw_layout(cell, ROOT / f"cells/{cell}.spice", ROOT / f"cells/placement/{cell}.json", tmp_path)
+    gds = tmp_path / "gds" / f"{cell}.gds"
+    finish.finish(tmp_path / "raw" / f"{cell}.gds", gds, cell)
+    layout = db.Layout()
+    layout.read(str(gds))
+    top = layout.cell(cell)
+
+    def region(pair):
+        return db.Region(top.begin_shapes_rec(layout.layer(*pair))).merged()
+
+    poly = region(template.GATPOLY)
+    devices = region(template.ACTIV).interacting(poly)
+    metal1 = region(template.METAL1)
+    rails = metal1.interacting(db.Region(db.Box(-1, -1, 1, 1))) + metal1.interacting(
+        db.Region(db.Box(-1, template.HEIGHT - 1, 1, template.HEIGHT + 1)))
+    signal = metal1 - rails
+    for shapes, reach in ((devices, 580), (poly, 400), (signal, 730)):
+        assert min(p.bbox().bottom for p in shapes.each()) >= reach
+        assert template.HEIGHT - max(p.bbox().top for p in shapes.each()) >= reach
+
+
+def test_one_cell_of_each_width_takes_part_in_either_order():
+    inv = RowCell("senslice_inv_1", 1920, ("A", "Y", "VDD", "VSS"))
+    fill = RowCell("senslice_fill_4", 1920, ("VDD", "VSS"))
+    tgff = RowCell("senslice_tgff_1", 17280, ("D", "CK", "Q", "VDD", "VSS"))
+    csff = RowCell("senslice_csff_1", 17280, ("D", "CK", "Q", "VDD", "VSS"))
+    assert arrays.representatives([fill, inv, tgff, csff]) == [inv, tgff]
+    assert arrays.representatives([csff, inv, fill, tgff]) == [csff, inv]

@@ -145,7 +145,7 @@ def test_a_missing_kit_folder_fails(tmp_path):
 
 def test_times_fail_on_a_missing_and_a_garbled_record(tmp_path):
     result = run("-m", "senslice.cli", "--build", str(tmp_path), "times")
-    assert result.returncode != 0 and "no lclayout times" in result.stderr
+    assert result.returncode != 0 and "no layout times" in result.stderr
     (tmp_path / "raw").mkdir()
     (tmp_path / "raw" / "senslice_inv_1.time.json").write_text('{"cell": "senslice_inv_1"')
     result = run("-m", "senslice.cli", "--build", str(tmp_path), "times")

@@ -192,14 +192,29 @@ def _close(block, fills) -> None:
             x = end
 
 
+def representatives(cells) -> list:
+    """One cell of each width, a cell with devices before a fill cell, else the first listed.
+
+    No cell draws anything within a rule's reach of its rails but the
+    template's rails, ties, wells and implants, which are the same in every
+    cell. Two cells of one width therefore meet a row that shares their rail
+    alike at every offset, and one of them stands for both.
+    """
+    chosen = {}
+    for cell in sorted(cells, key=lambda c: c.fill):
+        chosen.setdefault(cell.width, cell)
+    return [cell for cell in cells if chosen[cell.width] is cell]
+
+
 def plan(cells) -> list:
     """The blocks of the array, each closed with fill cells and at its own origin."""
     check(cells)
     fills = [cell for cell in cells if cell.fill]
+    paired = representatives(cells)
     blocks = []
     for rail in RAILS:
-        for lower in cells:
-            for upper in cells:
+        for lower in paired:
+            for upper in paired:
                 for mirrored in (False, True):
                     shifts = offsets(lower.width, upper.width)
                     # the wider cell stands once, the narrower one repeats beside it

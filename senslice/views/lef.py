@@ -106,7 +106,8 @@ def macro(gds: Path, schematic: Path, cell: str) -> str:
              f"  SIZE {_um(box.width())} BY {_um(box.height())} ;",
              "  SYMMETRY X Y ;",
              f"  SITE {template.SITE_NAME} ;"]
-    for name in sorted(pins, key=lambda n: (n in POWER, n)):
+    # the schematic's port order, which signoff's LVS holds the LEF to
+    for name in directions:
         lines.append(f"  PIN {name}")
         lines.append(f"    DIRECTION {directions[name]} ;")
         lines.append(f"    USE {POWER.get(name, 'SIGNAL')} ;")

@@ -1,0 +1,731 @@
+Cells
+=====
+
+The first release of senslice has four logic cells: an inverter, a
+two-input NAND and two D flip-flops that store on the rising edge of CK.
+Every device is an ``sg13_hv_nmos`` or ``sg13_hv_pmos`` with L = 0.45 um,
+drawn as a single finger. Every cell is a slice 5.04 um tall on the template
+given on the page Slice template, where the fill cells are also described.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 28 22 10 10 10
+
+   * - Cell
+     - Function
+     - Pins
+     - Transistors
+     - Width (um)
+     - Area (um\ :sup:`2`)
+   * - ``senslice_inv_1``
+     - Y = !A
+     - A, Y, VDD, VSS
+     - 2
+     - 1.92
+     - 9.68
+   * - ``senslice_nand2_1``
+     - Y = !(A & B)
+     - A, B, Y, VDD, VSS
+     - 4
+     - 2.88
+     - 14.52
+   * - ``senslice_tgff_1``
+     - Q takes D at the rising edge of CK
+     - D, CK, Q, VDD, VSS
+     - 24
+     - 17.28
+     - 87.09
+   * - ``senslice_csff_1``
+     - Q takes D at the rising edge of CK
+     - D, CK, Q, VDD, VSS
+     - 26
+     - 17.28
+     - 87.09
+
+The widths are those of the cells' LEF views, and the areas are the widths
+times 5.04 um.
+
+Inverter
+--------
+
+``senslice_inv_1`` is one NMOS and one PMOS on a shared gate. The same pair
+drives Q in both flip-flops.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - Type
+     - W (um)
+     - L (um)
+     - Fingers
+     - Role
+   * - MN
+     - NMOS
+     - 0.6
+     - 0.45
+     - 1
+     - pulls Y low
+   * - MP
+     - PMOS
+     - 1.3
+     - 0.45
+     - 1
+     - pulls Y high
+
+NAND2
+-----
+
+``senslice_nand2_1`` has two NMOS in series through the node NS, with MNA
+next to Y, and two PMOS in parallel.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - Type
+     - W (um)
+     - L (um)
+     - Fingers
+     - Role
+   * - MNA
+     - NMOS
+     - 1.2
+     - 0.45
+     - 1
+     - series pull-down, gate A, Y to NS
+   * - MNB
+     - NMOS
+     - 1.2
+     - 0.45
+     - 1
+     - series pull-down, gate B, NS to VSS
+   * - MPA
+     - PMOS
+     - 1.3
+     - 0.45
+     - 1
+     - pull-up, gate A
+   * - MPB
+     - PMOS
+     - 1.3
+     - 0.45
+     - 1
+     - pull-up, gate B
+
+Transmission-gate flip-flop
+---------------------------
+
+``senslice_tgff_1`` is the conventional flip-flop against which "Analysis
+and Optimization of timing paths in MTCMOS based Change-Sensing Flip Flop for
+SoC Design" measures the CSFF. Two inverters make the local two-phase clock
+(CKN and CKI). An input inverter drives DN into the master through a
+transmission gate that is open while CK is low, and a second transmission
+gate, open while CK is high, passes the master's output MN to the slave.
+Each latch is held by a clocked inverter that is on while its transmission
+gate is off. The output inverter drives Q from SN. The cell has 12 PMOS and
+12 NMOS, and 12 of them are driven by CK, CKN or CKI.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 8 8 8 8 58
+
+   * - Device
+     - Type
+     - W (um)
+     - L (um)
+     - Fingers
+     - Role
+   * - MN1, MP1
+     - NMOS, PMOS
+     - 0.6, 1.0
+     - 0.45
+     - 1
+     - clock inverter, CK to CKN
+   * - MN2, MP2
+     - NMOS, PMOS
+     - 0.6, 1.0
+     - 0.45
+     - 1
+     - clock inverter, CKN to CKI
+   * - MN3, MP3
+     - NMOS, PMOS
+     - 0.6, 1.0
+     - 0.45
+     - 1
+     - input inverter, D to DN
+   * - MN4, MP4
+     - NMOS, PMOS
+     - 0.6, 1.0
+     - 0.45
+     - 1
+     - master transmission gate, DN to M, gates CKN (MN4) and CKI (MP4),
+       open while CK is low
+   * - MN5, MP5
+     - NMOS, PMOS
+     - 0.6, 1.0
+     - 0.45
+     - 1
+     - master inverter, M to MN
+   * - MN6, MN7
+     - NMOS
+     - 0.6
+     - 0.45
+     - 1
+     - master keeper pull-down, gates CKI (MN6, next to M) and MN (MN7)
+   * - MP6, MP7
+     - PMOS
+     - 1.0
+     - 0.45
+     - 1
+     - master keeper pull-up, gates CKN (MP6, next to M) and MN (MP7)
+   * - MN8, MP8
+     - NMOS, PMOS
+     - 0.6, 1.0
+     - 0.45
+     - 1
+     - slave transmission gate, MN to S, gates CKI (MN8) and CKN (MP8),
+       open while CK is high
+   * - MN9, MP9
+     - NMOS, PMOS
+     - 0.6, 1.0
+     - 0.45
+     - 1
+     - slave inverter, S to SN
+   * - MN10, MN11
+     - NMOS
+     - 0.6
+     - 0.45
+     - 1
+     - slave keeper pull-down, gates CKN (MN10, next to S) and SN (MN11)
+   * - MP10, MP11
+     - PMOS
+     - 1.0
+     - 0.45
+     - 1
+     - slave keeper pull-up, gates CKI (MP10, next to S) and SN (MP11)
+   * - MN12, MP12
+     - NMOS, PMOS
+     - 0.6, 1.3
+     - 0.45
+     - 1
+     - output inverter, SN to Q
+
+Change-sensing flip-flop
+------------------------
+
+``senslice_csff_1`` is the change-sensing flip-flop of "Analysis and
+Optimization of timing paths in MTCMOS based Change-Sensing Flip Flop for SoC
+Design" (sections 3 and 4), without its MTCMOS variant. The slave is clocked
+by the internal node CS, which falls after a rising edge of CK only when the
+stored value has to change, so the slave's clocked devices switch only when
+the data changes. The paper's figure of the circuit is not in the text, so
+the netlist is reconstructed from the description. The paper numbers
+the sensing transistors Tr4 to Tr9 individually and names the other
+transistors only in groups, so the column Paper gives the single number
+where there is one and otherwise the group that the paper names. The cell has
+11 PMOS and 15 NMOS, against the paper's 11 and 13.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 9 7 6 6 7 37 28
+
+   * - Device
+     - Type
+     - W (um)
+     - L (um)
+     - Fingers
+     - Role
+     - Paper
+   * - MNCK
+     - NMOS
+     - 0.6
+     - 0.45
+     - 1
+     - clock inverter, CK to CKB
+     - added
+   * - MPCK
+     - PMOS
+     - 1.0
+     - 0.45
+     - 1
+     - clock inverter, CK to CKB
+     - added
+   * - MNMT
+     - NMOS
+     - 0.6
+     - 0.45
+     - 1
+     - master transmission gate, D to M, gate CKB
+     - master latch (Tr1 to Tr3, Tr10 to Tr12, Inv1)
+   * - MPMT
+     - PMOS
+     - 1.0
+     - 0.45
+     - 1
+     - master transmission gate, D to M, gate CK
+     - master latch (Tr1 to Tr3, Tr10 to Tr12, Inv1)
+   * - MNMI
+     - NMOS
+     - 0.6
+     - 0.45
+     - 1
+     - master inverter, M to MN
+     - Inv1
+   * - MPMI
+     - PMOS
+     - 1.0
+     - 0.45
+     - 1
+     - master inverter, M to MN
+     - Inv1
+   * - MNMK1
+     - NMOS
+     - 0.6
+     - 0.45
+     - 1
+     - master keeper, gate CK, next to M
+     - master latch (Tr1 to Tr3, Tr10 to Tr12, Inv1)
+   * - MNMK2
+     - NMOS
+     - 0.6
+     - 0.45
+     - 1
+     - master keeper, gate MN
+     - master latch (Tr1 to Tr3, Tr10 to Tr12, Inv1)
+   * - MPMK1
+     - PMOS
+     - 1.0
+     - 0.45
+     - 1
+     - master keeper, gate CKB, next to M
+     - master latch (Tr1 to Tr3, Tr10 to Tr12, Inv1)
+   * - MPMK2
+     - PMOS
+     - 1.0
+     - 0.45
+     - 1
+     - master keeper, gate MN
+     - master latch (Tr1 to Tr3, Tr10 to Tr12, Inv1)
+   * - MP4
+     - PMOS
+     - 1.0
+     - 0.45
+     - 1
+     - precharge of CS, gate CK
+     - Tr4
+   * - MN5
+     - NMOS
+     - 1.2
+     - 0.45
+     - 1
+     - foot of both sensing paths, F to VSS, gate CK
+     - Tr5
+   * - MN6
+     - NMOS
+     - 1.2
+     - 0.45
+     - 1
+     - low-to-high path, N1 to F, gate M
+     - Tr6
+   * - MN7
+     - NMOS
+     - 1.2
+     - 0.45
+     - 1
+     - low-to-high path, CS to N1, gate S
+     - Tr7
+   * - MN8
+     - NMOS
+     - 1.2
+     - 0.45
+     - 1
+     - high-to-low path, N2 to F, gate MN
+     - Tr8
+   * - MN9
+     - NMOS
+     - 1.2
+     - 0.45
+     - 1
+     - high-to-low path, CS to N2, gate Q
+     - Tr9
+   * - MNCS
+     - NMOS
+     - 0.6
+     - 0.45
+     - 1
+     - CS inverter, CS to CSB
+     - added
+   * - MPCS
+     - PMOS
+     - 1.0
+     - 0.45
+     - 1
+     - CS inverter, CS to CSB
+     - added
+   * - MNST
+     - NMOS
+     - 0.6
+     - 0.45
+     - 1
+     - slave transmission gate, MN to S, gate CSB
+     - slave latch (Tr10, Tr15 to Tr17, Inv2)
+   * - MPST
+     - PMOS
+     - 1.0
+     - 0.45
+     - 1
+     - slave transmission gate, MN to S, gate CS
+     - slave latch (Tr10, Tr15 to Tr17, Inv2)
+   * - MNSI
+     - NMOS
+     - 0.6
+     - 0.45
+     - 1
+     - slave inverter, S to Q
+     - Inv2
+   * - MPSI
+     - PMOS
+     - 1.3
+     - 0.45
+     - 1
+     - slave inverter, S to Q
+     - Inv2
+   * - MNSK1
+     - NMOS
+     - 0.6
+     - 0.45
+     - 1
+     - slave keeper, gate CS, next to S
+     - slave hold (Tr9, Tr22 to Tr24, Inv3)
+   * - MNSK2
+     - NMOS
+     - 0.6
+     - 0.45
+     - 1
+     - slave keeper, gate Q
+     - slave hold (Tr9, Tr22 to Tr24, Inv3)
+   * - MPSK1
+     - PMOS
+     - 1.0
+     - 0.45
+     - 1
+     - slave keeper, gate CSB, next to S
+     - slave hold (Tr9, Tr22 to Tr24, Inv3)
+   * - MPSK2
+     - PMOS
+     - 1.0
+     - 0.45
+     - 1
+     - slave keeper, gate Q
+     - slave hold (Tr9, Tr22 to Tr24, Inv3)
+
+The master keeper is a clocked inverter from MN back to M that is on while CK
+is high. The slave keeper is a clocked inverter from Q back to S that is on
+while CS is high.
+
+Operation
+~~~~~~~~~
+
+While CK is low, MP4 precharges CS to VDD and the foot MN5 is off. CSB is
+low, so the slave transmission gate is off and the slave keeper holds S. The
+master transmission gate is open, M follows D and MN is its complement, and
+the master keeper is off.
+
+At the rising edge of CK the master transmission gate turns off and the
+master keeper turns on, so M holds the value that D had at the edge. MP4
+turns off and MN5 turns on, and the two sensing paths compare the latched
+master with the stored output.
+
+* When M is high and Q is low (S high), CS discharges through the
+  low-to-high path CS, MN7, N1, MN6, F, MN5, VSS.
+* When M is low (MN high) and Q is high, CS discharges through the
+  high-to-low path CS, MN9, N2, MN8, F, MN5, VSS.
+
+The fall of CS raises CSB, which opens the slave transmission gate and turns
+the slave keeper off. S takes MN, and Q takes M, which is the value of D at
+the edge. The new S or the new Q then turns off the path that discharged CS.
+When M already equals Q, neither path conducts, CS stays high, and none of
+the slave's clocked devices switch.
+
+At the falling edge of CK, MP4 precharges CS again, which closes the slave
+and turns its keeper on, and the master reopens.
+
+Required properties
+~~~~~~~~~~~~~~~~~~~
+
+Read literally, the description in the paper gives a flip-flop that stays
+transparent for the whole high phase after an edge at which D already equals
+Q (Design review, first review, finding R1). Two properties avoid this, and
+the netlist has both.
+
+* The master closes on CK itself. The master transmission gate and the
+  master keeper are driven by CK and CKB, never by CS.
+* The sensing paths read the latched master (M and MN), not the pin D.
+  Because the master is frozen while CK is high, a change of D during the
+  high phase cannot discharge CS, and Q cannot move until the next rising
+  edge.
+
+The no-change case, with D toggling during the high phase after an edge at
+which D equals Q, is one of the functional cases below. The hold
+characterisation and the bench ``chain`` will carry it too, and are not
+built yet.
+
+CS during a long high phase
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+While CK is high nothing drives CS. After a capturing edge it is left low,
+and after a no-change edge it is left high, and leakage can move it in
+either direction during a long high phase. This does no harm. The master is
+frozen, and in both cases the slave already holds the value that the master
+presents, with S equal to MN.
+
+* If CS rises after a capture, the slave transmission gate closes and the
+  slave keeper turns on, and both drive S to the level it already has.
+* If CS falls after a no-change edge, the slave transmission gate opens onto
+  MN, which equals S, so S does not move.
+
+At any level in between, the transmission gate and the keeper drive S to the
+same level and do not fight. The bench ``retention``, not written yet, is to
+hold each stored level through a long high and low phase of CK while D
+toggles, and print the lowest voltage that CS reaches in the high phase.
+
+Deviations from the paper
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 60
+
+   * - Deviation
+     - Reason
+   * - The master closes on CK and CKB, and the sensing paths read M and MN
+       in place of D.
+     - The description read literally leaves the master open after a
+       no-change edge, so that a change of D runs through the cell during the
+       high phase (see Required properties).
+   * - A clock inverter (MNCK, MPCK) makes CKB from CK.
+     - A static master that closes on one phase of the clock needs its
+       complement, for the NMOS of its transmission gate and the PMOS of its
+       keeper.
+   * - A CS inverter (MNCS, MPCS) makes CSB from CS.
+     - A full transmission gate needs both phases of CS, and so does the
+       slave keeper.
+   * - D feeds the master transmission gate directly, with no input
+       inverter, so M is D and MN is its complement.
+     - An input inverter would add a PMOS, and the PMOS count stays at the
+       paper's 11.
+   * - Both latches are held by clocked inverters (MNMK1, MNMK2, MPMK1 and
+       MPMK2 in the master, MNSK1, MNSK2, MPSK1 and MPSK2 in the slave).
+       The paper holds the slave with Tr9, Tr22 to Tr24 and
+       Inv3, and groups Tr7 and Tr9 with the latches as well as with the
+       sensing paths.
+     - Without the paper's figure, the wiring of its hold transistors and
+       the sharing of Tr7 and Tr9 cannot be recovered. A clocked inverter is
+       off while its latch is written, so the latch is written without
+       contention, and it uses only the phases the cell already has. MN7 and
+       MN9 serve only the sensing paths.
+   * - Q is taken from the slave inverter (MNSI, MPSI), with no output
+       buffer.
+     - An output buffer would add a PMOS beyond the paper's 11. The slave
+       inverter drives the pin, the slave keeper and MN9, and its PMOS is
+       1.3 um wide like the output PMOS of ``senslice_inv_1``.
+   * - In each sensing path the device gated by the stored state (MN7 by S,
+       MN9 by Q) stands next to CS, and the device gated by the master (MN6
+       by M, MN8 by MN) next to F.
+     - S and Q do not change while CS is precharged, and the node between
+       the two devices of a path (N1 or N2) is charged through CS whenever
+       the upper device is on. A no-change edge then finds no discharged
+       node that could share charge with CS.
+
+Sizing
+------
+
+At 3.3 V and the tt corner, an hv NMOS of W = 1 um and L = 0.45 um carries
+533 uA, and an hv PMOS of the same size 219 uA, both with
+\|VGS\| = \|VDS\| = 3.3 V. These currents are ngspice operating points with
+the kit's ``cornerMOShv.lib``, section ``mos_tt``, at 25 C. The PMOS
+therefore carries less than half the current of an NMOS of the same width.
+
+* Most devices are 0.6 um NMOS and 1.0 um PMOS. Both are above the 0.41 um
+  that a diffusion contact on the track next to the rail needs, and both are
+  allowed finger widths of the template (Slice template, section Finger
+  widths).
+* The CSFF's sensing devices MN5 to MN9 use the full 1.2 um of the NMOS
+  band, because CS discharges through three devices in series and its fall
+  opens the slave. The precharge MP4 is 1.0 um wide.
+* The output PMOS of each flip-flop (MP12 in the TGFF, MPSI in the CSFF) is
+  1.3 um wide, as in ``senslice_inv_1``, and its NMOS 0.6 um.
+* The NAND2's two series NMOS also use the full 1.2 um band, and its PMOS
+  are 1.3 um wide.
+
+Functional cases
+----------------
+
+``senslice functional`` simulates both flip-flops in ngspice before any
+layout exists, on the schematics by default or on any folder of netlists
+with ``--netlists``. ``make check`` runs it at tt, and ``--corner`` selects
+the other corners of the locked limits. Each case is its own ngspice run in
+its own folder under ``build/functional``, with a maximum step of 10 ps, a
+5 fF load on Q, and CK and D edges of 0.1 ns. A level counts within 10 % of
+VDD of its rail, and a held Q must not move by 10 % of VDD.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 75
+
+   * - Case
+     - What is simulated
+   * - ``capture``
+     - D low, high and low at three rising edges 10 ns apart. Q must take
+       each level.
+   * - ``no_change_q0``, ``no_change_q1``
+     - Q is set to a level, and at the next edge D equals Q. D then toggles
+       every 0.25 ns while CK is high and ends at the stored level. Q must
+       hold from 1 ns after that edge to the next one.
+   * - ``falling_edge_q0_slew0.1`` and three more
+     - Q takes a new level at an edge, and D goes back 0.8 ns after the edge
+       while CK is high. Q must hold through the falling edge and the low
+       phase. Clock edges of 0.1 and 1 ns, both levels.
+   * - ``chain``
+     - 8 flip-flops with Q wired to the next D shift the 24-bit pattern
+       010011000111010110011101, which holds single bits and runs of two and
+       three equal bits, at 500 MHz. The last Q, read 50 ps before each
+       edge, must give the pattern back.
+
+All 16 cases pass at tt on the schematics, and all 32 at ss and ff
+(``senslice functional --corner ss --corner ff``). In the falling-edge case
+the CSFF's Q moves by up to 132 mV at ff with the 0.1 ns clock edge, and the
+TGFF's by a few millivolts. The chain of 8 slices takes about 30 s of one
+core, and the whole tt run 38 s on this machine with eight workers.
+
+Flip-flop layout
+----------------
+
+lclayout draws the inverter and the NAND2. The two flip-flops are drawn by
+the project's own placer and router in ``senslice/layout/columns.py`` on the
+same template, and then pass through the same finish step and LEF writer as
+the cells that lclayout draws. The build takes a placement file that holds a
+list of ``columns`` as one for this generator, and any other placement file
+as lclayout's.
+
+Columns
+~~~~~~~
+
+A cell is a row of gate columns at the 0.96 um pitch, and a cell of n
+columns is (n + 1) x 0.96 um wide. Each column holds at most one NMOS and one
+PMOS gate. The placement file lists the columns from left to right, each as
+an NMOS and a PMOS device name or null. Neighbouring devices of one type
+share their diffusion, so each pair of neighbours must have a source or drain
+net in common, and an empty column breaks the diffusion where they have not.
+A gate column is one of four kinds.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 15 40 45
+
+   * - Kind
+     - Devices
+     - Poly and contact
+   * - shared
+     - NMOS and PMOS on one gate net
+     - one line across both bands, contacted at y = 2.10 or 2.70
+   * - NMOS-only
+     - one NMOS
+     - from the NMOS band up to its contact at y = 2.10 or 2.70
+   * - PMOS-only
+     - one PMOS
+     - from its contact at y = 2.10 or 2.70 up through the PMOS band
+   * - split
+     - NMOS and PMOS on different gate nets
+     - two lines, the NMOS one contacted at y = 2.10 and the PMOS one at
+       y = 2.70, so that the two poly ends keep Gat.b between them
+
+The generator draws every device as one finger and stops with an error on a
+device with more than one finger, a length other than 0.45 um, or a width
+below 0.41 um or beyond its band. It also stops when two neighbours share no
+diffusion net.
+
+Both flip-flops are 17 columns wide, 17.28 um, so that their columns
+pitch-match. The TGFF needs 13 columns, 12 gate columns and one break in the
+diffusion, and carries four more empty columns. The CSFF fills its 17
+columns with 15 gate columns and two breaks. Its sensing devices stand in
+one NMOS strip in the order MN8, MN9, MN7, MN6, MN5, so that MN9 and MN7
+share their CS diffusion, and the foot MN5 shares a column and the gate CK
+with the precharge MP4.
+
+Tracks and routing
+~~~~~~~~~~~~~~~~~~
+
+The generator uses eight Metal1 tracks. Compared with the template's tracks
+at 0.42 um steps, the track at 2.52 moves to 2.70 for the split gates, and
+the track at 2.94 is not used. Every track carries wiring.
+
+.. list-table::
+   :header-rows: 1
+
+   * - y (um)
+     - Contacts on the track
+   * - 0.84
+     - NMOS diffusion, and the NMOS power contacts
+   * - 1.26
+     - diffusion of the 1.2 um NMOS
+   * - 1.68
+     - none
+   * - 2.10
+     - poly, and the NMOS gate of every split column
+   * - 2.70
+     - poly, and the PMOS gate of every split column
+   * - 3.36
+     - diffusion of the 1.3 um PMOS
+   * - 3.78
+     - PMOS diffusion
+   * - 4.20
+     - PMOS diffusion, and the PMOS power contacts
+
+The router's grid is 0.24 um across, half the Metal2 pitch. Gates stand on
+every fourth node and diffusion contacts two nodes either side of a gate.
+Metal1 runs along the tracks and can step to a neighbouring track at a
+node. Metal2 runs up and down only on the Metal2 tracks, which are the odd
+nodes, with Via1 where it meets Metal1. Power contacts sit on the tracks next
+to the rails with a Metal1 strap to the rail, and they are held from the
+start, as is every terminal that has only one possible place.
+
+Routing is negotiated. Every net is routed in turn against the present use
+of the other nets and a history of the places that were contested in earlier
+rounds, with a growing cost on contested places. The rounds repeat until no
+two nets hold places within one grid step of each other on a Metal1 track or
+within 0.52 um end to end on a Metal2 track. When the rounds run out first,
+the generator stops and names the nets that still come too close.
+
+Each port is labelled in Metal1 (8/25) on the piece of its net that covers
+the most track crossings, where the finish step draws its pin. Internal nets
+are named on the TEXT layer (63/0), which no check reads as a pin, at the
+contact of their first diffusion terminal in the device order of the
+schematic. This puts CS on the drain of MP4 (Tr4), where the fault
+``csff_cs_contact_removed`` finds it.
+
+Why not lclayout
+~~~~~~~~~~~~~~~~
+
+lclayout was run on a stand-in flip-flop, a plain 24-transistor TGFF with
+0.6 um NMOS and 1.0 um PMOS, on the project's technology file and template.
+A run took 4.5 to 8 minutes of one core, and the minimum-area fixing that
+follows routing ended unsatisfiable. On the finished layout the DRC deck of
+the kit reported M1.d and M1.b markers. Because CI rebuilds every layout, two
+flip-flops at that time would not fit the 3 minutes that the layout stage is
+given.
+
+LCLAYOUT-RUNS. This paragraph is a placeholder for the measured lclayout
+runs on ``senslice_tgff_1`` and ``senslice_csff_1``.
+
+Area against the kit
+--------------------
+
+Each flip-flop covers 87.09 um\ :sup:`2`, 1.78 times the 48.99 um\ :sup:`2`
+of the kit's ``sg13g2_dfrbpq_1`` on its 3.78 um row, although that cell is
+a 1.2 V thin-oxide flip-flop that also has a reset. The difference comes
+from the thick-oxide devices with L = 0.45 um and from the 5.04 um slice
+that holds them. The area is the ``lvs`` figure ``area_um2`` of ``signoff run
+signoff/senslice.toml`` on the commit that added the flip-flops, and equals
+the width times 5.04 um.
