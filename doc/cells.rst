@@ -716,8 +716,31 @@ the kit reported M1.d and M1.b markers. Because CI rebuilds every layout, two
 flip-flops at that time would not fit the 3 minutes that the layout stage is
 given.
 
-LCLAYOUT-RUNS. This paragraph is a placeholder for the measured lclayout
-runs on ``senslice_tgff_1`` and ``senslice_csff_1``.
+lclayout 0.0.18 was then run on the two flip-flops of this library, with
+the project's technology file and lclayout's default placer, one core each,
+from the same schematics (runs of 2026-12-19, through
+``senslice.layout.generate.raw_layout`` with a fresh placement).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Wall time
+     - Result
+   * - ``senslice_tgff_1``
+     - 56 s
+     - GDS written, minimum-area fixing unsatisfiable
+   * - ``senslice_csff_1``
+     - 35 min 44 s
+     - routing failed after its iteration limit, no GDS
+
+With its default placer lclayout does not route the CSFF inside the
+template, and no run can be allowed that long in CI, so the CSFF is drawn by
+the project's generator. The TGFF is drawn by the same generator, so that
+the two flip-flops of the study share one layout style, one set of tracks
+and one width, and differ in area, wiring capacitance, delay and power only
+through their circuits. The generator routes each flip-flop in under a
+second, in two or three rounds.
 
 Area against the kit
 --------------------

@@ -153,3 +153,11 @@ def test_the_csff_names_cs_at_the_drain_of_tr4(tmp_path):
     node = columns.gate_node(column) + (2 if right == "CS" else -2)
     assert labels["CS"].x == node * columns.GRID
     assert labels["CS"].y in (columns.TRACKS[-1], columns.TRACKS[-2])
+
+
+def test_routing_that_runs_out_of_rounds_names_the_nets(monkeypatch):
+    cell = "senslice_tgff_1"
+    placed = columns.Cell(cell, ROOT / f"cells/{cell}.spice", ROOT / f"cells/placement/{cell}.json")
+    monkeypatch.setattr(columns, "ROUNDS", 1)
+    with pytest.raises(LayoutError, match=r"after 1 rounds of routing, nets .*CK.* still come too close"):
+        columns.Router(placed).route()

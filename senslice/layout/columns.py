@@ -395,6 +395,7 @@ class Router:
 
     def route(self) -> int:
         order = sorted(self.nets, key=lambda net: (-len(self.nets[net]), net))
+        contested = set()
         for round_ in range(1, ROUNDS + 1):
             for net in order:
                 self._remove(net)
