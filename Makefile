@@ -12,10 +12,10 @@ LOGIC := $(filter-out $(FILLS) $(COLUMNS),$(CELLS))
 ARRAY := senslice_offset_array
 
 
-.PHONY: all env layouts lef array views test functional signoff check clean
+.PHONY: all env layouts lef array core views test functional signoff check clean
 .DELETE_ON_ERROR:
 
-all: lef array
+all: lef array core
 
 env: $(VENV)/.installed
 
@@ -47,6 +47,24 @@ array: $(BUILD)/arrays/$(ARRAY).gds
 $(BUILD)/arrays/$(ARRAY).gds: $(CELLS:%=$(BUILD)/gds/%.gds) signoff/senslice.toml senslice/layout/arrays.py
 	$(BIN)/senslice --build $(BUILD) array
 
+# the core block: structural Verilog, OpenROAD, then the GDS with the cells' own layouts
+TECH_LEF := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef
+CORE_ENV := SENSLICE_TECH_LEF=$(TECH_LEF) SENSLICE_NETLIST=$(BUILD)/core/senslice_core.v SENSLICE_OUT=$(BUILD)/core
+
+core: $(BUILD)/core/core.gds
+
+$(BUILD)/core/senslice_core.v: senslice/block/core.py $(CELLS:%=cells/%.spice) $(VENV)/.installed
+	$(BIN)/senslice --build $(BUILD) core --out $@
+
+$(BUILD)/core/core.odb: $(BUILD)/core/senslice_core.v flow/core.tcl lef/senslice_hv_site.lef $(CELLS:%=lef/%.lef)
+	$(CORE_ENV) openroad -exit -no_init -threads 2 flow/core.tcl > $(BUILD)/core/openroad.log 2>&1 \
+		|| { tail -20 $(BUILD)/core/openroad.log; exit 1; }
+	grep "Number of violations" $(BUILD)/core/openroad.log | tail -1 | grep -q "= 0\.$$" \
+		|| { echo "detailed routing left violations; see $(BUILD)/core/openroad.log"; exit 1; }
+
+$(BUILD)/core/core.gds: $(BUILD)/core/core.odb flow/stream.py $(CELLS:%=$(BUILD)/gds/%.gds)
+	$(CORE_ENV) $(BIN)/python flow/stream.py $(BUILD)/core/core.def lef $(BUILD)/gds $@
+
 # LEF is built under build/lef; 'make views' copies it to the committed lef/,
 # and signoff's rebuilt check holds the two equal
 lef: $(BUILD)/lef/senslice_hv_site.lef $(CELLS:%=$(BUILD)/lef/%.lef)
@@ -69,7 +87,7 @@ test: $(VENV)/.installed
 functional: $(VENV)/.installed
 	$(BIN)/senslice functional --corner tt
 
-signoff: lef array
+signoff: lef array core
 	signoff run signoff/senslice.toml
 
 # the unit tests and functional cases first, then the whole sign-off, each with its wall time

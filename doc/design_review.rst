@@ -63,8 +63,8 @@ First review
        checked against the contact tracks.
      - signoff ``drc`` on the lone inverter and NAND2 and ``abutment`` on every
        pair and flip pass. ``tests/test_slice.py`` moves each rule-bound number
-       5 nm past its limit and checks every drawn finger. The routed block's
-       DRC is not built yet.
+       5 nm past its limit and checks every drawn finger. signoff ``routed``
+       runs the kit's deck on the core block.
    * - R4
      - Characterisation and CI did not fit the time budget.
      - critical
@@ -197,14 +197,16 @@ the kit's DRC, outside the project.
      - signoff ``drc`` and ``lvs`` on ``senslice_offset_array``; the fault
        ``ties_pulled_back`` (the old ties) fails that ``drc`` with Act.b;
        ``tests/test_slice.py`` (tie space just past Act.b, the old ties) and
-       ``tests/test_arrays.py``.
+       ``tests/test_arrays.py``; signoff ``routed``, where the ring's rows
+       share rails with cell edges two sites apart.
    * - R12
      - The row template relies on flipped rows for its rails.
      - major
      - With every row R0, each row's VDD rail lies on the next row's VSS
        rail, so merged Metal1 carries both nets.
      - The core block flips its rows.
-     - Not built yet (the routed block's ``lvs``).
+     - signoff ``routed``: the core block's rows alternate R0 and MX, and its
+       ``lvs`` matches.
 
 Review of the template change
 -----------------------------
@@ -237,7 +239,8 @@ faults shown with a failing case are kept.
        empty site is filled, and the offset array closes each block with
        fill.
      - signoff ``drc`` on ``senslice_offset_array``, whose blocks are closed;
-       the routed block's ``drc`` is not built yet.
+       signoff ``routed`` (``drc`` of the core block, whose rows all end at
+       the core's edges and are closed with fill).
    * - T2
      - The proposed array left out the offsets at which the cells do not
        overlap.
@@ -254,7 +257,9 @@ faults shown with a failing case are kept.
      - Two inverters R0 at x = 0 and x = 3.36: NWell 0.20 apart against
        0.62.
      - Fill closes every empty site, as the template page states.
-     - Not built yet (the routed block's ``drc`` with fill).
+     - signoff ``routed``: the core block has gaps of seven sites between its
+       columns, closed with ``senslice_fill_4``, ``_2`` and ``_1``, and its
+       ``drc`` is clean.
    * - T4
      - Blocks of the array must keep their NWells NW.b1 apart, measured from
        the drawn NWell, not from the cell boundaries.

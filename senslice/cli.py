@@ -6,6 +6,7 @@ import sys
 from pathlib import Path
 
 from senslice import slice as template
+from senslice.block import core
 from senslice.characterise import functional, ngspice, run as pool
 from senslice.kit import KitError, check_kit
 from senslice.layout import arrays, columns, fill, finish, generate, lcinput
@@ -65,6 +66,11 @@ def _times(args) -> None:
         except (ValueError, KeyError, TypeError):
             raise generate.LayoutError(f"{path}: not a time record") from None
         print(f"{cell:24s} {kinds[found[0]]:22s} {seconds:6.1f} s")
+
+
+def _core(args) -> None:
+    out = core.write(Path(args.out), cells=Path(args.cells), slices=args.slices, inverters=args.inverters)
+    print(f"core: {out}, columns of {args.slices} slices, a ring of one NAND2 and {args.inverters} inverters")
 
 
 def _functional(args) -> None:
@@ -135,6 +141,13 @@ def main(argv=None) -> int:
     command = commands.add_parser("times", help="lclayout's time for each cell of the last build")
     command.set_defaults(run=_times)
 
+    command = commands.add_parser("core", help="structural Verilog of the core block")
+    command.add_argument("--out", default="build/core/senslice_core.v")
+    command.add_argument("--cells", default="cells", help="folder of the cells' schematics")
+    command.add_argument("--slices", type=int, default=core.SLICES, help="flip-flops in each column")
+    command.add_argument("--inverters", type=int, default=core.RING_INVERTERS, help="inverters in the ring")
+    command.set_defaults(run=_core)
+
     command = commands.add_parser("functional", help="functional cases of the flip-flops in ngspice")
     command.add_argument("cells", nargs="*", help=f"default: {' '.join(functional.FLIP_FLOPS)}")
     command.add_argument("--corner", dest="corners", action="append", help="a corner of the limits (default tt)")
@@ -153,7 +166,7 @@ def main(argv=None) -> int:
         check_kit(args.kit)
         args.run(args)
     except (KitError, generate.LayoutError, arrays.ArrayError, finish.FinishError, lef.LefError, lcinput.NetlistError,
-            ngspice.SimulationError, functional.CheckError, ValueError) as error:
+            ngspice.SimulationError, functional.CheckError, core.BlockError, ValueError) as error:
         print(f"senslice: {error}", file=sys.stderr)
         return 1
     return 0

@@ -1,0 +1,115 @@
+Core block
+==========
+
+The core block ``senslice_core`` holds the two shift-register columns of the
+study and a ring oscillator, placed and routed by OpenROAD on the slice
+template. It is the block that signoff's ``routed`` check reads, so every row
+cell of the library is used in it as now drawn.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 15 12 73
+
+   * - Port
+     - Direction
+     - Function
+   * - CK
+     - input
+     - clock of both columns
+   * - D_CSFF, D_TGFF
+     - input
+     - data into the first slice of each column
+   * - Q_CSFF, Q_TGFF
+     - output
+     - Q of the last slice of each column
+   * - RO_EN
+     - input
+     - enables the ring oscillator when high
+   * - RO_OUT
+     - output
+     - the ring's last inverter, which also feeds the NAND2
+   * - VDD, VSS
+     - supply
+     - TopMetal1 straps
+
+Netlist
+-------
+
+``senslice core`` (``senslice/block/core.py``) writes the structural Verilog
+to ``build/core/senslice_core.v``. Each column is 16 flip-flops with Q wired
+to the next slice's D and CK shared, ``senslice_csff_1`` in one column and
+``senslice_tgff_1`` in the other. The ring is one ``senslice_nand2_1``, with
+RO_EN on A and RO_OUT on B, followed by 30 ``senslice_inv_1``, so the loop
+holds 31 inversions. The generator reads each cell's pins from its
+schematic and stops on an unknown cell, a column of no slices, or a ring
+with an odd number of inverters, which would not oscillate.
+
+Floorplan and placement
+-----------------------
+
+``flow/core.tcl`` reads the kit's technology LEF, the site LEF and the
+committed LEF of every cell, and builds a core of 120 sites by 16 rows
+(57.60 x 80.64 um) on site ``senslice_hv``, with a margin of 4.80 um across
+and 5.04 um up and down to the die. Rows alternate R0 and MX from the
+bottom, so that neighbouring rows share a rail of one net. The tracks are
+those of the template: Metal1, Metal3 and Metal5 on y = 0.42 k, Metal2 and
+Metal4 on x = 0.24 + 0.48 j.
+
+Every cell is placed by the script, and none by a placer.
+
+* The CSFF column stands at the core's left edge and the TGFF column seven
+  sites to its right, slice i in row i. A Q pin and the next slice's D pin
+  are one row apart.
+* The ring stands seven sites right of the TGFF column, in the lowest four
+  rows as a snake, the NAND2 first, so that each inverter's output is next
+  to the following inverter's input.
+* The gaps of seven sites between the columns make the filler use every
+  fill width. ``filler_placement`` closes every empty site with
+  ``senslice_fill_4``, ``_2`` and ``_1``.
+
+Power and routing
+-----------------
+
+The rows' Metal1 rails carry the supply, joined by via stacks to TopMetal1
+straps 1.64 um wide every 19.68 um, which are also the block's supply pins.
+The signal pins are placed on the die's edges, on Metal3 across and Metal2
+up and down. Signals route on Metal1 to Metal4 with the global router and
+TritonRoute, with a fixed seed and at most 64 iterations, and ``make``
+stops when the last iteration leaves a violation. ``flow/stream.py`` then
+reads the DEF with KLayout and the kit's layer map of the flow platform and
+writes ``build/core/core.gds``, with each cell's finished layout from
+``build/gds`` in place of its LEF view. It stops when a cell is left as an
+abstract.
+
+Figures
+-------
+
+The figures below are from ``make core`` and ``signoff run
+signoff/senslice.toml --only routed`` on this machine, on the commit that
+added the block.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - Die
+     - 67.20 x 90.72 um, 6,096 um\ :sup:`2`
+   * - Core
+     - 57.60 x 80.64 um, 4,645 um\ :sup:`2`
+   * - Cells, without fill
+     - 3,092 um\ :sup:`2`, 67 % of the core (OpenROAD's
+       ``report_design_area``)
+   * - Instances
+     - 63 cells and 196 fill cells (32 ``senslice_fill_1``, 23 ``_2``,
+       141 ``_4``)
+   * - Signal wire
+     - 839 um after detailed routing (Metal2 and Metal3 carry nearly all)
+   * - Wall time of ``make core``
+     - 3.0 s from the cells' LEF and GDS, OpenROAD with two threads
+   * - signoff ``routed``
+     - every row cell used as now drawn, the kit's DRC deck clean, LVS
+       matched on 864 devices, 6 s
