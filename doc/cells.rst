@@ -717,26 +717,32 @@ flip-flops at that time would not fit the 3 minutes that the layout stage is
 given.
 
 lclayout 0.0.18 was then run on the two flip-flops of this library, with
-the project's technology file and lclayout's default placer, one core each,
-from the same schematics (runs of 2026-12-19, through
-``senslice.layout.generate.raw_layout`` with a fresh placement).
+the project's technology file, one core each, from the same schematics
+(runs of 2026-12-19, through ``senslice.layout.generate.raw_layout`` with a
+fresh placement, and for the CSFF once more with ``--placer hierarchical``).
 
 .. list-table::
    :header-rows: 1
 
    * - Cell
+     - Placer
      - Wall time
      - Result
    * - ``senslice_tgff_1``
+     - default
      - 56 s
      - GDS written, minimum-area fixing unsatisfiable
    * - ``senslice_csff_1``
+     - default
      - 35 min 44 s
-     - routing failed after its iteration limit, no GDS
+     - routing failed, no GDS
+   * - ``senslice_csff_1``
+     - hierarchical
+     - 31 min 20 s
+     - routing failed at the limit of 1,000 iterations, no GDS
 
-With its default placer lclayout does not route the CSFF inside the
-template, and no run can be allowed that long in CI, so the CSFF is drawn by
-the project's generator. The TGFF is drawn by the same generator, so that
+lclayout does not route the CSFF inside the template with either placer,
+so the CSFF is drawn by the project's generator. The TGFF is drawn by the same generator, so that
 the two flip-flops of the study share one layout style, one set of tracks
 and one width, and differ in area, wiring capacitance, delay and power only
 through their circuits. The generator routes each flip-flop in under a
