@@ -729,17 +729,18 @@ fresh placement, and for the CSFF once more with ``--placer hierarchical``).
      - Wall time
      - Result
    * - ``senslice_tgff_1``
-     - default
-     - 56 s
-     - GDS written, minimum-area fixing unsatisfiable
+     - default (lclayout chose its Euler placer)
+     - 57 s
+     - GDS written, 13.44 um wide, minimum-area fixing unsatisfiable; the
+       finish step refused it because pin CK reaches one track crossing
    * - ``senslice_csff_1``
-     - default
-     - 35 min 44 s
-     - routing failed, no GDS
-   * - ``senslice_csff_1``
-     - hierarchical
-     - 31 min 20 s
+     - default (lclayout chose its hierarchical placer)
+     - 35 min 45 s
      - routing failed at the limit of 1,000 iterations, no GDS
+   * - ``senslice_csff_1``
+     - ``--placer hierarchical``
+     - 31 min 21 s
+     - the same placement, and the same failure
 
 lclayout does not route the CSFF inside the template with either placer,
 so the CSFF is drawn by the project's generator. The TGFF is drawn by the same generator, so that
