@@ -12,10 +12,10 @@ LOGIC := $(filter-out $(FILLS) $(COLUMNS),$(CELLS))
 ARRAY := senslice_offset_array
 
 
-.PHONY: all env layouts lef array core views test functional signoff check clean
+.PHONY: all env layouts lef array core extract characterise views test functional signoff check clean
 .DELETE_ON_ERROR:
 
-all: lef array core
+all: lef array core characterise
 
 env: $(VENV)/.installed
 
@@ -65,6 +65,29 @@ $(BUILD)/core/core.odb: $(BUILD)/core/senslice_core.v flow/core.tcl lef/senslice
 $(BUILD)/core/core.gds: $(BUILD)/core/core.odb flow/stream.py $(CELLS:%=$(BUILD)/gds/%.gds)
 	$(CORE_ENV) $(BIN)/python flow/stream.py $(BUILD)/core/core.def lef $(BUILD)/gds $@
 
+# Liberty at every corner from the netlists that signoff extracts, then the Verilog
+# models with specify blocks from the tt Liberty; 'make views' commits both
+CORNERS := tt ss ff
+FLOPS := senslice_tgff_1 senslice_csff_1
+LIBERTY_CELLS := senslice_inv_1 senslice_nand2_1 $(FLOPS)
+
+extract: $(LIBERTY_CELLS:%=$(BUILD)/extracted/%.spice)
+
+$(LIBERTY_CELLS:%=$(BUILD)/extracted/%.spice): $(BUILD)/extracted/%.spice: $(BUILD)/gds/%.gds cells/%.spice
+	signoff extract signoff/senslice.toml $*
+
+characterise: $(CORNERS:%=$(BUILD)/lib/senslice_%.lib) $(LIBERTY_CELLS:%=$(BUILD)/verilog/%.v)
+
+$(BUILD)/char/.done: $(LIBERTY_CELLS:%=$(BUILD)/extracted/%.spice) $(wildcard senslice/characterise/*.py)
+	$(BIN)/senslice --build $(BUILD) characterise $(CORNERS:%=--corner %)
+	touch $@
+
+$(CORNERS:%=$(BUILD)/lib/senslice_%.lib): $(BUILD)/lib/senslice_%.lib: $(BUILD)/char/.done $(LIBERTY_CELLS:%=$(BUILD)/lef/%.lef)
+	$(BIN)/senslice --build $(BUILD) liberty --corner $* --out $(BUILD)/lib --lef $(BUILD)/lef
+
+$(LIBERTY_CELLS:%=$(BUILD)/verilog/%.v): $(BUILD)/lib/senslice_tt.lib senslice/views/verilog.py
+	$(BIN)/senslice verilog --lib $(BUILD)/lib/senslice_tt.lib --out $(BUILD)/verilog
+
 # LEF is built under build/lef; 'make views' copies it to the committed lef/,
 # and signoff's rebuilt check holds the two equal
 lef: $(BUILD)/lef/senslice_hv_site.lef $(CELLS:%=$(BUILD)/lef/%.lef)
@@ -76,9 +99,12 @@ $(BUILD)/lef/senslice_hv_site.lef: senslice/slice.py senslice/views/lef.py $(VEN
 $(BUILD)/lef/%.lef: $(BUILD)/gds/%.gds senslice/views/lef.py
 	$(BIN)/senslice --build $(BUILD) lef --out $(BUILD)/lef $*
 
-views: lef array
+views: lef array characterise
 	cp $(BUILD)/lef/*.lef lef/
 	cp $(BUILD)/arrays/$(ARRAY).spice cells/arrays/
+	mkdir -p lib
+	cp $(BUILD)/lib/*.lib lib/
+	cp $(BUILD)/verilog/*.v cells/
 
 test: $(VENV)/.installed
 	$(BIN)/python -m pytest -q
@@ -87,7 +113,7 @@ test: $(VENV)/.installed
 functional: $(VENV)/.installed
 	$(BIN)/senslice functional --corner tt
 
-signoff: lef array core
+signoff: lef array core characterise
 	signoff run signoff/senslice.toml
 
 # the unit tests and functional cases first, then the whole sign-off, each with its wall time

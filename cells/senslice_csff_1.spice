@@ -21,6 +21,8 @@ XMN6 N1 M F VSS sg13_hv_nmos w=1.2u l=0.45u ng=1
 XMN7 CS S N1 VSS sg13_hv_nmos w=1.2u l=0.45u ng=1
 XMN8 N2 MN F VSS sg13_hv_nmos w=1.2u l=0.45u ng=1
 XMN9 CS Q N2 VSS sg13_hv_nmos w=1.2u l=0.45u ng=1
+* keeper: holds CS high after an edge that changed nothing, however long CK stays high
+XMPKC CS CSB VDD VDD sg13_hv_pmos w=0.41u l=0.45u ng=1
 * slave: open while CS is low
 XMNCS CSB CS VSS VSS sg13_hv_nmos w=0.6u l=0.45u ng=1
 XMPCS CSB CS VDD VDD sg13_hv_pmos w=1.0u l=0.45u ng=1

@@ -51,8 +51,8 @@ Floorplan and placement
 -----------------------
 
 ``flow/core.tcl`` reads the kit's technology LEF, the site LEF and the
-committed LEF of every cell, and builds a core of 120 sites by 16 rows
-(57.60 x 80.64 um) on site ``senslice_hv``, with a margin of 4.80 um across
+committed LEF of every cell, and builds a core of 124 sites by 16 rows
+(59.52 x 80.64 um) on site ``senslice_hv``, with a margin of 4.80 um across
 and 5.04 um up and down to the die. Rows alternate R0 and MX from the
 bottom, so that neighbouring rows share a rail of one net. The tracks are
 those of the template: Metal1, Metal3 and Metal5 on y = 0.42 k, Metal2 and
@@ -97,19 +97,19 @@ added the block.
    * - Figure
      - Value
    * - Die
-     - 67.20 x 90.72 um, 6,096 um\ :sup:`2`
+     - 69.12 x 90.72 um, 6,271 um\ :sup:`2`
    * - Core
-     - 57.60 x 80.64 um, 4,645 um\ :sup:`2`
+     - 59.52 x 80.64 um, 4,800 um\ :sup:`2`
    * - Cells, without fill
-     - 3,092 um\ :sup:`2`, 67 % of the core (OpenROAD's
+     - 3,247 um\ :sup:`2`, 68 % of the core (OpenROAD's
        ``report_design_area``)
    * - Instances
      - 63 cells and 196 fill cells (32 ``senslice_fill_1``, 23 ``_2``,
        141 ``_4``)
    * - Signal wire
-     - 839 um after detailed routing (Metal2 and Metal3 carry nearly all)
+     - 835 um after detailed routing (Metal2 and Metal3 carry nearly all)
    * - Wall time of ``make core``
      - 3.0 s from the cells' LEF and GDS, OpenROAD with two threads
    * - signoff ``routed``
      - every row cell used as now drawn, the kit's DRC deck clean, LVS
-       matched on 864 devices, 6 s
+       matched on 880 devices, 16 s in a full run

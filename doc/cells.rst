@@ -33,14 +33,14 @@ given on the page Slice template, where the fill cells are also described.
      - Q takes D at the rising edge of CK
      - D, CK, Q, VDD, VSS
      - 24
-     - 17.28
-     - 87.09
+     - 18.24
+     - 91.93
    * - ``senslice_csff_1``
      - Q takes D at the rising edge of CK
      - D, CK, Q, VDD, VSS
-     - 26
-     - 17.28
-     - 87.09
+     - 27
+     - 18.24
+     - 91.93
 
 The widths are those of the cells' LEF views, and the areas are the widths
 times 5.04 um.
@@ -224,7 +224,7 @@ the netlist is reconstructed from the description. The paper numbers
 the sensing transistors Tr4 to Tr9 individually and names the other
 transistors only in groups, so the column Paper gives the single number
 where there is one and otherwise the group that the paper names. The cell has
-11 PMOS and 15 NMOS, against the paper's 11 and 13.
+12 PMOS and 15 NMOS, against the paper's 11 and 13.
 
 .. list-table::
    :header-rows: 1
@@ -349,6 +349,13 @@ where there is one and otherwise the group that the paper names. The cell has
      - 1
      - high-to-low path, CS to N2, gate Q
      - Tr9
+   * - MPKC
+     - PMOS
+     - 0.41
+     - 0.45
+     - 1
+     - keeper of CS, gate CSB
+     - added
    * - MNCS
      - NMOS
      - 0.6
@@ -474,21 +481,31 @@ built yet.
 CS during a long high phase
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-While CK is high nothing drives CS. After a capturing edge it is left low,
-and after a no-change edge it is left high, and leakage can move it in
-either direction during a long high phase. This does no harm. The master is
-frozen, and in both cases the slave already holds the value that the master
-presents, with S equal to MN.
+While CK is high, MP4 is off and CS is held only by the keeper MPKC. After an
+edge that changed nothing, CS is high and CSB low, so MPKC holds CS at VDD
+however long CK stays high. The keeper is 0.41 um wide, so the three 1.2 um
+NMOS of a sensing path pull CS down against it when the stored value has to
+change, and it turns off as CSB rises.
 
-* If CS rises after a capture, the slave transmission gate closes and the
-  slave keeper turns on, and both drive S to the level it already has.
-* If CS falls after a no-change edge, the slave transmission gate opens onto
-  MN, which equals S, so S does not move.
+Without MPKC, leakage moves a high CS toward a level between the rails over a
+long high phase, and the CS inverter then conducts from VDD to VSS. signoff's
+``arcs`` check, which solves the DC operating point of each leakage state,
+found this in the 26-transistor version of the cell: about 6 uA at tt in the
+states with CK high and D unlike Q, against the few pW of a transient
+(``signoff run signoff/senslice.toml --only arcs`` on 2026-12-19). MPKC was
+added for this reason.
 
-At any level in between, the transmission gate and the keeper drive S to the
-same level and do not fight. The bench ``retention``, not written yet, is to
-hold each stored level through a long high and low phase of CK while D
-toggles, and print the lowest voltage that CS reaches in the high phase.
+After a capturing edge, CS is left low and nothing holds it until CK falls,
+because the path that discharged it turns off once Q has changed. Leakage
+then lifts it slowly toward the level at which the leakage of MP4 and MPKC
+equals that of the paths, which lies between the rails. Q does not move,
+because the slave already holds the master's value, but the CS inverter draws
+a static current once CS reaches that level. A DC operating point of the cell
+with CK high, D and Q at 1 and CS left at its equilibrium gives 1.9 uA at tt
+(an ngspice ``op`` on the extracted netlist of the 26-transistor version, run
+by hand). The clock of a CSFF should therefore be stopped low, where MP4
+holds CS at VDD. The bench ``retention``, not written yet, is to print the
+lowest voltage that CS reaches in a long high phase.
 
 Deviations from the paper
 ~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -513,8 +530,8 @@ Deviations from the paper
        slave keeper.
    * - D feeds the master transmission gate directly, with no input
        inverter, so M is D and MN is its complement.
-     - An input inverter would add a PMOS, and the PMOS count stays at the
-       paper's 11.
+     - An input inverter would add two devices, and the cell keeps the NMOS
+       and PMOS counts close to the paper's.
    * - Both latches are held by clocked inverters (MNMK1, MNMK2, MPMK1 and
        MPMK2 in the master, MNSK1, MNSK2, MPSK1 and MPSK2 in the slave).
        The paper holds the slave with Tr9, Tr22 to Tr24 and
@@ -525,9 +542,14 @@ Deviations from the paper
        off while its latch is written, so the latch is written without
        contention, and it uses only the phases the cell already has. MN7 and
        MN9 serve only the sensing paths.
+   * - A keeper MPKC holds CS high while CK is high.
+     - The paper's CS is dynamic while CK is high. Without a keeper a high CS
+       decays between the rails over a long high phase and the CS inverter
+       draws a static current (see CS during a long high phase). The keeper
+       adds the twelfth PMOS.
    * - Q is taken from the slave inverter (MNSI, MPSI), with no output
        buffer.
-     - An output buffer would add a PMOS beyond the paper's 11. The slave
+     - An output buffer would add another PMOS. The slave
        inverter drives the pin, the slave keeper and MN9, and its PMOS is
        1.3 um wide like the output PMOS of ``senslice_inv_1``.
    * - In each sensing path the device gated by the stored state (MN7 by S,
@@ -554,6 +576,8 @@ therefore carries less than half the current of an NMOS of the same width.
 * The CSFF's sensing devices MN5 to MN9 use the full 1.2 um of the NMOS
   band, because CS discharges through three devices in series and its fall
   opens the slave. The precharge MP4 is 1.0 um wide.
+* The CSFF's keeper MPKC has the smallest width that the generator draws,
+  0.41 um, so that a sensing path overcomes it when CS has to fall.
 * The output PMOS of each flip-flop (MP12 in the TGFF, MPSI in the CSFF) is
   1.3 um wide, as in ``senslice_inv_1``, and its NMOS 0.6 um.
 * The NAND2's two series NMOS also use the full 1.2 um band, and its PMOS
@@ -646,13 +670,15 @@ device with more than one finger, a length other than 0.45 um, or a width
 below 0.41 um or beyond its band. It also stops when two neighbours share no
 diffusion net.
 
-Both flip-flops are 17 columns wide, 17.28 um, so that their columns
+Both flip-flops are 18 columns wide, 18.24 um, so that their columns
 pitch-match. The TGFF needs 13 columns, 12 gate columns and one break in the
-diffusion, and carries four more empty columns. The CSFF fills its 17
-columns with 15 gate columns and two breaks. Its sensing devices stand in
-one NMOS strip in the order MN8, MN9, MN7, MN6, MN5, so that MN9 and MN7
-share their CS diffusion, and the foot MN5 shares a column and the gate CK
-with the precharge MP4.
+diffusion, and carries five more empty columns. The CSFF holds 15 NMOS
+columns, two breaks, and a PMOS-only column for the keeper MPKC beside the
+output inverter, where CS and CSB are close. With MPKC above the sensing
+strip instead, in 17 columns, the router did not separate the nets in 400
+rounds. The sensing devices stand in one NMOS strip in the order MN8, MN9,
+MN7, MN6, MN5, so that MN9 and MN7 share their CS diffusion, and the foot MN5
+shares a column and the gate CK with the precharge MP4.
 
 Tracks and routing
 ~~~~~~~~~~~~~~~~~~
@@ -752,7 +778,7 @@ second, in two or three rounds.
 Area against the kit
 --------------------
 
-Each flip-flop covers 87.09 um\ :sup:`2`, 1.78 times the 48.99 um\ :sup:`2`
+Each flip-flop covers 91.93 um\ :sup:`2`, 1.88 times the 48.99 um\ :sup:`2`
 of the kit's ``sg13g2_dfrbpq_1`` on its 3.78 um row, although that cell is
 a 1.2 V thin-oxide flip-flop that also has a reset. The difference comes
 from the thick-oxide devices with L = 0.45 um and from the 5.04 um slice

@@ -35,7 +35,10 @@ First review
        which D toggles every 0.25 ns through the high phase after an edge at
        which D equals Q, and ``chain``, 8 slices at 500 MHz with runs of one,
        two and three equal bits. signoff ``logic`` passes on both flip-flops.
-       The hold characterisation and the bench ``chain`` are not built yet.
+       The characterisation searches the hold after a non-capturing edge and
+       Liberty takes the larger hold (``senslice/characterise``,
+       ``tests/test_characterise.py``). The bench ``chain`` is not written
+       yet.
    * - R2
      - lclayout reads every sg13_hv device as a PMOS and ignores ``ng``.
      - critical
@@ -73,8 +76,10 @@ First review
      - One ngspice session a search, ``.ic`` starts, 3 ns windows, a 10 ps
        maximum step with breakpoints, searches seeded from the neighbouring
        point. CI prints the wall time of each stage.
-     - ``.ci/run`` prints each stage's time. The characteriser is not built
-       yet.
+     - ``.ci/run`` prints each stage's time, and the characterisation's
+       time is in the characterisation page. Each job is one session of
+       ngspice's shared library that steps its parameters with
+       ``alterparam`` and ``reset``.
    * - R5
      - The setup and hold search can return an undefined or wrong value.
      - major
@@ -82,7 +87,10 @@ First review
        fail, and a NaN taken as a pass gives a setup of -5 ns.
      - Three outcomes a probe (pass, fail, error), a final-level check, and
        both bracket ends shown before bisecting.
-     - Not built yet (the characteriser and its tests).
+     - ``tests/test_characterise.py``: a Q that never crosses, one that
+       crosses and falls back, and garbled waveforms give fail, fail and an
+       error; a bracket whose safe end fails gives an error; a synthetic
+       curve's 110 % point is found within 1 ps.
    * - R6
      - The two planted faults could count as no catch.
      - major
@@ -94,8 +102,9 @@ First review
      - signoff ``faults``: ``csff_cs_contact_removed`` is built with ``make
        layouts`` only and deletes the one contact on the drain of Tr4, which
        the generator labels CS (``tests/test_columns.py``), and it turns
-       ``lvs:senslice_csff_1`` from pass to fail. ``csff_d_ck_swapped`` is not
-       built yet.
+       ``lvs:senslice_csff_1`` from pass to fail. ``csff_d_ck_swapped`` is
+       built with ``make layouts`` only and turns ``logic`` from pass to
+       fail.
    * - R7
      - The Monte Carlo row could not fail.
      - major
@@ -207,6 +216,35 @@ the kit's DRC, outside the project.
      - The core block flips its rows.
      - signoff ``routed``: the core block's rows alternate R0 and MX, and its
        ``lvs`` matches.
+
+Findings during characterisation
+--------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 20 8 25 25 17
+
+   * - #
+     - Finding
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - C1
+     - CS of the CSFF is held by nothing while CK is high, so it decays
+       between the rails over a long high phase and the CS inverter draws a
+       static current.
+     - major
+     - signoff ``arcs``, which solves the DC operating point of each leakage
+       state, gave about 6 uA at tt for the states with CK high and D unlike
+       Q, against a few pW from a 20 ns transient.
+     - A keeper MPKC, gated by CSB, holds a high CS. A low CS after a capture
+       is still held by nothing until CK falls, so the clock of a CSFF
+       should stop low (the cells page, section CS during a long high
+       phase).
+     - signoff ``arcs`` (leakage in every state it keeps, at every corner);
+       ``tests/test_characterise.py`` (leakage against an operating point).
+       The bench ``retention`` is not written yet.
 
 Review of the template change
 -----------------------------

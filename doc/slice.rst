@@ -214,10 +214,10 @@ hold no device and are left out of it.
 With every row cell in every pair, the array of the seven cells held 2,724
 offsets and 27,858 devices, and netgen had not finished matching it after
 10 minutes of one core (a signoff run on this machine, stopped by hand).
-One cell of each width brings it to 1,300 offsets in 652 blocks, 6,200
+One cell of each width brings it to 1,300 offsets in 652 blocks, 6,296
 instances and 10,184 devices, and signoff's ``lvs`` of all cells then took
-114 s (``signoff run signoff/senslice.toml --only lvs``, on the commit that
-added the flip-flops).
+103 s (``signoff run signoff/senslice.toml`` on 2026-12-19, with the
+flip-flops 18.24 um wide).
 
 Rule margins
 ------------

@@ -3,7 +3,6 @@
 set site_width 0.48
 set row_height 5.04
 set slices 16
-set ff_width 17.28
 set gap_sites 7
 set margin_x 4.80
 set margin_y 5.04
@@ -19,12 +18,17 @@ foreach lef [lsort [glob lef/senslice_*.lef]] {
 read_verilog $::env(SENSLICE_NETLIST)
 link_design senslice_core
 
+proc master_width {name} {
+  return [ord::dbu_to_microns [[[ord::get_db] findMaster $name] getWidth]]
+}
+
 # floorplan: two columns of stacked slices, then the ring, with a gap of
 # seven sites between them so that every fill width is used
+set ff_width [expr {max([master_width senslice_csff_1], [master_width senslice_tgff_1])}]
 set gap [expr {$gap_sites * $site_width}]
 set tgff_x [expr {$ff_width + $gap}]
 set ring_x [expr {2 * ($ff_width + $gap)}]
-set ring_width [expr {2.88 + 7 * 1.92}]
+set ring_width [expr {[master_width senslice_nand2_1] + 7 * [master_width senslice_inv_1]}]
 set core_w [expr {$ring_x + $ring_width}]
 set core_h [expr {$slices * $row_height}]
 initialize_floorplan -site senslice_hv \

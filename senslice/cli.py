@@ -2,15 +2,17 @@
 
 import argparse
 import json
+import multiprocessing
 import sys
+from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
 from senslice import slice as template
 from senslice.block import core
-from senslice.characterise import functional, ngspice, run as pool
+from senslice.characterise import functional, jobs, liberty, ngspice, plot, run as pool
 from senslice.kit import KitError, check_kit
 from senslice.layout import arrays, columns, fill, finish, generate, lcinput
-from senslice.views import lef
+from senslice.views import lef, verilog
 
 
 def _layout(args) -> None:
@@ -66,6 +68,49 @@ def _times(args) -> None:
         except (ValueError, KeyError, TypeError):
             raise generate.LayoutError(f"{path}: not a time record") from None
         print(f"{cell:24s} {kinds[found[0]]:22s} {seconds:6.1f} s")
+
+
+LOGIC_CELLS = ["senslice_inv_1", "senslice_nand2_1", "senslice_tgff_1", "senslice_csff_1"]
+
+
+def _characterise(args) -> None:
+    cells = args.cells or LOGIC_CELLS
+    result = jobs.characterise(cells, args.corners, Path(args.netlists), Path(args.build), Path(args.limits))
+    print(f"characterise: {result['jobs']} jobs of {len(cells)} cells at {', '.join(args.corners)} in "
+          f"{result['seconds']:.0f} s of wall time ({result['job_seconds']:.0f} s in the jobs)")
+
+
+def _liberty(args) -> None:
+    cells = args.cells or LOGIC_CELLS
+    for corner in args.corners:
+        out = Path(args.out) / f"senslice_{corner}.lib"
+        liberty.write(corner, cells, Path(args.lef), Path(args.build), out)
+        print(f"liberty: {out}")
+
+
+def _sweep(cell, corner, netlist, folder, kind):
+    return plot.sweep(cell, corner, netlist, folder, kind)
+
+
+def _plots(args) -> None:
+    corner = ngspice.corners(Path(args.limits))["tt"]
+    cells = ["senslice_tgff_1", "senslice_csff_1"]
+    runs = [(cell, kind) for cell in cells for kind in ("setup", "hold")]
+    with ProcessPoolExecutor(max_workers=min(pool.workers(), len(runs)), max_tasks_per_child=1,
+                             mp_context=multiprocessing.get_context("spawn")) as executor:
+        futures = {run: executor.submit(_sweep, run[0], corner, Path(args.netlists) / f"{run[0]}.spice",
+                                        Path(args.build) / "plots" / f"{run[0]}_{run[1]}", run[1]) for run in runs}
+        found = {run: future.result() for run, future in futures.items()}
+    for cell in cells:
+        out = plot.write(cell, found[(cell, "setup")], found[(cell, "hold")], Path(args.out) / f"{cell}_tcq.svg")
+        print(f"plot: {out}")
+
+
+def _verilog(args) -> None:
+    cells = args.cells or LOGIC_CELLS
+    Path(args.out).mkdir(parents=True, exist_ok=True)
+    for out in verilog.write(cells, Path(args.lib), Path(args.out)):
+        print(f"verilog: {out}")
 
 
 def _core(args) -> None:
@@ -141,6 +186,32 @@ def main(argv=None) -> int:
     command = commands.add_parser("times", help="lclayout's time for each cell of the last build")
     command.set_defaults(run=_times)
 
+    command = commands.add_parser("characterise", help="ngspice runs on the extracted netlists for Liberty")
+    command.add_argument("cells", nargs="*", help=f"default: {' '.join(LOGIC_CELLS)}")
+    command.add_argument("--corner", dest="corners", action="append", help="a corner of the limits (default tt)")
+    command.add_argument("--netlists", default="build/extracted", help="folder of the extracted CELL.spice")
+    command.add_argument("--limits", default=str(ngspice.LIMITS), help="the locked limits, for the corners")
+    command.set_defaults(run=_characterise, corners=None)
+
+    command = commands.add_parser("liberty", help="Liberty files from the characterisation results")
+    command.add_argument("cells", nargs="*", help=f"default: {' '.join(LOGIC_CELLS)}")
+    command.add_argument("--corner", dest="corners", action="append", help="a corner (default tt)")
+    command.add_argument("--out", default="lib", help="folder for senslice_CORNER.lib")
+    command.add_argument("--lef", default="lef", help="folder of the cells' LEF, for their areas")
+    command.set_defaults(run=_liberty, corners=None)
+
+    command = commands.add_parser("plots", help="clock-to-Q against the data edge for both flip-flops at tt")
+    command.add_argument("--netlists", default="build/extracted")
+    command.add_argument("--limits", default=str(ngspice.LIMITS))
+    command.add_argument("--out", default="doc/figures")
+    command.set_defaults(run=_plots)
+
+    command = commands.add_parser("verilog", help="Verilog models with specify blocks from a Liberty file")
+    command.add_argument("cells", nargs="*", help=f"default: {' '.join(LOGIC_CELLS)}")
+    command.add_argument("--lib", default="lib/senslice_tt.lib")
+    command.add_argument("--out", default="cells")
+    command.set_defaults(run=_verilog)
+
     command = commands.add_parser("core", help="structural Verilog of the core block")
     command.add_argument("--out", default="build/core/senslice_core.v")
     command.add_argument("--cells", default="cells", help="folder of the cells' schematics")
@@ -166,7 +237,8 @@ def main(argv=None) -> int:
         check_kit(args.kit)
         args.run(args)
     except (KitError, generate.LayoutError, arrays.ArrayError, finish.FinishError, lef.LefError, lcinput.NetlistError,
-            ngspice.SimulationError, functional.CheckError, core.BlockError, ValueError) as error:
+            ngspice.SimulationError, functional.CheckError, core.BlockError, liberty.LibertyError,
+            verilog.VerilogError, ValueError) as error:
         print(f"senslice: {error}", file=sys.stderr)
         return 1
     return 0

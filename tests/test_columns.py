@@ -128,7 +128,7 @@ def test_flip_flops_route_with_every_net_apart(cell, tmp_path):
 def test_flip_flop_pins_and_width(cell, tmp_path):
     columns.raw_layout(cell, ROOT / f"cells/{cell}.spice", ROOT / f"cells/placement/{cell}.json", tmp_path)
     result = finish.finish(tmp_path / f"raw/{cell}.gds", tmp_path / f"gds/{cell}.gds", cell)
-    assert result["width_nm"] == 17 * template.GATE_PITCH + template.GATE_PITCH
+    assert result["width_nm"] == 18 * template.GATE_PITCH + template.GATE_PITCH
     layout = db.Layout()
     layout.read(str(tmp_path / f"gds/{cell}.gds"))
     top = layout.cell(cell)

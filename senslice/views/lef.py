@@ -40,15 +40,20 @@ def _rect_lines(region: db.Region, indent: str) -> list:
 
 
 def port_directions(schematic: Path, cell: str) -> dict:
-    """INPUT for ports that reach only gates, OUTPUT for the others."""
+    """OUTPUT for ports that a device joins to a supply through its channel, INPUT for
+    the others, which reach only gates or pass gates (the CSFF's D)."""
     ports, devices = read_subckt(schematic, cell, allow_empty=True)
-    channel = {net for d in devices for net in (d.drain, d.source)}
+    driven = set()
+    for d in devices:
+        for one, other in ((d.drain, d.source), (d.source, d.drain)):
+            if other in POWER:
+                driven.add(one)
     directions = {}
     for port in ports:
         if port in POWER:
             directions[port] = "INOUT"
         else:
-            directions[port] = "OUTPUT" if port in channel else "INPUT"
+            directions[port] = "OUTPUT" if port in driven else "INPUT"
     return directions
 
 

@@ -1,0 +1,254 @@
+Characterisation
+================
+
+The Liberty views ``lib/senslice_tt.lib``, ``lib/senslice_ss.lib`` and
+``lib/senslice_ff.lib`` are written from the project's own ngspice runs on
+the netlists that ``signoff extract`` writes (``build/extracted``), which
+carry the wiring capacitance of the finished layouts, as signoff's own
+checks simulate them. The corners are those of the locked limits: tt at
+3.3 V and 25 C, ss at 3.0 V and 125 C, ff at 3.6 V and -40 C, with the
+kit's ``cornerMOShv.lib`` at the corner's section.
+
+Flow
+----
+
+``make characterise`` runs three steps.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Command
+     - Result
+   * - ``signoff extract signoff/senslice.toml CELL``
+     - ``build/extracted/CELL.spice`` for the inverter, the NAND2 and both
+       flip-flops
+   * - ``senslice characterise --corner tt --corner ss --corner ff``
+     - ``build/char/CORNER/CELL.json``, the results of every job
+   * - ``senslice liberty --corner CORNER`` and ``senslice verilog``
+     - ``build/lib/senslice_CORNER.lib``, and the Verilog models with
+       specify delays, setup, hold and pulse widths from the tt Liberty
+
+``make views`` copies the Liberty files to ``lib/`` and the Verilog models to
+``cells/``, and signoff's ``rebuilt`` check holds the committed ones equal to
+the built ones.
+
+A job is one ngspice session on one cell at one corner, through ngspice's
+shared library (``senslice/characterise/session.py``). It loads the models
+and the circuit once and steps its parameters with ``alterparam`` and
+``reset``. A pool of workers (``concurrent.futures``, the core count or
+``SENSLICE_JOBS``) runs the jobs, each in a process and a folder of its own
+under ``build/char``, because a second circuit in one process of the shared
+library loses the kit's PSP models. Every session sets ``num_threads=1``,
+and every transient has a maximum step of 10 ps.
+
+Tables
+------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Table
+     - Index
+     - Points
+   * - Delay and transition
+     - input transition 0.05, 0.1, 0.2, 0.5, 1.0 ns x load 2, 5, 10, 20,
+       50 fF
+     - 5 x 5
+   * - Internal energy
+     - as the delay
+     - 5 x 5
+   * - Setup and hold
+     - data transition x clock transition, 0.05, 0.2, 1.0 ns, load 5 fF
+     - 3 x 3
+   * - Leakage
+     - every state of the inputs, and of Q in a flip-flop
+     -
+   * - Pin capacitance
+     - charge over swing at 0.1 ns and 10 fF
+     -
+   * - Minimum pulse width on CK
+     - high and low, at a clock transition of 0.1 ns
+     -
+
+Delays are taken at 50 % of VDD and transitions from 20 % to 80 %, which the
+Liberty files state as their thresholds. Inputs are straight ramps from rail
+to rail, as long as the transition divided by 0.6. The internal energy of an
+edge is what VDD supplies in the edge's window less its static share, and
+less C V\ :sup:`2` of the load when the output rises. A flip-flop's CK
+energy is taken with D equal to Q, so that Q does not move, and its D energy
+with CK low. Leakage is the mean supply power over 5 ns after 15 ns of a
+transient that starts with every internal node set to the state, one
+instance and one supply source a state in one session.
+
+Setup and hold
+--------------
+
+Setup and hold follow the method of "Analysis and Optimization of timing
+paths in MTCMOS based Change-Sensing Flip Flop for SoC Design" (section 4,
+Fig. 8 to 10), recomputed for these cells. Tc-q is the clock-to-Q delay of a
+capture with the data settled 5 ns before the clock edge and held past the
+window. The setup time is the data-to-clock offset at which clock-to-Q
+reaches 110 % of Tc-q, and the hold time is the offset after the edge at
+which a data edge back to the old level first leaves the capture within
+110 % of Tc-q.
+
+The hold is searched twice. After a capturing edge, D goes back to the old
+level. After a non-capturing edge, at which D equals Q, D changes and Q must
+not move by 10 % of VDD. Liberty takes the larger of the two at each point
+(design review, finding R1).
+
+Each probe is one transient that starts from ``.ic`` on the stored state,
+with the clock edge 2.5 ns in and a window of 2.5 Tc-q after it, and at
+least 1.5 ns. It has three outcomes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 15 85
+
+   * - Outcome
+     - When
+   * - pass
+     - Q crosses 50 % within 110 % of Tc-q of the clock's 50 % crossing,
+       never crosses back, and ends within 10 % of VDD of its new rail
+   * - fail
+     - Q does not cross, crosses late, crosses back or ends at the wrong
+       level, or, in the non-capturing case, moves by 10 % of VDD
+   * - error
+     - any ngspice error, empty or unequal waveforms, a window that the run
+       does not reach; the job stops with no number
+
+A search first shows that the safe end of a 64 ps bracket passes and its
+tight end fails, shifting the bracket by its width at most eight times, and
+then bisects to 1 ps in at most 8 steps. Each grid point starts from its
+neighbour's answer, the first from 200 ps for a setup and 0 ps for a hold.
+The minimum pulse widths are searched the same way, with a capture within
+110 % of Tc-q as the pass.
+
+The plots below show clock-to-Q of a rising capture against the time of the
+data edge from the 50 % crossing of CK, with data and clock transitions of
+0.2 ns at tt: the setup curve at negative times (D rises before CK) and the
+hold curve of the capturing case at positive times (D falls back after CK).
+The dashed line is 110 % of Tc-q. They were made by ``senslice plots`` on
+2026-12-19, on the netlists of the commit that adds this page.
+
+.. figure:: figures/senslice_tgff_1_tcq.svg
+
+   ``senslice_tgff_1``: Tc-q 451 ps, setup 72 ps, capturing hold 26 ps.
+
+.. figure:: figures/senslice_csff_1_tcq.svg
+
+   ``senslice_csff_1``: Tc-q 532 ps, setup 190 ps, capturing hold -24 ps.
+
+Results
+-------
+
+The figures below are from ``make characterise`` on 2026-12-19, at the
+middle of each table: clock-to-Q at 0.2 ns and 10 fF, setup and hold at
+0.2 ns data and clock transitions, the larger of the two data edges. CK
+energy is one rise and one fall of CK with Q held.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Cell
+     - CK to Q rise / fall (ps)
+     - Setup (ps)
+     - Hold, capturing / not (ps)
+     - Pulse high / low (ps)
+     - CK (fF)
+     - CK energy (fJ)
+   * - tt
+     - TGFF
+     - 484 / 568
+     - 72
+     - 26 / -34
+     - 227 / 272
+     - 3.73
+     - 301
+   * - tt
+     - CSFF
+     - 568 / 561
+     - 190
+     - -24 / -94
+     - 267 / 191
+     - 14.48
+     - 70
+   * - ss
+     - TGFF
+     - 714 / 850
+     - 119
+     - 35 / -46
+     - 329 / 409
+     - 3.56
+     - 244
+   * - ss
+     - CSFF
+     - 888 / 882
+     - 236
+     - -23 / -110
+     - 430 / 266
+     - 14.08
+     - 58
+   * - ff
+     - TGFF
+     - 358 / 417
+     - 48
+     - 17 / -32
+     - 175 / 206
+     - 3.89
+     - 369
+   * - ff
+     - CSFF
+     - 401 / 398
+     - 164
+     - -22 / -76
+     - 184 / 152
+     - 15.00
+     - 110
+
+The CSFF's CK pin is four times the TGFF's, because CK drives its precharge
+MP4, the foot MN5, the clock inverter and the master's transmission gate and
+keeper directly, where the TGFF's CK drives one inverter. Its internal CK
+energy is a quarter of the TGFF's, because no node of its slave switches
+when Q holds. signoff's ``liberty``, ``arcs``, ``logic`` and ``rebuilt``
+checks pass on all four cells at the three corners.
+
+Checks of the figures
+---------------------
+
+signoff's ``arcs`` simulates each delay and transition table at one point,
+the pin capacitance, three leakage states, the energy of each pin, and the
+capture at each setup and hold. These figures are checked once more by
+``tests/test_characterise.py``, on the netlists of the build.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Figure
+     - Second run or calculation
+   * - Setup by bisection
+     - A sweep of the TGFF's data edge in 2 ps steps at tt, 0.05 ns
+       transitions, where clock-to-Q crosses 110 % of Tc-q: within 3 ps of
+       the bisection.
+   * - Tc-q
+     - The CSFF's clock-to-Q at 0.2 ns and 10 fF with a 1 ps maximum step,
+       rise and fall: within 1 % of the table.
+   * - Energy
+     - One cycle of the inverter at 50 fF and 0.05 ns: the table's rise and
+       fall energies plus C V\ :sup:`2` of the load lie within 15 % above
+       C V\ :sup:`2`.
+   * - Leakage
+     - The CSFF with CK high, D low and Q high: the transient within 25 % of
+       a DC operating point with every node set to the state.
+
+Time
+----
+
+With eight workers on this machine the 81 jobs of the four cells at three
+corners took 2 min 20 s of wall time and 17 min of processor time
+(``make characterise``, 2026-12-19). The time on two cores is printed by
+``.ci/run`` as the stage "extraction and characterisation".

@@ -1,0 +1,390 @@
+"""The characterisation jobs. Each is one ngspice session on one cell's netlist at
+one corner, which steps its parameters with alterparam and reset, and returns
+plain numbers in seconds, farads, joules and watts."""
+
+from itertools import product
+from pathlib import Path
+
+import numpy as np
+
+from senslice.characterise import cells as described
+from senslice.characterise import search
+from senslice.characterise.ngspice import SimulationError
+from senslice.characterise.session import Session, crossing, header, integral
+
+MAX_STEP_PS = 10
+RAMP = 1 / (described.SLEW_HIGH - described.SLEW_LOW)
+SETUP_GUESS_S = 0.2e-9
+HOLD_GUESS_S = 0.0
+PULSE_GUESS_S = 0.4e-9
+# The probes' clock edge, and that of the Tc-q run, which has D settled 5 ns before it
+EDGE_S = 2.5e-9
+SETTLED_EDGE_S = 6e-9
+WINDOW_S = 3e-9
+SETTLED_S = 5e-9
+# after the Tc-q run, a probe runs this many Tc-q past the edge, and at least WINDOW_MIN_S
+WINDOW_TCQ = 2.5
+WINDOW_MIN_S = 1.5e-9
+
+
+def ports_of(netlist, cell):
+    """The port order of a cell's .subckt line in a netlist."""
+    path = Path(netlist)
+    if not path.is_file():
+        raise SimulationError(f"{path}: no such netlist; run make extract")
+    for line in path.read_text().splitlines():
+        words = line.split()
+        if len(words) >= 2 and words[0].lower() == ".subckt" and words[1] == cell:
+            return words[2:]
+    raise SimulationError(f"{path}: no subcircuit {cell}")
+
+
+def _deck(title, corner, netlist, cell, body, initial=None):
+    ports = ports_of(netlist, cell)
+    lines = [f"* {title}", *header(corner, [netlist]), f".param vdd={corner.vdd:g}",
+             "vdd vdd 0 {vdd}", "vss vss 0 0"]
+    lines += body
+    lines.append(f"x1 {' '.join(p.lower() for p in ports)} {cell}")
+    if initial:
+        lines.append(".ic " + " ".join(f"v({node if node == 'q' else 'x1.' + node})={level * corner.vdd:g}"
+                                       for node, level in sorted(initial.items())))
+    return "\n".join(lines) + "\n"
+
+
+def _energy(time, current, vdd, start, stop):
+    """Energy that the supply gives between start and stop, less its static share at stop."""
+    total = -vdd * integral(time, current, start, stop)
+    static = -vdd * float(np.interp(stop, time, current))
+    return total - static * (stop - start)
+
+
+def _transition(time, wave, vdd, rising, after):
+    low = crossing(time, wave, described.SLEW_LOW * vdd, rising, after)
+    high = crossing(time, wave, described.SLEW_HIGH * vdd, rising, after)
+    if low is None or high is None:
+        return None
+    return abs(high - low)
+
+
+def _required(value, what, folder):
+    if value is None:
+        raise SimulationError(f"{folder}: {what} never crossed its threshold")
+    return value
+
+
+def combinational(cell_name, corner, netlist, folder, pin):
+    """Delay, transition and internal energy of one input to the output, over the
+    slew and load grid, and the input's capacitance at the middle point."""
+    cell = described.describe(cell_name)
+    vdd = corner.vdd
+    body = [".param slew=1e-10 cl=1e-14",
+            f"v{pin.lower()} {pin.lower()} 0 pwl(0 0 1n 0 {{1n+slew*{RAMP:.6g}}} {{vdd}} 6n {{vdd}} "
+            f"{{6n+slew*{RAMP:.6g}}} 0)"]
+    for side, level in cell.sides[pin].items():
+        body.append(f"v{side.lower()} {side.lower()} 0 {level * vdd:g}")
+    out = cell.output.lower()
+    body.append(f"cl {out} 0 {{cl}}")
+    session = Session(_deck(f"{cell_name} {pin} to {cell.output}", corner, netlist, cell_name, body), folder)
+    # the output falls when the input rises: every cell here inverts
+    result = {"pin": pin, "sense": "negative_unate", "cell_rise": [], "cell_fall": [], "rise_transition": [],
+              "fall_transition": [], "rise_energy": [], "fall_energy": []}
+    for slew in described.SLEWS_NS:
+        rows = {key: [] for key in ("cell_rise", "cell_fall", "rise_transition", "fall_transition",
+                                     "rise_energy", "fall_energy")}
+        for load in described.LOADS_PF:
+            session.alter(slew=slew * 1e-9, cl=load * 1e-12)
+            time = session.tran(1, 14, MAX_STEP_PS)
+            wave_in = session.vector(f"v({pin.lower()})")
+            wave_out = session.vector(f"v({out})")
+            supply = session.vector("vdd#branch")
+            t_in_rise = _required(crossing(time, wave_in, vdd / 2, True), "the input", folder)
+            t_in_fall = _required(crossing(time, wave_in, vdd / 2, False, t_in_rise), "the input", folder)
+            t_out_fall = _required(crossing(time, wave_out, vdd / 2, False, t_in_rise - 1e-9), "the output", folder)
+            t_out_rise = _required(crossing(time, wave_out, vdd / 2, True, t_in_fall - 1e-9), "the output", folder)
+            rows["cell_fall"].append(t_out_fall - t_in_rise)
+            rows["cell_rise"].append(t_out_rise - t_in_fall)
+            rows["fall_transition"].append(_required(_transition(time, wave_out, vdd, False, t_in_rise - 1e-9),
+                                                     "the output", folder))
+            rows["rise_transition"].append(_required(_transition(time, wave_out, vdd, True, t_in_fall - 1e-9),
+                                                     "the output", folder))
+            load_energy = load * 1e-12 * vdd * vdd
+            rows["fall_energy"].append(_energy(time, supply, vdd, 0.9e-9, 5.9e-9))
+            rows["rise_energy"].append(_energy(time, supply, vdd, 5.9e-9, 11e-9) - load_energy)
+            if slew == described.MIDDLE_SLEW_NS and load == described.MIDDLE_LOAD_PF:
+                source = session.vector(f"v{pin.lower()}#branch")
+                ramp = slew * 1e-9 * RAMP
+                rise = -integral(time, source, 0.9e-9, 1e-9 + ramp + 0.5e-9) / vdd
+                fall = integral(time, source, 5.9e-9, 6e-9 + ramp + 0.5e-9) / vdd
+                result["capacitance"] = {"rise": rise, "fall": fall}
+        for key, row in rows.items():
+            result[key].append(row)
+    return result
+
+
+def leakage(cell_name, corner, netlist, folder):
+    """Static power from VDD in every state, one instance and one supply source a state:
+    inputs held, and for a flip-flop, Q stored. Returns (state, watts) pairs."""
+    cell = described.describe(cell_name)
+    vdd = corner.vdd
+    ports = ports_of(netlist, cell_name)
+    states = leakage_states(cell_name)
+    lines = [f"* {cell_name} leakage in {len(states)} states", *header(corner, [netlist]), "vss vss 0 0"]
+    initial = {}
+    for index, state in enumerate(states):
+        nets = {port: f"{port.lower()}{index}" for port in ports}
+        nets["VSS"] = "vss"
+        lines.append(f"vdd{index} {nets['VDD']} 0 {vdd:g}")
+        for pin, level in state.items():
+            if pin != "Q":
+                lines.append(f"v{pin.lower()}{index} {nets[pin]} 0 {level * vdd:g}")
+        lines.append(f"x{index} {' '.join(nets[port] for port in ports)} {cell_name}")
+        if isinstance(cell, described.FlipFlop):
+            master = state["D"] if state["CK"] == 0 else state["Q"]
+            for node, level in cell.initial(state["D"], master, state["Q"], state["CK"]).items():
+                initial[nets["Q"] if node == "q" else f"x{index}.{node}"] = level
+    if initial:
+        lines.append(".ic " + " ".join(f"v({node})={level * vdd:g}" for node, level in sorted(initial.items())))
+    session = Session("\n".join(lines) + "\n", folder)
+    time = session.tran(10, 20, 100)
+    found = []
+    for index, state in enumerate(states):
+        if isinstance(cell, described.FlipFlop):
+            q = session.vector(f"v(q{index})")
+            if abs(q[-1] - state["Q"] * vdd) > search.LEVEL * vdd:
+                raise SimulationError(f"{folder}: the flip-flop in state {state} left it")
+        supply = session.vector(f"vdd{index}#branch")
+        found.append((state, -vdd * integral(time, supply, 15e-9, 20e-9) / 5e-9))
+    return found
+
+
+def _clock(edges, slew_name="ckslew"):
+    """A PWL source from (time in s, level) steps, each a ramp of the named slew."""
+    points = ["0 0"]
+    level = 0
+    for time, new in edges:
+        if new == level:
+            continue
+        points.append(f"{time:.6g} {{{level}*vdd}}")
+        points.append(f"{{{time:.6g}+{slew_name}*{RAMP:.6g}}} {{{new}*vdd}}")
+        level = new
+    return "pwl(" + " ".join(points) + ")"
+
+
+def flip_flop_delay(cell_name, corner, netlist, folder, slews=described.SLEWS_NS, loads=described.LOADS_PF,
+                    max_step_ps=MAX_STEP_PS):
+    """CK to Q delay, transition and energy over the clock slew and load grid: Q rises at
+    the edge at 1 ns, with the master set to D from the start, and falls at the edge at
+    10 ns, with D changed 5 ns before it."""
+    cell = described.describe(cell_name)
+    vdd = corner.vdd
+    body = [".param ckslew=1e-10 cl=1e-14",
+            "vck ck 0 " + _clock([(1e-9, 1), (5e-9, 0), (10e-9, 1)]),
+            "vd d 0 pwl(0 {vdd} 5n {vdd} 5.05n 0)", "cl q 0 {cl}"]
+    initial = cell.initial(1, 1, 0, 0)
+    session = Session(_deck(f"{cell_name} CK to Q", corner, netlist, cell_name, body, initial), folder)
+    keys = ("cell_rise", "cell_fall", "rise_transition", "fall_transition", "rise_energy", "fall_energy")
+    result = {key: [] for key in keys}
+    for slew in slews:
+        rows = {key: [] for key in keys}
+        for load in loads:
+            session.alter(ckslew=slew * 1e-9, cl=load * 1e-12)
+            time = session.tran(1, 14, max_step_ps)
+            clock, q, supply = session.vector("v(ck)"), session.vector("v(q)"), session.vector("vdd#branch")
+            first = _required(crossing(time, clock, vdd / 2, True, 0.5e-9), "CK", folder)
+            second = _required(crossing(time, clock, vdd / 2, True, 9.5e-9), "CK", folder)
+            rise = _required(crossing(time, q, vdd / 2, True, first), "Q", folder)
+            fall = _required(crossing(time, q, vdd / 2, False, second), "Q", folder)
+            if rise > 5e-9 or fall > 14e-9:
+                raise SimulationError(f"{folder}: Q did not follow CK within the window")
+            rows["cell_rise"].append(rise - first)
+            rows["cell_fall"].append(fall - second)
+            rows["rise_transition"].append(_required(_transition(time, q, vdd, True, first), "Q", folder))
+            rows["fall_transition"].append(_required(_transition(time, q, vdd, False, second), "Q", folder))
+            rows["rise_energy"].append(_energy(time, supply, vdd, 0.9e-9, 4.9e-9) - load * 1e-12 * vdd * vdd)
+            rows["fall_energy"].append(_energy(time, supply, vdd, 9.9e-9, 13.9e-9))
+        for key, row in rows.items():
+            result[key].append(row)
+    return result
+
+
+def flip_flop_pins(cell_name, corner, netlist, folder):
+    """Energy and capacitance of CK while Q does not change, and of D while CK is low,
+    at the middle slew: CK rises at 5 ns and falls at 10 ns with D equal to Q, then
+    D rises at 15 ns and falls at 20 ns."""
+    cell = described.describe(cell_name)
+    vdd = corner.vdd
+    ramp = described.MIDDLE_SLEW_NS * 1e-9 * RAMP
+    body = [f".param ckslew={described.MIDDLE_SLEW_NS * 1e-9:g}",
+            "vck ck 0 " + _clock([(5e-9, 1), (10e-9, 0)]),
+            f"vd d 0 pwl(0 0 15n 0 {15e-9 + ramp:.6g} {{vdd}} 20n {{vdd}} {20e-9 + ramp:.6g} 0)",
+            f"cl q 0 {described.MIDDLE_LOAD_PF}p"]
+    session = Session(_deck(f"{cell_name} pins", corner, netlist, cell_name, body, cell.initial(0, 0, 0, 0)),
+                      folder)
+    time = session.tran(1, 25, MAX_STEP_PS)
+    q, supply = session.vector("v(q)"), session.vector("vdd#branch")
+    if np.max(np.abs(q)) > search.LEVEL * vdd:
+        raise SimulationError(f"{folder}: Q moved while it should hold 0")
+    clock_source, data_source = session.vector("vck#branch"), session.vector("vd#branch")
+    return {
+        "CK": {"rise_energy": _energy(time, supply, vdd, 4.9e-9, 9.9e-9),
+               "fall_energy": _energy(time, supply, vdd, 9.9e-9, 14.9e-9),
+               "capacitance": {"rise": -integral(time, clock_source, 4.9e-9, 5.5e-9 + ramp) / vdd,
+                               "fall": integral(time, clock_source, 9.9e-9, 10.5e-9 + ramp) / vdd}},
+        "D": {"rise_energy": _energy(time, supply, vdd, 14.9e-9, 19.9e-9),
+              "fall_energy": _energy(time, supply, vdd, 19.9e-9, 24.9e-9),
+              "capacitance": {"rise": -integral(time, data_source, 14.9e-9, 15.5e-9 + ramp) / vdd,
+                              "fall": integral(time, data_source, 19.9e-9, 20.5e-9 + ramp) / vdd}},
+    }
+
+
+class _ConstraintBench:
+    """The probe runs of one kind of constraint for one direction of D.
+
+    The clock rises at EDGE_S. kind is setup (D reaches its new level offset
+    before the clock's 50 %), hold (D is at the new level at the edge and goes
+    back offset after it) or still (D equals Q at the edge and changes offset
+    after it, and Q must not move)."""
+
+    def __init__(self, cell_name, corner, netlist, folder, kind, d_rises):
+        self.cell = described.describe(cell_name)
+        self.vdd = corner.vdd
+        self.kind = kind
+        self.d_rises = d_rises
+        # the level D moves to, the level Q starts at, the level captured
+        new = 1 if d_rises else 0
+        if kind == "setup":
+            d0, self.q0, self.captured = 1 - new, 1 - new, new
+        elif kind == "hold":
+            d0, self.q0, self.captured = 1 - new, new, 1 - new
+        else:
+            d0, self.q0, self.captured = 1 - new, 1 - new, None
+        half_d = f"dslew*{RAMP / 2:.6g}"
+        d_mid = "{ckmid-offset}" if kind == "setup" else "{ckmid+offset}"
+        body = [f".param dslew=1e-10 ckslew=1e-10 offset=1e-9 edge={EDGE_S:g}",
+                f".param ckmid={{edge+ckslew*{RAMP / 2:.6g}}}",
+                f"vck ck 0 pwl(0 0 {{edge}} 0 {{edge+ckslew*{RAMP:.6g}}} {{vdd}})",
+                f"vd d 0 pwl(0 {d0 * self.vdd:g} {{{d_mid[1:-1]}-{half_d}}} {d0 * self.vdd:g} "
+                f"{{{d_mid[1:-1]}+{half_d}}} {new * self.vdd:g})",
+                f"cl q 0 {described.CONSTRAINT_LOAD_PF}p"]
+        initial = self.cell.initial(d0, d0, self.q0, 0)
+        self.session = Session(_deck(f"{cell_name} {kind} D {'rise' if d_rises else 'fall'}", corner, netlist,
+                                     cell_name, body, initial), folder)
+        self.folder = folder
+        self.tcq = None
+
+    def run(self, offset, edge=EDGE_S):
+        self.session.alter(offset=offset, edge=edge)
+        window = WINDOW_S if self.tcq is None else max(WINDOW_MIN_S, WINDOW_TCQ * self.tcq)
+        stop = edge + self.ck_ramp + window
+        time = self.session.tran(1, stop * 1e9, MAX_STEP_PS)
+        return time, self.session.vector("v(ck)"), self.session.vector("v(q)"), stop
+
+    def point(self, dslew, ckslew):
+        self.session.alter(dslew=dslew, ckslew=ckslew)
+        self.ck_ramp = ckslew * RAMP
+        self.tcq = None
+        if self.kind == "still":
+            return
+        # Tc-q with D settled 5 ns before the edge (setup) or held past the window (hold)
+        offset = SETTLED_S if self.kind == "setup" else SETTLED_EDGE_S + self.ck_ramp + WINDOW_S
+        time, clock, q, stop = self.run(offset, SETTLED_EDGE_S)
+        edge = _required(crossing(time, clock, self.vdd / 2, True, SETTLED_EDGE_S - 1e-9), "CK", self.folder)
+        arrive = crossing(time, q, self.vdd / 2, self.captured == 1, edge)
+        if arrive is None:
+            raise SimulationError(f"{self.folder}: no capture with D settled, so no Tc-q")
+        self.tcq = arrive - edge
+
+    def probe(self, offset):
+        time, clock, q, stop = self.run(offset)
+        if self.kind == "still":
+            edge = _required(crossing(time, clock, self.vdd / 2, True, EDGE_S - 1e-9), "CK", self.folder)
+            return search.judge_hold_still(time, q, self.vdd, self.q0, edge, stop)
+        return search.judge_capture(time, clock, q, self.vdd, EDGE_S - 1e-9, self.tcq, self.captured, stop)
+
+
+def flip_flop_constraint(cell_name, corner, netlist, folder, kind, d_rises):
+    """A setup, hold or still-hold table over data slew x clock slew, each point searched
+    from its neighbour's answer."""
+    bench = _ConstraintBench(cell_name, corner, netlist, folder, kind, d_rises)
+    guess = SETUP_GUESS_S if kind == "setup" else HOLD_GUESS_S
+    table, tcq = [], []
+    previous_row = None
+    for row_index, dslew in enumerate(described.CONSTRAINT_SLEWS_NS):
+        row, row_tcq = [], []
+        for column_index, ckslew in enumerate(described.CONSTRAINT_SLEWS_NS):
+            bench.point(dslew * 1e-9, ckslew * 1e-9)
+            if column_index:
+                start = row[-1]
+            elif previous_row is not None:
+                start = previous_row[0]
+            else:
+                start = guess
+            try:
+                value = search.search(bench.probe, start)
+            except search.SearchError as error:
+                raise SimulationError(f"{folder}: {kind} at data slew {dslew} ns, clock slew {ckslew} ns: "
+                                      f"{error}") from None
+            row.append(value)
+            row_tcq.append(bench.tcq)
+        table.append(row)
+        tcq.append(row_tcq)
+        previous_row = row
+    return {"kind": kind, "d_rises": d_rises, "table": table, "tcq": tcq}
+
+
+def flip_flop_pulse(cell_name, corner, netlist, folder, high):
+    """The shortest CK pulse, high or low, after which the flip-flop still captures within
+    110 % of its Tc-q and Q stays at the new level."""
+    cell = described.describe(cell_name)
+    vdd = corner.vdd
+    slew = described.MIDDLE_SLEW_NS * 1e-9
+    ramp = slew * RAMP
+    if high:
+        # D settled at 1; CK rises at 1 ns and falls width later (50 % to 50 %)
+        clock = "pwl(0 0 1n 0 {1n+ramp} {vdd} {1n+width} {vdd} {1n+ramp+width} 0)".replace("ramp", f"{ramp:g}")
+        initial = cell.initial(1, 1, 0, 0)
+        rise_at = 1e-9
+    else:
+        # CK starts high holding Q = 0 with D already 1, falls at 2 ns and rises width later
+        clock = (f"pwl(0 {{vdd}} 2n {{vdd}} {2e-9 + ramp:g} 0 {{2e-9+width}} 0 {{{2e-9 + ramp:g}+width}} {{vdd}})")
+        initial = cell.initial(1, 0, 0, 1)
+        rise_at = None
+    body = [".param width=1e-9", f"vck ck 0 {clock}", "vd d 0 {vdd}",
+            f"cl q 0 {described.CONSTRAINT_LOAD_PF}p"]
+    session = Session(_deck(f"{cell_name} pulse {'high' if high else 'low'}", corner, netlist, cell_name, body,
+                            initial), folder)
+
+    def run(width):
+        session.alter(width=width)
+        stop = (1e-9 if high else 2e-9) + width + ramp + WINDOW_S
+        time = session.tran(1, stop * 1e9, MAX_STEP_PS)
+        return time, session.vector("v(ck)"), session.vector("v(q)"), stop
+
+    def edge_of(time, clock):
+        after = rise_at - 1e-9 if high else 2e-9 + ramp
+        return _required(crossing(time, clock, vdd / 2, True, after), "CK", folder)
+
+    time, clock, q, stop = run(SETTLED_S)
+    edge = edge_of(time, clock)
+    arrive = crossing(time, q, vdd / 2, True, edge)
+    if arrive is None:
+        raise SimulationError(f"{folder}: no capture with a long pulse, so no Tc-q")
+    tcq = arrive - edge
+
+    def probe(width):
+        time, clock, q, stop = run(width)
+        edge = edge_of(time, clock)
+        return search.judge_capture(time, clock, q, vdd, edge - 1e-12, tcq, 1, stop)
+
+    try:
+        width = search.search(probe, PULSE_GUESS_S)
+    except search.SearchError as error:
+        raise SimulationError(f"{folder}: pulse width {'high' if high else 'low'}: {error}") from None
+    return {"high": high, "width": width, "tcq": tcq}
+
+
+def leakage_states(cell_name):
+    cell = described.describe(cell_name)
+    if isinstance(cell, described.FlipFlop):
+        return [{"CK": ck, "D": d, "Q": q} for ck, d, q in product((0, 1), repeat=3)]
+    return [dict(zip(cell.inputs, levels)) for levels in product((0, 1), repeat=len(cell.inputs))]

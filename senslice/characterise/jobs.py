@@ -1,0 +1,93 @@
+"""The characterisation of the library: every job of every cell at the chosen corners,
+run by a pool of workers, with each cell's results written as JSON."""
+
+import json
+import multiprocessing
+import time
+from concurrent.futures import ProcessPoolExecutor
+from pathlib import Path
+
+from senslice.characterise import benches
+from senslice.characterise import cells as described
+from senslice.characterise.ngspice import SimulationError, corners
+from senslice.characterise.run import workers
+
+RESULT_VERSION = 1
+
+
+def cell_jobs(cell: str) -> list:
+    """The jobs of one cell at one corner, as (name, function, extra arguments)."""
+    info = described.describe(cell)
+    jobs = [("leakage", "leakage", ())]
+    if isinstance(info, described.FlipFlop):
+        jobs += [("delay", "flip_flop_delay", ()), ("pins", "flip_flop_pins", ())]
+        for kind in ("setup", "hold", "still"):
+            for d_rises in (True, False):
+                jobs.append((f"{kind}_{'rise' if d_rises else 'fall'}", "flip_flop_constraint", (kind, d_rises)))
+        jobs += [("pulse_high", "flip_flop_pulse", (True,)), ("pulse_low", "flip_flop_pulse", (False,))]
+    else:
+        jobs += [(f"arc_{pin}", "combinational", (pin,)) for pin in info.inputs]
+    return jobs
+
+
+def _run(cell, corner, netlist, folder, function, extra):
+    """One job, in a process of its own; returns its result and its wall time."""
+    start = time.monotonic()
+    result = getattr(benches, function)(cell, corner, netlist, folder, *extra)
+    return result, time.monotonic() - start
+
+
+def characterise(cell_names, corner_names, netlists: Path, build: Path, limits=None) -> dict:
+    """Run every job and write build/char/CORNER/CELL.json. Returns the wall time and run count."""
+    table = corners(limits) if limits else corners()
+    unknown = [name for name in corner_names if name not in table]
+    if unknown:
+        raise SimulationError(f"unknown corner {', '.join(unknown)}; the limits give {', '.join(table)}")
+    planned = []
+    for corner_name in corner_names:
+        for cell in cell_names:
+            netlist = Path(netlists) / f"{cell}.spice"
+            if not netlist.is_file():
+                raise SimulationError(f"{netlist}: no such netlist; run make extract")
+            for name, function, extra in cell_jobs(cell):
+                folder = Path(build) / "char" / corner_name / cell / name
+                planned.append((corner_name, cell, name, (cell, table[corner_name], netlist, folder, function, extra)))
+    start = time.monotonic()
+    results = {}
+    seconds = {}
+    # every job gets a fresh process, because one process holds one ngspice session
+    with ProcessPoolExecutor(max_workers=min(workers(), len(planned)), max_tasks_per_child=1,
+                             mp_context=multiprocessing.get_context("spawn")) as pool:
+        futures = [(corner_name, cell, name, pool.submit(_run, *arguments))
+                   for corner_name, cell, name, arguments in planned]
+        for corner_name, cell, name, future in futures:
+            result, spent = future.result()
+            results.setdefault((corner_name, cell), {})[name] = result
+            seconds[(corner_name, cell, name)] = spent
+    for (corner_name, cell), found in results.items():
+        corner = table[corner_name]
+        out = Path(build) / "char" / corner_name / f"{cell}.json"
+        out.write_text(json.dumps({"version": RESULT_VERSION, "cell": cell, "corner": corner_name,
+                                   "vdd": corner.vdd, "temp": corner.temp, "process": corner.process,
+                                   "jobs": found}, indent=1) + "\n")
+    return {"seconds": time.monotonic() - start, "jobs": len(planned),
+            "job_seconds": sum(seconds.values())}
+
+
+def load(build: Path, corner: str, cell: str) -> dict:
+    """A cell's results at a corner, or an error that names what is missing or garbled."""
+    path = Path(build) / "char" / corner / f"{cell}.json"
+    if not path.is_file():
+        raise SimulationError(f"{path}: no characterisation result; run make characterise")
+    try:
+        data = json.loads(path.read_text())
+    except ValueError:
+        raise SimulationError(f"{path}: not a characterisation result (garbled JSON)") from None
+    if not isinstance(data, dict) or data.get("version") != RESULT_VERSION or data.get("cell") != cell \
+            or not isinstance(data.get("jobs"), dict):
+        raise SimulationError(f"{path}: not a characterisation result of {cell}")
+    wanted = {name for name, _, _ in cell_jobs(cell)}
+    missing = sorted(wanted - set(data["jobs"]))
+    if missing:
+        raise SimulationError(f"{path}: no result for {', '.join(missing)}")
+    return data

@@ -1,0 +1,206 @@
+import json
+import multiprocessing
+from concurrent.futures import ProcessPoolExecutor
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from senslice.characterise import benches, jobs, liberty, ngspice, search
+
+ROOT = Path(__file__).resolve().parent.parent
+EXTRACTED = ROOT / "build/extracted"
+VDD = 3.3
+
+
+def in_own_process(function, *args):
+    """Run a function that opens an ngspice session in a fresh process, as the pool does."""
+    with ProcessPoolExecutor(1, mp_context=multiprocessing.get_context("spawn"), max_tasks_per_child=1) as pool:
+        return pool.submit(function, *args).result()
+
+
+def ramp(time, start, length, low, high):
+    return np.clip((time - start) / length, 0, 1) * (high - low) + low
+
+
+TIME = np.linspace(0, 4e-9, 4001)
+CLOCK = ramp(TIME, 1e-9, 0.1e-9, 0, VDD)
+
+
+@pytest.mark.parametrize("new_level", [0, 1])
+def test_a_probe_where_q_never_crosses_fails(new_level):
+    q = np.full_like(TIME, (1 - new_level) * VDD)
+    assert search.judge_capture(TIME, CLOCK, q, VDD, 0.5e-9, 0.4e-9, new_level, 3.9e-9) == search.FAIL
+
+
+def test_a_probe_where_q_crosses_and_falls_back_fails():
+    q = ramp(TIME, 1.3e-9, 0.2e-9, 0, VDD) - ramp(TIME, 2.0e-9, 0.3e-9, 0, VDD)
+    assert search.judge_capture(TIME, CLOCK, q, VDD, 0.5e-9, 0.4e-9, 1, 3.9e-9) == search.FAIL
+    q = ramp(TIME, 1.3e-9, 0.2e-9, 0, VDD)
+    assert search.judge_capture(TIME, CLOCK, q, VDD, 0.5e-9, 0.4e-9, 1, 3.9e-9) == search.PASS
+
+
+def test_a_probe_just_past_the_pushout_fails_and_just_inside_passes():
+    tcq = 0.3e-9
+    for arrival, expected in ((1.05e-9 + 1.09 * tcq, search.PASS), (1.05e-9 + 1.11 * tcq, search.FAIL)):
+        q = ramp(TIME, arrival - 0.05e-9, 0.1e-9, 0, VDD)
+        assert search.judge_capture(TIME, CLOCK, q, VDD, 0.5e-9, tcq, 1, 3.9e-9) == expected
+
+
+def test_a_garbled_probe_is_an_error_not_a_verdict():
+    with pytest.raises(search.SearchError):
+        search.judge_capture(TIME, CLOCK, TIME[:10], VDD, 0.5e-9, 0.4e-9, 1, 3.9e-9)
+    with pytest.raises(search.SearchError):
+        search.judge_capture(TIME, np.zeros_like(TIME), CLOCK, VDD, 0.5e-9, 0.4e-9, 1, 3.9e-9)
+    with pytest.raises(search.SearchError):
+        search.judge_hold_still(TIME, TIME[:5], VDD, 0, 1e-9, 2e-9)
+
+
+def test_a_held_q_that_moves_just_past_ten_percent_fails():
+    for bump, expected in ((0.09 * VDD, search.PASS), (0.11 * VDD, search.FAIL)):
+        q = np.where((TIME > 2e-9) & (TIME < 2.2e-9), bump, 0.0)
+        assert search.judge_hold_still(TIME, q, VDD, 0, 1e-9, 3.9e-9) == expected
+
+
+def curve_probe(limit):
+    """A monotonic clock-to-Q curve that reaches 110 % of Tc-q at offset = limit."""
+    tcq = 0.4e-9
+
+    def clock_to_q(offset):
+        return tcq * (1 + 0.1 * np.exp((limit - offset) / 30e-12))
+
+    return lambda offset: search.PASS if clock_to_q(offset) <= search.PUSHOUT * tcq else search.FAIL
+
+
+@pytest.mark.parametrize("limit,start", [(123.4e-12, 100e-12), (-57.7e-12, 60e-12), (400e-12, 0.0)])
+def test_the_search_finds_the_110_percent_point_within_1_ps(limit, start):
+    found = search.search(curve_probe(limit), start)
+    assert abs(found - limit) <= 1e-12 and found >= limit - 1e-18
+
+
+def test_a_bracket_whose_safe_end_fails_is_an_error():
+    with pytest.raises(search.SearchError, match="safe end"):
+        search.bisect(curve_probe(100e-12), safe=90e-12, tight=20e-12)
+    with pytest.raises(search.SearchError, match="tight end"):
+        search.bisect(curve_probe(100e-12), safe=200e-12, tight=150e-12)
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_liberty_takes_the_larger_hold_in_either_order(order):
+    capture = [[0.10, -0.20], [0.05, 0.30]]
+    still = [[0.02, -0.10], [0.40, 0.10]]
+    pair = (capture, still) if order == 0 else (still, capture)
+    assert liberty.larger(*pair) == [[0.10, -0.10], [0.40, 0.30]]
+
+
+def test_liberty_refuses_a_missing_or_garbled_result(tmp_path):
+    with pytest.raises(ngspice.SimulationError, match="no characterisation result"):
+        jobs.load(tmp_path, "tt", "senslice_inv_1")
+    folder = tmp_path / "char" / "tt"
+    folder.mkdir(parents=True)
+    (folder / "senslice_inv_1.json").write_text('{"version": 1, "cell": "senslice_inv_1", "jobs": {')
+    with pytest.raises(ngspice.SimulationError, match="garbled"):
+        jobs.load(tmp_path, "tt", "senslice_inv_1")
+    (folder / "senslice_inv_1.json").write_text(json.dumps({"version": 1, "cell": "senslice_inv_1",
+                                                            "jobs": {"leakage": []}}))
+    with pytest.raises(ngspice.SimulationError, match="no result for arc_A"):
+        jobs.load(tmp_path, "tt", "senslice_inv_1")
+    with pytest.raises(liberty.LibertyError, match="not a number"):
+        liberty._values([[0.1, float("nan")]], 1)
+
+
+def setup_against_a_dense_sweep():
+    corner = ngspice.corners(ROOT / "signoff/senslice.limits.toml")["tt"]
+    cell = "senslice_tgff_1"
+    bench = benches._ConstraintBench(cell, corner, EXTRACTED / f"{cell}.spice", ROOT / "build/test/setup_sweep",
+                                     "setup", True)
+    bench.point(0.05e-9, 0.05e-9)
+    found = search.search(bench.probe, benches.SETUP_GUESS_S)
+    # clock-to-Q on 2 ps steps around the answer, and where it crosses 110 % of Tc-q
+    offsets, delays = [], []
+    for offset in np.arange(found - 20e-12, found + 21e-12, 2e-12):
+        time, clock, q, stop = bench.run(offset)
+        edge = search.crossing(time, clock, VDD / 2, True, benches.EDGE_S - 1e-9)
+        arrive = search.crossing(time, q, VDD / 2, True, edge)
+        offsets.append(offset)
+        delays.append(np.inf if arrive is None else arrive - edge)
+    target = search.PUSHOUT * bench.tcq
+    for (o0, d0), (o1, d1) in zip(zip(offsets, delays), zip(offsets[1:], delays[1:])):
+        if d0 > target >= d1:
+            swept = o0 + (o1 - o0) * (d0 - target) / (d0 - d1) if np.isfinite(d0) else o1
+            return found, swept
+    return found, None
+
+
+def test_the_bisected_setup_agrees_with_a_dense_sweep():
+    found, swept = in_own_process(setup_against_a_dense_sweep)
+    assert swept is not None and abs(found - swept) <= 3e-12
+
+
+def clock_to_q_at_two_steps():
+    corner = ngspice.corners(ROOT / "signoff/senslice.limits.toml")["tt"]
+    cell = "senslice_csff_1"
+    found = json.loads((ROOT / "build/char/tt" / f"{cell}.json").read_text())["jobs"]["delay"]
+    fine = benches.flip_flop_delay(cell, corner, EXTRACTED / f"{cell}.spice", ROOT / "build/test/tcq_fine",
+                                   slews=(0.2,), loads=(0.01,), max_step_ps=1)
+    return found["cell_rise"][2][2], fine["cell_rise"][0][0], found["cell_fall"][2][2], fine["cell_fall"][0][0]
+
+
+def test_tcq_agrees_with_a_run_at_a_1_ps_step():
+    table_rise, fine_rise, table_fall, fine_fall = in_own_process(clock_to_q_at_two_steps)
+    assert abs(table_rise - fine_rise) <= 0.01 * fine_rise
+    assert abs(table_fall - fine_fall) <= 0.01 * fine_fall
+    # a swapped edge would show as the other direction's delay
+    assert abs(table_rise - fine_fall) > 0.01 * fine_fall or abs(fine_rise - fine_fall) <= 0.01 * fine_fall
+
+
+def test_inverter_energy_against_c_v_squared():
+    data = jobs.load(ROOT / "build", "tt", "senslice_inv_1")["jobs"]["arc_A"]
+    load = 50e-15
+    # one cycle with the largest load and the fastest input: the supply gives the load its
+    # C V2, and the internal energy of both edges is small beside it
+    cycle = data["rise_energy"][0][-1] + data["fall_energy"][0][-1] + load * VDD ** 2
+    assert 1.0 <= cycle / (load * VDD ** 2) <= 1.15
+
+
+def leakage_against_an_operating_point():
+    corner = ngspice.corners(ROOT / "signoff/senslice.limits.toml")["tt"]
+    cell = "senslice_csff_1"
+    state = {"CK": 1, "D": 0, "Q": 1}
+    found = dict((tuple(sorted(s.items())), w) for s, w in
+                 json.loads((ROOT / "build/char/tt" / f"{cell}.json").read_text())["jobs"]["leakage"])
+    deck = [f"* {cell} leakage at one operating point", *benches.header(corner, [EXTRACTED / f"{cell}.spice"]),
+            "vdd vdd 0 3.3", "vss vss 0 0", "vck ck 0 3.3", "vd d 0 0", f"x1 d ck q vdd vss {cell}"]
+    levels = benches.described.describe(cell).initial(0, 1, 1, 1)
+    deck.append(".nodeset " + " ".join(f"v({'q' if n == 'q' else 'x1.' + n})={v * 3.3:g}"
+                                       for n, v in sorted(levels.items())))
+    session = benches.Session("\n".join(deck) + "\n", ROOT / "build/test/leakage_op")
+    session.op()
+    return found[tuple(sorted(state.items()))], -3.3 * session.vector("vdd#branch")[0]
+
+
+def test_leakage_agrees_with_an_operating_point_with_every_node_set():
+    transient, operating_point = in_own_process(leakage_against_an_operating_point)
+    assert 0.8 <= transient / operating_point <= 1.25
+
+
+def test_the_verilog_specify_comes_from_the_liberty_middle_entries():
+    from senslice.views import verilog
+    library = verilog.read_liberty(ROOT / "lib/senslice_tt.lib")
+    cell = verilog._cell(library, "senslice_tgff_1")
+    arc = verilog._timings(verilog._pin(cell, "Q"))[0]
+    rise = verilog.table(arc, "cell_rise")[2][2]
+    text = verilog.model("senslice_tgff_1", library, "senslice_tt.lib")
+    assert f"(posedge CK => (Q +: D)) = ({rise:.4g}," in text and "$setuphold(posedge CK, D," in text
+
+
+def test_a_garbled_or_missing_liberty_fails(tmp_path):
+    from senslice.views import verilog
+    with pytest.raises(verilog.VerilogError, match="no such Liberty file"):
+        verilog.read_liberty(tmp_path / "none.lib")
+    garbled = tmp_path / "garbled.lib"
+    garbled.write_text("library (x) {\n  cell (a) {\n    area : 1;\n")
+    with pytest.raises(verilog.VerilogError, match="ends inside a group"):
+        verilog.read_liberty(garbled)
+    with pytest.raises(liberty.LibertyError, match="no LEF"):
+        liberty.areas_from_lef(tmp_path, ["senslice_inv_1"])
