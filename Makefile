@@ -12,10 +12,10 @@ LOGIC := $(filter-out $(FILLS) $(COLUMNS),$(CELLS))
 ARRAY := senslice_offset_array
 
 
-.PHONY: all env layouts lef array core extract characterise views test functional signoff check clean
+.PHONY: all env layouts lef array core extract characterise benches views test functional signoff check clean
 .DELETE_ON_ERROR:
 
-all: lef array core characterise
+all: lef array core characterise benches
 
 env: $(VENV)/.installed
 
@@ -88,6 +88,13 @@ $(CORNERS:%=$(BUILD)/lib/senslice_%.lib): $(BUILD)/lib/senslice_%.lib: $(BUILD)/
 $(LIBERTY_CELLS:%=$(BUILD)/verilog/%.v): $(BUILD)/lib/senslice_tt.lib senslice/views/verilog.py
 	$(BIN)/senslice verilog --lib $(BUILD)/lib/senslice_tt.lib --out $(BUILD)/verilog
 
+# the specification's bench decks, generated; 'make views' commits them under benches/
+benches: $(BUILD)/benches/.done
+
+$(BUILD)/benches/.done: senslice/study/decks.py senslice/characterise/functional.py $(VENV)/.installed
+	$(BIN)/senslice decks --out $(BUILD)/benches
+	touch $@
+
 # LEF is built under build/lef; 'make views' copies it to the committed lef/,
 # and signoff's rebuilt check holds the two equal
 lef: $(BUILD)/lef/senslice_hv_site.lef $(CELLS:%=$(BUILD)/lef/%.lef)
@@ -99,7 +106,8 @@ $(BUILD)/lef/senslice_hv_site.lef: senslice/slice.py senslice/views/lef.py $(VEN
 $(BUILD)/lef/%.lef: $(BUILD)/gds/%.gds senslice/views/lef.py
 	$(BIN)/senslice --build $(BUILD) lef --out $(BUILD)/lef $*
 
-views: lef array characterise
+views: lef array characterise benches
+	cp $(BUILD)/benches/*.sp benches/
 	cp $(BUILD)/lef/*.lef lef/
 	cp $(BUILD)/arrays/$(ARRAY).spice cells/arrays/
 	mkdir -p lib
@@ -113,7 +121,7 @@ test: $(VENV)/.installed
 functional: $(VENV)/.installed
 	$(BIN)/senslice functional --corner tt
 
-signoff: lef array core characterise
+signoff: lef array core characterise benches
 	signoff run signoff/senslice.toml
 
 # the unit tests and functional cases first, then the whole sign-off, each with its wall time

@@ -475,8 +475,8 @@ the netlist has both.
 
 The no-change case, with D toggling during the high phase after an edge at
 which D equals Q, is one of the functional cases below. The hold
-characterisation and the bench ``chain`` will carry it too, and are not
-built yet.
+characterisation searches it as the hold after a non-capturing edge, and
+the bench ``chain`` meets it at every corner on the extracted netlists.
 
 CS during a long high phase
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -504,8 +504,9 @@ a static current once CS reaches that level. A DC operating point of the cell
 with CK high, D and Q at 1 and CS left at its equilibrium gives 1.9 uA at tt
 (an ngspice ``op`` on the extracted netlist of the 26-transistor version, run
 by hand). The clock of a CSFF should therefore be stopped low, where MP4
-holds CS at VDD. The bench ``retention``, not written yet, is to print the
-lowest voltage that CS reaches in a long high phase.
+holds CS at VDD. The bench ``retention`` holds both stored levels through
+1 us of CK high after a non-capturing edge, and prints the lowest voltage
+that CS reaches there.
 
 Deviations from the paper
 ~~~~~~~~~~~~~~~~~~~~~~~~~

@@ -37,8 +37,8 @@ First review
        two and three equal bits. signoff ``logic`` passes on both flip-flops.
        The characterisation searches the hold after a non-capturing edge and
        Liberty takes the larger hold (``senslice/characterise``,
-       ``tests/test_characterise.py``). The bench ``chain`` is not written
-       yet.
+       ``tests/test_characterise.py``). The bench ``chain`` passes at every
+       corner in signoff's ``spec`` (row ``chain_csff``).
    * - R2
      - lclayout reads every sg13_hv device as a PMOS and ignores ``ng``.
      - critical
@@ -120,7 +120,8 @@ First review
        low at tt and ss and high at ff.
      - CK starts low, one capturing and one non-capturing edge, the reference
        level after the last edge, both stored levels, the lowest CS printed.
-     - Not built yet (bench ``retention``).
+     - signoff ``spec``, row ``retention_csff``, at every corner; the deck
+       is ``benches/retention.sp``.
    * - R9
      - The IO cells have no pad opening.
      - major
@@ -243,8 +244,8 @@ Findings during characterisation
        should stop low (the cells page, section CS during a long high
        phase).
      - signoff ``arcs`` (leakage in every state it keeps, at every corner);
-       ``tests/test_characterise.py`` (leakage against an operating point).
-       The bench ``retention`` is not written yet.
+       ``tests/test_characterise.py`` (leakage against an operating point);
+       the bench ``retention`` prints the lowest CS of its high phase.
 
 Review of the template change
 -----------------------------

@@ -2,15 +2,14 @@
 
 import argparse
 import json
-import multiprocessing
 import sys
-from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
 from senslice import slice as template
 from senslice.block import core
 from senslice.characterise import functional, jobs, liberty, ngspice, plot, run as pool
 from senslice.kit import KitError, check_kit
+from senslice.study import decks, study
 from senslice.layout import arrays, columns, fill, finish, generate, lcinput
 from senslice.views import lef, verilog
 
@@ -88,22 +87,22 @@ def _liberty(args) -> None:
         print(f"liberty: {out}")
 
 
-def _sweep(cell, corner, netlist, folder, kind):
-    return plot.sweep(cell, corner, netlist, folder, kind)
-
-
 def _plots(args) -> None:
-    corner = ngspice.corners(Path(args.limits))["tt"]
-    cells = ["senslice_tgff_1", "senslice_csff_1"]
-    runs = [(cell, kind) for cell in cells for kind in ("setup", "hold")]
-    with ProcessPoolExecutor(max_workers=min(pool.workers(), len(runs)), max_tasks_per_child=1,
-                             mp_context=multiprocessing.get_context("spawn")) as executor:
-        futures = {run: executor.submit(_sweep, run[0], corner, Path(args.netlists) / f"{run[0]}.spice",
-                                        Path(args.build) / "plots" / f"{run[0]}_{run[1]}", run[1]) for run in runs}
-        found = {run: future.result() for run, future in futures.items()}
-    for cell in cells:
-        out = plot.write(cell, found[(cell, "setup")], found[(cell, "hold")], Path(args.out) / f"{cell}_tcq.svg")
+    for out in plot.write_all(Path(args.netlists), Path(args.build), Path(args.limits), Path(args.out)):
         print(f"plot: {out}")
+
+
+def _decks(args) -> None:
+    for out in decks.write(Path(args.out)):
+        print(f"deck: {out}")
+
+
+def _study(args) -> None:
+    out = study.write(Path(args.build), Path(args.netlists), Path("cells"), Path(args.lib), Path(args.out))
+    print(f"study: {out}")
+    for plotted in plot.write_all(Path(args.netlists), Path(args.build), ngspice.LIMITS,
+                                  Path(args.build) / "study"):
+        print(f"plot: {plotted}")
 
 
 def _verilog(args) -> None:
@@ -206,6 +205,16 @@ def main(argv=None) -> int:
     command.add_argument("--out", default="doc/figures")
     command.set_defaults(run=_plots)
 
+    command = commands.add_parser("decks", help="the specification's bench decks")
+    command.add_argument("--out", default="benches")
+    command.set_defaults(run=_decks)
+
+    command = commands.add_parser("study", help="the TGFF and CSFF study at tt, written to doc/study.rst")
+    command.add_argument("--netlists", default="build/extracted")
+    command.add_argument("--lib", default="lib/senslice_tt.lib")
+    command.add_argument("--out", default="doc/study.rst")
+    command.set_defaults(run=_study)
+
     command = commands.add_parser("verilog", help="Verilog models with specify blocks from a Liberty file")
     command.add_argument("cells", nargs="*", help=f"default: {' '.join(LOGIC_CELLS)}")
     command.add_argument("--lib", default="lib/senslice_tt.lib")
@@ -238,7 +247,7 @@ def main(argv=None) -> int:
         args.run(args)
     except (KitError, generate.LayoutError, arrays.ArrayError, finish.FinishError, lef.LefError, lcinput.NetlistError,
             ngspice.SimulationError, functional.CheckError, core.BlockError, liberty.LibertyError,
-            verilog.VerilogError, ValueError) as error:
+            verilog.VerilogError, decks.DeckError, study.StudyError, ValueError) as error:
         print(f"senslice: {error}", file=sys.stderr)
         return 1
     return 0

@@ -1,8 +1,11 @@
 """Clock-to-Q against the time of the data edge, for the characterisation page."""
 
+import multiprocessing
+from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
-from senslice.characterise import benches, search
+from senslice.characterise import benches, ngspice, search
+from senslice.characterise.run import workers
 from senslice.characterise.session import crossing
 
 # the grid point of the plots: data and clock slew in ns
@@ -78,3 +81,19 @@ def write(cell, setup, hold, out: Path) -> Path:
     out.parent.mkdir(parents=True, exist_ok=True)
     out.write_text(svg(cell, setup, hold))
     return out
+
+
+FLOPS = ("senslice_tgff_1", "senslice_csff_1")
+
+
+def write_all(netlists: Path, build: Path, limits: Path, out_dir: Path) -> list:
+    """Both flip-flops' sweeps at tt, each in a process of its own, and their plots."""
+    corner = ngspice.corners(limits)["tt"]
+    runs = [(cell, kind) for cell in FLOPS for kind in ("setup", "hold")]
+    with ProcessPoolExecutor(max_workers=min(workers(), len(runs)), max_tasks_per_child=1,
+                             mp_context=multiprocessing.get_context("spawn")) as pool:
+        futures = {run: pool.submit(sweep, run[0], corner, Path(netlists) / f"{run[0]}.spice",
+                                    Path(build) / "plots" / f"{run[0]}_{run[1]}", run[1]) for run in runs}
+        found = {run: future.result() for run, future in futures.items()}
+    return [write(cell, found[(cell, "setup")], found[(cell, "hold")], Path(out_dir) / f"{cell}_tcq.svg")
+            for cell in FLOPS]

@@ -7,7 +7,8 @@ from concurrent.futures import ProcessPoolExecutor
 def workers() -> int:
     text = os.environ.get("SENSLICE_JOBS")
     if text is None:
-        return os.cpu_count() or 1
+        # the cores this process may run on, which taskset or a container can narrow
+        return len(os.sched_getaffinity(0)) or 1
     try:
         count = int(text)
     except ValueError:
