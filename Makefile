@@ -91,8 +91,9 @@ $(LIBERTY_CELLS:%=$(BUILD)/verilog/%.v): $(BUILD)/lib/senslice_tt.lib senslice/v
 # the specification's bench decks, generated; 'make views' commits them under benches/
 benches: $(BUILD)/benches/.done
 
-$(BUILD)/benches/.done: senslice/study/decks.py senslice/characterise/functional.py $(VENV)/.installed
-	$(BIN)/senslice decks --out $(BUILD)/benches
+$(BUILD)/benches/.done: senslice/study/decks.py senslice/characterise/functional.py $(BUILD)/lib/senslice_tt.lib \
+		$(VENV)/.installed
+	$(BIN)/senslice decks --out $(BUILD)/benches --lib $(BUILD)/lib/senslice_tt.lib
 	touch $@
 
 # LEF is built under build/lef; 'make views' copies it to the committed lef/,
@@ -107,7 +108,7 @@ $(BUILD)/lef/%.lef: $(BUILD)/gds/%.gds senslice/views/lef.py
 	$(BIN)/senslice --build $(BUILD) lef --out $(BUILD)/lef $*
 
 views: lef array characterise benches
-	cp $(BUILD)/benches/*.sp benches/
+	cp $(BUILD)/benches/*.sp $(BUILD)/benches/*.inc benches/
 	cp $(BUILD)/lef/*.lef lef/
 	cp $(BUILD)/arrays/$(ARRAY).spice cells/arrays/
 	mkdir -p lib

@@ -99,9 +99,10 @@ level. After a non-capturing edge, at which D equals Q, D changes and Q must
 not move by 10 % of VDD. Liberty takes the larger of the two at each point
 (design review, finding R1).
 
-Each probe is one transient that starts from ``.ic`` on the stored state,
-with the clock edge 2.5 ns in and a window of 2.5 Tc-q after it, and at
-least 1.5 ns. It has three outcomes.
+Each probe is one transient that starts from ``.ic`` on the stored state.
+Its clock edge comes as early as lets D's ramp start 0.2 ns into the run, and
+no earlier than 0.5 ns, and the run ends 2 Tc-q after the edge, and at least
+1 ns after it. A probe has three outcomes.
 
 .. list-table::
    :header-rows: 1
@@ -121,7 +122,8 @@ least 1.5 ns. It has three outcomes.
 
 A search first shows that the safe end of a 64 ps bracket passes and its
 tight end fails, shifting the bracket by its width at most eight times, and
-then bisects to 1 ps in at most 8 steps. Each grid point starts from its
+then bisects to 1 ps in at most 8 steps. An offset is never probed twice in
+one search, so a shift costs one new probe. Each grid point starts from its
 neighbour's answer, the first from 200 ps for a setup and 0 ps for a hold.
 The minimum pulse widths are searched the same way, with a capture within
 110 % of Tc-q as the pass.
@@ -249,6 +251,8 @@ Time
 ----
 
 With eight workers on this machine the 81 jobs of the four cells at three
-corners took 2 min 20 s of wall time and 17 min of processor time
-(``make characterise``, 2026-12-19). The time on two cores is printed by
+corners took 1 min 48 s of wall time, and the jobs 794 s of processor time
+(``senslice characterise`` with ``SENSLICE_JOBS=8``, 2026-12-19). Each
+constraint point costs about 1.7 s, of which the ``reset`` after
+``alterparam`` is about a third. The time on two cores is printed by
 ``.ci/run`` as the stage "extraction and characterisation".

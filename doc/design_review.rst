@@ -112,7 +112,11 @@ First review
        and a criterion of a capture within 5 ns accepts any late capture.
      - A stated setup margin of 10 ps beyond the tt Liberty setup, and a
        sample passes only within 110 % of the nominal Tc-q with Q settled.
-     - Not built yet (bench ``mc_capture``, ``senslice mc-report``).
+     - signoff ``spec``, rows ``mc_capture_csff`` and ``mc_capture_tgff``
+       (100 samples at tt), on ``benches/mc_capture.sp``, whose setup and
+       Tc-q come from the tt Liberty through ``benches/mc_capture.inc``;
+       ``senslice mc-report`` lists every sample that missed and
+       ``tests/test_montecarlo.py`` tests it.
    * - R8
      - The retention bench judged a DC operating point.
      - minor

@@ -9,7 +9,7 @@ from senslice import slice as template
 from senslice.block import core
 from senslice.characterise import functional, jobs, liberty, ngspice, plot, run as pool
 from senslice.kit import KitError, check_kit
-from senslice.study import decks, study
+from senslice.study import decks, montecarlo, study
 from senslice.layout import arrays, columns, fill, finish, generate, lcinput
 from senslice.views import lef, verilog
 
@@ -92,8 +92,13 @@ def _plots(args) -> None:
         print(f"plot: {out}")
 
 
+def _mc_report(args) -> None:
+    for line in montecarlo.report(Path(args.runs), Path(args.limits)):
+        print(line)
+
+
 def _decks(args) -> None:
-    for out in decks.write(Path(args.out)):
+    for out in decks.write(Path(args.out), Path(args.lib)):
         print(f"deck: {out}")
 
 
@@ -205,8 +210,14 @@ def main(argv=None) -> int:
     command.add_argument("--out", default="doc/figures")
     command.set_defaults(run=_plots)
 
+    command = commands.add_parser("mc-report", help="the samples of signoff's mc_capture runs that missed")
+    command.add_argument("--runs", default=str(montecarlo.RUNS), help="signoff's folder of mc_capture runs")
+    command.add_argument("--limits", default=str(montecarlo.LIMITS), help="the bench's include of Tc-q")
+    command.set_defaults(run=_mc_report)
+
     command = commands.add_parser("decks", help="the specification's bench decks")
     command.add_argument("--out", default="benches")
+    command.add_argument("--lib", default="lib/senslice_tt.lib", help="the tt Liberty, for mc_capture's limits")
     command.set_defaults(run=_decks)
 
     command = commands.add_parser("study", help="the TGFF and CSFF study at tt, written to doc/study.rst")
@@ -247,7 +258,8 @@ def main(argv=None) -> int:
         args.run(args)
     except (KitError, generate.LayoutError, arrays.ArrayError, finish.FinishError, lef.LefError, lcinput.NetlistError,
             ngspice.SimulationError, functional.CheckError, core.BlockError, liberty.LibertyError,
-            verilog.VerilogError, decks.DeckError, study.StudyError, ValueError) as error:
+            verilog.VerilogError, decks.DeckError, study.StudyError,
+            montecarlo.ReportError, ValueError) as error:
         print(f"senslice: {error}", file=sys.stderr)
         return 1
     return 0

@@ -120,7 +120,7 @@ def setup_against_a_dense_sweep():
     offsets, delays = [], []
     for offset in np.arange(found - 20e-12, found + 21e-12, 2e-12):
         time, clock, q, stop = bench.run(offset)
-        edge = search.crossing(time, clock, VDD / 2, True, benches.EDGE_S - 1e-9)
+        edge = search.crossing(time, clock, VDD / 2, True, bench.edge - 1e-12)
         arrive = search.crossing(time, q, VDD / 2, True, edge)
         offsets.append(offset)
         delays.append(np.inf if arrive is None else arrive - edge)

@@ -17,14 +17,16 @@ RAMP = 1 / (described.SLEW_HIGH - described.SLEW_LOW)
 SETUP_GUESS_S = 0.2e-9
 HOLD_GUESS_S = 0.0
 PULSE_GUESS_S = 0.4e-9
-# The probes' clock edge, and that of the Tc-q run, which has D settled 5 ns before it
-EDGE_S = 2.5e-9
+# A probe's clock edge comes as early as lets D start its ramp LEAD_S into the run,
+# and no earlier than EDGE_S; the Tc-q run has D settled 5 ns before its edge.
+EDGE_S = 0.5e-9
+LEAD_S = 0.2e-9
 SETTLED_EDGE_S = 6e-9
 WINDOW_S = 3e-9
 SETTLED_S = 5e-9
 # after the Tc-q run, a probe runs this many Tc-q past the edge, and at least WINDOW_MIN_S
-WINDOW_TCQ = 2.5
-WINDOW_MIN_S = 1.5e-9
+WINDOW_TCQ = 2.0
+WINDOW_MIN_S = 1.0e-9
 
 
 def ports_of(netlist, cell):
@@ -240,7 +242,7 @@ def flip_flop_pins(cell_name, corner, netlist, folder):
 class _ConstraintBench:
     """The probe runs of one kind of constraint for one direction of D.
 
-    The clock rises at EDGE_S. kind is setup (D reaches its new level offset
+    The clock rises at the probe's edge. kind is setup (D reaches its new level offset
     before the clock's 50 %), hold (D is at the new level at the edge and goes
     back offset after it) or still (D equals Q at the edge and changes offset
     after it, and Q must not move)."""
@@ -272,7 +274,14 @@ class _ConstraintBench:
         self.folder = folder
         self.tcq = None
 
-    def run(self, offset, edge=EDGE_S):
+    def probe_edge(self, offset):
+        """The earliest clock edge that leaves D's ramp LEAD_S after the start."""
+        shift = offset if self.kind == "setup" else -offset
+        return max(EDGE_S, LEAD_S + shift + (self.d_ramp - self.ck_ramp) / 2)
+
+    def run(self, offset, edge=None):
+        edge = self.probe_edge(offset) if edge is None else edge
+        self.edge = edge
         self.session.alter(offset=offset, edge=edge)
         window = WINDOW_S if self.tcq is None else max(WINDOW_MIN_S, WINDOW_TCQ * self.tcq)
         stop = edge + self.ck_ramp + window
@@ -282,6 +291,7 @@ class _ConstraintBench:
     def point(self, dslew, ckslew):
         self.session.alter(dslew=dslew, ckslew=ckslew)
         self.ck_ramp = ckslew * RAMP
+        self.d_ramp = dslew * RAMP
         self.tcq = None
         if self.kind == "still":
             return
@@ -297,9 +307,9 @@ class _ConstraintBench:
     def probe(self, offset):
         time, clock, q, stop = self.run(offset)
         if self.kind == "still":
-            edge = _required(crossing(time, clock, self.vdd / 2, True, EDGE_S - 1e-9), "CK", self.folder)
+            edge = _required(crossing(time, clock, self.vdd / 2, True, self.edge - 1e-12), "CK", self.folder)
             return search.judge_hold_still(time, q, self.vdd, self.q0, edge, stop)
-        return search.judge_capture(time, clock, q, self.vdd, EDGE_S - 1e-9, self.tcq, self.captured, stop)
+        return search.judge_capture(time, clock, q, self.vdd, self.edge - 1e-12, self.tcq, self.captured, stop)
 
 
 def flip_flop_constraint(cell_name, corner, netlist, folder, kind, d_rises):

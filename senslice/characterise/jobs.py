@@ -67,9 +67,10 @@ def characterise(cell_names, corner_names, netlists: Path, build: Path, limits=N
     for (corner_name, cell), found in results.items():
         corner = table[corner_name]
         out = Path(build) / "char" / corner_name / f"{cell}.json"
+        spent = {name: round(seconds[(corner_name, cell, name)], 2) for name in found}
         out.write_text(json.dumps({"version": RESULT_VERSION, "cell": cell, "corner": corner_name,
                                    "vdd": corner.vdd, "temp": corner.temp, "process": corner.process,
-                                   "jobs": found}, indent=1) + "\n")
+                                   "seconds": spent, "jobs": found}, indent=1) + "\n")
     return {"seconds": time.monotonic() - start, "jobs": len(planned),
             "job_seconds": sum(seconds.values())}
 

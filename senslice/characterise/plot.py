@@ -24,7 +24,7 @@ def sweep(cell, corner, netlist, folder, kind):
     offset = limit + SPAN_S
     while offset > limit - SPAN_S:
         time, clock, q, stop = bench.run(offset)
-        edge = crossing(time, clock, corner.vdd / 2, True, benches.EDGE_S - 1e-9)
+        edge = crossing(time, clock, corner.vdd / 2, True, bench.edge - 1e-12)
         arrive = crossing(time, q, corner.vdd / 2, bench.captured == 1, edge)
         if arrive is None:
             break

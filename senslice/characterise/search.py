@@ -99,6 +99,15 @@ def find_bracket(probe, start: float, safe_up: bool = True, width: float = BRACK
 
 
 def search(probe, start: float, safe_up: bool = True) -> float:
-    """A limit found from start: the bracket is shown, then bisected."""
-    safe, tight = find_bracket(probe, start, safe_up)
-    return bisect(probe, safe, tight)
+    """A limit found from start: the bracket is shown, then bisected. An offset that was
+    probed once is not run again, so a shifted bracket costs one new probe."""
+    known = {}
+
+    def once(offset):
+        key = round(offset * 1e15)
+        if key not in known:
+            known[key] = probe(offset)
+        return known[key]
+
+    safe, tight = find_bracket(once, start, safe_up)
+    return bisect(once, safe, tight)
