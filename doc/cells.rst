@@ -618,9 +618,10 @@ VDD of its rail, and a held Q must not move by 10 % of VDD.
        three equal bits, at 500 MHz. The last Q, read 50 ps before each
        edge, must give the pattern back.
 
-All 16 cases pass at tt on the schematics, and all 32 at ss and ff
-(``senslice functional --corner ss --corner ff``). In the falling-edge case
-the CSFF's Q moves by up to 132 mV at ff with the 0.1 ns clock edge, and the
+All 48 cases pass at the three corners on the schematics
+(``senslice functional --corner tt --corner ss --corner ff`` on 2026-12-19,
+with the CSFF of 27 transistors). In the falling-edge case
+the CSFF's Q moves by up to 131 mV at ff with the 0.1 ns clock edge, and the
 TGFF's by a few millivolts. The chain of 8 slices takes about 30 s of one
 core, and the whole tt run 38 s on this machine with eight workers.
 

@@ -3,10 +3,11 @@ Design review
 
 The findings on the plan stand here: the first review, made before any design
 work, a second, filed later as a list of cases, the findings of probes on the
-first cells, and the review of the template change that answered them. Each finding is kept with
-the fix that the design carries and the test or run that covers it. "Not built yet"
-means that the part is not drawn or written yet and its row stands in
-``signoff/pending``.
+first cells, a finding of signoff's checks during characterisation, and the
+review of the template change that answered the probes. Each finding is kept
+with the fix that the design carries and the test or run that covers it. "Not
+built yet" means that the part is not drawn or written yet and its row stands
+in ``signoff/pending``.
 
 First review
 ------------
@@ -170,7 +171,7 @@ the part must meet.
      - ``senslice functional`` simulates the case on the schematics, both
        stored levels, clock slews of 0.1 and 1 ns, at tt in ``make check``.
        A run at ss and ff (``senslice functional --corner ss --corner ff``)
-       passed too, with Q moving at most 132 mV at ff. The characterised
+       passed too, with Q moving at most 131 mV at ff. The characterised
        slews, the extracted netlists and ``mc_capture`` are not built yet
        (``plan:case:csff-falling-edge``).
    * - S2

@@ -38,9 +38,11 @@ Results
 
 The figures below are from ``signoff run signoff/senslice.toml --only spec``
 and ``senslice mc-report`` on 2026-12-19, on the netlists of the commit that
-adds this page. The 100 runs took 1 min 53 s of wall time with eight
-workers on this machine, together with the other benches at the three
-corners.
+adds this page. ``signoff sim signoff/senslice.toml mc_capture --corner tt
+--samples 100``, held to two cores with ``taskset``, ran the 100 samples in
+2 min 21 s of wall time and gave the same yields; the standard deviation of
+clock-to-Q was 3.8 ps (CSFF, Q rising), 3.7 ps (CSFF, falling), 3.8 ps
+(TGFF, rising) and 5.2 ps (TGFF, falling).
 
 .. list-table::
    :header-rows: 1

@@ -77,12 +77,12 @@ def test_data_to_q_agrees_with_one_run_at_the_setup():
     assert abs(measured - figure) <= 3e-12
 
 
-def test_average_power_against_a_sum_of_liberty_energies():
+def test_average_power_against_a_sum_of_liberty_energies(tmp_path):
     """One cycle with no change costs a CK rise and fall; a cycle that changes Q costs the
     CK-to-Q arc, a CK fall, a D edge and half of C V2 of the load; every cycle charges the
     CK pin at VDD."""
     library = verilog.read_liberty(ROOT / "lib/senslice_tt.lib")
-    power = json.loads((ROOT / "build/study/power.json").read_text())
+    power = study.run_power(EXTRACTED, tmp_path / "power")
     vdd, frequency, load, share = 3.3, 100e6, decks.POWER_LOAD_FF * 1e-15, decks.POWER_ACTIVITY
     for cell, key in (("senslice_tgff_1", "tgff_uw"), ("senslice_csff_1", "csff_uw")):
         group = verilog._cell(library, cell)
