@@ -254,5 +254,31 @@ With eight workers on this machine the 81 jobs of the four cells at three
 corners took 1 min 48 s of wall time, and the jobs 794 s of processor time
 (``senslice characterise`` with ``SENSLICE_JOBS=8``, 2026-12-19). Each
 constraint point costs about 1.7 s, of which the ``reset`` after
-``alterparam`` is about a third. The time on two cores is printed by
-``.ci/run`` as the stage "extraction and characterisation".
+``alterparam`` is about a third.
+
+``.ci/run`` prints the time of each stage. The table gives them from a run
+on a clean clone of commit 610f4fb on 2026-12-19, with HOME empty and the
+run held to two cores by ``taskset -c 0,1``. The characterisation took
+444 s there, and 321 s in a run of the commit before on the same machine.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Stage
+     - Time (s)
+   * - Environment
+     - 31
+   * - Layouts, LEF and the offset array
+     - 10
+   * - Core block
+     - 3
+   * - Extraction and characterisation
+     - 444
+   * - Unit tests
+     - 50
+   * - Functional cases at tt
+     - 41
+   * - signoff run (cells, block, benches, Monte Carlo, faults)
+     - 767
+   * - Whole run
+     - 1,346

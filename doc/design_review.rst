@@ -77,8 +77,9 @@ First review
      - One ngspice session a search, ``.ic`` starts, 3 ns windows, a 10 ps
        maximum step with breakpoints, searches seeded from the neighbouring
        point. CI prints the wall time of each stage.
-     - ``.ci/run`` prints each stage's time, and the characterisation's
-       time is in the characterisation page. Each job is one session of
+     - ``.ci/run`` prints each stage's time, and the characterisation page
+       records them: the characterisation of the four cells at three corners
+       took 444 s on two cores, and the whole CI run 22 min 26 s. Each job is one session of
        ngspice's shared library that steps its parameters with
        ``alterparam`` and ``reset``.
    * - R5
