@@ -728,7 +728,8 @@ the generator stops and names the nets that still come too close.
 
 Each port is labelled in Metal1 (8/25) on the piece of its net that covers
 the most track crossings, where the finish step draws its pin. Internal nets
-are named on the TEXT layer (63/0), which no check reads as a pin, at the
+are named on the TEXT layer (63/0), which the finish step and the LEF writer
+do not take as a pin, at the
 contact of their first diffusion terminal in the device order of the
 schematic. This puts CS on the drain of MP4 (Tr4), where the fault
 ``csff_cs_contact_removed`` finds it.
