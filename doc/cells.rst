@@ -257,14 +257,14 @@ where there is one and otherwise the group that the paper names. The cell has
      - 0.45
      - 1
      - master transmission gate, D to M, gate CKB
-     - master latch (Tr1 to Tr3, Tr10 to Tr12, Inv1)
+     - master latch (Tr1 to Tr3; Tr7, Tr10 to Tr12, Inv1)
    * - MPMT
      - PMOS
      - 1.0
      - 0.45
      - 1
      - master transmission gate, D to M, gate CK
-     - master latch (Tr1 to Tr3, Tr10 to Tr12, Inv1)
+     - master latch (Tr1 to Tr3; Tr7, Tr10 to Tr12, Inv1)
    * - MNMI
      - NMOS
      - 0.6
@@ -285,28 +285,28 @@ where there is one and otherwise the group that the paper names. The cell has
      - 0.45
      - 1
      - master keeper, gate CK, next to M
-     - master latch (Tr1 to Tr3, Tr10 to Tr12, Inv1)
+     - master latch (Tr1 to Tr3; Tr7, Tr10 to Tr12, Inv1)
    * - MNMK2
      - NMOS
      - 0.6
      - 0.45
      - 1
      - master keeper, gate MN
-     - master latch (Tr1 to Tr3, Tr10 to Tr12, Inv1)
+     - master latch (Tr1 to Tr3; Tr7, Tr10 to Tr12, Inv1)
    * - MPMK1
      - PMOS
      - 1.0
      - 0.45
      - 1
      - master keeper, gate CKB, next to M
-     - master latch (Tr1 to Tr3, Tr10 to Tr12, Inv1)
+     - master latch (Tr1 to Tr3; Tr7, Tr10 to Tr12, Inv1)
    * - MPMK2
      - PMOS
      - 1.0
      - 0.45
      - 1
      - master keeper, gate MN
-     - master latch (Tr1 to Tr3, Tr10 to Tr12, Inv1)
+     - master latch (Tr1 to Tr3; Tr7, Tr10 to Tr12, Inv1)
    * - MP4
      - PMOS
      - 1.0
@@ -677,8 +677,8 @@ pitch-match. The TGFF needs 13 columns, 12 gate columns and one break in the
 diffusion, and carries five more empty columns. The CSFF holds 15 NMOS
 columns, two breaks, and a PMOS-only column for the keeper MPKC beside the
 output inverter, where CS and CSB are close. With MPKC above the sensing
-strip instead, in 17 columns, the router did not separate the nets in 400
-rounds. The sensing devices stand in one NMOS strip in the order MN8, MN9,
+strip instead, in 17 columns, the router did not separate the nets, with its
+60 rounds nor in a run by hand with 400. The sensing devices stand in one NMOS strip in the order MN8, MN9,
 MN7, MN6, MN5, so that MN9 and MN7 share their CS diffusion, and the foot MN5
 shares a column and the gate CK with the precharge MP4.
 
@@ -742,8 +742,8 @@ lclayout was run on a stand-in flip-flop, a plain 24-transistor TGFF with
 A run took 4.5 to 8 minutes of one core, and the minimum-area fixing that
 follows routing ended unsatisfiable. On the finished layout the DRC deck of
 the kit reported M1.d and M1.b markers. Because CI rebuilds every layout, two
-flip-flops at that time would not fit the 3 minutes that the layout stage is
-given.
+flip-flops at that time would not fit the 3 minutes that the plan's CI
+budget gives the layout stage.
 
 lclayout 0.0.18 was then run on the two flip-flops of this library, with
 the project's technology file, one core each, from the same schematics

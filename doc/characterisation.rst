@@ -39,8 +39,10 @@ and the circuit once and steps its parameters with ``alterparam`` and
 ``reset``. A pool of workers (``concurrent.futures``, the core count or
 ``SENSLICE_JOBS``) runs the jobs, each in a process and a folder of its own
 under ``build/char``, because a second circuit in one process of the shared
-library loses the kit's PSP models. Every session sets ``num_threads=1``,
-and every transient has a maximum step of 10 ps.
+library loses the kit's PSP models. Every session sets ``num_threads=1``.
+Every transient that measures a delay, an energy or a constraint has a
+maximum step of 10 ps, and the leakage run, which only holds its state,
+100 ps.
 
 Tables
 ------

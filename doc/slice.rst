@@ -212,8 +212,9 @@ equal to the one that the build writes. The fill cells that close the rows
 hold no device and are left out of it.
 
 With every row cell in every pair, the array of the seven cells held 2,724
-offsets and 27,858 devices, and netgen had not finished matching it after
-10 minutes of one core (a signoff run on this machine, stopped by hand).
+offsets, and netgen, which counted 27,858 devices in it, had not finished
+matching it after 10 minutes of one core (a signoff run on this machine,
+stopped by hand).
 One cell of each width brings it to 1,300 offsets in 652 blocks, 6,296
 instances and 10,184 devices, and signoff's ``lvs`` of all cells then took
 103 s (``signoff run signoff/senslice.toml`` on 2026-12-19, with the
