@@ -260,8 +260,12 @@ constraint point costs about 1.7 s, of which the ``reset`` after
 
 ``.ci/run`` prints the time of each stage. The table gives them from a run
 on a clean clone of commit 610f4fb on 2026-12-19, with HOME empty and the
-run held to two cores by ``taskset -c 0,1``. The characterisation took
-444 s there, and 321 s in a run of the commit before on the same machine.
+run held to two cores by ``taskset -c 0,1``. The stage took 321 s in a run
+of the commit before, which started eight workers on the two cores, and
+515 s in a run of commit 546723e, over the 8 minutes that the plan gives
+it. The jobs now start longest first. ``senslice characterise`` of the three
+corners, held to two cores (``taskset -c 2,3``, ``SENSLICE_JOBS=2``), then
+took 383 s with the jobs in 732 s.
 
 .. list-table::
    :header-rows: 1
