@@ -42,7 +42,10 @@ adds this page. ``signoff sim signoff/senslice.toml mc_capture --corner tt
 --samples 100``, held to two cores with ``taskset``, ran the 100 samples in
 2 min 21 s of wall time and gave the same yields; the standard deviation of
 clock-to-Q was 3.8 ps (CSFF, Q rising), 3.7 ps (CSFF, falling), 3.8 ps
-(TGFF, rising) and 5.2 ps (TGFF, falling).
+(TGFF, rising) and 5.2 ps (TGFF, falling). After the bench was changed to
+take each flip-flop's starting state from the characteriser's description
+of the cell, which also sets DN, CKN, CKI and CKB, the same command gave the
+same yields, ranges and deviations.
 
 .. list-table::
    :header-rows: 1

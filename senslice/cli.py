@@ -8,6 +8,7 @@ from pathlib import Path
 from senslice import slice as template
 from senslice.block import core
 from senslice.characterise import functional, jobs, liberty, ngspice, plot, run as pool
+from senslice.characterise.cells import LOGIC_CELLS
 from senslice.kit import KitError, check_kit
 from senslice.study import decks, montecarlo, study
 from senslice.layout import arrays, columns, fill, finish, generate, lcinput
@@ -69,9 +70,6 @@ def _times(args) -> None:
         print(f"{cell:24s} {kinds[found[0]]:22s} {seconds:6.1f} s")
 
 
-LOGIC_CELLS = ["senslice_inv_1", "senslice_nand2_1", "senslice_tgff_1", "senslice_csff_1"]
-
-
 def _characterise(args) -> None:
     cells = args.cells or LOGIC_CELLS
     result = jobs.characterise(cells, args.corners, Path(args.netlists), Path(args.build), Path(args.limits))
@@ -123,10 +121,7 @@ def _core(args) -> None:
 
 
 def _functional(args) -> None:
-    table = ngspice.corners(Path(args.limits))
-    unknown = [name for name in args.corners if name not in table]
-    if unknown:
-        raise ngspice.SimulationError(f"unknown corner {', '.join(unknown)}; the limits give {', '.join(table)}")
+    table = ngspice.chosen_corners(args.corners, Path(args.limits))
     cells = args.cells or list(functional.FLIP_FLOPS)
     jobs = []
     for corner in args.corners:

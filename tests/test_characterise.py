@@ -1,12 +1,11 @@
 import json
-import multiprocessing
-from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
 import numpy as np
 import pytest
 
 from senslice.characterise import benches, jobs, liberty, ngspice, search
+from senslice.characterise.run import map_fresh
 
 ROOT = Path(__file__).resolve().parent.parent
 EXTRACTED = ROOT / "build/extracted"
@@ -15,8 +14,7 @@ VDD = 3.3
 
 def in_own_process(function, *args):
     """Run a function that opens an ngspice session in a fresh process, as the pool does."""
-    with ProcessPoolExecutor(1, mp_context=multiprocessing.get_context("spawn"), max_tasks_per_child=1) as pool:
-        return pool.submit(function, *args).result()
+    return map_fresh(function, [args])[0]
 
 
 def ramp(time, start, length, low, high):
@@ -204,3 +202,23 @@ def test_a_garbled_or_missing_liberty_fails(tmp_path):
         verilog.read_liberty(garbled)
     with pytest.raises(liberty.LibertyError, match="no LEF"):
         liberty.areas_from_lef(tmp_path, ["senslice_inv_1"])
+
+
+def test_a_bracket_more_shifts_away_than_allowed_is_an_error():
+    # eight shifts of 64 ps reach 544 ps from a start at 0; 600 ps lies past them
+    assert abs(search.search(curve_probe(500e-12), 0.0) - 500e-12) <= 1e-12
+    with pytest.raises(search.SearchError, match="no bracket"):
+        search.search(curve_probe(600e-12), 0.0)
+
+
+def test_bisection_that_runs_out_of_steps_is_an_error():
+    # six halvings of 64 ps leave 1 ps and a rounding error, so seven are needed
+    assert abs(search.bisect(curve_probe(100e-12), 132e-12, 68e-12, steps=7) - 100e-12) <= 1e-12
+    with pytest.raises(search.SearchError, match="6 steps left the bracket 1.0 ps wide"):
+        search.bisect(curve_probe(100e-12), 132e-12, 68e-12, steps=6)
+
+
+@pytest.mark.parametrize("end,expected", [(0.89 * VDD, search.FAIL), (0.91 * VDD, search.PASS)])
+def test_a_capture_that_ends_just_outside_and_inside_its_rail(end, expected):
+    q = ramp(TIME, 1.3e-9, 0.2e-9, 0, end)
+    assert search.judge_capture(TIME, CLOCK, q, VDD, 0.5e-9, 0.4e-9, 1, 3.9e-9) == expected

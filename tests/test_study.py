@@ -1,7 +1,5 @@
 import json
-import multiprocessing
 import re
-from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -9,6 +7,7 @@ import pytest
 
 from senslice.characterise import benches, ngspice, search
 from senslice.characterise.jobs import load
+from senslice.characterise.run import map_fresh
 from senslice.study import decks, study
 from senslice.views import verilog
 
@@ -72,8 +71,7 @@ def data_to_q_in_one_run():
 
 
 def test_data_to_q_agrees_with_one_run_at_the_setup():
-    with ProcessPoolExecutor(1, mp_context=multiprocessing.get_context("spawn"), max_tasks_per_child=1) as pool:
-        measured, figure = pool.submit(data_to_q_in_one_run).result()
+    measured, figure = map_fresh(data_to_q_in_one_run, [()])[0]
     assert abs(measured - figure) <= 3e-12
 
 

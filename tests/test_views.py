@@ -153,3 +153,23 @@ def test_times_fail_on_a_missing_and_a_garbled_record(tmp_path):
     (tmp_path / "raw" / "senslice_inv_1.time.json").write_text('{"cell": "senslice_inv_1", "lclayout_s": 1.5}')
     result = run("-m", "senslice.cli", "--build", str(tmp_path), "times")
     assert result.returncode == 0 and "senslice_inv_1" in result.stdout and "1.5 s" in result.stdout
+
+
+def test_a_port_on_a_pass_gate_is_an_input_and_one_driven_from_a_supply_an_output(tmp_path):
+    directions = lef.port_directions(ROOT / "cells/senslice_csff_1.spice", "senslice_csff_1")
+    assert (directions["D"], directions["CK"], directions["Q"]) == ("INPUT", "INPUT", "OUTPUT")
+    schematic = tmp_path / "pass.spice"
+    schematic.write_text(".subckt pass A Y VDD VSS\nXMN Y A VSS VSS sg13_hv_nmos w=0.6u l=0.45u\n"
+                         "XMT A VDD Y VSS sg13_hv_nmos w=0.6u l=0.45u\n.ends pass\n")
+    assert lef.port_directions(schematic, "pass")["A"] == "INPUT"
+    assert lef.port_directions(schematic, "pass")["Y"] == "OUTPUT"
+
+
+@pytest.mark.parametrize("record,ok", [('{"cell": "senslice_tgff_1", "columns_s": 0.2}', True),
+                                       ('{"cell": "senslice_tgff_1", "columns_s": 0.2, "lclayout_s": 1}', False)])
+def test_times_take_one_kind_of_record(tmp_path, record, ok):
+    (tmp_path / "raw").mkdir()
+    (tmp_path / "raw" / "senslice_tgff_1.time.json").write_text(record)
+    result = run("-m", "senslice.cli", "--build", str(tmp_path), "times")
+    assert (result.returncode == 0) is ok
+    assert ("own placer and router" in result.stdout) if ok else ("not a time record" in result.stderr)

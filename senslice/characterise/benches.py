@@ -95,6 +95,8 @@ def combinational(cell_name, corner, netlist, folder, pin):
                                      "rise_energy", "fall_energy")}
         for load in described.LOADS_PF:
             session.alter(slew=slew * 1e-9, cl=load * 1e-12)
+            # the run goes 3 ns past the last energy window, whose static share is
+            # read at its end; a window that ends with the run reads up to 9 % lower
             time = session.tran(1, 14, MAX_STEP_PS)
             wave_in = session.vector(f"v({pin.lower()})")
             wave_out = session.vector(f"v({out})")
@@ -159,15 +161,15 @@ def leakage(cell_name, corner, netlist, folder):
     return found
 
 
-def _clock(edges, slew_name="ckslew"):
-    """A PWL source from (time in s, level) steps, each a ramp of the named slew."""
+def _clock(edges):
+    """A PWL source from (time in s, level) steps, each a ramp of the parameter ckslew."""
     points = ["0 0"]
     level = 0
     for time, new in edges:
         if new == level:
             continue
         points.append(f"{time:.6g} {{{level}*vdd}}")
-        points.append(f"{{{time:.6g}+{slew_name}*{RAMP:.6g}}} {{{new}*vdd}}")
+        points.append(f"{{{time:.6g}+ckslew*{RAMP:.6g}}} {{{new}*vdd}}")
         level = new
     return "pwl(" + " ".join(points) + ")"
 
@@ -251,7 +253,6 @@ class _ConstraintBench:
         self.cell = described.describe(cell_name)
         self.vdd = corner.vdd
         self.kind = kind
-        self.d_rises = d_rises
         # the level D moves to, the level Q starts at, the level captured
         new = 1 if d_rises else 0
         if kind == "setup":
@@ -261,12 +262,12 @@ class _ConstraintBench:
         else:
             d0, self.q0, self.captured = 1 - new, 1 - new, None
         half_d = f"dslew*{RAMP / 2:.6g}"
-        d_mid = "{ckmid-offset}" if kind == "setup" else "{ckmid+offset}"
+        d_mid = "ckmid-offset" if kind == "setup" else "ckmid+offset"
         body = [f".param dslew=1e-10 ckslew=1e-10 offset=1e-9 edge={EDGE_S:g}",
                 f".param ckmid={{edge+ckslew*{RAMP / 2:.6g}}}",
                 f"vck ck 0 pwl(0 0 {{edge}} 0 {{edge+ckslew*{RAMP:.6g}}} {{vdd}})",
-                f"vd d 0 pwl(0 {d0 * self.vdd:g} {{{d_mid[1:-1]}-{half_d}}} {d0 * self.vdd:g} "
-                f"{{{d_mid[1:-1]}+{half_d}}} {new * self.vdd:g})",
+                f"vd d 0 pwl(0 {d0 * self.vdd:g} {{{d_mid}-{half_d}}} {d0 * self.vdd:g} "
+                f"{{{d_mid}+{half_d}}} {new * self.vdd:g})",
                 f"cl q 0 {described.CONSTRAINT_LOAD_PF}p"]
         initial = self.cell.initial(d0, d0, self.q0, 0)
         self.session = Session(_deck(f"{cell_name} {kind} D {'rise' if d_rises else 'fall'}", corner, netlist,
@@ -319,7 +320,7 @@ def flip_flop_constraint(cell_name, corner, netlist, folder, kind, d_rises):
     guess = SETUP_GUESS_S if kind == "setup" else HOLD_GUESS_S
     table, tcq = [], []
     previous_row = None
-    for row_index, dslew in enumerate(described.CONSTRAINT_SLEWS_NS):
+    for dslew in described.CONSTRAINT_SLEWS_NS:
         row, row_tcq = [], []
         for column_index, ckslew in enumerate(described.CONSTRAINT_SLEWS_NS):
             bench.point(dslew * 1e-9, ckslew * 1e-9)

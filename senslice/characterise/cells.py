@@ -28,9 +28,6 @@ class Combinational:
 @dataclass(frozen=True)
 class FlipFlop:
     name: str
-    data: str = "D"
-    clock: str = "CK"
-    output: str = "Q"
 
     def initial(self, d: int, master: int, q: int, clock: int) -> dict:
         """Levels (0 or 1) of the internal nodes for .ic: d at the D pin, master the
@@ -54,6 +51,10 @@ CELLS = {
     "senslice_tgff_1": FlipFlop("senslice_tgff_1"),
     "senslice_csff_1": FlipFlop("senslice_csff_1"),
 }
+
+
+LOGIC_CELLS = tuple(CELLS)
+FLIP_FLOPS = tuple(name for name, cell in CELLS.items() if isinstance(cell, FlipFlop))
 
 
 def describe(name: str):

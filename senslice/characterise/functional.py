@@ -9,8 +9,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from senslice.characterise import ngspice
-
-FLIP_FLOPS = ("senslice_tgff_1", "senslice_csff_1")
+from senslice.characterise.cells import FLIP_FLOPS
 CHAIN_PATTERN = "010011000111010110011101"
 CHAIN_SLICES = 8
 CHAIN_PERIOD_NS = 2.0

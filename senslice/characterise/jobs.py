@@ -2,15 +2,13 @@
 run by a pool of workers, with each cell's results written as JSON."""
 
 import json
-import multiprocessing
 import time
-from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
 from senslice.characterise import benches
 from senslice.characterise import cells as described
-from senslice.characterise.ngspice import SimulationError, corners
-from senslice.characterise.run import workers
+from senslice.characterise.ngspice import SimulationError, chosen_corners
+from senslice.characterise.run import map_fresh
 
 RESULT_VERSION = 1
 
@@ -39,10 +37,7 @@ def _run(cell, corner, netlist, folder, function, extra):
 
 def characterise(cell_names, corner_names, netlists: Path, build: Path, limits=None) -> dict:
     """Run every job and write build/char/CORNER/CELL.json. Returns the wall time and run count."""
-    table = corners(limits) if limits else corners()
-    unknown = [name for name in corner_names if name not in table]
-    if unknown:
-        raise SimulationError(f"unknown corner {', '.join(unknown)}; the limits give {', '.join(table)}")
+    table = chosen_corners(corner_names, limits) if limits else chosen_corners(corner_names)
     planned = []
     for corner_name in corner_names:
         for cell in cell_names:
@@ -58,15 +53,10 @@ def characterise(cell_names, corner_names, netlists: Path, build: Path, limits=N
     start = time.monotonic()
     results = {}
     seconds = {}
-    # every job gets a fresh process, because one process holds one ngspice session
-    with ProcessPoolExecutor(max_workers=min(workers(), len(planned)), max_tasks_per_child=1,
-                             mp_context=multiprocessing.get_context("spawn")) as pool:
-        futures = [(corner_name, cell, name, pool.submit(_run, *arguments))
-                   for corner_name, cell, name, arguments in planned]
-        for corner_name, cell, name, future in futures:
-            result, spent = future.result()
-            results.setdefault((corner_name, cell), {})[name] = result
-            seconds[(corner_name, cell, name)] = spent
+    done = map_fresh(_run, [arguments for _, _, _, arguments in planned])
+    for (corner_name, cell, name, _), (result, spent) in zip(planned, done):
+        results.setdefault((corner_name, cell), {})[name] = result
+        seconds[(corner_name, cell, name)] = spent
     for (corner_name, cell), found in results.items():
         corner = table[corner_name]
         out = Path(build) / "char" / corner_name / f"{cell}.json"

@@ -46,6 +46,15 @@ def corners(limits: Path = LIMITS) -> dict:
     return found
 
 
+def chosen_corners(names, limits: Path = LIMITS) -> dict:
+    """The named corners of the locked specification; an unknown name is an error."""
+    table = corners(limits)
+    unknown = [name for name in names if name not in table]
+    if unknown:
+        raise SimulationError(f"unknown corner {', '.join(unknown)}; the limits give {', '.join(table)}")
+    return {name: table[name] for name in names}
+
+
 def model_lines(corner: Corner) -> list:
     kit = check_kit(KIT)
     return [f".lib {kit / MODEL_LIBRARY} mos_{corner.process}", f".temp {corner.temp:g}"]

@@ -1,11 +1,10 @@
 """Clock-to-Q against the time of the data edge, for the characterisation page."""
 
-import multiprocessing
-from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
 from senslice.characterise import benches, ngspice, search
-from senslice.characterise.run import workers
+from senslice.characterise.cells import FLIP_FLOPS
+from senslice.characterise.run import map_fresh
 from senslice.characterise.session import crossing
 
 # the grid point of the plots: data and clock slew in ns
@@ -17,7 +16,7 @@ SPAN_S = 400e-12
 def sweep(cell, corner, netlist, folder, kind):
     """Clock-to-Q of a rising capture against the offset of the data edge, on STEP_S steps
     from SPAN_S on the safe side to where the capture fails. kind is setup or hold."""
-    bench = benches._ConstraintBench(cell, corner, netlist, folder, kind, True if kind == "setup" else False)
+    bench = benches._ConstraintBench(cell, corner, netlist, folder, kind, kind == "setup")
     bench.point(SLEW_NS * 1e-9, SLEW_NS * 1e-9)
     limit = search.search(bench.probe, benches.SETUP_GUESS_S if kind == "setup" else benches.HOLD_GUESS_S)
     points = []
@@ -83,17 +82,12 @@ def write(cell, setup, hold, out: Path) -> Path:
     return out
 
 
-FLOPS = ("senslice_tgff_1", "senslice_csff_1")
-
-
 def write_all(netlists: Path, build: Path, limits: Path, out_dir: Path) -> list:
     """Both flip-flops' sweeps at tt, each in a process of its own, and their plots."""
     corner = ngspice.corners(limits)["tt"]
-    runs = [(cell, kind) for cell in FLOPS for kind in ("setup", "hold")]
-    with ProcessPoolExecutor(max_workers=min(workers(), len(runs)), max_tasks_per_child=1,
-                             mp_context=multiprocessing.get_context("spawn")) as pool:
-        futures = {run: pool.submit(sweep, run[0], corner, Path(netlists) / f"{run[0]}.spice",
-                                    Path(build) / "plots" / f"{run[0]}_{run[1]}", run[1]) for run in runs}
-        found = {run: future.result() for run, future in futures.items()}
+    runs = [(cell, kind) for cell in FLIP_FLOPS for kind in ("setup", "hold")]
+    results = map_fresh(sweep, [(cell, corner, Path(netlists) / f"{cell}.spice",
+                                 Path(build) / "plots" / f"{cell}_{kind}", kind) for cell, kind in runs])
+    found = dict(zip(runs, results))
     return [write(cell, found[(cell, "setup")], found[(cell, "hold")], Path(out_dir) / f"{cell}_tcq.svg")
-            for cell in FLOPS]
+            for cell in FLIP_FLOPS]

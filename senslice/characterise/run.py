@@ -1,5 +1,6 @@
 """A pool of workers for independent ngspice jobs, one folder each."""
 
+import multiprocessing
 import os
 from concurrent.futures import ProcessPoolExecutor
 
@@ -22,5 +23,14 @@ def map_jobs(function, jobs: list) -> list:
     """Run function(*job) for every job and return the results in job order.
     The first exception that a job raises is raised here."""
     with ProcessPoolExecutor(max_workers=min(workers(), max(1, len(jobs)))) as pool:
+        futures = [pool.submit(function, *job) for job in jobs]
+        return [future.result() for future in futures]
+
+
+def map_fresh(function, jobs: list) -> list:
+    """As map_jobs, with every job in a new process, because one process holds one
+    session of ngspice's shared library."""
+    with ProcessPoolExecutor(max_workers=min(workers(), max(1, len(jobs))), max_tasks_per_child=1,
+                             mp_context=multiprocessing.get_context("spawn")) as pool:
         futures = [pool.submit(function, *job) for job in jobs]
         return [future.result() for future in futures]

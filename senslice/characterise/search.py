@@ -81,24 +81,22 @@ def bisect(probe, safe: float, tight: float, steps: int = MAX_STEPS, resolution:
     return safe
 
 
-def find_bracket(probe, start: float, safe_up: bool = True, width: float = BRACKET_S,
-                 shifts: int = MAX_SHIFTS) -> tuple:
-    """A bracket of the given width around start whose safe end passes and tight end fails,
-    shifted by its width at most shifts times. Offsets grow toward the safe end when safe_up."""
-    sign = 1 if safe_up else -1
-    safe, tight = start + sign * width / 2, start - sign * width / 2
+def find_bracket(probe, start: float, width: float = BRACKET_S, shifts: int = MAX_SHIFTS) -> tuple:
+    """A bracket of the given width around start whose safe end (the larger offset) passes
+    and tight end fails, shifted by its width at most shifts times."""
+    safe, tight = start + width / 2, start - width / 2
     for _ in range(shifts + 1):
         safe_passes = probe(safe) == PASS
         tight_fails = probe(tight) == FAIL
         if safe_passes and tight_fails:
             return safe, tight
-        step = sign * width if not safe_passes else -sign * width
+        step = width if not safe_passes else -width
         safe, tight = safe + step, tight + step
     raise SearchError(f"no bracket of {width * 1e12:.0f} ps found within {shifts} shifts of "
                       f"{start * 1e12:.1f} ps")
 
 
-def search(probe, start: float, safe_up: bool = True) -> float:
+def search(probe, start: float) -> float:
     """A limit found from start: the bracket is shown, then bisected. An offset that was
     probed once is not run again, so a shifted bracket costs one new probe."""
     known = {}
@@ -109,5 +107,5 @@ def search(probe, start: float, safe_up: bool = True) -> float:
             known[key] = probe(offset)
         return known[key]
 
-    safe, tight = find_bracket(once, start, safe_up)
+    safe, tight = find_bracket(once, start)
     return bisect(once, safe, tight)

@@ -3,6 +3,7 @@
 import random
 from pathlib import Path
 
+from senslice.characterise.cells import describe
 from senslice.characterise.functional import CHAIN_PATTERN
 
 CSFF = "senslice_csff_1"
@@ -251,12 +252,11 @@ def mc_capture_deck() -> str:
         lines += [f"vd{short} d{short} 0 pwl(0 0 {{{rise_at}}} 0 {{{rise_at}+{ramp:g}n}} {{vdd}} "
                   f"{{{fall_at}}} {{vdd}} {{{fall_at}+{ramp:g}n}} 0)",
                   f"x{short} d{short} ck q{short} vdd vss {cell}", f"cl{short} q{short} 0 {MC_LOAD_FF}f"]
-    # every stored node starts at Q = 0 with D low, so that the first edge captures a 1
-    initial = {"csff": {"q": 0, "m": 0, "mn": 1, "s": 1, "cs": 1, "csb": 0},
-               "tgff": {"q": 0, "m": 1, "mn": 0, "s": 0, "sn": 1}}
+    # every stored node starts at Q = 0 with D and CK low, so that the first edge captures a 1
     lines.append(".ic " + " ".join(f"v({'q' + short if node == 'q' else f'x{short}.{node}'})="
                                    + ("{vdd}" if level else "0")
-                                   for short, _ in MC_FLOPS for node, level in initial[short].items()))
+                                   for short, cell in MC_FLOPS
+                                   for node, level in describe(cell).initial(0, 0, 0, 0).items()))
     lines += [f".tran 5p {stop:g}n 0 5p", ".control", "run", "let supply = v(vdd)[0]", "let half = supply / 2"]
     for short, _ in MC_FLOPS:
         lines += [f"meas tran {short}_start find v(q{short}) at={edges[0] - 0.1:g}n",

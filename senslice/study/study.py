@@ -9,6 +9,7 @@ from pathlib import Path
 import numpy as np
 
 from senslice.characterise import ngspice
+from senslice.characterise.cells import FLIP_FLOPS
 from senslice.characterise.jobs import load
 from senslice.layout.lcinput import read_subckt
 from senslice.study import decks
@@ -22,7 +23,6 @@ PAPER = {"senslice_tgff_1": {"setup": 38.5678, "hold": 2.8760, "cq": 58.7634, "d
                              "pdp_cq": 0.07612, "pdp_dq": 0.12534, "count": 24},
          "senslice_csff_1": {"setup": 60.09, "hold": -6.08, "cq": 24.18, "dq": 84.28, "power_nw": 761.3,
                              "pdp_cq": 0.01840, "pdp_dq": 0.06416, "count": 24}}
-FLOPS = ("senslice_tgff_1", "senslice_csff_1")
 PAIRS = (("senslice_inv_1", "sg13g2_inv_1", "Y", "A"), ("senslice_nand2_1", "sg13g2_nand2_1", "Y", "A"),
          ("senslice_tgff_1", "sg13g2_dfrbpq_1", "Q", "CK"), ("senslice_csff_1", "sg13g2_dfrbpq_1", "Q", "CK"))
 KIT_CLOCK = {"sg13g2_dfrbpq_1": "CLK"}
@@ -62,7 +62,7 @@ def run_power(netlists: Path, folder: Path) -> dict:
     body = decks.power_deck().splitlines()[1:]
     header = [f"* power bench of the study at {corner.name}", *ngspice.model_lines(corner),
               f".param vdd={corner.vdd:g}"]
-    header += [f".include {(Path(netlists) / f'{cell}.spice').resolve()}" for cell in FLOPS]
+    header += [f".include {(Path(netlists) / f'{cell}.spice').resolve()}" for cell in FLIP_FLOPS]
     # the study's copy also writes the supply power of both cells against time
     body = [line.replace("print csff_uw", "wrdata power_wave.txt pc pt\nprint csff_uw") for line in body]
     names = ["csff_uw", "tgff_uw", "csff_vdd_uw", "tgff_vdd_uw", "csff_ck_uw", "tgff_ck_uw"]
