@@ -116,3 +116,19 @@ def test_each_pdp_is_the_power_times_the_delay():
         delay, pdp = row(delay_label), row(pdp_label)
         for p, t, product in zip(power, delay, pdp):
             assert abs(p * t * 1e-3 - product) <= 0.02 + 0.002 * product
+
+
+@pytest.mark.parametrize("larger", ["rise", "fall"])
+def test_the_study_takes_the_larger_setup_and_hold_of_either_edge(tmp_path, larger):
+    data = json.loads((ROOT / "build/char/tt/senslice_tgff_1.json").read_text())
+    smaller = "fall" if larger == "rise" else "rise"
+    data["jobs"][f"setup_{larger}"]["table"][1][1] = 300e-12
+    data["jobs"][f"setup_{smaller}"]["table"][1][1] = 100e-12
+    data["jobs"][f"still_{larger}"]["table"][1][1] = 90e-12
+    for kind, edge in (("hold", "rise"), ("hold", "fall"), ("still", smaller)):
+        data["jobs"][f"{kind}_{edge}"]["table"][1][1] = -50e-12
+    folder = tmp_path / "char" / "tt"
+    folder.mkdir(parents=True)
+    (folder / "senslice_tgff_1.json").write_text(json.dumps(data))
+    figures = study.flop_figures(tmp_path, "senslice_tgff_1")
+    assert figures["setup"] == 300e-12 and figures["hold"] == 90e-12

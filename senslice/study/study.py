@@ -32,17 +32,14 @@ class StudyError(Exception):
     pass
 
 
-def _middle(table):
-    return table[len(table) // 2][len(table[0]) // 2]
-
-
 def flop_figures(build: Path, cell: str) -> dict:
     """Setup, hold, clock-to-Q and data-to-Q in seconds from the tt characterisation."""
     jobs = load(build, "tt", cell)["jobs"]
     try:
-        setup = {edge: _middle(jobs[f"setup_{edge}"]["table"]) for edge in ("rise", "fall")}
-        tcq = {edge: _middle(jobs[f"setup_{edge}"]["tcq"]) for edge in ("rise", "fall")}
-        hold = max(_middle(jobs[f"{kind}_{edge}"]["table"]) for kind in ("hold", "still") for edge in ("rise", "fall"))
+        setup = {edge: verilog._middle(jobs[f"setup_{edge}"]["table"]) for edge in ("rise", "fall")}
+        tcq = {edge: verilog._middle(jobs[f"setup_{edge}"]["tcq"]) for edge in ("rise", "fall")}
+        hold = max(verilog._middle(jobs[f"{kind}_{edge}"]["table"])
+                   for kind in ("hold", "still") for edge in ("rise", "fall"))
         delay = jobs["delay"]
         cq = (delay["cell_rise"][2][2] + delay["cell_fall"][2][2]) / 2
         # data-to-Q at the setup point, where clock-to-Q is 110 % of Tc-q
