@@ -88,8 +88,11 @@ Figures
 -------
 
 The figures below are from ``make core`` and ``signoff run
-signoff/senslice.toml --only routed`` on this machine, on the commit that
-added the block.
+signoff/senslice.toml --only routed`` on commit f86a6cd, which widened the
+flip-flops to 18.24 um. The instance counts and the wall time of ``make
+core`` are from its run on commit 7817c67, which added the block, and the
+time of ``routed`` is from a full ``signoff run signoff/senslice.toml`` on
+commit f86a6cd.
 
 .. list-table::
    :header-rows: 1

@@ -43,7 +43,9 @@ given on the page Slice template, where the fill cells are also described.
      - 91.93
 
 The widths are those of the cells' LEF views, and the areas are the widths
-times 5.04 um.
+times 5.04 um. They equal signoff's ``area_um2`` in ``signoff run
+signoff/senslice.toml`` on commit c9994e2 for the inverter and the NAND2,
+and on commit f86a6cd for the flip-flops.
 
 Inverter
 --------
@@ -491,9 +493,11 @@ Without MPKC, leakage moves a high CS toward a level between the rails over a
 long high phase, and the CS inverter then conducts from VDD to VSS. signoff's
 ``arcs`` check, which solves the DC operating point of each leakage state,
 found this in the 26-transistor version of the cell: about 6 uA at tt in the
-states with CK high and D unlike Q, against the few pW of a transient
-(``signoff run signoff/senslice.toml --only arcs`` on 2026-12-19). MPKC was
-added for this reason.
+states with CK high and D unlike Q, against the few pW of the
+characteriser's 20 ns leakage transient. Both figures come from runs on that
+version before commit f86a6cd (``signoff run signoff/senslice.toml --only
+arcs`` and ``senslice characterise``). MPKC was added in that commit for
+this reason.
 
 After a capturing edge, CS is left low and nothing holds it until CK falls,
 because the path that discharged it turns off once Q has changed. Leakage
@@ -502,11 +506,11 @@ equals that of the paths, which lies between the rails. Q does not move,
 because the slave already holds the master's value, but the CS inverter draws
 a static current once CS reaches that level. A DC operating point of the cell
 with CK high, D and Q at 1 and CS left at its equilibrium gives 1.9 uA at tt
-(an ngspice ``op`` on the extracted netlist of the 26-transistor version, run
-by hand). The clock of a CSFF should therefore be stopped low, where MP4
-holds CS at VDD. The bench ``retention`` holds both stored levels through
-1 us of CK high after a non-capturing edge, and prints the lowest voltage
-that CS reaches there.
+(an ngspice ``op`` on the extracted netlist of the 26-transistor version, a
+script run outside the project before commit f86a6cd). The clock of a CSFF
+should therefore be stopped low, where MP4 holds CS at VDD. The bench
+``retention`` holds both stored levels through 1 us of CK high after a
+non-capturing edge, and prints the lowest voltage that CS reaches there.
 
 Deviations from the paper
 ~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -567,7 +571,8 @@ Sizing
 At 3.3 V and the tt corner, an hv NMOS of W = 1 um and L = 0.45 um carries
 533 uA, and an hv PMOS of the same size 219 uA, both with
 \|VGS\| = \|VDS\| = 3.3 V. These currents are ngspice operating points with
-the kit's ``cornerMOShv.lib``, section ``mos_tt``, at 25 C. The PMOS
+the kit's ``cornerMOShv.lib``, section ``mos_tt``, at 25 C, from a script
+run outside the project on commit 57cb815. The PMOS
 therefore carries less than half the current of an NMOS of the same width.
 
 * Most devices are 0.6 um NMOS and 1.0 um PMOS. Both are above the 0.41 um
@@ -619,11 +624,12 @@ VDD of its rail, and a held Q must not move by 10 % of VDD.
        edge, must give the pattern back.
 
 All 48 cases pass at the three corners on the schematics
-(``senslice functional --corner tt --corner ss --corner ff`` on 2026-12-19,
-with the CSFF of 27 transistors). In the falling-edge case
-the CSFF's Q moves by up to 131 mV at ff with the 0.1 ns clock edge, and the
-TGFF's by a few millivolts. The chain of 8 slices takes about 30 s of one
-core, and the whole tt run 38 s on this machine with eight workers.
+(``senslice functional --corner tt --corner ss --corner ff`` at commit
+610f4fb, with the CSFF of 27 transistors). In the falling-edge case of that
+run the CSFF's Q moves by up to 131 mV at ff with the 0.1 ns clock edge, and
+the TGFF's by a few millivolts. With the CSFF of 26 transistors at commit
+57cb815, the chain of 8 slices took about 30 s of one core, and the whole tt
+run (``senslice functional --corner tt``) 38 s with eight workers.
 
 Flip-flop layout
 ----------------
@@ -677,10 +683,12 @@ pitch-match. The TGFF needs 13 columns, 12 gate columns and one break in the
 diffusion, and carries five more empty columns. The CSFF holds 15 NMOS
 columns, two breaks, and a PMOS-only column for the keeper MPKC beside the
 output inverter, where CS and CSB are close. With MPKC above the sensing
-strip instead, in 17 columns, the router did not separate the nets, with its
-60 rounds nor in a run by hand with 400. The sensing devices stand in one NMOS strip in the order MN8, MN9,
-MN7, MN6, MN5, so that MN9 and MN7 share their CS diffusion, and the foot MN5
-shares a column and the gate CK with the precharge MP4.
+strip instead, in 17 columns, the router did not separate the nets, neither
+with its 60 rounds in ``senslice layout`` nor with 400 in a run outside the
+project, both before commit f86a6cd. The sensing devices stand in one NMOS
+strip in the order MN8, MN9, MN7, MN6, MN5, so that MN9 and MN7 share their
+CS diffusion, and the foot MN5 shares a column and the gate CK with the
+precharge MP4.
 
 Tracks and routing
 ~~~~~~~~~~~~~~~~~~
@@ -737,18 +745,20 @@ schematic. This puts CS on the drain of MP4 (Tr4), where the fault
 Why not lclayout
 ~~~~~~~~~~~~~~~~
 
-lclayout was run on a stand-in flip-flop, a plain 24-transistor TGFF with
-0.6 um NMOS and 1.0 um PMOS, on the project's technology file and template.
+lclayout 0.0.18 was run on a stand-in flip-flop, a plain 24-transistor TGFF
+with 0.6 um NMOS and 1.0 um PMOS, with the technology file and template of
+commit de8ec3c, in a script run outside the project.
 A run took 4.5 to 8 minutes of one core, and the minimum-area fixing that
 follows routing ended unsatisfiable. On the finished layout the DRC deck of
 the kit reported M1.d and M1.b markers. Because CI rebuilds every layout, two
-flip-flops at that time would not fit the 3 minutes that the plan's CI
-budget gives the layout stage.
+flip-flops at that time would not fit the CI budget of 3 minutes for the
+layout stage.
 
 lclayout 0.0.18 was then run on the two flip-flops of this library, with
-the project's technology file, one core each, from the same schematics
-(runs of 2026-12-19, through ``senslice.layout.generate.raw_layout`` with a
-fresh placement, and for the CSFF once more with ``--placer hierarchical``).
+the project's technology file, one core each, from the same schematics, in
+a script run outside the project on commit 57cb815 that called
+``senslice.layout.generate.raw_layout`` with a fresh placement, and for the
+CSFF once more with ``--placer hierarchical``.
 
 .. list-table::
    :header-rows: 1
@@ -775,8 +785,8 @@ lclayout does not route the CSFF inside the template with either placer,
 so the CSFF is drawn by the project's generator. The TGFF is drawn by the same generator, so that
 the two flip-flops of the study share one layout style, one set of tracks
 and one width, and differ in area, wiring capacitance, delay and power only
-through their circuits. The generator routes each flip-flop in under a
-second, in two or three rounds.
+through their circuits. In ``senslice layout`` at commit 7f86d34, the
+generator routed each flip-flop in under a second, in two or three rounds.
 
 Area against the kit
 --------------------
@@ -786,5 +796,5 @@ of the kit's ``sg13g2_dfrbpq_1`` on its 3.78 um row, although that cell is
 a 1.2 V thin-oxide flip-flop that also has a reset. The difference comes
 from the thick-oxide devices with L = 0.45 um and from the 5.04 um slice
 that holds them. The area is the ``lvs`` figure ``area_um2`` of ``signoff run
-signoff/senslice.toml`` on the commit that added the flip-flops, and equals
-the width times 5.04 um.
+signoff/senslice.toml`` on commit f86a6cd, which widened the flip-flops to
+18 columns, and equals the width times 5.04 um.

@@ -315,3 +315,166 @@ faults shown with a failing case are kept.
        which leaves 3.56 and 3.50.
      - signoff ``drc`` on ``senslice_offset_array``;
        ``tests/test_arrays.py`` (blocks stand apart).
+
+Checks that could not fail
+--------------------------
+
+A read of the code and tests at commit c435005, with two mutations run in a
+copy, found checks and tests that stayed green with the behaviour they guard
+removed. K1 is finding R17 and K2 finding R18 of the design review. K13 and
+K14 came from the second runs written for K5 and K6.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 20 8 25 25 17
+
+   * - #
+     - Finding
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - K1
+     - A Monte Carlo run on models without mismatch passes.
+     - major
+     - Every sample alike reads 100 of 100 in ``mc_capture_csff`` and
+       ``mc_capture_tgff``, and ``senslice mc-report`` only printed a line.
+     - Project rows ``mc_spread_csff_rise``, ``mc_spread_csff_fall``,
+       ``mc_spread_tgff_rise`` and ``mc_spread_tgff_fall`` in
+       ``signoff/senslice.toml`` ask for a sigma of at least 1 ps of each
+       clock-to-Q over the 100 samples. ``senslice mc-report`` fails when a
+       clock-to-Q does not vary. signoff's report gives only each row's
+       statistic, so the report reads the samples from the runs' logs.
+     - signoff ``spec`` (the four rows); signoff ``faults``:
+       ``mc_spread_flat`` prints one CSFF clock-to-Q in every sample and
+       fails ``spec:mc_spread_csff_rise``; ``tests/test_montecarlo.py``
+       (samples that all agree, one flip-flop without spread, either one).
+   * - K2
+     - A transient that stops early is read as if it had finished.
+     - major
+     - A run halted at half its length gives the waveforms up to the halt,
+       and ``integral()`` and ``np.interp`` hold the last point to the end of
+       the window.
+     - ``Session.tran`` fails when the last time point falls short of the
+       stop time, and ``integral()`` fails on a window outside the run.
+     - ``tests/test_characterise.py``: a run stopped by ``stop when`` at
+       1 ns of 2 ns; integrals that start before the run, end after it or
+       run backwards.
+   * - K3
+     - The test of a failed measure passes with the raise removed, and the
+       raise never fired.
+     - minor
+     - The test's pattern ``late`` also matched the deck name ``late.sp`` in
+       the message of the error-line check. The pattern of the raise did not
+       match the two lines by which ngspice 45 reports a failed measure, so
+       that check was the only one that failed the run.
+     - The raise reads both lines of ngspice 45, and the test asserts the
+       whole message.
+     - ``tests/test_functional.py`` (a failed measure, and each form of the
+       report); with the raise deleted in a copy the first fails.
+   * - K4
+     - The test of the crossing-back rule passes with the rule removed.
+     - minor
+     - Its Q stayed low after falling back, so the rail check failed it.
+     - Q crosses, crosses back and rises again to its rail before the
+       window ends.
+     - ``tests/test_characterise.py`` (a probe where Q crosses and falls
+       back); with the rule deleted in a copy it fails.
+   * - K5
+     - The study's clock-to-Q and data-to-Q were read by no test, and the
+       110 % factor and the table index were literals.
+     - major
+     - A wrong index or factor, or the smaller of the two data-to-Q, would
+       have gone into ``doc/study.rst``.
+     - The study reads its point (0.2 ns, 10 fF) from the characteriser's
+       grids and the factor from the search.
+     - ``tests/test_study.py``: clock-to-Q against the mean of a rise and a
+       fall measured in a separately written run; data-to-Q against D to Q
+       measured in one run with D at the setup of each edge (the CSFF;
+       the TGFF is the listed miss K14); the larger data-to-Q in both
+       orders; clock-to-Q read at its point of the table.
+   * - K6
+     - The clock-to-Q check compared the characteriser with itself, and the
+       energy check hid the internal energy under C V\ :sup:`2`.
+     - major
+     - A doubled internal energy or swapped rise and fall energies passed,
+       and so did a fault common to both clock-to-Q runs.
+     - Second runs written apart from the characteriser
+       (``tests/second_runs.py``): clock-to-Q from a real capture, and the
+       inverter's edge energies by ngspice's own integration of the supply
+       current.
+     - ``tests/test_characterise.py``: each clock-to-Q of both flip-flops
+       at 0.2 ns and 10 fF within 1 % (the TGFF's edges differ by 17 %);
+       the inverter's rise and fall energy at 0.05 ns and 2 fF within 3 %.
+   * - K7
+     - The Verilog ``$setuphold`` had no test of the larger of rise and fall.
+     - minor
+     - Only the line's presence was tested.
+     - None needed in the writer.
+     - ``tests/test_characterise.py``: unequal setup and hold, each edge the
+       larger in turn.
+   * - K8
+     - The pass rules printed by ``mc_capture`` and ``chain`` had no test.
+     - major
+     - A rule written with the wrong factor, rail or edge would still print
+       1.
+     - None needed in the decks.
+     - ``tests/test_bench_rules.py``: the generated decks on stand-in
+       flip-flops of ideal elements with a set clock-to-Q and output levels,
+       just inside and just past 110 % of Tc-q and 10 % of VDD.
+   * - K9
+     - ``senslice mc-report`` had no test at its limit or of its spread.
+     - minor
+     - Its misses lay 50 ps past the limit.
+     - None needed.
+     - ``tests/test_montecarlo.py``: misses 0.1 ps past the limit and
+       samples 0.1 ps inside it, and the printed range and sigma against a
+       hand calculation.
+   * - K10
+     - Silent defaults: the study took ``variable_1`` as the input
+       transition where a table's template was missing, and the Liberty
+       writer wrote a NaN or an infinity in a single value.
+     - minor
+     - A Liberty file with a missing template was read with its axes
+       possibly swapped; a NaN pin capacitance was written as ``nan``.
+     - Both now fail with the name of what is missing or not a number.
+     - ``tests/test_study.py`` (a table without its template or
+       ``variable_1``); ``tests/test_characterise.py`` (NaN and infinity in
+       each kind of single value, and in a gate's input capacitance).
+   * - K11
+     - A unit test compared the committed decks with the generator's.
+     - minor
+     - It repeated signoff's ``rebuilt``.
+     - The test is removed.
+     - signoff ``rebuilt`` (``benches/*.sp`` and ``benches/*.inc``).
+   * - K12
+     - Figures in the documents did not name their runs, and the
+       characterisation and Monte Carlo pages kept their history.
+     - minor
+     - A figure could not be traced to a command and a commit.
+     - Each figure names its command and commit; the two pages state each
+       number once.
+     - The documents.
+   * - K13
+     - The static share of an energy window was one sample of the supply
+       current, which rings from step to step under trapezoidal
+       integration.
+     - major
+     - The inverter's supply current 5 ns after its input fell alternated
+       between +70.6 and -70.6 nA from one point to the next, so the rise
+       energy at 0.05 ns and 2 fF read 34.9 fJ against 33.6 fJ from ngspice's
+       integration, 3.9 % high; a sample of the other sign would read low.
+     - The static share is the mean current over the window's last 1 ns,
+       which cancels the ringing.
+     - ``tests/test_characterise.py`` (the inverter's edge energies), which
+       fails on the Liberty of commit c435005.
+   * - K14
+     - The TGFF's data-to-Q in the study is 19 ps short, because its setup
+       for a falling D is searched from ``.ic`` (finding R13).
+     - major
+     - D at the tt setup of 46.5 ps before CK, after a real capture, reaches
+       Q 655 ps after D against the study's 636 ps.
+     - Not fixed here: every probe must reach its state by clocking, which
+       is a repair of its own.
+     - ``tests/test_study.py`` holds the case as an expected failure, which
+       turns into a failure once the setup is right.

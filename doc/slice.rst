@@ -188,8 +188,10 @@ template's rails, ties, wells and implants. In the four logic cells built
 now, device Activ keeps 0.58 from a rail centre, poly 0.40 and Metal1 that
 is not a rail or a strap to one 0.73 or more, so the content of two rows
 that share a rail stays 1.16, 0.80 and 1.46 apart at any offset
-(``tests/test_arrays.py`` holds the flip-flops to these distances). Two cells
-of one width therefore meet the other row alike, and one stands for both.
+(``tests/test_arrays.py`` holds the flip-flops to these distances, and a
+script run outside the project on commit 57cb815 measured them in the
+inverter and the NAND2). Two cells of one width therefore meet the other
+row alike, and one stands for both.
 With the cells listed now, ``senslice_tgff_1`` stands for both flip-flops
 and ``senslice_inv_1`` for ``senslice_fill_4``. Both flip-flops meet every
 other cell at aligned edges in signoff's ``abutment``.
@@ -213,20 +215,22 @@ hold no device and are left out of it.
 
 With every row cell in every pair, the array of the seven cells held 2,724
 offsets, and netgen, which counted 27,858 devices in it, had not finished
-matching it after 10 minutes of one core (a signoff run on this machine,
-stopped by hand).
+matching it after 10 minutes of one core (``signoff run
+signoff/senslice.toml`` on the flip-flops of commit 57cb815 with every row
+cell still in the array, stopped unfinished).
 One cell of each width brings it to 1,300 offsets in 652 blocks, 6,296
 instances and 10,184 devices, and signoff's ``lvs`` of all cells then took
-103 s (``signoff run signoff/senslice.toml`` on 2026-12-19, with the
-flip-flops 18.24 um wide).
+103 s (``senslice array`` and ``signoff run signoff/senslice.toml`` on
+commit f86a6cd, with the flip-flops 18.24 um wide).
 
 Rule margins
 ------------
 
 ``senslice slice`` prints each rule-bound distance of the template against
-its limit. NW.c1, NW.d1, NW.e1, pSD.c1, pSD.d1, pSD.i1, pSD.j1, TGO.a, TGO.f
-and Gat.c are met exactly, with no spare margin. The ties merge at every
-offset, so Act.b has no distance to show.
+its limit, and the table gives its output at commit c9994e2. NW.c1, NW.d1,
+NW.e1, pSD.c1, pSD.d1, pSD.i1, pSD.j1, TGO.a, TGO.f and Gat.c are met
+exactly, with no spare margin. The ties merge at every offset, so Act.b has
+no distance to show.
 
 .. list-table::
    :header-rows: 1

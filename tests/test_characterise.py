@@ -4,7 +4,9 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+import second_runs
 from senslice.characterise import benches, jobs, liberty, ngspice, search
+from senslice.characterise import cells as described
 from senslice.characterise.run import map_fresh
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -32,7 +34,9 @@ def test_a_probe_where_q_never_crosses_fails(new_level):
 
 
 def test_a_probe_where_q_crosses_and_falls_back_fails():
-    q = ramp(TIME, 1.3e-9, 0.2e-9, 0, VDD) - ramp(TIME, 2.0e-9, 0.3e-9, 0, VDD)
+    # Q is back at its new rail by the window's end, so only the crossing back fails it
+    q = ramp(TIME, 1.3e-9, 0.2e-9, 0, VDD) - ramp(TIME, 2.0e-9, 0.3e-9, 0, VDD) + ramp(TIME, 2.8e-9, 0.3e-9, 0, VDD)
+    assert q[-1] == VDD
     assert search.judge_capture(TIME, CLOCK, q, VDD, 0.5e-9, 0.4e-9, 1, 3.9e-9) == search.FAIL
     q = ramp(TIME, 1.3e-9, 0.2e-9, 0, VDD)
     assert search.judge_capture(TIME, CLOCK, q, VDD, 0.5e-9, 0.4e-9, 1, 3.9e-9) == search.PASS
@@ -135,30 +139,36 @@ def test_the_bisected_setup_agrees_with_a_dense_sweep():
     assert swept is not None and abs(found - swept) <= 3e-12
 
 
-def clock_to_q_at_two_steps():
-    corner = ngspice.corners(ROOT / "signoff/senslice.limits.toml")["tt"]
-    cell = "senslice_csff_1"
-    found = json.loads((ROOT / "build/char/tt" / f"{cell}.json").read_text())["jobs"]["delay"]
-    fine = benches.flip_flop_delay(cell, corner, EXTRACTED / f"{cell}.spice", ROOT / "build/test/tcq_fine",
-                                   slews=(0.2,), loads=(0.01,), max_step_ps=1)
-    return found["cell_rise"][2][2], fine["cell_rise"][0][0], found["cell_fall"][2][2], fine["cell_fall"][0][0]
+def _liberty_arc(cell, output, related, kind):
+    from senslice.views import verilog
+    library = verilog.read_liberty(ROOT / "build/lib/senslice_tt.lib")
+    for group in verilog._pin(verilog._cell(library, cell), output)["groups"]:
+        if group["kind"] == kind and group["attributes"].get("related_pin") == related:
+            return {g["kind"]: verilog.table(group, g["kind"]) for g in group["groups"]}
+    raise AssertionError(f"{cell} has no {kind} of {output} related to {related}")
 
 
-def test_tcq_agrees_with_a_run_at_a_1_ps_step():
-    table_rise, fine_rise, table_fall, fine_fall = in_own_process(clock_to_q_at_two_steps)
-    assert abs(table_rise - fine_rise) <= 0.01 * fine_rise
-    assert abs(table_fall - fine_fall) <= 0.01 * fine_fall
-    # a swapped edge would show as the other direction's delay
-    assert abs(table_rise - fine_fall) > 0.01 * fine_fall or abs(fine_rise - fine_fall) <= 0.01 * fine_fall
+@pytest.mark.parametrize("cell", ["senslice_tgff_1", "senslice_csff_1"])
+def test_clock_to_q_agrees_with_a_separately_written_bench(cell):
+    tables = _liberty_arc(cell, "Q", "CK", "timing")
+    slew, load = described.SLEWS_NS.index(0.2), described.LOADS_PF.index(0.01)
+    rise, fall = tables["cell_rise"][slew][load] * 1e-9, tables["cell_fall"][slew][load] * 1e-9
+    bench_rise, bench_fall = second_runs.clock_to_q(cell, transition_ns=0.2, load_ff=10)
+    assert abs(rise - bench_rise) <= 0.01 * bench_rise and abs(fall - bench_fall) <= 0.01 * bench_fall
+    if cell == "senslice_tgff_1":
+        # the TGFF's edges differ by far more than the tolerance, so a swap would show
+        assert abs(bench_rise - bench_fall) > 0.1 * bench_rise
 
 
-def test_inverter_energy_against_c_v_squared():
-    data = jobs.load(ROOT / "build", "tt", "senslice_inv_1")["jobs"]["arc_A"]
-    load = 50e-15
-    # one cycle with the largest load and the fastest input: the supply gives the load its
-    # C V2, and the internal energy of both edges is small beside it
-    cycle = data["rise_energy"][0][-1] + data["fall_energy"][0][-1] + load * VDD ** 2
-    assert 1.0 <= cycle / (load * VDD ** 2) <= 1.15
+def test_an_inverter_edge_energy_agrees_with_a_separate_integration():
+    tables = _liberty_arc("senslice_inv_1", "Y", "A", "internal_power")
+    slew, load = described.SLEWS_NS.index(0.05), described.LOADS_PF.index(0.002)
+    rise, fall = tables["rise_power"][slew][load] * 1e-12, tables["fall_power"][slew][load] * 1e-12
+    bench_rise, bench_fall = second_runs.inverter_edge_energy(transition_ns=0.05, load_ff=2)
+    assert abs(rise - bench_rise) <= 0.03 * abs(bench_rise)
+    assert abs(fall - bench_fall) <= 0.03 * abs(bench_fall)
+    # a swapped edge or a doubled energy lies far outside 3 %
+    assert abs(bench_rise - bench_fall) > 0.5 * abs(bench_rise)
 
 
 def leakage_against_an_operating_point():
@@ -222,3 +232,87 @@ def test_bisection_that_runs_out_of_steps_is_an_error():
 def test_a_capture_that_ends_just_outside_and_inside_its_rail(end, expected):
     q = ramp(TIME, 1.3e-9, 0.2e-9, 0, end)
     assert search.judge_capture(TIME, CLOCK, q, VDD, 0.5e-9, 0.4e-9, 1, 3.9e-9) == expected
+
+
+def _set_middle(timing, kind, value):
+    group = [g for g in timing["groups"] if g["kind"] == kind][0]
+    rows = [row.split(",") for row in group["attributes"]["values"][0]]
+    rows[len(rows) // 2][len(rows[0]) // 2] = f"{value:g}"
+    group["attributes"]["values"][0] = [", ".join(row) for row in rows]
+
+
+@pytest.mark.parametrize("larger", ["rise_constraint", "fall_constraint"])
+def test_the_verilog_setuphold_takes_the_larger_of_rise_and_fall(larger):
+    from senslice.views import verilog
+    library = verilog.read_liberty(ROOT / "lib/senslice_tt.lib")
+    cell = verilog._cell(library, "senslice_tgff_1")
+    limits = {t["attributes"]["timing_type"]: t for t in verilog._timings(verilog._pin(cell, "D"))}
+    smaller = "fall_constraint" if larger == "rise_constraint" else "rise_constraint"
+    _set_middle(limits["setup_rising"], larger, 0.123)
+    _set_middle(limits["setup_rising"], smaller, 0.045)
+    _set_middle(limits["hold_rising"], larger, 0.031)
+    _set_middle(limits["hold_rising"], smaller, -0.067)
+    text = verilog.model("senslice_tgff_1", library, "senslice_tt.lib")
+    assert "$setuphold(posedge CK, D, 0.123, 0.031);" in text
+
+
+def a_whole_run_and_one_stopped_at_half_way(folder):
+    deck = "* a ramp into a resistor\nv1 a 0 pwl(0 0 2n 2)\nr1 a 0 1k\n"
+    session = benches.Session(deck, folder)
+    # a stop time that the command rounds to six digits ends where the command says
+    whole = session.tran(10, 1.23456789, 10)[-1]
+    # a breakpoint halts the transient at about 1 ns with no error line
+    session.command("stop when v(a) > 1")
+    try:
+        session.tran(10, 2, 10)
+    except ngspice.SimulationError as error:
+        return whole, str(error)
+    return whole, None
+
+
+def test_a_transient_that_stops_short_of_its_end_fails(tmp_path):
+    whole, message = in_own_process(a_whole_run_and_one_stopped_at_half_way, tmp_path)
+    assert whole == pytest.approx(1.23457e-9, rel=1e-9)
+    assert message is not None and "short of its stop time of 2 ns" in message
+
+
+@pytest.mark.parametrize("start,stop", [(-0.1e-9, 1e-9), (1e-9, 4.1e-9), (2e-9, 1e-9)])
+def test_an_integral_outside_the_run_fails(start, stop):
+    from senslice.characterise.session import integral
+    with pytest.raises(ngspice.SimulationError, match="outside the run"):
+        integral(TIME, CLOCK, start, stop)
+    assert integral(TIME, np.ones_like(TIME), 1e-9, 4e-9) == pytest.approx(3e-9)
+
+
+SINGLE_VALUES = [("pins", "CK", "capacitance", "rise"), ("pins", "D", "capacitance", "fall"),
+                 ("pins", "CK", "fall_energy"), ("pins", "D", "rise_energy"), ("pulse_high", "width"),
+                 ("pulse_low", "width"), ("leakage", 3, 1)]
+
+
+@pytest.mark.parametrize("path", SINGLE_VALUES, ids=["-".join(map(str, p)) for p in SINGLE_VALUES])
+@pytest.mark.parametrize("bad", [float("nan"), float("inf")])
+def test_liberty_refuses_a_single_value_that_is_no_number(tmp_path, path, bad):
+    cell = "senslice_tgff_1"
+    data = json.loads((ROOT / "build/char/tt" / f"{cell}.json").read_text())
+    folder = tmp_path / "char" / "tt"
+    folder.mkdir(parents=True)
+    (folder / f"{cell}.json").write_text(json.dumps(data))
+    assert "cell (senslice_tgff_1)" in liberty.library("tt", [cell], {cell: 91.93}, tmp_path)
+    place = data["jobs"]
+    for key in path[:-1]:
+        place = place[key]
+    place[path[-1]] = bad
+    (folder / f"{cell}.json").write_text(json.dumps(data))
+    with pytest.raises(liberty.LibertyError, match="not a number"):
+        liberty.library("tt", [cell], {cell: 91.93}, tmp_path)
+
+
+def test_liberty_refuses_an_input_capacitance_of_a_gate_that_is_no_number(tmp_path):
+    cell = "senslice_nand2_1"
+    data = json.loads((ROOT / "build/char/tt" / f"{cell}.json").read_text())
+    data["jobs"]["arc_B"]["capacitance"]["rise"] = float("nan")
+    folder = tmp_path / "char" / "tt"
+    folder.mkdir(parents=True)
+    (folder / f"{cell}.json").write_text(json.dumps(data))
+    with pytest.raises(liberty.LibertyError, match="not a number"):
+        liberty.library("tt", [cell], {cell: 10.0}, tmp_path)

@@ -110,8 +110,17 @@ meas tran late when v(a)=5
 .endc
 .end
 """
-    with pytest.raises(ngspice.SimulationError, match="late"):
+    with pytest.raises(ngspice.SimulationError) as caught:
         ngspice.run(deck, tmp_path, "late", ["late"])
+    assert str(caught.value) == f"{tmp_path / 'late.sp'}: measure late failed"
+
+
+@pytest.mark.parametrize("line", [" meas tran late when v(a)=5 failed!",
+                                  "Error: measure  late  when(WHEN) : out of interval",
+                                  "measure late failed", "late: TRIG out of interval"])
+def test_each_form_of_a_failed_measure_names_it(line):
+    found = [next(name for name in m.groups() if name) for m in ngspice._FAILED.finditer(f"x = 1\n{line}\n")]
+    assert found == ["late"]
 
 
 def test_a_garbled_deck_fails(tmp_path):

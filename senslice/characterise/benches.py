@@ -27,6 +27,8 @@ SETTLED_S = 5e-9
 # after the Tc-q run, a probe runs this many Tc-q past the edge, and at least WINDOW_MIN_S
 WINDOW_TCQ = 2.0
 WINDOW_MIN_S = 1.0e-9
+# the static share of an energy window is the mean current over its last STATIC_S
+STATIC_S = 1.0e-9
 
 
 def ports_of(netlist, cell):
@@ -54,9 +56,12 @@ def _deck(title, corner, netlist, cell, body, initial=None):
 
 
 def _energy(time, current, vdd, start, stop):
-    """Energy that the supply gives between start and stop, less its static share at stop."""
+    """Energy that the supply gives between start and stop, less its static share, taken
+    as the mean current of the window's last STATIC_S."""
     total = -vdd * integral(time, current, start, stop)
-    static = -vdd * float(np.interp(stop, time, current))
+    # a single point would read the step-to-step ringing of trapezoidal integration,
+    # which is about 70 nA in the inverter's supply after an edge; a mean cancels it
+    static = -vdd * integral(time, current, stop - STATIC_S, stop) / STATIC_S
     return total - static * (stop - start)
 
 

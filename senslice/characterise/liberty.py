@@ -25,6 +25,12 @@ def _values(table, scale) -> list:
     return rows
 
 
+def _number(value, what) -> float:
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise LibertyError(f"{what} is {value!r}, not a number")
+    return value
+
+
 def _table(kind, template, table, scale, indent):
     pad = " " * indent
     rows = _values(table, scale)
@@ -53,6 +59,7 @@ def _leakage(found, indent):
     lines = []
     values = []
     for state, watts in found:
+        _number(watts, f"the leakage in state {state}")
         terms = [name if level else f"!{name}" for name, level in state.items()]
         lines += [f"{pad}leakage_power () {{", f'{pad}  when : "{" & ".join(terms)}";',
                   f"{pad}  value : {watts * PW:.6g};", f"{pad}}}"]
@@ -67,7 +74,7 @@ def _pg(indent):
 
 
 def _capacitance(found, pad):
-    rise, fall = found["rise"] * PF, found["fall"] * PF
+    rise, fall = _number(found["rise"], "a rise capacitance") * PF, _number(found["fall"], "a fall capacitance") * PF
     return [f"{pad}capacitance : {(rise + fall) / 2:.6g};", f"{pad}rise_capacitance : {rise:.6g};",
             f"{pad}fall_capacitance : {fall:.6g};"]
 
@@ -103,6 +110,11 @@ def combinational_cell(name, data, area):
 def flip_flop_cell(name, data, area):
     jobs = data["jobs"]
     delay, pins = jobs["delay"], jobs["pins"]
+    for pin in ("CK", "D"):
+        for edge in ("rise_energy", "fall_energy"):
+            _number(pins[pin][edge], f"{name}: the {edge.replace('_', ' ')} of {pin}")
+    for kind in ("pulse_high", "pulse_low"):
+        _number(jobs[kind]["width"], f"{name}: the {kind.replace('_', ' ')} width")
     lines = [f"  cell ({name}) {{", f"    area : {area:.6g};"]
     lines += _pg(4)
     lines += _leakage(jobs["leakage"], 4)

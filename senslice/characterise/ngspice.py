@@ -15,7 +15,11 @@ MODEL_LIBRARY = "libs.tech/ngspice/models/cornerMOShv.lib"
 OSDI = "libs.tech/ngspice/osdi/psp103.osdi"
 
 _RESULT = re.compile(r"^([a-z_][a-z0-9_]*)\s*=\s*([-+0-9.eE]+)", re.M)
-_FAILED = re.compile(r"^(?:Error:?\s*)?(?:measure\s+)?([a-z_][a-z0-9_]*)\s*(?:failed|:.*out of interval)", re.M | re.I)
+# a failed measure, as ngspice 45 reports it (" meas tran late when v(a)=5 failed!" and
+# "Error: measure  late  when(WHEN) : out of interval") and in the shorter older forms
+_FAILED = re.compile(r"^\s*(?:meas(?:ure)?\s+(?:tran|ac|dc|sp|noise)\s+([a-z_]\w*)\b.*\bfailed"
+                     r"|Error:?\s*measure\s+([a-z_]\w*)\s.*out of interval"
+                     r"|(?:Error:?\s*)?(?:measure\s+)?([a-z_]\w*)\s*(?:failed|:.*out of interval))", re.M | re.I)
 
 
 class SimulationError(Exception):
@@ -78,7 +82,8 @@ def run(deck: str, folder: Path, name: str, expected: list) -> dict:
     (folder / f"{name}.log").write_text(output)
     if result.returncode != 0:
         raise SimulationError(f"{path}: ngspice exit {result.returncode}; see {name}.log")
-    failed = sorted({m.group(1).lower() for m in _FAILED.finditer(output)} & set(expected))
+    failed = sorted({next(name for name in m.groups() if name).lower() for m in _FAILED.finditer(output)}
+                    & set(expected))
     if failed:
         raise SimulationError(f"{path}: measure {', '.join(failed)} failed")
     for line in output.splitlines():

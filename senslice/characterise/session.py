@@ -112,8 +112,16 @@ class Session:
         self.command("reset")
 
     def tran(self, step_ps: float, stop_ns: float, max_step_ps: float):
-        self.command(f"tran {step_ps:g}p {stop_ns:g}n 0 {max_step_ps:g}p")
-        return self.vector("time")
+        stop = f"{stop_ns:g}"
+        self.command(f"tran {step_ps:g}p {stop}n 0 {max_step_ps:g}p")
+        time = self.vector("time")
+        # ngspice can stop a run short of its end without an error line, and every
+        # reader of the waveforms would clamp at the last point
+        if time[-1] < float(stop) * 1e-9 * (1 - 1e-9):
+            (self.folder / "session.log").write_text("\n".join(self.log) + "\n")
+            raise SimulationError(f"{self.folder}: the transient stopped at {time[-1] * 1e9:.6g} ns, "
+                                  f"short of its stop time of {stop} ns")
+        return time
 
     def op(self):
         self.command("op")
@@ -148,6 +156,11 @@ def crossing(time: np.ndarray, wave: np.ndarray, level: float, rising: bool, aft
 
 def integral(time: np.ndarray, wave: np.ndarray, start: float, stop: float) -> float:
     """The integral of wave from start to stop, by the trapezoid rule on the solver's points."""
+    if len(time) < 2 or len(time) != len(wave):
+        raise SimulationError("an integral over empty or unequal waveforms")
+    if start < time[0] or stop > time[-1] or stop < start:
+        raise SimulationError(f"an integral from {start:.4g} to {stop:.4g} s lies outside the run, "
+                              f"{time[0]:.4g} to {time[-1]:.4g} s")
     inside = (time > start) & (time < stop)
     t = np.concatenate(([start], time[inside], [stop]))
     w = np.interp(t, time, wave)

@@ -5,6 +5,7 @@ from pathlib import Path
 
 from senslice.characterise.cells import describe
 from senslice.characterise.functional import CHAIN_PATTERN
+from senslice.characterise.search import PUSHOUT
 
 CSFF = "senslice_csff_1"
 TGFF = "senslice_tgff_1"
@@ -228,8 +229,8 @@ def mc_limits(lib: Path) -> str:
 def mc_capture_deck() -> str:
     """Both flip-flops at 100 MHz: Q starts low, D rises its setup plus the margin before the
     edge at 5 ns and falls so before the edge at 15 ns. A sample captures when at both edges
-    Q crosses 50 % within 110 % of Tc-q and ends within 10 % of VDD of its rail before the
-    next edge."""
+    Q crosses 50 % after the clock's 50 % and within PUSHOUT x Tc-q of it, and ends within
+    LEVEL x VDD of its rail before the next edge."""
     ramp = MC_SLEW_NS / 0.6
     edges = (5.0, 15.0)
     stop = edges[1] + MC_PERIOD_NS - 0.5
@@ -259,7 +260,9 @@ def mc_capture_deck() -> str:
                                    for node, level in describe(cell).initial(0, 0, 0, 0).items()))
     lines += [f".tran 5p {stop:g}n 0 5p", ".control", "run", "let supply = v(vdd)[0]", "let half = supply / 2"]
     for short, _ in MC_FLOPS:
-        lines += [f"meas tran {short}_start find v(q{short}) at={edges[0] - 0.1:g}n",
+        # a measure that finds no crossing leaves the 0 set here, which the rules below fail
+        lines += [f"let {short}_cq_rise = 0", f"let {short}_cq_fall = 0",
+                  f"meas tran {short}_start find v(q{short}) at={edges[0] - 0.1:g}n",
                   f"meas tran {short}_cq_rise trig v(ck) val=$&half td={edges[0] - 0.5:g}n rise=1 "
                   f"targ v(q{short}) val=$&half td={edges[0] - 0.5:g}n rise=1",
                   f"meas tran {short}_cq_fall trig v(ck) val=$&half td={edges[1] - 0.5:g}n rise=1 "
@@ -269,9 +272,9 @@ def mc_capture_deck() -> str:
                   f"let {short}_ok = 1",
                   f"if abs({short}_start) > {LEVEL} * supply",
                   f"  let {short}_ok = 0", "end",
-                  f"if {short}_cq_rise > 1.1 * {short}_tcq_rise",
+                  f"if {short}_cq_rise le 0 or {short}_cq_rise > {PUSHOUT} * {short}_tcq_rise",
                   f"  let {short}_ok = 0", "end",
-                  f"if {short}_cq_fall > 1.1 * {short}_tcq_fall",
+                  f"if {short}_cq_fall le 0 or {short}_cq_fall > {PUSHOUT} * {short}_tcq_fall",
                   f"  let {short}_ok = 0", "end",
                   f"if abs({short}_end_high - supply) > {LEVEL} * supply",
                   f"  let {short}_ok = 0", "end",

@@ -1,14 +1,18 @@
-"""The report of signoff's mc_capture runs: every sample that missed, and the yield."""
+"""The report of signoff's mc_capture runs: every sample that missed, the yield and the
+spread. signoff's report.json and spec/values.csv give only each row's statistic, so
+the samples are read from the runs' logs."""
 
 import re
+import statistics
 from dataclasses import dataclass
 from pathlib import Path
+
+from senslice.characterise.search import PUSHOUT
 
 RUNS = Path("build/signoff/senslice/spec/mc_capture")
 LIMITS = Path("benches/mc_capture.inc")
 FLOPS = ("csff", "tgff")
 EDGES = ("rise", "fall")
-PUSHOUT = 1.10
 
 _FIGURE = re.compile(r"^(\w+)\s*=\s*([-+0-9.eE]+)\s*$", re.M)
 _SEED = re.compile(r"^\.option\s+seed\s*=\s*(\d+)", re.M | re.I)
@@ -83,18 +87,31 @@ def report(runs: Path = RUNS, limits: Path = LIMITS) -> list:
         for flop in FLOPS:
             if sample.ok[flop]:
                 continue
-            late = [edge for edge in EDGES if sample.delays[flop][edge] > PUSHOUT * tcq[f"{flop}_tcq_{edge}"]]
-            for edge in late or EDGES:
-                delay = sample.delays[flop][edge]
-                limit = PUSHOUT * tcq[f"{flop}_tcq_{edge}"]
-                why = "late" if edge in late else "Q did not settle at its rail"
+            reasons = {}
+            for edge in EDGES:
+                delay, limit = sample.delays[flop][edge], PUSHOUT * tcq[f"{flop}_tcq_{edge}"]
+                if delay <= 0:
+                    reasons[edge] = "Q did not cross after the edge"
+                elif delay > limit:
+                    reasons[edge] = "late"
+            for edge in reasons or EDGES:
+                delay, limit = sample.delays[flop][edge], PUSHOUT * tcq[f"{flop}_tcq_{edge}"]
+                why = reasons.get(edge, "Q did not start or end at its rail")
                 lines.append(f"miss: seed {sample.seed:4d} {flop} Q {edge} clock-to-Q {delay:7.1f} ps "
                              f"(limit {limit:.1f} ps), {why}")
     for flop in FLOPS:
         captured = sum(sample.ok[flop] for sample in samples)
-        spread = ", ".join(f"{edge} {min(s.delays[flop][edge] for s in samples):.1f} to "
-                           f"{max(s.delays[flop][edge] for s in samples):.1f} ps" for edge in EDGES)
+        spread = ", ".join(_spread(edge, [s.delays[flop][edge] for s in samples]) for edge in EDGES)
         lines.append(f"{flop}: {captured} of {len(samples)} samples captured; clock-to-Q {spread}")
-        if all(len({s.delays[flop][edge] for s in samples}) == 1 for edge in EDGES):
-            lines.append(f"{flop}: every sample has the same clock-to-Q, so the models carried no mismatch")
+    flat = [f"{flop} Q {edge}" for flop in FLOPS for edge in EDGES
+            if len({s.delays[flop][edge] for s in samples}) == 1]
+    if len(samples) < 2 or flat:
+        what = ", ".join(flat) if len(samples) > 1 else "a single sample"
+        raise ReportError("\n".join(lines + [f"no spread of clock-to-Q ({what}): the models carried no "
+                                              "mismatch, so the yield means nothing"]))
     return lines
+
+
+def _spread(edge, delays):
+    sigma = statistics.stdev(delays) if len(delays) > 1 else 0.0
+    return f"{edge} {min(delays):.1f} to {max(delays):.1f} ps (sigma {sigma:.2f} ps)"

@@ -8,7 +8,8 @@ from pathlib import Path
 
 import numpy as np
 
-from senslice.characterise import ngspice
+from senslice.characterise import cells as described
+from senslice.characterise import ngspice, search
 from senslice.characterise.cells import FLIP_FLOPS
 from senslice.characterise.jobs import load
 from senslice.layout.lcinput import read_subckt
@@ -18,6 +19,10 @@ from senslice.views import verilog
 KIT_LIB = "libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib"
 SLEW_NS = 0.1
 LOAD_PF = 0.01
+# the flip-flops' point: data and clock transitions, and the load of clock-to-Q
+FLOP_SLEW_NS = 0.2
+FLOP_LOAD_PF = 0.01
+EDGES = ("rise", "fall")
 # the paper's 45 nm figures (Table II), for context only
 PAPER = {"senslice_tgff_1": {"setup": 38.5678, "hold": 2.8760, "cq": 58.7634, "dq": 96.7654, "power_nw": 1295.4,
                              "pdp_cq": 0.07612, "pdp_dq": 0.12534, "count": 24},
@@ -33,17 +38,19 @@ class StudyError(Exception):
 
 
 def flop_figures(build: Path, cell: str) -> dict:
-    """Setup, hold, clock-to-Q and data-to-Q in seconds from the tt characterisation."""
+    """Setup, hold, clock-to-Q and data-to-Q in seconds from the tt characterisation, at
+    FLOP_SLEW_NS on every transition and FLOP_LOAD_PF on Q."""
     jobs = load(build, "tt", cell)["jobs"]
+    point = described.CONSTRAINT_SLEWS_NS.index(FLOP_SLEW_NS)
+    slew, load_index = described.SLEWS_NS.index(FLOP_SLEW_NS), described.LOADS_PF.index(FLOP_LOAD_PF)
     try:
-        setup = {edge: verilog._middle(jobs[f"setup_{edge}"]["table"]) for edge in ("rise", "fall")}
-        tcq = {edge: verilog._middle(jobs[f"setup_{edge}"]["tcq"]) for edge in ("rise", "fall")}
-        hold = max(verilog._middle(jobs[f"{kind}_{edge}"]["table"])
-                   for kind in ("hold", "still") for edge in ("rise", "fall"))
+        setup = {edge: jobs[f"setup_{edge}"]["table"][point][point] for edge in EDGES}
+        tcq = {edge: jobs[f"setup_{edge}"]["tcq"][point][point] for edge in EDGES}
+        hold = max(jobs[f"{kind}_{edge}"]["table"][point][point] for kind in ("hold", "still") for edge in EDGES)
         delay = jobs["delay"]
-        cq = (delay["cell_rise"][2][2] + delay["cell_fall"][2][2]) / 2
-        # data-to-Q at the setup point, where clock-to-Q is 110 % of Tc-q
-        dq = max(setup[edge] + 1.10 * tcq[edge] for edge in ("rise", "fall"))
+        cq = (delay["cell_rise"][slew][load_index] + delay["cell_fall"][slew][load_index]) / 2
+        # data-to-Q at the setup point, where clock-to-Q is PUSHOUT x Tc-q
+        dq = max(setup[edge] + search.PUSHOUT * tcq[edge] for edge in EDGES)
     except (KeyError, IndexError, TypeError) as error:
         raise StudyError(f"the tt characterisation of {cell} lacks a figure ({error})") from None
     figures = {"setup": max(setup.values()), "hold": hold, "cq": cq, "dq": dq}
@@ -108,10 +115,14 @@ def _index(group, template, name):
 def lookup(library, group, slew, load):
     """Bilinear interpolation of a 2-D table at (slew, load), inside its index."""
     templates = {g["name"]: g for g in library["groups"] if g["kind"] in ("lu_table_template", "power_lut_template")}
-    template = templates.get(group["name"], {"attributes": {}})
+    if group["name"] not in templates:
+        raise StudyError(f"a {group['kind']} table names the template '{group['name']}', which the library lacks")
+    template = templates[group["name"]]
+    variable = template["attributes"].get("variable_1")
+    if not variable:
+        raise StudyError(f"the template {group['name']} has no variable_1")
     first, second = _index(group, template, "index_1"), _index(group, template, "index_2")
     rows = [[float(v) for v in row.split(",")] for row in group["attributes"]["values"][0]]
-    variable = template["attributes"].get("variable_1", "input_net_transition")
     if "capacitance" in variable:
         first, second, rows = second, first, [list(column) for column in zip(*rows)]
     for axis, value in ((first, slew), (second, load)):
@@ -182,10 +193,11 @@ def write(build: Path, netlists: Path, cells_dir: Path, lib: Path, out: Path) ->
              f"below comes from {run}, at tt (3.3 V, 25 C), on the netlists that ``signoff extract``",
              "writes. The paper's 45 nm figures are given for context only.", "",
              "Flip-flops", "----------", "",
-             "Setup and hold are taken at 0.2 ns data and clock transitions, the larger of the two data",
-             "edges, and the hold also after an edge at which D equals Q. Clock-to-Q is the mean of",
-             "rise and fall at 0.2 ns and 10 fF. Data-to-Q is the setup plus 110 % of Tc-q, the",
-             "shortest D to Q that the setup allows. The average power is the bench ``power``: 64",
+             f"Setup and hold are taken at {FLOP_SLEW_NS:g} ns data and clock transitions, the larger of the",
+             "two data edges, and the hold also after an edge at which D equals Q. Clock-to-Q is the mean",
+             f"of rise and fall at {FLOP_SLEW_NS:g} ns and {FLOP_LOAD_PF * 1000:g} fF. Data-to-Q is the setup plus",
+             f"{search.PUSHOUT * 100:g} % of Tc-q, the shortest D to Q that the setup allows, for the data",
+             "edge that gives the larger sum. The average power is the bench ``power``: 64",
              "cycles at 100 MHz with a 25 % data activity, counting the cell's supply and the charge",
              "of its CK pin at VDD. Each PDP is the average power times the delay.", "",
              ".. list-table::", "   :header-rows: 1", "",

@@ -1,0 +1,137 @@
+import re
+from pathlib import Path
+
+import pytest
+
+from senslice.characterise import ngspice
+from senslice.characterise.functional import CHAIN_PATTERN
+from senslice.study import decks
+
+CASES = Path(__file__).resolve().parent / "cases"
+STANDIN = CASES / "ideal_flip_flops.spice"
+VDD = 3.3
+FLOPS = ("csff", "tgff")
+EDGES = ("rise", "fall")
+
+# unequal, so that a swapped edge or flip-flop shows
+LIMITS_NS = {"csff": {"setup_rise": 0.19, "setup_fall": 0.17, "tcq_rise": 0.5, "tcq_fall": 0.55},
+             "tgff": {"setup_rise": 0.2, "setup_fall": 0.18, "tcq_rise": 0.45, "tcq_fall": 0.6}}
+
+# clock-to-Q as a multiple of the nominal Tc-q, levels as fractions of VDD
+NOMINAL = {"rise": 1.0, "fall": 1.0, "high": 1.0, "low": 0.0}
+INSIDE = {"rise": 1.09, "fall": 1.09, "high": 0.91, "low": 0.09}
+PAST = {"rise": 1.11, "fall": 1.11, "high": 0.89, "low": 0.11}
+
+CAPTURE_FIGURES = [f"{flop}_{name}" for flop in FLOPS
+                   for name in ("ok", "cq_rise_ps", "cq_fall_ps", "start", "end_high", "end_low")]
+CHAIN_FIGURES = ["csff_ok", "tgff_ok"] + [f"{kind}{k}" for kind in "ct" for k in range(len(CHAIN_PATTERN))]
+PRINTED = re.compile(r"^(\w+)\s*=\s*([-+0-9.eE]+)\s*$", re.M)
+
+
+def delay_ns(flop, edge, setting):
+    return setting[edge] * LIMITS_NS[flop][f"tcq_{edge}"]
+
+
+def prepared(deck, settings, include=None, netlist=STANDIN):
+    """The deck with VDD, the stand-ins and their settings, and the include of limits."""
+    words = []
+    for flop in FLOPS:
+        setting = settings[flop]
+        words += [f"{flop}_delay_{edge}={delay_ns(flop, edge, setting):.6g}n" for edge in EDGES]
+        words += [f"{flop}_high={setting['high']:g}", f"{flop}_low={setting['low']:g}"]
+    title, body = deck.split("\n", 1)
+    if include is not None:
+        assert "$ROOT/benches/mc_capture.inc" in body
+        body = body.replace("$ROOT/benches/mc_capture.inc", str(include))
+    return "\n".join([title, f".param vdd={VDD:g}", ".param " + " ".join(words), f".include {netlist}", body])
+
+
+def limits(folder):
+    path = folder / "limits.inc"
+    path.write_text("".join(f".param {flop}_{name}={value:g}n\n"
+                            for flop in FLOPS for name, value in LIMITS_NS[flop].items()))
+    return path
+
+
+def capture(folder, settings, figures=CAPTURE_FIGURES, netlist=STANDIN):
+    deck = prepared(decks.mc_capture_deck(), settings, limits(folder), netlist)
+    return ngspice.run(deck, folder, "mc_capture", figures)
+
+
+def check_capture_stand_in(figures, settings):
+    """The stand-ins' delays and levels as set, read from the deck's own measures."""
+    for flop in FLOPS:
+        setting = settings[flop]
+        for edge in EDGES:
+            assert figures[f"{flop}_cq_{edge}_ps"] == pytest.approx(1000 * delay_ns(flop, edge, setting), abs=1)
+        assert abs(figures[f"{flop}_start"]) < 0.005
+        assert figures[f"{flop}_end_high"] == pytest.approx(setting["high"] * VDD, abs=0.005)
+        assert figures[f"{flop}_end_low"] == pytest.approx(setting["low"] * VDD, abs=0.005)
+
+
+@pytest.mark.parametrize("rule", ["rise", "fall", "high", "low"])
+@pytest.mark.parametrize("failing", FLOPS)
+def test_capture_passes_just_inside_and_fails_just_past_one_limit(tmp_path, failing, rule):
+    settings = {flop: dict(INSIDE) for flop in FLOPS}
+    settings[failing][rule] = PAST[rule]
+    figures = capture(tmp_path, settings)
+    check_capture_stand_in(figures, settings)
+    for flop in FLOPS:
+        assert figures[f"{flop}_ok"] == (0 if flop == failing else 1), flop
+
+
+@pytest.fixture(scope="module")
+def never_captures(tmp_path_factory):
+    """An mc_capture run whose CSFF holds Q at VSS: the helper's error, if any, and the figures
+    printed in the log."""
+    folder = tmp_path_factory.mktemp("never_captures")
+    settings = {"csff": dict(NOMINAL, high=0.0), "tgff": dict(NOMINAL)}
+    try:
+        capture(folder, settings, ["csff_ok", "tgff_ok"])
+        error = None
+    except ngspice.SimulationError as caught:
+        error = caught
+    log = (folder / "mc_capture.log").read_text()
+    return error, {name.lower(): float(value) for name, value in PRINTED.findall(log)}
+
+
+def test_a_flip_flop_that_never_captures_never_passes(never_captures):
+    error, printed = never_captures
+    assert error is not None and "csff_cq_rise" in str(error)
+    assert printed.get("csff_ok") != 1
+
+
+def test_a_flip_flop_that_never_captures_prints_ok_0(never_captures):
+    _, printed = never_captures
+    assert printed.get("csff_ok") == 0
+    assert printed.get("tgff_ok") == 1
+    assert printed.get("tgff_cq_rise_ps") == pytest.approx(1000 * LIMITS_NS["tgff"]["tcq_rise"], abs=1)
+
+
+def test_a_q_that_moves_before_the_edge_fails(tmp_path):
+    settings = {flop: dict(NOMINAL) for flop in FLOPS}
+    figures = capture(tmp_path, settings, netlist=CASES / "transparent_flip_flops.spice")
+    for flop in FLOPS:
+        assert figures[f"{flop}_ok"] == 0, flop
+
+
+CHAIN_CASES = {
+    "csff_inside_tgff_high_past": ({"csff": INSIDE, "tgff": dict(NOMINAL, high=PAST["high"])}, {"csff": 1, "tgff": 0}),
+    "csff_low_past_tgff_inside": ({"csff": dict(NOMINAL, low=PAST["low"]), "tgff": INSIDE}, {"csff": 0, "tgff": 1}),
+}
+
+
+@pytest.mark.parametrize("case", list(CHAIN_CASES))
+def test_chain_passes_a_level_just_inside_and_fails_one_just_past(tmp_path, case):
+    settings, wanted = CHAIN_CASES[case]
+    figures = ngspice.run(prepared(decks.chain_deck(), settings), tmp_path, "chain", CHAIN_FIGURES)
+
+    # the last slice's samples at the stand-ins' levels, at VSS before its first 1
+    for flop, kind in zip(FLOPS, "ct"):
+        setting = settings[flop]
+        for k, bit in enumerate(CHAIN_PATTERN):
+            level = setting["high"] if bit == "1" else setting["low"] if "1" in CHAIN_PATTERN[:k] else 0.0
+            assert figures[f"{kind}{k}"] == pytest.approx(level * VDD, abs=0.005), (flop, k)
+
+    for flop in FLOPS:
+        assert figures[f"{flop}_ok"] == wanted[flop], flop
