@@ -42,7 +42,9 @@ under ``build/char``, because a second circuit in one process of the shared
 library loses the kit's PSP models. Every session sets ``num_threads=1``.
 Every transient that measures a delay, an energy or a constraint has a
 maximum step of 10 ps, and the leakage run, which only holds its state,
-100 ps.
+100 ps. A transient whose last point falls short of its stop time stops the
+job with an error, because ngspice can end a run early without an error
+line.
 
 Tables
 ------
@@ -78,7 +80,11 @@ Delays are taken at 50 % of VDD and transitions from 20 % to 80 %, which the
 Liberty files state as their thresholds. Inputs are straight ramps from rail
 to rail, as long as the transition divided by 0.6. The internal energy of an
 edge is what VDD supplies in the edge's window less its static share, and
-less C V\ :sup:`2` of the load when the output rises. A flip-flop's CK
+less C V\ :sup:`2` of the load when the output rises. The static share is
+the mean supply current over the window's last 1 ns times the window's
+length. A single sample at the window's end would read the step-to-step
+ringing of trapezoidal integration, which reached 70.6 nA in the inverter's
+supply 5 ns after an edge (design review, finding K13). A flip-flop's CK
 energy is taken with D equal to Q, so that Q does not move, and its D energy
 with CK low. Leakage is the mean supply power over 5 ns after 15 ns of a
 transient that starts with every internal node set to the state, one
@@ -119,8 +125,9 @@ no earlier than 0.5 ns, and the run ends 2 Tc-q after the edge, and at least
      - Q does not cross, crosses late, crosses back or ends at the wrong
        level, or, in the non-capturing case, moves by 10 % of VDD
    * - error
-     - any ngspice error, empty or unequal waveforms, a window that the run
-       does not reach; the job stops with no number
+     - any ngspice error, empty or unequal waveforms, a transient that stops
+       short of its end, a window that the run does not reach; the job stops
+       with no number
 
 A search first shows that the safe end of a 64 ps bracket passes and its
 tight end fails, shifting the bracket by its width at most eight times, and
@@ -134,8 +141,8 @@ The plots below show clock-to-Q of a rising capture against the time of the
 data edge from the 50 % crossing of CK, with data and clock transitions of
 0.2 ns at tt: the setup curve at negative times (D rises before CK) and the
 hold curve of the capturing case at positive times (D falls back after CK).
-The dashed line is 110 % of Tc-q. They were made by ``senslice plots`` on
-2026-12-19, on the netlists of the commit that adds this page.
+The dashed line is 110 % of Tc-q. They were made by ``senslice plots`` at
+commit 68addf0.
 
 .. figure:: figures/senslice_tgff_1_tcq.svg
 
@@ -148,7 +155,7 @@ The dashed line is 110 % of Tc-q. They were made by ``senslice plots`` on
 Results
 -------
 
-The figures below are from ``make characterise`` on 2026-12-19, at the
+The figures below are from ``make characterise`` at commit 68addf0, at the
 middle of each table: clock-to-Q at 0.2 ns and 10 fF, setup and hold at
 0.2 ns data and clock transitions, the larger of the two data edges. CK
 energy is one rise and one fall of CK with Q held.
@@ -171,7 +178,7 @@ energy is one rise and one fall of CK with Q held.
      - 26 / -34
      - 227 / 272
      - 3.73
-     - 301
+     - 299
    * - tt
      - CSFF
      - 568 / 561
@@ -187,7 +194,7 @@ energy is one rise and one fall of CK with Q held.
      - 35 / -46
      - 329 / 409
      - 3.56
-     - 244
+     - 243
    * - ss
      - CSFF
      - 888 / 882
@@ -195,7 +202,7 @@ energy is one rise and one fall of CK with Q held.
      - -23 / -110
      - 430 / 266
      - 14.08
-     - 58
+     - 56
    * - ff
      - TGFF
      - 358 / 417
@@ -203,7 +210,7 @@ energy is one rise and one fall of CK with Q held.
      - 17 / -32
      - 175 / 206
      - 3.89
-     - 369
+     - 368
    * - ff
      - CSFF
      - 401 / 398
@@ -211,7 +218,7 @@ energy is one rise and one fall of CK with Q held.
      - -22 / -76
      - 184 / 152
      - 15.00
-     - 110
+     - 108
 
 The CSFF's CK pin is four times the TGFF's, because CK drives its precharge
 MP4, the foot MN5, the clock inverter and the master's transmission gate and
@@ -225,8 +232,12 @@ Checks of the figures
 
 signoff's ``arcs`` simulates each delay and transition table at one point,
 the pin capacitance, three leakage states, the energy of each pin, and the
-capture at each setup and hold. These figures are checked once more by
-``tests/test_characterise.py``, on the netlists of the build.
+capture at each setup and hold. The figures below are checked once more by
+``tests/test_characterise.py``, on the netlists of the build. The second
+runs of ``tests/second_runs.py`` are written apart from the characteriser:
+each is a batch ngspice deck with a maximum step of 1 ps, and each
+flip-flop reaches its state by a real capture one cycle before the measured
+edge.
 
 .. list-table::
    :header-rows: 1
@@ -238,13 +249,16 @@ capture at each setup and hold. These figures are checked once more by
      - A sweep of the TGFF's data edge in 2 ps steps at tt, 0.05 ns
        transitions, where clock-to-Q crosses 110 % of Tc-q: within 3 ps of
        the bisection.
-   * - Tc-q
-     - The CSFF's clock-to-Q at 0.2 ns and 10 fF with a 1 ps maximum step,
-       rise and fall: within 1 % of the table.
+   * - Clock-to-Q
+     - Each edge of both flip-flops at 0.2 ns and 10 fF from a second run:
+       within 1 % of the tt Liberty. The TGFF's two edges differ by 17 %, so
+       a swap would show.
    * - Energy
-     - One cycle of the inverter at 50 fF and 0.05 ns: the table's rise and
-       fall energies plus C V\ :sup:`2` of the load lie within 15 % above
-       C V\ :sup:`2`.
+     - The inverter's rise and fall energy at 0.05 ns and 2 fF, from
+       ngspice's own integration of the supply current in a second run:
+       within 3 % of the tt Liberty, which gives 33.7 fJ for the rise and
+       -10.8 fJ for the fall at commit 68addf0, so a swap or a factor of 2
+       would show.
    * - Leakage
      - The CSFF with CK high, D low and Q high: the transient within 25 % of
        a DC operating point with every node set to the state.
@@ -252,20 +266,10 @@ capture at each setup and hold. These figures are checked once more by
 Time
 ----
 
-With eight workers on this machine the 81 jobs of the four cells at three
-corners took 1 min 48 s of wall time, and the jobs 794 s of processor time
-(``senslice characterise`` with ``SENSLICE_JOBS=8``, 2026-12-19). Each
-constraint point costs about 1.7 s, of which the ``reset`` after
-``alterparam`` is about a third.
-
 ``.ci/run`` prints the time of each stage. The table gives them from a run
-on a clean clone of commit 610f4fb on 2026-12-19, with HOME empty and the
-run held to two cores by ``taskset -c 0,1``. The stage took 321 s in a run
-of the commit before, which started eight workers on the two cores, and
-515 s in a run of commit 546723e, over the 8 minutes that the plan gives
-it. The jobs now start longest first. ``senslice characterise`` of the three
-corners, held to two cores (``taskset -c 2,3``, ``SENSLICE_JOBS=2``), then
-took 383 s with the jobs in 732 s.
+on a clean clone of commit 610f4fb, with HOME empty and the run held to two
+cores by ``taskset -c 0,1``. The characterisation runs its 81 jobs, the four
+cells at three corners, with the longest jobs first and one worker a core.
 
 .. list-table::
    :header-rows: 1

@@ -1,10 +1,11 @@
 Design review
 =============
 
-The findings on the plan stand here: the first review, made before any design
-work, a second, filed later as a list of cases, the findings of probes on the
-first cells, a finding of signoff's checks during characterisation, and the
-review of the template change that answered the probes. Each finding is kept
+The findings on the library's design and its checks stand here: the first
+review, made before any design work, a second, filed later as a list of
+cases, the findings of probes on the first cells, a finding of signoff's
+checks during characterisation, the review of the template change that
+answered the probes, and the checks that could not fail. Each finding is kept
 with the fix that the design carries and the test or run that covers it. "Not
 built yet" means that the part is not drawn or written yet and its row stands
 in ``signoff/pending``.
@@ -148,9 +149,9 @@ First review
 Second review
 -------------
 
-Both cases were found by reading the plan, and neither part exists yet, so
-neither was simulated. Each stands in ``signoff/pending`` with the rule that
-the part must meet.
+Both cases were found by reading "senslice architecture", and neither part
+exists yet, so neither was simulated. Each stands in ``signoff/pending``
+with the rule that the part must meet.
 
 .. list-table::
    :header-rows: 1
@@ -345,10 +346,15 @@ K14 came from the second runs written for K5 and K6.
        clock-to-Q over the 100 samples. ``senslice mc-report`` fails when a
        clock-to-Q does not vary. signoff's report gives only each row's
        statistic, so the report reads the samples from the runs' logs.
-     - signoff ``spec`` (the four rows); signoff ``faults``:
-       ``mc_spread_flat`` prints one CSFF clock-to-Q in every sample and
-       fails ``spec:mc_spread_csff_rise``; ``tests/test_montecarlo.py``
-       (samples that all agree, one flip-flop without spread, either one).
+     - signoff ``spec`` (the four rows); signoff ``faults`` at a release:
+       ``mc_spread_shrunk`` cuts the spread of one CSFF clock-to-Q a
+       hundredfold and fails ``spec:mc_spread_csff_rise`` (the Monte Carlo
+       page gives the run);
+       ``tests/test_montecarlo.py`` (samples that all agree, one flip-flop
+       without spread, either one). A bench that printed one CSFF
+       clock-to-Q in every sample, run in a copy at commit 68addf0, made
+       signoff stop that row with an error ("all 100 samples at tt gave the
+       same"), which a fault cannot count as a catch.
    * - K2
      - A transient that stops early is read as if it had finished.
      - major
@@ -462,8 +468,10 @@ K14 came from the second runs written for K5 and K6.
      - major
      - The inverter's supply current 5 ns after its input fell alternated
        between +70.6 and -70.6 nA from one point to the next, so the rise
-       energy at 0.05 ns and 2 fF read 34.9 fJ against 33.6 fJ from ngspice's
-       integration, 3.9 % high; a sample of the other sign would read low.
+       energy at 0.05 ns and 2 fF read 34.9 fJ in the tt Liberty of commit
+       c435005 against 33.6 fJ from ngspice's integration in the second run
+       of ``tests/second_runs.py`` at commit 68addf0, 3.9 % high; a sample of
+       the other sign would read low.
      - The static share is the mean current over the window's last 1 ns,
        which cancels the ringing.
      - ``tests/test_characterise.py`` (the inverter's edge energies), which
@@ -473,7 +481,8 @@ K14 came from the second runs written for K5 and K6.
        for a falling D is searched from ``.ic`` (finding R13).
      - major
      - D at the tt setup of 46.5 ps before CK, after a real capture, reaches
-       Q 655 ps after D against the study's 636 ps.
+       Q 655 ps after D against the study's 636 ps (the second run of
+       ``tests/second_runs.py`` at commit 68addf0).
      - Not fixed here: every probe must reach its state by clocking, which
        is a repair of its own.
      - ``tests/test_study.py`` holds the case as an expected failure, which

@@ -4,9 +4,12 @@ Monte Carlo capture
 The bench ``mc_capture`` shows how the two flip-flops capture under device
 mismatch, with the kit's statistical models on the netlists that
 ``signoff extract`` writes. signoff runs it 100 times at tt, each run with the
-hv models at ``mos_tt_mismatch`` and a seed of its own, and the locked rows
+hv models at ``mos_tt_mismatch`` and a seed of its own. The locked rows
 ``mc_capture_csff`` and ``mc_capture_tgff`` ask for at least 95 captures of
-100.
+100, and the project's rows ``mc_spread_csff_rise``, ``mc_spread_csff_fall``,
+``mc_spread_tgff_rise`` and ``mc_spread_tgff_fall`` in
+``signoff/senslice.toml`` ask for a standard deviation of at least 1 ps in
+each clock-to-Q over the same 100 samples.
 
 Bench
 -----
@@ -19,33 +22,58 @@ edge at 15 ns. The setup times, for a rising and a falling D, and the nominal
 Tc-q of Q rising and falling come from the committed tt Liberty through the
 generated include ``benches/mc_capture.inc`` (``senslice decks``).
 
-A sample captures only when, at both edges, Q crosses 50 % within 110 % of
-the nominal Tc-q after the clock's 50 % crossing, Q is low before the first
-edge, and Q lies within 10 % of VDD of its new rail just before the next
-edge. The deck prints ``csff_ok`` and ``tgff_ok`` (1 or 0) and the four
-clock-to-Q delays in ps. It sets no seed, since signoff draws them.
+A sample captures only when all of these hold:
+
+- Q is within 10 % of VDD of VSS just before the first edge.
+- At both edges Q crosses 50 % after the clock's 50 % crossing and within
+  110 % of the nominal Tc-q of it.
+- Q lies within 10 % of VDD of its new rail just before the next edge.
+
+A clock-to-Q measure that finds no crossing leaves the value 0 that the deck
+sets before it, which fails the sample, so a flip-flop that never captures
+still gives a figure for every name. The bench's ``may_fail`` lists these
+four measures. The deck prints ``csff_ok`` and ``tgff_ok`` (1 or 0) and the
+four clock-to-Q delays in ps, and it sets no seed, since signoff draws them.
+``tests/test_bench_rules.py`` runs the generated deck on stand-in flip-flops
+of ideal elements, whose clock-to-Q and output levels are set just inside and
+just past each limit.
+
+The yield rows pass whatever the models carry: with models that hold no
+mismatch, every sample is the nominal one and captures. signoff stops a
+spread row with an error when all its samples give the same figure, and the
+row fails when their standard deviation is under 1 ps, a floor well below
+the smallest one measured, 3.68 ps. The fault ``mc_spread_shrunk`` cuts the
+spread of the CSFF's rising clock-to-Q a hundredfold and must fail
+``mc_spread_csff_rise``. Its clean copy runs the whole ``spec`` check once
+more, so it runs only at a release (``release = true``). In ``signoff run
+signoff/senslice.toml --only faults`` on the working tree just before the
+commit that added this page, with the fault not yet limited to a release,
+the row read 0.038 ps against at least 1 ps, all four faults were caught,
+and the check took 1,259 s, of which the clean ``spec`` run took 845 s and
+the fault's 406 s.
+
+Report
+------
 
 ``senslice mc-report`` reads the runs that signoff leaves under
-``build/signoff/senslice/spec/mc_capture``, prints every sample that missed
-with its seed, the edge and the delay against its limit, and the count that
-captured with the spread of clock-to-Q. It stops with an error when the runs
-are missing, a log is cut off or a figure cannot be read, and it says so
-when every sample has the same delays, which would mean that the models
-carried no mismatch. ``.ci/run`` prints it after the sign-off run.
+``build/signoff/senslice/spec/mc_capture``. signoff's ``report.json`` and
+``spec/values.csv`` hold only each row's statistic, so the report reads each
+sample's figures and seed from the run's log and deck. It prints every
+sample that missed with its seed, the edge, the delay against its limit and
+the reason (late, no crossing after the edge, or Q not at its rail), and then
+for each flip-flop the count that captured and the range and standard
+deviation of each clock-to-Q. It stops with an error when the runs are
+missing, a log is cut off, a figure cannot be read, or a clock-to-Q is the
+same in every sample, which would mean that the models carried no mismatch.
+``.ci/run`` runs it after the sign-off run.
 
 Results
 -------
 
-The figures below are from ``signoff run signoff/senslice.toml --only spec``
-and ``senslice mc-report`` on 2026-12-19, on the netlists of the commit that
-adds this page. ``signoff sim signoff/senslice.toml mc_capture --corner tt
---samples 100``, held to two cores with ``taskset``, ran the 100 samples in
-2 min 21 s of wall time and gave the same yields; the standard deviation of
-clock-to-Q was 3.8 ps (CSFF, Q rising), 3.7 ps (CSFF, falling), 3.8 ps
-(TGFF, rising) and 5.2 ps (TGFF, falling). After the bench was changed to
-take each flip-flop's starting state from the characteriser's description
-of the cell, which also sets DN, CKN, CKI and CKB, the same command gave the
-same yields, ranges and deviations.
+The figures below are from ``signoff sim signoff/senslice.toml mc_capture
+--corner tt --samples 100`` and ``senslice mc-report`` on its runs, at
+commit 68addf0. The run took 6 min 40 s of wall time, held to two cores with
+``taskset`` while a CI run held two others.
 
 .. list-table::
    :header-rows: 1
@@ -54,21 +82,23 @@ same yields, ranges and deviations.
      - Captured
      - Clock-to-Q, Q rising (ps)
      - Clock-to-Q, Q falling (ps)
+     - Sigma, rising / falling (ps)
      - Limit, rising / falling (ps)
    * - ``senslice_csff_1``
      - 100 of 100
      - 548.6 to 568.3
      - 560.2 to 578.1
+     - 3.82 / 3.68
      - 587.1 / 578.6
    * - ``senslice_tgff_1``
      - 97 of 100
      - 467.5 to 486.0
      - 567.3 to 594.9
+     - 3.75 / 5.20
      - 495.9 / 589.2
 
 The three samples of the TGFF that missed (seeds 27, 64 and 66) captured the
-falling D, but 2 to 6 ps past 110 % of Tc-q. With a setup margin of 10 ps,
-the TGFF's falling capture lies close to its limit, because its setup for a
-falling D at these transitions is 47 ps and its clock-to-Q grows quickly as
-D comes later. The CSFF's spread stays within its limits in every sample.
-Both rows are met.
+falling D, but 2.1 to 5.7 ps past 110 % of Tc-q. With a setup margin of
+10 ps, the TGFF's falling capture lies close to its limit, because its setup
+for a falling D at these transitions is 46.5 ps and its clock-to-Q grows
+quickly as D comes later. Every row is met.

@@ -1,8 +1,3 @@
-"""Measurements written apart from the characteriser, for the tests that hold its
-figures against a second simulation. Each flip-flop reaches its state by a real
-capture one clock cycle before the measured edge, and each run has a step of
-at most 1 ps."""
-
 from functools import lru_cache
 from pathlib import Path
 

@@ -1,6 +1,4 @@
-"""The report of signoff's mc_capture runs: every sample that missed, the yield and the
-spread. signoff's report.json and spec/values.csv give only each row's statistic, so
-the samples are read from the runs' logs."""
+"""The report of signoff's mc_capture runs: every sample that missed, the yield and the spread."""
 
 import re
 import statistics
@@ -44,6 +42,8 @@ def nominal(limits: Path = LIMITS) -> dict:
 
 
 def read_sample(folder: Path) -> Sample:
+    # signoff's report.json and spec/values.csv give only each row's statistic,
+    # so every sample is read from its run's deck and log
     folder = Path(folder)
     deck, log = folder / "run.sp", folder / "run.log"
     if not deck.is_file() or not log.is_file():

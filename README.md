@@ -11,7 +11,7 @@ On a fresh machine, from the project's root:
     make          # sets up .venv and builds the layouts, LEF views, the offset array, the core block, the Liberty views and the bench decks
     make check    # unit tests, the flip-flops' functional cases at tt, then signoff run signoff/senslice.toml
 
-`make functional` simulates the flip-flops' functional cases on their schematics at tt (`senslice functional --corner ss` runs another corner). `make views` copies the LEF files built under `build/lef` to the committed `lef/`, the offset array's schematic to `cells/arrays/`, the Liberty files to `lib/`, the Verilog models to `cells/` and the bench decks to `benches/`. `make characterise` runs `signoff extract` and the characterisation (`SENSLICE_JOBS` sets the number of workers), and `senslice plots` redraws the figures of the characterisation page. `senslice study` rewrites `doc/study.rst`, and `senslice mc-report` lists the Monte Carlo samples that missed after a sign-off run.
+`make functional` simulates the flip-flops' functional cases on their schematics at tt (`senslice functional --corner ss` runs another corner). `make views` copies the LEF files built under `build/lef` to the committed `lef/`, the offset array's schematic to `cells/arrays/`, the Liberty files to `lib/`, the Verilog models to `cells/` and the bench decks to `benches/`. `make characterise` runs `signoff extract` and the characterisation (`SENSLICE_JOBS` sets the number of workers), and `senslice plots` redraws the figures of the characterisation page. `senslice study` rewrites `doc/study.rst`, and `senslice mc-report` lists the Monte Carlo samples that missed after a sign-off run, with the spread of clock-to-Q, and fails when the samples do not differ.
 
 ## Tools
 
