@@ -267,9 +267,13 @@ Time
 ----
 
 ``.ci/run`` prints the time of each stage. The table gives them from a run
-on a clean clone of commit 610f4fb, with HOME empty and the run held to two
+on a clean clone of commit 53b76dd, with HOME empty and the run held to two
 cores by ``taskset -c 0,1``. The characterisation runs its 81 jobs, the four
 cells at three corners, with the longest jobs first and one worker a core.
+During that stage a ``signoff run`` of the same commit ran on the machine's
+other six cores, so its figure is an upper bound. The functional cases, whose
+code is the same as at commit 610f4fb, took 96 s against 41 s in the CI run
+of that commit, so the machine ran about twice as slowly as then.
 
 .. list-table::
    :header-rows: 1
@@ -277,18 +281,18 @@ cells at three corners, with the longest jobs first and one worker a core.
    * - Stage
      - Time (s)
    * - Environment
-     - 31
+     - 78
    * - Layouts, LEF and the offset array
-     - 10
+     - 21
    * - Core block
-     - 3
+     - 10
    * - Extraction and characterisation
-     - 444
+     - 948
    * - Unit tests
-     - 50
+     - 132
    * - Functional cases at tt
-     - 41
+     - 96
    * - signoff run (cells, block, benches, Monte Carlo, faults)
-     - 767
+     - 1,190
    * - Whole run
-     - 1,346
+     - 2,476

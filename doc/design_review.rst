@@ -13,6 +13,9 @@ in ``signoff/pending``.
 First review
 ------------
 
+The failing cases of this review are the reviewers' own, as "Design review
+of the senslice plan" gives them.
+
 .. list-table::
    :header-rows: 1
    :widths: 5 20 8 25 25 17
@@ -79,8 +82,9 @@ First review
        maximum step with breakpoints, searches seeded from the neighbouring
        point. CI prints the wall time of each stage.
      - ``.ci/run`` prints each stage's time, and the characterisation page
-       records them: the characterisation of the four cells at three corners
-       took 444 s on two cores, and the whole CI run 22 min 26 s. Each job is one session of
+       records them: in a CI run on a clean clone of commit 610f4fb the
+       characterisation of the four cells at three corners took 444 s on two
+       cores, and the whole run 22 min 26 s. Each job is one session of
        ngspice's shared library that steps its parameters with
        ``alterparam`` and ``reset``.
    * - R5
@@ -172,8 +176,8 @@ with the rule that the part must meet.
        ``mc_capture`` cycles.
      - ``senslice functional`` simulates the case on the schematics, both
        stored levels, clock slews of 0.1 and 1 ns, at tt in ``make check``.
-       A run at ss and ff (``senslice functional --corner ss --corner ff``)
-       passed too, with Q moving at most 131 mV at ff. The characterised
+       A run at ss and ff (``senslice functional --corner ss --corner ff``
+       at commit 610f4fb) passed too, with Q moving at most 131 mV at ff. The characterised
        slews, the extracted netlists and ``mc_capture`` are not built yet
        (``plan:case:csff-falling-edge``).
    * - S2
@@ -188,7 +192,8 @@ Findings after the first cells
 ------------------------------
 
 These came from probes run on the landed inverter and NAND2 with OpenROAD and
-the kit's DRC, outside the project.
+the kit's DRC, outside the project, and "Design review of the senslice plan"
+gives their failing cases.
 
 .. list-table::
    :header-rows: 1
@@ -206,8 +211,9 @@ the kit's DRC, outside the project.
      - major
      - Two ``senslice_inv_1`` sharing the VDD rail, the upper one MX and
        starting 0.48 left of the lower one's right edge: Act.b at x 1.65 to
-       1.71, y 4.89 to 5.19. The same placement, reproduced in this repair
-       with the kit's deck, gave that one marker.
+       1.71, y 4.89 to 5.19. The same placement of the cells of commit
+       de8ec3c, run through the kit's deck outside the project, gave that
+       one marker.
      - Ties run the full width, with NWell, ThickGateOx and the tie's pSD
        reaching past the edges (the slice template page, section Ties and
        rows). Fill cells of one, two and four sites.
@@ -245,7 +251,8 @@ Findings during characterisation
      - major
      - signoff ``arcs``, which solves the DC operating point of each leakage
        state, gave about 6 uA at tt for the states with CK high and D unlike
-       Q, against a few pW from a 20 ns transient.
+       Q, against a few pW from the characteriser's 20 ns transient (both on
+       the CSFF before commit f86a6cd added MPKC).
      - A keeper MPKC, gated by CSB, holds a high CS. A low CS after a capture
        is still held by nothing until CK falls, so the clock of a CSFF
        should stop low (the cells page, section CS during a long high
@@ -279,7 +286,8 @@ faults shown with a failing case are kept.
      - major
      - The repair's case 1 as an isolated pair: NWell widths give two
        nBuLay strips 0.46 apart against 1.50. A probe of that pair with the
-       kit's deck gave two NBL.b markers.
+       kit's deck, run outside the project on the cells of commit c9994e2,
+       gave two NBL.b markers.
      - None in the template: the NAND2's NWell alone is wide enough for
        nBuLay. The template page states that rows end together and every
        empty site is filled, and the offset array closes each block with
@@ -420,14 +428,22 @@ K14 came from the second runs written for K5 and K6.
      - ``tests/test_characterise.py``: unequal setup and hold, each edge the
        larger in turn.
    * - K8
-     - The pass rules printed by ``mc_capture`` and ``chain`` had no test.
+     - The pass rules printed by ``mc_capture`` and ``chain`` had no test,
+       and two of ``mc_capture``'s could not fail.
      - major
      - A rule written with the wrong factor, rail or edge would still print
-       1.
-     - None needed in the decks.
+       1. A flip-flop that never captured made its clock-to-Q measures fail,
+       so the deck printed no figure at all, and a Q that followed D before
+       the clock edge passed with a negative clock-to-Q.
+     - ``mc_capture`` sets each clock-to-Q to 0 before its measure and fails
+       one that is not positive; the bench lists these measures in
+       ``may_fail``.
      - ``tests/test_bench_rules.py``: the generated decks on stand-in
        flip-flops of ideal elements with a set clock-to-Q and output levels,
-       just inside and just past 110 % of Tc-q and 10 % of VDD.
+       just inside and just past 110 % of Tc-q and 10 % of VDD, each
+       flip-flop failing in turn; a stand-in that never captures, which
+       prints ok = 0 beside the other's figures; stand-ins that pass D to Q
+       whatever CK does, which fail.
    * - K9
      - ``senslice mc-report`` had no test at its limit or of its spread.
      - minor

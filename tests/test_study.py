@@ -126,12 +126,11 @@ def test_the_study_takes_the_larger_setup_and_hold_of_either_edge(tmp_path, larg
     data["jobs"][f"still_{larger}"]["table"][1][1] = 90e-12
     for kind, edge in (("hold", "rise"), ("hold", "fall"), ("still", smaller)):
         data["jobs"][f"{kind}_{edge}"]["table"][1][1] = -50e-12
-    folder = tmp_path / "char" / "tt"
-    folder.mkdir(parents=True)
-    (folder / "senslice_tgff_1.json").write_text(json.dumps(data))
     # the setup of either edge plus 110 % of its Tc-q, the larger one the data-to-Q
     data["jobs"][f"setup_{larger}"]["tcq"][1][1] = 400e-12
     data["jobs"][f"setup_{smaller}"]["tcq"][1][1] = 550e-12
+    folder = tmp_path / "char" / "tt"
+    folder.mkdir(parents=True)
     (folder / "senslice_tgff_1.json").write_text(json.dumps(data))
     figures = study.flop_figures(tmp_path, "senslice_tgff_1")
     assert figures["setup"] == 300e-12 and figures["hold"] == 90e-12
