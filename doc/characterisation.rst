@@ -84,7 +84,7 @@ less C V\ :sup:`2` of the load when the output rises. The static share is
 the mean supply current over the window's last 1 ns times the window's
 length. A single sample at the window's end would read the step-to-step
 ringing of trapezoidal integration, which reached 70.6 nA in the inverter's
-supply 5 ns after an edge (design review, finding K13). A flip-flop's CK
+supply 5 ns after an edge (design review, finding K13, which names the run). A flip-flop's CK
 energy is taken with D equal to Q, so that Q does not move, and its D energy
 with CK low. Leakage is the mean supply power over 5 ns after 15 ns of a
 transient that starts with every internal node set to the state, one
@@ -225,7 +225,8 @@ MP4, the foot MN5, the clock inverter and the master's transmission gate and
 keeper directly, where the TGFF's CK drives one inverter. Its internal CK
 energy is a quarter of the TGFF's, because no node of its slave switches
 when Q holds. signoff's ``liberty``, ``arcs``, ``logic`` and ``rebuilt``
-checks pass on all four cells at the three corners.
+checks pass on all four cells at the three corners in the CI run of commit
+53b76dd that the section Time names.
 
 Checks of the figures
 ---------------------

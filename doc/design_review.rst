@@ -177,7 +177,8 @@ with the rule that the part must meet.
      - ``senslice functional`` simulates the case on the schematics, both
        stored levels, clock slews of 0.1 and 1 ns, at tt in ``make check``.
        A run at ss and ff (``senslice functional --corner ss --corner ff``
-       at commit 610f4fb) passed too, with Q moving at most 131 mV at ff. The characterised
+       at commit 610f4fb) passed too, with Q moving at most 131 mV at ff.
+       The characterised
        slews, the extracted netlists and ``mc_capture`` are not built yet
        (``plan:case:csff-falling-edge``).
    * - S2
@@ -330,8 +331,9 @@ Checks that could not fail
 
 A read of the code and tests at commit c435005, with two mutations run in a
 copy, found checks and tests that stayed green with the behaviour they guard
-removed. K1 is finding R17 and K2 finding R18 of the design review. K13 and
-K14 came from the second runs written for K5 and K6.
+removed. K1 is finding R17 and K2 finding R18 of "Design review of the
+senslice plan". K13 and K14 came from the second runs written for K5 and
+K6.
 
 .. list-table::
    :header-rows: 1
@@ -360,7 +362,8 @@ K14 came from the second runs written for K5 and K6.
        page gives the run);
        ``tests/test_montecarlo.py`` (samples that all agree, one flip-flop
        without spread, either one). A bench that printed one CSFF
-       clock-to-Q in every sample, run in a copy at commit 68addf0, made
+       clock-to-Q in every sample, run in a copy of the working tree just
+       before commit 68addf0, made
        signoff stop that row with an error ("all 100 samples at tt gave the
        same"), which a fault cannot count as a catch.
    * - K2
@@ -373,7 +376,7 @@ K14 came from the second runs written for K5 and K6.
        stop time, and ``integral()`` fails on a window outside the run.
      - ``tests/test_characterise.py``: a run stopped by ``stop when`` at
        1 ns of 2 ns; integrals that start before the run, end after it or
-       run backwards.
+       run backwards, and over empty or unequal waveforms.
    * - K3
      - The test of a failed measure passes with the raise removed, and the
        raise never fired.
@@ -385,7 +388,7 @@ K14 came from the second runs written for K5 and K6.
      - The raise reads both lines of ngspice 45, and the test asserts the
        whole message.
      - ``tests/test_functional.py`` (a failed measure, and each form of the
-       report); with the raise deleted in a copy the first fails.
+       report); with the raise deleted for one run, the first fails.
    * - K4
      - The test of the crossing-back rule passes with the rule removed.
      - minor
@@ -393,7 +396,7 @@ K14 came from the second runs written for K5 and K6.
      - Q crosses, crosses back and rises again to its rail before the
        window ends.
      - ``tests/test_characterise.py`` (a probe where Q crosses and falls
-       back); with the rule deleted in a copy it fails.
+       back); with the rule deleted for one run, it fails.
    * - K5
      - The study's clock-to-Q and data-to-Q were read by no test, and the
        110 % factor and the table index were literals.
@@ -461,8 +464,9 @@ K14 came from the second runs written for K5 and K6.
        possibly swapped; a NaN pin capacitance was written as ``nan``.
      - Both now fail with the name of what is missing or not a number.
      - ``tests/test_study.py`` (a table without its template or
-       ``variable_1``); ``tests/test_characterise.py`` (NaN and infinity in
-       each kind of single value, and in a gate's input capacitance).
+       ``variable_1``); ``tests/test_characterise.py`` (NaN, infinity and a
+       string in each kind of single value, and NaN in a gate's input
+       capacitance).
    * - K11
      - A unit test compared the committed decks with the generator's.
      - minor
@@ -483,7 +487,9 @@ K14 came from the second runs written for K5 and K6.
        integration.
      - major
      - The inverter's supply current 5 ns after its input fell alternated
-       between +70.6 and -70.6 nA from one point to the next, so the rise
+       between +70.6 and -70.6 nA from one point to the next (a batch
+       ngspice run outside the project on the extracted inverter of commit
+       c435005, default integration, 10 ps maximum step), so the rise
        energy at 0.05 ns and 2 fF read 34.9 fJ in the tt Liberty of commit
        c435005 against 33.6 fJ from ngspice's integration in the second run
        of ``tests/second_runs.py`` at commit 68addf0, 3.9 % high; a sample of
@@ -494,7 +500,8 @@ K14 came from the second runs written for K5 and K6.
        fails on the Liberty of commit c435005.
    * - K14
      - The TGFF's data-to-Q in the study is 19 ps short, because its setup
-       for a falling D is searched from ``.ic`` (finding R13).
+       for a falling D is searched from ``.ic`` (finding R13 of "Design review
+       of the senslice plan").
      - major
      - D at the tt setup of 46.5 ps before CK, after a real capture, reaches
        Q 655 ps after D against the study's 636 ps (the second run of

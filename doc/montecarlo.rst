@@ -42,12 +42,12 @@ The yield rows pass whatever the models carry: with models that hold no
 mismatch, every sample is the nominal one and captures. signoff stops a
 spread row with an error when all its samples give the same figure, and the
 row fails when their standard deviation is under 1 ps, a floor well below
-the smallest one measured, 3.68 ps. The fault ``mc_spread_shrunk`` cuts the
+the smallest one measured, 3.68 ps (see Results). The fault ``mc_spread_shrunk`` cuts the
 spread of the CSFF's rising clock-to-Q a hundredfold and must fail
 ``mc_spread_csff_rise``. Its clean copy runs the whole ``spec`` check once
 more, so it runs only at a release (``release = true``). In ``signoff run
-signoff/senslice.toml --only faults`` on the working tree just before the
-commit that added this page, with the fault not yet limited to a release,
+signoff/senslice.toml --only faults`` on the working tree just before
+commit 53b76dd, with the fault not yet limited to a release,
 the row read 0.038 ps against at least 1 ps, all four faults were caught,
 and the check took 1,259 s, of which the clean ``spec`` run took 845 s and
 the fault's 406 s.

@@ -284,13 +284,20 @@ def test_an_integral_outside_the_run_fails(start, stop):
     assert integral(TIME, np.ones_like(TIME), 1e-9, 4e-9) == pytest.approx(3e-9)
 
 
+@pytest.mark.parametrize("time,wave", [(TIME[:1], CLOCK[:1]), (TIME, CLOCK[:-1])])
+def test_an_integral_over_empty_or_unequal_waveforms_fails(time, wave):
+    from senslice.characterise.session import integral
+    with pytest.raises(ngspice.SimulationError, match="empty or unequal"):
+        integral(time, wave, 0.0, 0.0)
+
+
 SINGLE_VALUES = [("pins", "CK", "capacitance", "rise"), ("pins", "D", "capacitance", "fall"),
                  ("pins", "CK", "fall_energy"), ("pins", "D", "rise_energy"), ("pulse_high", "width"),
                  ("pulse_low", "width"), ("leakage", 3, 1)]
 
 
 @pytest.mark.parametrize("path", SINGLE_VALUES, ids=["-".join(map(str, p)) for p in SINGLE_VALUES])
-@pytest.mark.parametrize("bad", [float("nan"), float("inf")])
+@pytest.mark.parametrize("bad", [float("nan"), float("inf"), "garbled"])
 def test_liberty_refuses_a_single_value_that_is_no_number(tmp_path, path, bad):
     cell = "senslice_tgff_1"
     data = json.loads((ROOT / "build/char/tt" / f"{cell}.json").read_text())
