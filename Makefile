@@ -12,7 +12,7 @@ LOGIC := $(filter-out $(FILLS) $(COLUMNS),$(CELLS))
 ARRAY := senslice_offset_array
 
 
-.PHONY: all env layouts lef array core extract characterise benches views test functional signoff check clean
+.PHONY: all env layouts lef array core extract characterise benches views test signoff check clean
 .DELETE_ON_ERROR:
 
 all: lef array core characterise benches
@@ -91,7 +91,7 @@ $(LIBERTY_CELLS:%=$(BUILD)/verilog/%.v): $(BUILD)/lib/senslice_tt.lib senslice/v
 # the specification's bench decks, generated; 'make views' commits them under benches/
 benches: $(BUILD)/benches/.done
 
-$(BUILD)/benches/.done: senslice/study/decks.py senslice/characterise/functional.py $(BUILD)/lib/senslice_tt.lib \
+$(BUILD)/benches/.done: senslice/study/decks.py $(BUILD)/lib/senslice_tt.lib \
 		$(VENV)/.installed
 	$(BIN)/senslice decks --out $(BUILD)/benches --lib $(BUILD)/lib/senslice_tt.lib
 	touch $@
@@ -118,19 +118,13 @@ views: lef array characterise benches
 test: $(VENV)/.installed
 	$(BIN)/python -m pytest -q
 
-# the flip-flops' functional cases on their schematics at tt, before any layout
-functional: $(VENV)/.installed
-	$(BIN)/senslice functional --corner tt
-
 signoff: lef array core characterise benches
 	signoff run signoff/senslice.toml
 
-# the unit tests and functional cases first, then the whole sign-off, each with its wall time
+# the unit tests first, then the whole sign-off, each with its wall time
 check:
 	@start=$$(date +%s); status=0; $(MAKE) --no-print-directory test || status=$$?; \
 	echo "=== unit tests: $$(( $$(date +%s) - start )) s"; exit $$status
-	@start=$$(date +%s); status=0; $(MAKE) --no-print-directory functional || status=$$?; \
-	echo "=== functional cases: $$(( $$(date +%s) - start )) s"; exit $$status
 	@start=$$(date +%s); status=0; $(MAKE) --no-print-directory signoff || status=$$?; \
 	echo "=== signoff run: $$(( $$(date +%s) - start )) s"; exit $$status
 

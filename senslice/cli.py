@@ -7,7 +7,7 @@ from pathlib import Path
 
 from senslice import slice as template
 from senslice.block import core
-from senslice.characterise import functional, jobs, liberty, ngspice, plot, run as pool
+from senslice.characterise import jobs, liberty, ngspice, plot, run as pool
 from senslice.characterise.cells import LOGIC_CELLS
 from senslice.kit import KitError, check_kit
 from senslice.study import decks, montecarlo, study
@@ -120,28 +120,6 @@ def _core(args) -> None:
     print(f"core: {out}, columns of {args.slices} slices, a ring of one NAND2 and {args.inverters} inverters")
 
 
-def _functional(args) -> None:
-    table = ngspice.chosen_corners(args.corners, Path(args.limits))
-    cells = args.cells or list(functional.FLIP_FLOPS)
-    jobs = []
-    for corner in args.corners:
-        for cell in cells:
-            netlist = Path(args.netlists) / f"{cell}.spice"
-            if not netlist.is_file():
-                raise ngspice.SimulationError(f"{netlist}: no such netlist")
-            for case in functional.cases(cell, table[corner]):
-                folder = Path(args.build) / "functional" / args.label / corner / cell / case
-                jobs.append((cell, netlist, table[corner], case, folder))
-    failed = 0
-    for outcome in pool.map_jobs(functional.run_case, jobs):
-        failed += not outcome.passed
-        print(f"{outcome.corner:3s} {outcome.cell:18s} {outcome.case:26s} "
-              f"{'pass' if outcome.passed else 'FAIL'}  {outcome.detail}")
-    if failed:
-        raise functional.CheckError(f"{failed} of {len(jobs)} functional cases failed")
-    print(f"functional: {len(jobs)} cases pass on {args.label} netlists")
-
-
 def _slice(args) -> None:
     rows = template.margins(template.Slice())
     for rule, value in rows.items():
@@ -234,14 +212,6 @@ def main(argv=None) -> int:
     command.add_argument("--inverters", type=int, default=core.RING_INVERTERS, help="inverters in the ring")
     command.set_defaults(run=_core)
 
-    command = commands.add_parser("functional", help="functional cases of the flip-flops in ngspice")
-    command.add_argument("cells", nargs="*", help=f"default: {' '.join(functional.FLIP_FLOPS)}")
-    command.add_argument("--corner", dest="corners", action="append", help="a corner of the limits (default tt)")
-    command.add_argument("--netlists", default="cells", help="folder of CELL.spice netlists (default: the schematics)")
-    command.add_argument("--label", default="schematic", help="name of the netlist set, for the run folders")
-    command.add_argument("--limits", default=str(ngspice.LIMITS), help="the locked limits, for the corners")
-    command.set_defaults(run=_functional, corners=None)
-
     command = commands.add_parser("slice", help="the template's rule margins")
     command.set_defaults(run=_slice)
 
@@ -252,7 +222,7 @@ def main(argv=None) -> int:
         check_kit(args.kit)
         args.run(args)
     except (KitError, generate.LayoutError, arrays.ArrayError, finish.FinishError, lef.LefError, lcinput.NetlistError,
-            ngspice.SimulationError, functional.CheckError, core.BlockError, liberty.LibertyError,
+            ngspice.SimulationError, core.BlockError, liberty.LibertyError,
             verilog.VerilogError, decks.DeckError, study.StudyError,
             montecarlo.ReportError, ValueError) as error:
         print(f"senslice: {error}", file=sys.stderr)

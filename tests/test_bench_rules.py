@@ -4,8 +4,9 @@ from pathlib import Path
 import pytest
 
 from senslice.characterise import ngspice
-from senslice.characterise.functional import CHAIN_PATTERN
+from senslice.characterise.cells import SLEWS_NS
 from senslice.study import decks
+from senslice.study.decks import CHAIN_PATTERN
 
 CASES = Path(__file__).resolve().parent / "cases"
 STANDIN = CASES / "ideal_flip_flops.spice"
@@ -32,8 +33,9 @@ def delay_ns(flop, edge, setting):
     return setting[edge] * LIMITS_NS[flop][f"tcq_{edge}"]
 
 
-def prepared(deck, settings, include=None, netlist=STANDIN):
-    """The deck with VDD, the stand-ins and their settings, and the include of limits."""
+def prepared(deck, settings, include=None, netlist=STANDIN, slew_ns=None):
+    """The deck with VDD, the clock transition, the stand-ins and their settings, and the
+    include of limits."""
     words = []
     for flop in FLOPS:
         setting = settings[flop]
@@ -43,6 +45,8 @@ def prepared(deck, settings, include=None, netlist=STANDIN):
     if include is not None:
         assert "$ROOT/benches/mc_capture.inc" in body
         body = body.replace("$ROOT/benches/mc_capture.inc", str(include))
+    if slew_ns is not None:
+        words.append(f"ckslew={slew_ns:g}n")
     return "\n".join([title, f".param vdd={VDD:g}", ".param " + " ".join(words), f".include {netlist}", body])
 
 
@@ -135,3 +139,81 @@ def test_chain_passes_a_level_just_inside_and_fails_one_just_past(tmp_path, case
 
     for flop in FLOPS:
         assert figures[f"{flop}_ok"] == wanted[flop], flop
+
+
+# the functional cases: capture, and Q held through no-change edges and after a falling edge
+CASE_FIGURES = ["csff_ok", "tgff_ok", "csff_error_mv", "tgff_error_mv"]
+HELD = {"no_change": decks.no_change_deck, "falling_edge": decks.falling_edge_deck}
+
+
+def dual_edge(folder):
+    """The ideal flip-flop of the stand-ins followed by flip-flops built of two of them."""
+    ideal = STANDIN.read_text()
+    ideal = ideal[:ideal.index(".ends ideal_flip_flop")] + ".ends ideal_flip_flop\n"
+    path = folder / "dual_edge.spice"
+    path.write_text(ideal + (CASES / "dual_edge_flip_flops.spice").read_text())
+    return path
+
+
+def run_case(folder, name, settings, netlist=STANDIN, slew_ns=None):
+    make = decks.capture_deck if name == "capture" else HELD[name]
+    deck = prepared(make(), settings, netlist=netlist, slew_ns=slew_ns)
+    return ngspice.run(deck, folder, name, CASE_FIGURES)
+
+
+@pytest.mark.parametrize("name,slew_ns", [("capture", None), ("no_change", 0.05), ("no_change", 1.0),
+                                          ("falling_edge", 0.05), ("falling_edge", 1.0)])
+def test_each_case_passes_ideal_flip_flops(tmp_path, name, slew_ns):
+    figures = run_case(tmp_path, name, {flop: dict(NOMINAL) for flop in FLOPS}, slew_ns=slew_ns)
+    for flop in FLOPS:
+        assert figures[f"{flop}_ok"] == 1 and figures[f"{flop}_error_mv"] < 5, flop
+
+
+@pytest.mark.parametrize("name", ["capture", "no_change", "falling_edge"])
+@pytest.mark.parametrize("failing", FLOPS)
+def test_each_case_passes_a_high_level_just_inside_and_fails_one_just_past(tmp_path, name, failing):
+    slew_ns = None if name == "capture" else 0.2
+    inside = run_case(tmp_path / "inside", name, {flop: dict(NOMINAL, high=INSIDE["high"]) for flop in FLOPS},
+                      slew_ns=slew_ns)
+    settings = {flop: dict(NOMINAL) for flop in FLOPS}
+    settings[failing]["high"] = PAST["high"]
+    past = run_case(tmp_path / "past", name, settings, slew_ns=slew_ns)
+    for flop in FLOPS:
+        assert inside[f"{flop}_ok"] == 1, flop
+        assert past[f"{flop}_ok"] == (0 if flop == failing else 1), flop
+
+
+def test_the_largest_error_is_the_distance_of_a_level_from_its_rail(tmp_path):
+    settings = {"csff": dict(NOMINAL, high=0.95), "tgff": dict(NOMINAL, high=0.97)}
+    figures = run_case(tmp_path, "falling_edge", settings, slew_ns=0.2)
+    assert figures["csff_error_mv"] == pytest.approx(0.05 * VDD * 1000, abs=3)
+    assert figures["tgff_error_mv"] == pytest.approx(0.03 * VDD * 1000, abs=3)
+
+
+@pytest.mark.parametrize("name,slew_ns", [("capture", None), ("no_change", 0.05), ("falling_edge", 0.05),
+                                          ("falling_edge", 1.0)])
+def test_each_case_fails_flip_flops_that_pass_d_whatever_ck_does(tmp_path, name, slew_ns):
+    figures = run_case(tmp_path, name, {flop: dict(NOMINAL) for flop in FLOPS},
+                       netlist=CASES / "transparent_flip_flops.spice", slew_ns=slew_ns)
+    for flop in FLOPS:
+        assert figures[f"{flop}_ok"] == 0, flop
+
+
+@pytest.mark.parametrize("slew_ns", [0.05, 1.0])
+def test_only_the_falling_edge_case_fails_flip_flops_that_take_d_at_both_edges(tmp_path, slew_ns):
+    netlist = dual_edge(tmp_path)
+    settings = {flop: dict(NOMINAL) for flop in FLOPS}
+    found = {name: run_case(tmp_path / name, name, settings, netlist, None if name == "capture" else slew_ns)
+             for name in ("capture", "no_change", "falling_edge")}
+    for flop in FLOPS:
+        assert found["capture"][f"{flop}_ok"] == 1 and found["no_change"][f"{flop}_ok"] == 1, flop
+        assert found["falling_edge"][f"{flop}_ok"] == 0, flop
+
+
+def test_the_held_cases_run_at_every_clock_transition_of_the_liberty_tables():
+    import tomllib
+    config = tomllib.loads((Path(__file__).resolve().parent.parent / "signoff/senslice.toml").read_text())
+    rows = [row for row in config["spec"] if row["figure"].split(".")[0] in HELD and "samples" not in row]
+    assert {row["figure"] for row in rows} == {f"{name}.{flop}_ok" for name in HELD for flop in FLOPS}
+    for row in rows:
+        assert [float(value.removesuffix("n")) for value in row["at"]["ckslew"]] == list(SLEWS_NS), row["name"]

@@ -19,17 +19,10 @@ def workers() -> int:
     return count
 
 
-def map_jobs(function, jobs: list) -> list:
-    """Run function(*job) for every job and return the results in job order.
-    The first exception that a job raises is raised here."""
-    with ProcessPoolExecutor(max_workers=min(workers(), max(1, len(jobs)))) as pool:
-        futures = [pool.submit(function, *job) for job in jobs]
-        return [future.result() for future in futures]
-
-
 def map_fresh(function, jobs: list) -> list:
-    """As map_jobs, with every job in a new process, because one process holds one
-    session of ngspice's shared library."""
+    """Run function(*job) for every job, each in a new process because one process holds
+    one session of ngspice's shared library, and return the results in job order. The
+    first exception that a job raises is raised here."""
     with ProcessPoolExecutor(max_workers=min(workers(), max(1, len(jobs))), max_tasks_per_child=1,
                              mp_context=multiprocessing.get_context("spawn")) as pool:
         futures = [pool.submit(function, *job) for job in jobs]
