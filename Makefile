@@ -4,7 +4,9 @@ PYTHON ?= /usr/bin/python3
 VENV := .venv
 BIN := $(VENV)/bin
 BUILD := build
-CELLS := $(basename $(notdir $(wildcard cells/*.spice)))
+# the library's cells, as signoff/senslice.toml lists them under [library] cells
+CELLS := $(shell $(PYTHON) -c 'import tomllib; print(*tomllib.load(open("signoff/senslice.toml", "rb"))["library"]["cells"])')
+$(if $(CELLS),,$(error no cells read from [library] cells in signoff/senslice.toml))
 FILLS := $(filter senslice_fill_%,$(CELLS))
 # cells drawn by the project's own placer and router, whose placement files list columns
 COLUMNS := $(basename $(notdir $(shell grep -l '"columns"' cells/placement/*.json)))
@@ -49,11 +51,12 @@ $(BUILD)/arrays/$(ARRAY).gds: $(CELLS:%=$(BUILD)/gds/%.gds) signoff/senslice.tom
 
 # the core block: structural Verilog, OpenROAD, then the GDS with the cells' own layouts
 TECH_LEF := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef
-CORE_ENV := SENSLICE_TECH_LEF=$(TECH_LEF) SENSLICE_NETLIST=$(BUILD)/core/senslice_core.v SENSLICE_OUT=$(BUILD)/core
+CORE_ENV := SENSLICE_TECH_LEF=$(TECH_LEF) SENSLICE_NETLIST=$(BUILD)/core/senslice_core.v SENSLICE_OUT=$(BUILD)/core \
+	SENSLICE_CELLS="$(CELLS)" SENSLICE_FILLS="$(FILLS)"
 
 core: $(BUILD)/core/core.gds
 
-$(BUILD)/core/senslice_core.v: senslice/block/core.py $(CELLS:%=cells/%.spice) $(VENV)/.installed
+$(BUILD)/core/senslice_core.v: senslice/block/core.py senslice/library.py $(CELLS:%=cells/%.spice) $(VENV)/.installed
 	$(BIN)/senslice --build $(BUILD) core --out $@
 
 $(BUILD)/core/core.odb: $(BUILD)/core/senslice_core.v flow/core.tcl lef/senslice_hv_site.lef $(CELLS:%=lef/%.lef)
@@ -68,8 +71,7 @@ $(BUILD)/core/core.gds: $(BUILD)/core/core.odb flow/stream.py $(CELLS:%=$(BUILD)
 # Liberty at every corner from the netlists that signoff extracts, then the Verilog
 # models with specify blocks from the tt Liberty; 'make views' commits both
 CORNERS := tt ss ff
-FLOPS := senslice_tgff_1 senslice_csff_1
-LIBERTY_CELLS := senslice_inv_1 senslice_nand2_1 $(FLOPS)
+LIBERTY_CELLS := $(filter-out $(FILLS),$(CELLS))
 
 extract: $(LIBERTY_CELLS:%=$(BUILD)/extracted/%.spice)
 
@@ -91,8 +93,8 @@ $(LIBERTY_CELLS:%=$(BUILD)/verilog/%.v): $(BUILD)/lib/senslice_tt.lib senslice/v
 # the specification's bench decks, generated; 'make views' commits them under benches/
 benches: $(BUILD)/benches/.done
 
-$(BUILD)/benches/.done: senslice/study/decks.py senslice/characterise/functional.py $(BUILD)/lib/senslice_tt.lib \
-		$(VENV)/.installed
+$(BUILD)/benches/.done: senslice/study/decks.py senslice/characterise/functional.py senslice/characterise/search.py \
+		senslice/block/core.py senslice/library.py $(BUILD)/lib/senslice_tt.lib $(VENV)/.installed
 	$(BIN)/senslice decks --out $(BUILD)/benches --lib $(BUILD)/lib/senslice_tt.lib
 	touch $@
 

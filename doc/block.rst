@@ -43,17 +43,22 @@ to ``build/core/senslice_core.v``. Each column is 16 flip-flops with Q wired
 to the next slice's D and CK shared, ``senslice_csff_1`` in one column and
 ``senslice_tgff_1`` in the other. The ring is one ``senslice_nand2_1``, with
 RO_EN on A and RO_OUT on B, followed by 30 ``senslice_inv_1``, so the loop
-holds 31 inversions. The generator reads each cell's pins from its
-schematic and stops on an unknown cell, a column of no slices, or a ring
-with an odd number of inverters, which would not oscillate.
+holds 31 inversions. The bench ``ring`` simulates a ring of the same
+size. ``--slices`` and ``--inverters`` write other sizes. The generator reads each cell's pins from its schematic and
+stops on an unknown cell, a column of no slices, or a ring with an odd
+number of inverters, which would not oscillate.
 
 Floorplan and placement
 -----------------------
 
 ``flow/core.tcl`` reads the kit's technology LEF, the site LEF and the
-committed LEF of every cell, and builds a core of 124 sites by 16 rows
-(59.52 x 80.64 um) on site ``senslice_hv``, with a margin of 4.80 um across
-and 5.04 um up and down to the die. Rows alternate R0 and MX from the
+committed LEF of every cell that ``[library] cells`` of
+``signoff/senslice.toml`` lists. It counts the slices of the columns and
+the inverters of the ring in the netlist that it reads, so a netlist of
+other sizes is placed without a change to the script. For the default sizes
+it builds a core of 124 sites by 16 rows (59.52 x 80.64 um) on site
+``senslice_hv``, with a margin of 4.80 um across and 5.04 um up and down to
+the die. Rows alternate R0 and MX from the
 bottom, so that neighbouring rows share a rail of one net. The tracks are
 those of the template: Metal1, Metal3 and Metal5 on y = 0.42 k, Metal2 and
 Metal4 on x = 0.24 + 0.48 j.
@@ -63,12 +68,14 @@ Every cell is placed by the script, and none by a placer.
 * The CSFF column stands at the core's left edge and the TGFF column seven
   sites to its right, slice i in row i. A Q pin and the next slice's D pin
   are one row apart.
-* The ring stands seven sites right of the TGFF column, in the lowest four
-  rows as a snake, the NAND2 first, so that each inverter's output is next
-  to the following inverter's input.
+* The ring stands seven sites right of the TGFF column as a snake of eight
+  cells to a row from the lowest row up, the NAND2 first, so that each
+  inverter's output is next to the following inverter's input. The
+  default ring takes four rows. The core is as tall as the taller of the
+  columns and the ring.
 * The gaps of seven sites between the columns make the filler use every
-  fill width. ``filler_placement`` closes every empty site with
-  ``senslice_fill_4``, ``_2`` and ``_1``.
+  fill width. ``filler_placement`` closes every empty site with the
+  library's fill cells, the widest first.
 
 Power and routing
 -----------------

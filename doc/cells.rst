@@ -7,6 +7,15 @@ Every device is an ``sg13_hv_nmos`` or ``sg13_hv_pmos`` with L = 0.45 um,
 drawn as a single finger. Every cell is a slice 5.04 um tall on the template
 given on the page Slice template, where the fill cells are also described.
 
+The cells of the library are listed once, under ``[library] cells`` in
+``signoff/senslice.toml``. The Makefile builds the cells of that list, and
+the characterisation takes every cell on it that is not a fill cell. The
+characterisation's description of a cell (``senslice/characterise/cells.py``)
+gives its pins and function, and a run stops with the cell's name when the
+list and the descriptions disagree. The core block, the bench decks and the
+study take their inverter, NAND2 and flip-flops from ``senslice/library.py``,
+which fails unless the list holds them.
+
 .. list-table::
    :header-rows: 1
    :widths: 20 28 22 10 10 10

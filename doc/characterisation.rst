@@ -97,15 +97,19 @@ Setup and hold follow the method of "Analysis and Optimization of timing
 paths in MTCMOS based Change-Sensing Flip Flop for SoC Design" (section 4,
 Fig. 8 to 10), recomputed for these cells. Tc-q is the clock-to-Q delay of a
 capture with the data settled 5 ns before the clock edge and held past the
-window. The setup time is the data-to-clock offset at which clock-to-Q
-reaches 110 % of Tc-q, and the hold time is the offset after the edge at
-which a data edge back to the old level first leaves the capture within
-110 % of Tc-q.
+window. Two criteria judge every capture. Clock-to-Q may grow to 110 % of
+Tc-q (the pushout), and a level counts when it lies within 10 % of VDD of
+its rail (the level band). ``PUSHOUT`` and ``LEVEL`` in
+``senslice/characterise/search.py`` hold them for the searches, the bench
+decks and the plots. The setup time is the data-to-clock offset at
+which clock-to-Q reaches the pushout, and the hold time is the offset after
+the edge at which a data edge back to the old level first leaves the
+capture within the pushout.
 
 The hold is searched twice. After a capturing edge, D goes back to the old
 level. After a non-capturing edge, at which D equals Q, D changes and Q must
-not move by 10 % of VDD. Liberty takes the larger of the two at each point
-(design review, finding R1).
+stay within the level band. Liberty takes the larger of the two at each
+point (design review, finding R1).
 
 Each probe is one transient that starts from ``.ic`` on the stored state.
 Its clock edge comes as early as lets D's ramp start 0.2 ns into the run, and
@@ -119,11 +123,11 @@ no earlier than 0.5 ns, and the run ends 2 Tc-q after the edge, and at least
    * - Outcome
      - When
    * - pass
-     - Q crosses 50 % within 110 % of Tc-q of the clock's 50 % crossing,
-       never crosses back, and ends within 10 % of VDD of its new rail
+     - Q crosses 50 % within the pushout of the clock's 50 % crossing,
+       never crosses back, and ends within the level band of its new rail
    * - fail
      - Q does not cross, crosses late, crosses back or ends at the wrong
-       level, or, in the non-capturing case, moves by 10 % of VDD
+       level, or, in the non-capturing case, leaves the level band
    * - error
      - any ngspice error, empty or unequal waveforms, a transient that stops
        short of its end, a window that the run does not reach; the job stops
@@ -135,13 +139,13 @@ then bisects to 1 ps in at most 8 steps. An offset is never probed twice in
 one search, so a shift costs one new probe. Each grid point starts from its
 neighbour's answer, the first from 200 ps for a setup and 0 ps for a hold.
 The minimum pulse widths are searched the same way, with a capture within
-110 % of Tc-q as the pass.
+the pushout as the pass.
 
 The plots below show clock-to-Q of a rising capture against the time of the
 data edge from the 50 % crossing of CK, with data and clock transitions of
 0.2 ns at tt: the setup curve at negative times (D rises before CK) and the
 hold curve of the capturing case at positive times (D falls back after CK).
-The dashed line is 110 % of Tc-q. They were made by ``senslice plots`` at
+The dashed line is the pushout. They were made by ``senslice plots`` at
 commit 68addf0.
 
 .. figure:: figures/senslice_tgff_1_tcq.svg
@@ -248,7 +252,7 @@ edge.
      - Second run or calculation
    * - Setup by bisection
      - A sweep of the TGFF's data edge in 2 ps steps at tt, 0.05 ns
-       transitions, where clock-to-Q crosses 110 % of Tc-q: within 3 ps of
+       transitions, where clock-to-Q crosses the pushout: within 3 ps of
        the bisection.
    * - Clock-to-Q
      - Each edge of both flip-flops at 0.2 ns and 10 fF from a second run:

@@ -1,19 +1,17 @@
-# make core sets SENSLICE_TECH_LEF, SENSLICE_NETLIST and SENSLICE_OUT.
+# make core sets SENSLICE_TECH_LEF, SENSLICE_NETLIST and SENSLICE_OUT, and
+# SENSLICE_CELLS and SENSLICE_FILLS from the library's list of cells.
 
 set site_width 0.48
 set row_height 5.04
-set slices 16
 set gap_sites 7
 set margin_x 4.80
 set margin_y 5.04
-set ring_per_row {8 8 8 7}
+set ring_row_cells 8
 
 read_lef $::env(SENSLICE_TECH_LEF)
 read_lef lef/senslice_hv_site.lef
-foreach lef [lsort [glob lef/senslice_*.lef]] {
-  if {$lef ne "lef/senslice_hv_site.lef"} {
-    read_lef $lef
-  }
+foreach cell $::env(SENSLICE_CELLS) {
+  read_lef lef/$cell.lef
 }
 read_verilog $::env(SENSLICE_NETLIST)
 link_design senslice_core
@@ -22,15 +20,57 @@ proc master_width {name} {
   return [ord::dbu_to_microns [[[ord::get_db] findMaster $name] getWidth]]
 }
 
+proc instance_dbu {name} {
+  set inst [[ord::get_db_block] findInst $name]
+  if {$inst eq "NULL"} {
+    error "the netlist has no instance $name"
+  }
+  return [[$inst getMaster] getWidth]
+}
+
+proc count_instances {pattern} {
+  set count 0
+  foreach inst [[ord::get_db_block] getInsts] {
+    if {[regexp $pattern [$inst getName]]} {
+      incr count
+    }
+  }
+  return $count
+}
+
+# the column and ring sizes, as the netlist has them
+set slices [count_instances {^csff_[0-9]+$}]
+if {$slices < 1 || [count_instances {^tgff_[0-9]+$}] != $slices} {
+  error "the netlist's columns hold $slices CSFF and [count_instances {^tgff_[0-9]+$}] TGFF slices"
+}
+set ring [list ro_nand]
+for {set i 0} {$i < [count_instances {^ro_inv_[0-9]+$}]} {incr i} {
+  lappend ring ro_inv_$i
+}
+
+# the ring's snake, ring_row_cells to a row, the NAND2 first
+set ring_rows {}
+for {set index 0} {$index < [llength $ring]} {incr index $ring_row_cells} {
+  lappend ring_rows [lrange $ring $index [expr {$index + $ring_row_cells - 1}]]
+}
+set ring_dbu 0
+foreach names $ring_rows {
+  set width 0
+  foreach name $names {
+    incr width [instance_dbu $name]
+  }
+  set ring_dbu [expr {max($ring_dbu, $width)}]
+}
+set ring_width [ord::dbu_to_microns $ring_dbu]
+
 # floorplan: two columns of stacked slices, then the ring, with a gap of
 # seven sites between them so that every fill width is used
-set ff_width [expr {max([master_width senslice_csff_1], [master_width senslice_tgff_1])}]
+set ff_width [ord::dbu_to_microns [expr {max([instance_dbu csff_0], [instance_dbu tgff_0])}]]
 set gap [expr {$gap_sites * $site_width}]
 set tgff_x [expr {$ff_width + $gap}]
 set ring_x [expr {2 * ($ff_width + $gap)}]
-set ring_width [expr {[master_width senslice_nand2_1] + 7 * [master_width senslice_inv_1]}]
 set core_w [expr {$ring_x + $ring_width}]
-set core_h [expr {$slices * $row_height}]
+set core_h [expr {max($slices, [llength $ring_rows]) * $row_height}]
 initialize_floorplan -site senslice_hv \
   -die_area [list 0 0 [expr {$core_w + 2 * $margin_x}] [expr {$core_h + 2 * $margin_y}]] \
   -core_area [list $margin_x $margin_y [expr {$margin_x + $core_w}] [expr {$margin_y + $core_h}]]
@@ -58,15 +98,9 @@ foreach {kind x} [list csff 0 tgff $tgff_x] {
   }
 }
 
-# the ring as a snake over the lowest rows, the NAND2 first
-set ring [list ro_nand]
-for {set i 0} {$i < 30} {incr i} {
-  lappend ring ro_inv_$i
-}
-set index 0
+# the ring as a snake over the lowest rows
 set row 0
-foreach count $ring_per_row {
-  set names [lrange $ring $index [expr {$index + $count - 1}]]
+foreach names $ring_rows {
   if {$row % 2} {
     set names [lreverse $names]
   }
@@ -77,13 +111,14 @@ foreach count $ring_per_row {
     set master [[[ord::get_db_block] findInst $name] getMaster]
     set x [expr {$x + [ord::dbu_to_microns [$master getWidth]]}]
   }
-  incr index $count
   incr row
 }
 
 detailed_placement
 check_placement -verbose
-filler_placement {senslice_fill_4 senslice_fill_2 senslice_fill_1}
+# fill cells, the widest first
+set fills [lsort -real -decreasing -index 1 [lmap fill $::env(SENSLICE_FILLS) {list $fill [master_width $fill]}]]
+filler_placement [lmap entry $fills {lindex $entry 0}]
 check_placement -verbose
 
 # power: the Metal1 rails of the rows, and TopMetal1 straps joined to them

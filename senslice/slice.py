@@ -28,6 +28,49 @@ THICKGATEOX = (44, 0)
 PRBOUNDARY = (189, 0)
 TEXT = (63, 0)
 
+# rule values of the SG13G2 Layout Rules, section 5, in nm (areas in nm2)
+RULES = {
+    "NW.b": 620,    # NWell space or notch, same net
+    "NW.c1": 620,   # NWell enclosure of P+Activ inside ThickGateOx
+    "NW.d1": 620,   # NWell space to external N+Activ inside ThickGateOx
+    "NW.e1": 620,   # NWell enclosure of NWell tie inside ThickGateOx
+    "NW.f1": 620,   # NWell space to substrate tie inside ThickGateOx
+    "pSD.c": 180,   # pSD enclosure of P+Activ in NWell
+    "pSD.c1": 30,   # pSD enclosure of P+Activ in PWell
+    "pSD.d1": 30,   # pSD space to N+Activ in NWell
+    "pSD.i1": 400,  # pSD enclosure of PFET gate inside ThickGateOx
+    "pSD.j1": 400,  # pSD space to NFET gate inside ThickGateOx
+    "pSD.k": 250000,  # pSD area
+    "TGO.a": 270,   # ThickGateOx extension over Activ
+    "TGO.c": 340,   # ThickGateOx extension over GatPoly over Activ
+    "TGO.f": 860,   # ThickGateOx width
+    "Gat.a3": 450,  # GatPoly width for the channel length of a 3.3 V NFET
+    "Gat.b": 180,   # GatPoly space or notch
+    "Gat.b1": 250,  # space between unrelated 3.3 V GatPoly over Activ
+    "Gat.c": 180,   # GatPoly extension over Activ
+    "Gat.d": 70,    # GatPoly space to Activ
+    "Act.b": 210,   # Activ space
+    "Cnt.a": 160,   # Cont width
+    "Cnt.b": 180,   # Cont space
+    "Cnt.c": 70,    # Activ enclosure of Cont
+    "Cnt.d": 70,    # GatPoly enclosure of Cont
+    "Cnt.e": 140,   # Cont on GatPoly space to Activ
+    "Cnt.f": 110,   # Cont on Activ space to GatPoly
+    "M1.a": 160,    # Metal1 width
+    "M1.b": 180,    # Metal1 space
+    "M1.c1": 50,    # Metal1 endcap enclosure of Cont
+    "M1.d": 90000,  # Metal1 area
+    "V1.a": 190,    # Via1 width
+    "V1.b": 220,    # Via1 space
+    "V1.c": 10,     # Metal1 enclosure of Via1
+    "V1.c1": 50,    # Metal1 endcap enclosure of Via1
+    "Mn.a": 200,    # Metal2 width
+    "Mn.b": 210,    # Metal2 space
+    "Mn.c1": 50,    # Metal2 endcap enclosure of Via1
+    "Mn.d": 144000,  # Metal2 area
+}
+AREA_RULES = ("pSD.k", "M1.d", "Mn.d")
+
 SITE_NAME = "senslice_hv"
 SITE_WIDTH = 480
 HEIGHT = 5040
@@ -51,13 +94,14 @@ WELL_TIE_Y = (HEIGHT - TIE_HALF, HEIGHT + TIE_HALF)
 # device bands (Activ of the channels)
 NMOS_BAND = (580, 1780)
 PMOS_BAND = (3020, 4460)
-GATE_LENGTH = 450
-MIN_WIDTH = 300
+GATE_LENGTH = RULES["Gat.a3"]
+# the narrowest Activ that holds one contact
+MIN_WIDTH = RULES["Cnt.a"] + 2 * RULES["Cnt.c"]
 
 # lclayout centres the first gate one pitch in and draws Activ 0.63 um either
 # side of a gate, just enough for one contact (Cnt.a 0.16 um, Cnt.c 0.07 um) on
 # a Metal2 track half a pitch away
-ACTIV_REACH = GATE_PITCH // 2 + 80 + 70
+ACTIV_REACH = GATE_PITCH // 2 + RULES["Cnt.a"] // 2 + RULES["Cnt.c"]
 ACTIV_EDGE = GATE_PITCH - ACTIV_REACH
 GATE_EDGE = GATE_PITCH - GATE_LENGTH // 2
 
@@ -65,11 +109,11 @@ GATE_EDGE = GATE_PITCH - GATE_LENGTH // 2
 # past them by NW.e1 and ThickGateOx by TGO.a. The tie's pSD reaches half a
 # site past, which gives a one-site cell the pSD.k area.
 NWELL_Y = (2400, 5810)
-NWELL_OVERHANG = 620
+NWELL_OVERHANG = RULES["NW.e1"]
 PSD_PMOS_Y = (2400, 4860)
 PSD_TIE_Y = (-180, 180)
 PSD_TIE_OVERHANG = 240
-TGO_OVERHANG = 270
+TGO_OVERHANG = RULES["TGO.a"]
 # ThickGateOx reaches 0.43 past each rail centre, so that the band two rows share
 # is TGO.f wide and no corner of two rows leaves a thinner neck
 TGO_Y = (-430, 5470)
@@ -86,32 +130,6 @@ METAL2_OFFSET_X = 240
 # lclayout's grid: the rails' centre lines and the signal tracks but 1.68 um,
 # where a contact on a wide NMOS would break Cnt.c at the top of its band
 LCLAYOUT_TRACKS = tuple(sorted({VSS_Y, VDD_Y, *METAL1_SIGNAL_TRACKS} - {1680}))
-
-# rule values of the SG13G2 Layout Rules, section 5, in nm
-RULES = {
-    "NW.c1": 620,   # NWell enclosure of P+Activ inside ThickGateOx
-    "NW.d1": 620,   # NWell space to external N+Activ inside ThickGateOx
-    "NW.e1": 620,   # NWell enclosure of NWell tie inside ThickGateOx
-    "NW.f1": 620,   # NWell space to substrate tie inside ThickGateOx
-    "pSD.c": 180,   # pSD enclosure of P+Activ in NWell
-    "pSD.c1": 30,   # pSD enclosure of P+Activ in PWell
-    "pSD.d1": 30,   # pSD space to N+Activ in NWell
-    "pSD.i1": 400,  # pSD enclosure of PFET gate inside ThickGateOx
-    "pSD.j1": 400,  # pSD space to NFET gate inside ThickGateOx
-    "pSD.k": 250000,  # pSD area, in nm2
-    "TGO.a": 270,   # ThickGateOx extension over Activ
-    "TGO.c": 340,   # ThickGateOx extension over GatPoly over Activ
-    "TGO.f": 860,   # ThickGateOx width
-    "Gat.a3": 450,  # GatPoly width for the channel length of a 3.3 V NFET
-    "Gat.b1": 250,  # space between unrelated 3.3 V GatPoly over Activ
-    "Gat.c": 180,   # GatPoly extension over Activ
-    "Act.b": 210,   # Activ space
-    "Cnt.a": 160,   # Cont width
-    "Cnt.c": 70,    # Activ enclosure of Cont
-    "Cnt.e": 140,   # Cont on GatPoly space to Activ
-    "M1.a": 160,    # Metal1 width
-    "M1.b": 180,    # Metal1 space
-}
 
 
 @dataclass(frozen=True)
@@ -137,9 +155,6 @@ class Slice:
     gate_extension: int = RULES["Gat.c"]
     nmos_contact_tracks: tuple = NMOS_CONTACT_TRACKS
     poly_contact_tracks: tuple = POLY_CONTACT_TRACKS
-
-
-AREA_RULES = ("pSD.k",)
 
 
 def tie_space(s: Slice):

@@ -2,6 +2,7 @@ from functools import lru_cache
 from pathlib import Path
 
 from senslice.characterise import ngspice
+from senslice.characterise.search import LEVEL
 
 ROOT = Path(__file__).resolve().parent.parent
 EXTRACTED = ROOT / "build/extracted"
@@ -54,7 +55,7 @@ def clock_to_q(cell, transition_ns=0.2, load_ff=10, corner_name="tt"):
     name = f"clock_to_q_{cell}_{corner_name}"
     found = _run(f"{cell} CK to Q", corner, [cell], body, name, ["before", "cq_rise", "high", "cq_fall", "after"])
     levels = (found["before"], found["high"] - vdd, found["after"])
-    if max(abs(level) for level in levels) > 0.1 * vdd:
+    if max(abs(level) for level in levels) > LEVEL * vdd:
         raise ngspice.SimulationError(f"{name}: Q did not store 0, 1 and 0 ({levels})")
     return found["cq_rise"], found["cq_fall"]
 
@@ -79,7 +80,7 @@ def data_to_q(cell, d_rises, setup_s, transition_ns=0.2, load_ff=5, corner_name=
             "print before dq after", ".endc"]
     name = f"data_to_q_{cell}_{sense}_{corner_name}"
     found = _run(f"{cell} D to Q", corner, [cell], body, name, ["before", "dq", "after"])
-    if abs(found["before"] - old * vdd) > 0.1 * vdd or abs(found["after"] - new * vdd) > 0.1 * vdd:
+    if abs(found["before"] - old * vdd) > LEVEL * vdd or abs(found["after"] - new * vdd) > LEVEL * vdd:
         raise ngspice.SimulationError(f"{name}: Q did not go from {old} to {new}")
     return found["dq"]
 

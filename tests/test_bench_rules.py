@@ -1,13 +1,17 @@
 import re
+import subprocess
+import sys
 from pathlib import Path
 
 import pytest
 
 from senslice.characterise import ngspice
 from senslice.characterise.functional import CHAIN_PATTERN
+from senslice.characterise.search import LEVEL, PUSHOUT
 from senslice.study import decks
 
-CASES = Path(__file__).resolve().parent / "cases"
+ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases"
 STANDIN = CASES / "ideal_flip_flops.spice"
 VDD = 3.3
 FLOPS = ("csff", "tgff")
@@ -19,8 +23,8 @@ LIMITS_NS = {"csff": {"setup_rise": 0.19, "setup_fall": 0.17, "tcq_rise": 0.5, "
 
 # clock-to-Q as a multiple of the nominal Tc-q, levels as fractions of VDD
 NOMINAL = {"rise": 1.0, "fall": 1.0, "high": 1.0, "low": 0.0}
-INSIDE = {"rise": 1.09, "fall": 1.09, "high": 0.91, "low": 0.09}
-PAST = {"rise": 1.11, "fall": 1.11, "high": 0.89, "low": 0.11}
+INSIDE = {"rise": PUSHOUT - 0.01, "fall": PUSHOUT - 0.01, "high": 1 - LEVEL + 0.01, "low": LEVEL - 0.01}
+PAST = {"rise": PUSHOUT + 0.01, "fall": PUSHOUT + 0.01, "high": 1 - LEVEL - 0.01, "low": LEVEL + 0.01}
 
 CAPTURE_FIGURES = [f"{flop}_{name}" for flop in FLOPS
                    for name in ("ok", "cq_rise_ps", "cq_fall_ps", "start", "end_high", "end_low")]
@@ -135,3 +139,14 @@ def test_chain_passes_a_level_just_inside_and_fails_one_just_past(tmp_path, case
 
     for flop in FLOPS:
         assert figures[f"{flop}_ok"] == wanted[flop], flop
+
+
+def test_the_decks_judge_by_the_characterisation_s_criteria():
+    # changed before the decks are imported, so that only a deck that reads the criteria follows
+    script = "\n".join(["from senslice.characterise import search", "search.LEVEL, search.PUSHOUT = 0.2, 1.3",
+                         "from senslice.study import decks",
+                         "print(decks.chain_deck(), decks.retention_deck(), decks.mc_capture_deck())"])
+    result = subprocess.run([sys.executable, "-c", script], capture_output=True, text=True, cwd=ROOT)
+    assert result.returncode == 0, result.stderr
+    assert result.stdout.count("> 0.2 * supply") > 10 and "> 1.3 * csff_tcq_rise" in result.stdout
+    assert "0.1 * supply" not in result.stdout and "1.1 *" not in result.stdout

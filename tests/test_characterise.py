@@ -44,7 +44,8 @@ def test_a_probe_where_q_crosses_and_falls_back_fails():
 
 def test_a_probe_just_past_the_pushout_fails_and_just_inside_passes():
     tcq = 0.3e-9
-    for arrival, expected in ((1.05e-9 + 1.09 * tcq, search.PASS), (1.05e-9 + 1.11 * tcq, search.FAIL)):
+    for arrival, expected in ((1.05e-9 + (search.PUSHOUT - 0.01) * tcq, search.PASS),
+                              (1.05e-9 + (search.PUSHOUT + 0.01) * tcq, search.FAIL)):
         q = ramp(TIME, arrival - 0.05e-9, 0.1e-9, 0, VDD)
         assert search.judge_capture(TIME, CLOCK, q, VDD, 0.5e-9, tcq, 1, 3.9e-9) == expected
 
@@ -58,24 +59,24 @@ def test_a_garbled_probe_is_an_error_not_a_verdict():
         search.judge_hold_still(TIME, TIME[:5], VDD, 0, 1e-9, 2e-9)
 
 
-def test_a_held_q_that_moves_just_past_ten_percent_fails():
-    for bump, expected in ((0.09 * VDD, search.PASS), (0.11 * VDD, search.FAIL)):
+def test_a_held_q_that_moves_just_past_the_level_fails():
+    for bump, expected in (((search.LEVEL - 0.01) * VDD, search.PASS), ((search.LEVEL + 0.01) * VDD, search.FAIL)):
         q = np.where((TIME > 2e-9) & (TIME < 2.2e-9), bump, 0.0)
         assert search.judge_hold_still(TIME, q, VDD, 0, 1e-9, 3.9e-9) == expected
 
 
 def curve_probe(limit):
-    """A monotonic clock-to-Q curve that reaches 110 % of Tc-q at offset = limit."""
+    """A monotonic clock-to-Q curve that reaches PUSHOUT x Tc-q at offset = limit."""
     tcq = 0.4e-9
 
     def clock_to_q(offset):
-        return tcq * (1 + 0.1 * np.exp((limit - offset) / 30e-12))
+        return tcq * (1 + (search.PUSHOUT - 1) * np.exp((limit - offset) / 30e-12))
 
     return lambda offset: search.PASS if clock_to_q(offset) <= search.PUSHOUT * tcq else search.FAIL
 
 
 @pytest.mark.parametrize("limit,start", [(123.4e-12, 100e-12), (-57.7e-12, 60e-12), (400e-12, 0.0)])
-def test_the_search_finds_the_110_percent_point_within_1_ps(limit, start):
+def test_the_search_finds_the_pushout_point_within_1_ps(limit, start):
     found = search.search(curve_probe(limit), start)
     assert abs(found - limit) <= 1e-12 and found >= limit - 1e-18
 
@@ -118,7 +119,7 @@ def setup_against_a_dense_sweep():
                                      "setup", True)
     bench.point(0.05e-9, 0.05e-9)
     found = search.search(bench.probe, benches.SETUP_GUESS_S)
-    # clock-to-Q on 2 ps steps around the answer, and where it crosses 110 % of Tc-q
+    # clock-to-Q on 2 ps steps around the answer, and where it crosses PUSHOUT x Tc-q
     offsets, delays = [], []
     for offset in np.arange(found - 20e-12, found + 21e-12, 2e-12):
         time, clock, q, stop = bench.run(offset)

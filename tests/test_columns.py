@@ -5,11 +5,11 @@ import klayout.db as db
 import pytest
 
 from senslice import slice as template
+from senslice.characterise.cells import FLIP_FLOPS
 from senslice.layout import columns, finish, pins
 from senslice.layout.generate import LayoutError
 
 ROOT = Path(__file__).resolve().parent.parent
-FLIP_FLOPS = ("senslice_tgff_1", "senslice_csff_1")
 
 BUFFER = """* two inverters in a row
 .subckt buffer A Y VDD VSS

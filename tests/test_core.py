@@ -6,6 +6,7 @@ from pathlib import Path
 import pytest
 
 from senslice.block import core
+from senslice.study import decks
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -58,6 +59,24 @@ def test_every_logic_row_cell_is_used():
     used = {cell for cell, _, _ in instances(text)}
     assert used == {core.CSFF, core.TGFF, core.NAND2, core.INV}
     assert "module senslice_core (CK, D_CSFF, D_TGFF, Q_CSFF, Q_TGFF, RO_EN, RO_OUT);" in text
+
+
+def test_the_bench_ring_is_the_block_s_ring():
+    deck = decks.ring_deck()
+    found = instances(core.netlist(ROOT / "cells"))
+    assert sum(name.startswith("ro_inv_") for _, name, _ in found) == core.RING_INVERTERS
+    assert sum(line.startswith("xinv") for line in deck.splitlines()) == core.RING_INVERTERS
+
+
+def test_a_ring_size_changed_in_the_core_reaches_the_bench_and_the_netlist():
+    # changed before the decks are imported, so that only a deck that reads the core's size follows
+    script = "\n".join(["from senslice.block import core", "core.RING_INVERTERS = 12",
+                         "from senslice.study import decks", "print(decks.ring_deck())", "print(core.netlist())"])
+    result = subprocess.run([sys.executable, "-c", script], capture_output=True, text=True, cwd=ROOT)
+    assert result.returncode == 0, result.stderr
+    assert "* ring: one NAND2 and 12 inverters" in result.stdout
+    assert len(re.findall(r"^xinv\d+ ", result.stdout, re.M)) == 12
+    assert len([name for _, name, _ in instances(result.stdout) if name.startswith("ro_inv_")]) == 12
 
 
 @pytest.mark.parametrize("inverters", [29, 0, -2])

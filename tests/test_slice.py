@@ -1,9 +1,12 @@
+import subprocess
+import sys
 from dataclasses import replace
 from pathlib import Path
 
 import pytest
 
 from senslice import slice as template
+from senslice.layout import columns
 from senslice.layout.lcinput import read_subckt
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -85,3 +88,24 @@ def test_every_drawn_finger_fits_its_band_and_the_contact_tracks(schematic):
         assert template.MIN_WIDTH <= finger <= band[1] - band[0], device.name
         assert template.contact_safe_width(finger, nmos), device.name
         assert round(device.l * 1e9) == template.GATE_LENGTH, device.name
+
+
+def test_the_technology_file_and_the_generators_read_the_rules_of_the_template():
+    # the rules are changed before the generators are imported, so only a value read from RULES follows
+    script = "\n".join([
+        "import runpy",
+        "from lclayout.layout.layers import l_ndiff_contact, l_poly, l_via1",
+        "from senslice import slice as template",
+        "template.RULES.update({'Cnt.f': 130, 'V1.a': 200, 'Mn.b': 230})",
+        "tech = runpy.run_path('senslice/tech/sg13g2_hv.py')",
+        "from senslice.layout import columns, pins",
+        "print(tech['min_spacing'][(l_poly, l_ndiff_contact)], tech['via_size'][l_via1], pins.VIA1_HALF,",
+        "      columns.VIA1_HALF, columns.METAL2_CLEAR, tech['minimum_gate_width_nfet'] == template.MIN_WIDTH)"])
+    result = subprocess.run([sys.executable, "-c", script], capture_output=True, text=True, cwd=ROOT)
+    assert result.returncode == 0, result.stderr
+    assert result.stdout.split() == ["130", "200", "100", "100", str(2 * (100 + 60) + 230), "True"]
+
+
+def test_the_generator_s_narrowest_finger_is_wider_than_one_contact():
+    assert template.MIN_WIDTH == template.RULES["Cnt.a"] + 2 * template.RULES["Cnt.c"]
+    assert columns.RAIL_CONTACT_WIDTH > template.MIN_WIDTH

@@ -6,7 +6,7 @@ import pytest
 
 import second_runs
 from senslice.characterise import cells as described
-from senslice.characterise import ngspice
+from senslice.characterise import ngspice, search
 from senslice.characterise.jobs import load
 from senslice.study import decks, study
 from senslice.views import verilog
@@ -126,7 +126,7 @@ def test_the_study_takes_the_larger_setup_and_hold_of_either_edge(tmp_path, larg
     data["jobs"][f"still_{larger}"]["table"][1][1] = 90e-12
     for kind, edge in (("hold", "rise"), ("hold", "fall"), ("still", smaller)):
         data["jobs"][f"{kind}_{edge}"]["table"][1][1] = -50e-12
-    # the setup of either edge plus 110 % of its Tc-q, the larger one the data-to-Q
+    # the setup of either edge plus PUSHOUT x its Tc-q, the larger one the data-to-Q
     data["jobs"][f"setup_{larger}"]["tcq"][1][1] = 400e-12
     data["jobs"][f"setup_{smaller}"]["tcq"][1][1] = 550e-12
     folder = tmp_path / "char" / "tt"
@@ -134,11 +134,11 @@ def test_the_study_takes_the_larger_setup_and_hold_of_either_edge(tmp_path, larg
     (folder / "senslice_tgff_1.json").write_text(json.dumps(data))
     figures = study.flop_figures(tmp_path, "senslice_tgff_1")
     assert figures["setup"] == 300e-12 and figures["hold"] == 90e-12
-    assert figures["dq"] == pytest.approx(300e-12 + 1.1 * 400e-12, abs=1e-16)
+    assert figures["dq"] == pytest.approx(300e-12 + search.PUSHOUT * 400e-12, abs=1e-16)
     data["jobs"][f"setup_{smaller}"]["tcq"][1][1] = 700e-12
     (folder / "senslice_tgff_1.json").write_text(json.dumps(data))
-    assert study.flop_figures(tmp_path, "senslice_tgff_1")["dq"] == pytest.approx(100e-12 + 1.1 * 700e-12,
-                                                                                  abs=1e-16)
+    assert study.flop_figures(tmp_path, "senslice_tgff_1")["dq"] == pytest.approx(
+        100e-12 + search.PUSHOUT * 700e-12, abs=1e-16)
 
 
 def test_the_study_s_clock_to_q_reads_its_point_of_the_table(tmp_path):

@@ -3,17 +3,15 @@
 from pathlib import Path
 
 from senslice.layout.lcinput import NetlistError, read_subckt
+from senslice.library import CSFF, INV, NAND2, TGFF
 
 MODULE = "senslice_core"
 PORTS = ("CK", "D_CSFF", "D_TGFF", "Q_CSFF", "Q_TGFF", "RO_EN", "RO_OUT")
 INPUTS = ("CK", "D_CSFF", "D_TGFF", "RO_EN")
+# flip-flops in each column; the bench chain is a shorter chain of its own
 SLICES = 16
+# inverters after the ring's NAND2, in the block and the bench ring alike
 RING_INVERTERS = 30
-
-CSFF = "senslice_csff_1"
-TGFF = "senslice_tgff_1"
-NAND2 = "senslice_nand2_1"
-INV = "senslice_inv_1"
 
 # the pins that the netlist joins, by cell
 WANTED = {CSFF: ("D", "CK", "Q"), TGFF: ("D", "CK", "Q"), NAND2: ("A", "B", "Y"), INV: ("A", "Y")}
@@ -62,8 +60,10 @@ def ring(inverters: int) -> list:
     return lines
 
 
-def netlist(cells: Path = Path("cells"), slices: int = SLICES, inverters: int = RING_INVERTERS,
+def netlist(cells: Path = Path("cells"), slices: int = None, inverters: int = None,
             csff: str = CSFF, tgff: str = TGFF) -> str:
+    slices = SLICES if slices is None else slices
+    inverters = RING_INVERTERS if inverters is None else inverters
     if slices < 1:
         raise BlockError(f"a column needs at least one slice, not {slices}")
     if inverters < 2 or inverters % 2:

@@ -350,7 +350,7 @@ def flip_flop_constraint(cell_name, corner, netlist, folder, kind, d_rises):
 
 def flip_flop_pulse(cell_name, corner, netlist, folder, high):
     """The shortest CK pulse, high or low, after which the flip-flop still captures within
-    110 % of its Tc-q and Q stays at the new level."""
+    PUSHOUT x its Tc-q and Q stays at the new level."""
     cell = described.describe(cell_name)
     vdd = corner.vdd
     slew = described.MIDDLE_SLEW_NS * 1e-9

@@ -1,6 +1,9 @@
 """What the characteriser needs to know of each cell: pins, function, arcs and states."""
 
 from dataclasses import dataclass, field
+from pathlib import Path
+
+from senslice import library
 
 # input transition (20 % to 80 %) and output load of the delay, slew and energy tables
 SLEWS_NS = (0.05, 0.1, 0.2, 0.5, 1.0)
@@ -53,8 +56,22 @@ CELLS = {
 }
 
 
-LOGIC_CELLS = tuple(CELLS)
-FLIP_FLOPS = tuple(name for name, cell in CELLS.items() if isinstance(cell, FlipFlop))
+def logic_cells(config: Path = library.CONFIG) -> tuple:
+    """The library's logic cells, in the configuration's order, each of which must be described here."""
+    names = library.logic_cells(config)
+    missing = [name for name in names if name not in CELLS]
+    if missing:
+        raise library.LibraryError(f"{config} lists {', '.join(missing)}, which senslice.characterise.cells "
+                                   f"does not describe")
+    unlisted = [name for name in CELLS if name not in names]
+    if unlisted:
+        raise library.LibraryError(f"senslice.characterise.cells describes {', '.join(unlisted)}, which "
+                                   f"{config} does not list")
+    return names
+
+
+LOGIC_CELLS = logic_cells()
+FLIP_FLOPS = tuple(name for name in LOGIC_CELLS if isinstance(CELLS[name], FlipFlop))
 
 
 def describe(name: str):

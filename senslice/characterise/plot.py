@@ -59,8 +59,8 @@ def svg(cell, setup, hold) -> str:
     target = tcq * search.PUSHOUT
     lines.append(f'<polyline fill="none" stroke="black" stroke-dasharray="4,3" points="{place(left, target)} '
                  f'{place(right, target)}"/>')
-    lines.append(f'<text x="{width - pad - 170}" y="{place(right, target).split(",")[1]}" dy="-4">110 % of Tc-q, '
-                 f'{target * 1e12:.0f} ps (Tc-q {tcq * 1e12:.0f} ps)</text>')
+    lines.append(f'<text x="{width - pad - 170}" y="{place(right, target).split(",")[1]}" dy="-4">'
+                 f'{search.PUSHOUT * 100:g} % of Tc-q, {target * 1e12:.0f} ps (Tc-q {tcq * 1e12:.0f} ps)</text>')
     for x, label in ((-setup["limit"], f"setup {setup['limit'] * 1e12:.0f} ps"),
                      (hold["limit"], f"hold {hold['limit'] * 1e12:.0f} ps")):
         top, bottom = place(x, high), place(x, low)

@@ -41,17 +41,18 @@ ACTIV_REACH = template.ACTIV_REACH
 CONTACT_REACH = CONTACT_HALF + CONTACT_ENCLOSURE
 
 METAL1_HALF = 110                                   # 0.22 wires keep M1.b on 0.42 tracks
-CONTACT_PAD_HALF = CONTACT_HALF + 50                # M1.c1
-VIA1_HALF = 95                                      # V1.a
-VIA1_PAD_HALF = VIA1_HALF + 50                      # V1.c1 along the track
-METAL2_HALF = 100                                   # Mn.a
+CONTACT_PAD_HALF = CONTACT_HALF + template.RULES["M1.c1"]
+VIA1_HALF = template.RULES["V1.a"] // 2
+VIA1_PAD_HALF = VIA1_HALF + template.RULES["V1.c1"]  # along the track
+METAL2_HALF = template.RULES["Mn.a"] // 2
 METAL2_END = VIA1_HALF + 60                         # Mn.c1, and Mn.d on a one-track hop
-METAL2_CLEAR = 520                                  # two ends of other nets on one track: Mn.b
-STRAP_HALF = 110
+METAL2_CLEAR = 2 * METAL2_END + template.RULES["Mn.b"]  # two ends of other nets on one track
+STRAP_HALF = METAL1_HALF
 
-# every device reaches the track nearest its rail, where its power contact sits
-MIN_WIDTH = TRACKS[0] + CONTACT_REACH - template.NMOS_BAND[0]
-assert template.PMOS_BAND[1] - (TRACKS[-1] - CONTACT_REACH) == MIN_WIDTH
+# Every device reaches the track nearest its rail, where its power contact
+# sits, so a finger here is wider than the template's MIN_WIDTH of one contact.
+RAIL_CONTACT_WIDTH = TRACKS[0] + CONTACT_REACH - template.NMOS_BAND[0]
+assert template.PMOS_BAND[1] - (TRACKS[-1] - CONTACT_REACH) == RAIL_CONTACT_WIDTH
 
 # search costs
 COST_M1_ACROSS = 1.0
@@ -128,9 +129,9 @@ def read_devices(schematic: Path, cell: str):
         kind = "n" if MODELS[device.model].startswith("n") else "p"
         band = template.NMOS_BAND if kind == "n" else template.PMOS_BAND
         width = round(device.w * 1e9)
-        if not MIN_WIDTH <= width <= band[1] - band[0]:
+        if not RAIL_CONTACT_WIDTH <= width <= band[1] - band[0]:
             raise LayoutError(f"{schematic}: {device.name} is {width / 1000:g} um wide, a finger here must be "
-                              f"{MIN_WIDTH / 1000:g} to {(band[1] - band[0]) / 1000:g}")
+                              f"{RAIL_CONTACT_WIDTH / 1000:g} to {(band[1] - band[0]) / 1000:g}")
         found[name] = Device(name, kind, device.drain, device.gate, device.source, width)
     return ports, found
 

@@ -13,9 +13,9 @@ from senslice import slice as template
 
 CROSSINGS_PER_PIN = 2
 
-VIA1_HALF = 95                              # V1.a 0.19
-LANDING_SIDE = VIA1_HALF + 10               # V1.c
-LANDING_END = VIA1_HALF + 50                # V1.c1
+VIA1_HALF = template.RULES["V1.a"] // 2
+LANDING_SIDE = VIA1_HALF + template.RULES["V1.c"]
+LANDING_END = VIA1_HALF + template.RULES["V1.c1"]
 METAL1_SPACE = template.RULES["M1.b"]
 METAL1_WIDTH = template.RULES["M1.a"]
 EDGE_KEEP = METAL1_SPACE // 2               # half a space to whatever abuts

@@ -10,9 +10,10 @@ import numpy as np
 
 from senslice.characterise import cells as described
 from senslice.characterise import ngspice, search
-from senslice.characterise.cells import FLIP_FLOPS
+from senslice.characterise.cells import FLIP_FLOPS, LOGIC_CELLS
 from senslice.characterise.jobs import load
 from senslice.layout.lcinput import read_subckt
+from senslice.library import CSFF, INV, NAND2, TGFF
 from senslice.study import decks
 from senslice.views import verilog
 
@@ -24,12 +25,13 @@ FLOP_SLEW_NS = 0.2
 FLOP_LOAD_PF = 0.01
 EDGES = ("rise", "fall")
 # the paper's 45 nm figures (Table II), for context only
-PAPER = {"senslice_tgff_1": {"setup": 38.5678, "hold": 2.8760, "cq": 58.7634, "dq": 96.7654, "power_nw": 1295.4,
-                             "pdp_cq": 0.07612, "pdp_dq": 0.12534, "count": 24},
-         "senslice_csff_1": {"setup": 60.09, "hold": -6.08, "cq": 24.18, "dq": 84.28, "power_nw": 761.3,
-                             "pdp_cq": 0.01840, "pdp_dq": 0.06416, "count": 24}}
-PAIRS = (("senslice_inv_1", "sg13g2_inv_1", "Y", "A"), ("senslice_nand2_1", "sg13g2_nand2_1", "Y", "A"),
-         ("senslice_tgff_1", "sg13g2_dfrbpq_1", "Q", "CK"), ("senslice_csff_1", "sg13g2_dfrbpq_1", "Q", "CK"))
+PAPER = {TGFF: {"setup": 38.5678, "hold": 2.8760, "cq": 58.7634, "dq": 96.7654, "power_nw": 1295.4,
+                "pdp_cq": 0.07612, "pdp_dq": 0.12534, "count": 24},
+         CSFF: {"setup": 60.09, "hold": -6.08, "cq": 24.18, "dq": 84.28, "power_nw": 761.3,
+                "pdp_cq": 0.01840, "pdp_dq": 0.06416, "count": 24}}
+# each logic cell's counterpart in the kit, its output and the input of its delay
+PAIRS = {INV: ("sg13g2_inv_1", "Y", "A"), NAND2: ("sg13g2_nand2_1", "Y", "A"),
+         TGFF: ("sg13g2_dfrbpq_1", "Q", "CK"), CSFF: ("sg13g2_dfrbpq_1", "Q", "CK")}
 KIT_CLOCK = {"sg13g2_dfrbpq_1": "CLK"}
 
 
@@ -170,6 +172,9 @@ def _row(cells):
 
 
 def write(build: Path, netlists: Path, cells_dir: Path, lib: Path, out: Path) -> Path:
+    unpaired = [cell for cell in LOGIC_CELLS if cell not in PAIRS]
+    if unpaired:
+        raise StudyError(f"{', '.join(unpaired)} has no counterpart in the kit for the study")
     revision = commit()
     kit = verilog.read_liberty(Path(os.environ.get("PDK_ROOT", "")) / "ihp-sg13g2" / KIT_LIB)
     ours = verilog.read_liberty(lib)
@@ -177,7 +182,7 @@ def write(build: Path, netlists: Path, cells_dir: Path, lib: Path, out: Path) ->
     power_plot(Path(build) / "study" / "power" / "power_wave.txt", Path(build) / "study" / "power_time.svg")
     (Path(build) / "study" / "power.json").write_text(json.dumps(power) + "\n")
     rows = []
-    for cell, short, key in (("senslice_tgff_1", "TGFF", "tgff_uw"), ("senslice_csff_1", "CSFF", "csff_uw")):
+    for cell, short, key in ((TGFF, "TGFF", "tgff_uw"), (CSFF, "CSFF", "csff_uw")):
         count = len(read_subckt(Path(cells_dir) / f"{cell}.spice", cell)[1])
         figures = flop_figures(build, cell)
         watts = power[key]
@@ -230,7 +235,8 @@ def write(build: Path, netlists: Path, cells_dir: Path, lib: Path, out: Path) ->
               ".. list-table::", "   :header-rows: 1", "",
               _row(["Cell", "Area (um2)", "Delay (ps)", "Energy (fJ)", "Kit cell", "Area (um2)", "Delay (ps)",
                     "Energy (fJ)"])]
-    for cell, kit_cell, output, related in PAIRS:
+    for cell in LOGIC_CELLS:
+        kit_cell, output, related = PAIRS[cell]
         mine = cell_figures(ours, cell, output, related, 3.3)
         theirs = cell_figures(kit, kit_cell, output, KIT_CLOCK.get(kit_cell, related), 1.2)
         lines.append(_row([f"``{cell}``", f"{mine['area']:.2f}", f"{mine['delay_ns'] * 1000:.1f}",

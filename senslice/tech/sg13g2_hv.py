@@ -9,6 +9,7 @@ from lclayout.layout.layers import *
 from lclayout.writer.gds_writer import GdsWriter
 
 from senslice import slice as template
+from senslice.slice import RULES
 
 db_unit = 1e-9
 
@@ -43,26 +44,26 @@ routing_layers = {
 }
 
 min_spacing = {
-    (l_ndiffusion, l_ndiffusion): 210,      # Act.b
-    (l_pdiffusion, l_pdiffusion): 210,      # Act.b
-    (l_ndiffusion, l_pdiffusion): 210,      # Act.b
-    (l_nwell, l_nwell): 620,                # NW.b
+    (l_ndiffusion, l_ndiffusion): RULES["Act.b"],
+    (l_pdiffusion, l_pdiffusion): RULES["Act.b"],
+    (l_ndiffusion, l_pdiffusion): RULES["Act.b"],
+    (l_nwell, l_nwell): RULES["NW.b"],
     (l_nwell, l_pwell): 0,                  # one well is drawn, NWell in the finish step
-    (l_poly, l_poly): 250,                  # Gat.b1
-    (l_poly, l_ndiffusion): 70,             # Gat.d
-    (l_poly, l_pdiffusion): 70,             # Gat.d
-    (l_poly, l_ndiff_contact): 110,         # Cnt.f
-    (l_poly, l_pdiff_contact): 110,         # Cnt.f
-    (l_poly_contact, l_ndiffusion): 140,    # Cnt.e
-    (l_poly_contact, l_pdiffusion): 140,    # Cnt.e
-    (l_poly_contact, l_poly_contact): 180,  # Cnt.b
-    (l_poly_contact, l_ndiff_contact): 180,  # Cnt.b
-    (l_poly_contact, l_pdiff_contact): 180,  # Cnt.b
-    (l_ndiff_contact, l_ndiff_contact): 180,  # Cnt.b
-    (l_pdiff_contact, l_pdiff_contact): 180,  # Cnt.b
-    (l_metal1, l_metal1): 180,              # M1.b
-    (l_via1, l_via1): 220,                  # V1.b
-    (l_metal2, l_metal2): 210,              # Mn.b
+    (l_poly, l_poly): RULES["Gat.b1"],
+    (l_poly, l_ndiffusion): RULES["Gat.d"],
+    (l_poly, l_pdiffusion): RULES["Gat.d"],
+    (l_poly, l_ndiff_contact): RULES["Cnt.f"],
+    (l_poly, l_pdiff_contact): RULES["Cnt.f"],
+    (l_poly_contact, l_ndiffusion): RULES["Cnt.e"],
+    (l_poly_contact, l_pdiffusion): RULES["Cnt.e"],
+    (l_poly_contact, l_poly_contact): RULES["Cnt.b"],
+    (l_poly_contact, l_ndiff_contact): RULES["Cnt.b"],
+    (l_poly_contact, l_pdiff_contact): RULES["Cnt.b"],
+    (l_ndiff_contact, l_ndiff_contact): RULES["Cnt.b"],
+    (l_pdiff_contact, l_pdiff_contact): RULES["Cnt.b"],
+    (l_metal1, l_metal1): RULES["M1.b"],
+    (l_via1, l_via1): RULES["V1.b"],
+    (l_metal2, l_metal2): RULES["Mn.b"],
 }
 
 pin_layer = l_metal1
@@ -70,10 +71,10 @@ power_layer = [l_metal1]
 
 connectable_layers = {l_nwell}
 
-gate_length = template.GATE_LENGTH          # Gat.a3
-gate_length_nmos = template.GATE_LENGTH     # Gat.a3
+gate_length = template.GATE_LENGTH
+gate_length_nmos = template.GATE_LENGTH
 gate_length_pmos = template.GATE_LENGTH     # Gat.a4 is 0.40, the library draws 0.45 for both
-gate_extension = 180                        # Gat.c
+gate_extension = RULES["Gat.c"]
 
 # lclayout places an NMOS this far above the cell's lower edge and a PMOS this
 # far below its upper edge, which puts Activ on the slice's device bands
@@ -100,30 +101,30 @@ transistor_channel_width_sizing = 1
 minimum_gate_width_nfet = template.MIN_WIDTH
 minimum_gate_width_pfet = template.MIN_WIDTH
 
-minimum_pin_width = 160                     # M1.a
+minimum_pin_width = RULES["M1.a"]
 
 wire_width = {
-    l_poly: template.GATE_LENGTH,           # Gat.a3, as wide as the gate it feeds
+    l_poly: template.GATE_LENGTH,           # as wide as the gate it feeds
     l_metal1: 200,                          # M1.a 0.16, widened to keep M1.d on short stubs
-    l_metal2: 200,                          # Mn.a
+    l_metal2: RULES["Mn.a"],
 }
 wire_width_horizontal = {
     l_poly: template.GATE_LENGTH,
     l_metal1: 200,
-    l_metal2: 200,
+    l_metal2: RULES["Mn.a"],
 }
 
 via_size = {
-    l_poly_contact: 160,                    # Cnt.a
-    l_ndiff_contact: 160,                   # Cnt.a
-    l_pdiff_contact: 160,                   # Cnt.a
-    l_via1: 190,                            # V1.a
+    l_poly_contact: RULES["Cnt.a"],
+    l_ndiff_contact: RULES["Cnt.a"],
+    l_pdiff_contact: RULES["Cnt.a"],
+    l_via1: RULES["V1.a"],
 }
 
 minimum_width = {
-    l_poly: template.GATE_LENGTH,           # Gat.a3
-    l_metal1: 160,                          # M1.a
-    l_metal2: 200,                          # Mn.a
+    l_poly: template.GATE_LENGTH,
+    l_metal1: RULES["M1.a"],
+    l_metal2: RULES["Mn.a"],
 }
 
 # Not rules: the enclosures of nplus and pplus by the wells are set out of
@@ -132,31 +133,31 @@ minimum_width = {
 _NO_TIES = 100_000
 
 minimum_enclosure = {
-    (l_ndiffusion, l_ndiff_contact): 70,    # Cnt.c
-    (l_pdiffusion, l_pdiff_contact): 70,    # Cnt.c
-    (l_nplus, l_ndiff_contact): 70,         # Cnt.c
-    (l_pplus, l_pdiff_contact): 70,         # Cnt.c
-    (l_poly, l_poly_contact): 70,           # Cnt.d
-    (l_metal1, l_ndiff_contact): 50,        # M1.c1
-    (l_metal1, l_pdiff_contact): 50,        # M1.c1
-    (l_metal1, l_poly_contact): 50,         # M1.c1
-    (l_metal1, l_via1): 50,                 # V1.c1
-    (l_metal2, l_via1): 50,                 # V1.c1 and Mn.c1
+    (l_ndiffusion, l_ndiff_contact): RULES["Cnt.c"],
+    (l_pdiffusion, l_pdiff_contact): RULES["Cnt.c"],
+    (l_nplus, l_ndiff_contact): RULES["Cnt.c"],
+    (l_pplus, l_pdiff_contact): RULES["Cnt.c"],
+    (l_poly, l_poly_contact): RULES["Cnt.d"],
+    (l_metal1, l_ndiff_contact): RULES["M1.c1"],
+    (l_metal1, l_pdiff_contact): RULES["M1.c1"],
+    (l_metal1, l_poly_contact): RULES["M1.c1"],
+    (l_metal1, l_via1): RULES["V1.c1"],
+    (l_metal2, l_via1): RULES["Mn.c1"],
     (l_nwell, l_nplus): _NO_TIES,
     (l_pwell, l_pplus): _NO_TIES,
 }
 
 minimum_notch = {
-    l_ndiffusion: 210,                      # Act.b
-    l_pdiffusion: 210,                      # Act.b
-    l_poly: 180,                            # Gat.b
-    l_metal1: 180,                          # M1.b
-    l_metal2: 210,                          # Mn.b
+    l_ndiffusion: RULES["Act.b"],
+    l_pdiffusion: RULES["Act.b"],
+    l_poly: RULES["Gat.b"],
+    l_metal1: RULES["M1.b"],
+    l_metal2: RULES["Mn.b"],
 }
 
 min_area = {
-    l_metal1: 90_000,                       # M1.d 0.09 um2
-    l_metal2: 144_000,                      # Mn.d 0.144 um2
+    l_metal1: RULES["M1.d"],
+    l_metal2: RULES["Mn.d"],
 }
 
 orientation_change_penalty = 100
