@@ -35,11 +35,12 @@ of the senslice plan" gives them.
      - The master closes on CK itself, and the sensing paths read the
        master's latched value instead of pin D. The no-change hold case is part
        of characterisation.
-     - ``senslice functional`` (``make functional``, run by ``make check`` at
-       tt on the schematics): cases ``no_change_q0`` and ``no_change_q1``, in
-       which D toggles every 0.25 ns through the high phase after an edge at
-       which D equals Q, and ``chain``, 8 slices at 500 MHz with runs of one,
-       two and three equal bits. signoff ``logic`` passes on both flip-flops.
+     - signoff ``spec`` on the extracted netlists at every corner: rows
+       ``no_change_csff`` and ``no_change_tgff`` at every clock transition of
+       the Liberty tables, in which D toggles through the high phase after
+       an edge at which D equals Q, and ``chain_csff``, 8 slices at 500 MHz
+       with runs of one, two and three equal bits. signoff ``logic`` passes
+       on both flip-flops.
        The characterisation searches the hold after a non-capturing edge and
        Liberty takes the larger hold (``senslice/characterise``,
        ``tests/test_characterise.py``). The bench ``chain`` passes at every
@@ -174,13 +175,16 @@ with the rule that the part must meet.
        unchanged through the falling edge and the low phase. The case is
        simulated at every characterised clock slew and corner, and in separate
        ``mc_capture`` cycles.
-     - ``senslice functional`` simulates the case on the schematics, both
-       stored levels, clock slews of 0.1 and 1 ns, at tt in ``make check``.
-       A run at ss and ff (``senslice functional --corner ss --corner ff``
-       at commit 610f4fb) passed too, with Q moving at most 131 mV at ff.
-       The characterised
-       slews, the extracted netlists and ``mc_capture`` are not built yet
-       (``plan:case:csff-falling-edge``).
+     - signoff ``spec`` on the extracted netlists: rows
+       ``falling_edge_csff`` and ``falling_edge_tgff`` at tt, ss and ff and
+       at every clock transition of the Liberty tables, both stored levels,
+       and ``falling_edge_mc_csff`` and ``falling_edge_mc_tgff`` under
+       mismatch, 100 samples at tt with the 0.05 ns clock. Every run holds
+       (``signoff run signoff/senslice.toml --only spec`` on commit 3007a9a).
+       The CSFF's Q moves by up to 132.0 mV at ff with the 0.05 ns clock,
+       against a band of 360 mV, and by up to 129.2 mV in the 100 samples.
+       ``tests/test_bench_rules.py`` fails stand-ins that take D at the
+       falling edge too.
    * - S2
      - One clock pad and one supply pad feed both columns, so the chip cannot
        show the clocking power of either flip-flop alone.
@@ -387,7 +391,7 @@ K6.
        that check was the only one that failed the run.
      - The raise reads both lines of ngspice 45, and the test asserts the
        whole message.
-     - ``tests/test_functional.py`` (a failed measure, and each form of the
+     - ``tests/test_ngspice.py`` (a failed measure, and each form of the
        report); with the raise deleted for one run, the first fails.
    * - K4
      - The test of the crossing-back rule passes with the rule removed.
@@ -510,3 +514,104 @@ K6.
        is a repair of its own.
      - ``tests/test_study.py`` holds the case as an expected failure, which
        turns into a failure once the setup is right.
+
+Checks in one place
+-------------------
+
+A read of the code at commit c435005 found checks that the project judged
+itself on the schematics only, an offset array that left out two row cells,
+and criteria, sizes and rules that stood in several files each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 20 8 25 25 17
+
+   * - #
+     - Finding
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - J1
+     - The functional cases were run and judged by the project's own runner
+       (``senslice functional``) on the schematics only, and its chain case
+       repeated the bench ``chain``.
+     - major
+     - ``make check`` ran the cases at tt on the schematics, so a fault of
+       the extracted netlists, or one that shows only at ss or ff, was never
+       judged by them.
+     - The cases are the bench decks ``capture``, ``no_change`` and
+       ``falling_edge`` with their own rows, which signoff judges at every
+       corner on the extracted netlists. The runner, its judges and their
+       tests are removed, and the ngspice runner's own tests moved to
+       ``tests/test_ngspice.py``.
+     - signoff ``spec`` (rows ``capture_*``, ``no_change_*``,
+       ``falling_edge_*``); ``tests/test_bench_rules.py`` (ideal stand-ins
+       pass, a level just past the band fails, stand-ins that pass D
+       whatever CK does fail every case).
+   * - J2
+     - The falling-edge case of the second review (S1) ran at two clock
+       edges of the schematics at tt, and never under mismatch.
+     - major
+     - Q's move in this case grows with a faster clock (CSFF at tt: 35 mV
+       with a 1 ns transition, 126 mV with 0.05 ns), so a clock edge outside
+       the two simulated ones was never judged.
+     - The rows ``no_change_*`` and ``falling_edge_*`` run at every clock
+       transition of the Liberty tables (``at``), and
+       ``falling_edge_mc_*`` under mismatch with 100 samples.
+     - signoff ``spec``; ``tests/test_bench_rules.py`` (the rows list every
+       transition of the tables; stand-ins that take D at both edges pass
+       ``capture`` and ``no_change`` and fail ``falling_edge``).
+   * - J3
+     - ARRAYS
+   * - J4
+     - The pushout of 110 % and the level band of 10 % stood in six files.
+     - minor
+     - A criterion changed in the search would have left the benches and
+       the plots judging by the old one.
+     - ``PUSHOUT`` and ``LEVEL`` in ``senslice/characterise/search.py``,
+       which the searches, the decks, the plots, the study and the Monte
+       Carlo report read.
+     - ``tests/test_bench_rules.py`` (criteria changed before the decks are
+       written reach every deck).
+   * - J5
+     - The chain and ring sizes stood in five places, and
+       ``flow/core.tcl`` placed a ring of 30 inverters whatever the netlist
+       held.
+     - minor
+     - ``flow/core.tcl`` placed the instances ``ro_inv_0`` to
+       ``ro_inv_29`` by name, so a netlist from ``senslice core
+       --inverters`` with another count could not be placed as written.
+     - ``RING_INVERTERS`` and ``SLICES`` in ``senslice/block/core.py`` and
+       ``CHAIN_SLICES`` in ``senslice/study/decks.py``. ``flow/core.tcl``
+       counts the columns and the ring in the netlist that it reads.
+     - ``tests/test_core.py`` (a ring size changed in the core reaches the
+       bench and the netlist); ``make core`` after ``senslice core
+       --inverters 10 --slices 6`` and after ``--inverters 50 --slices 4``
+       routed without violations, and signoff ``routed`` passed on both (a
+       run outside CI on commit cc18f3f).
+   * - J6
+     - Rule values stood as literals in ``senslice/tech/sg13g2_hv.py`` and
+       ``senslice/layout/columns.py`` beside ``slice.RULES``, and
+       ``MIN_WIDTH`` was 300 nm in one file and 410 nm in another.
+     - minor
+     - The technology file gave Cnt.f as 110 and Cnt.b as 180 in its own
+       table, so a rule corrected in ``slice.RULES`` would have left lclayout
+       and the flip-flops' generator on the old value.
+     - Every rule value is read from ``slice.RULES``. ``slice.MIN_WIDTH``
+       is the narrowest Activ that holds one contact (Cnt.a plus twice
+       Cnt.c, 300 nm), and the generator's 410 nm is
+       ``RAIL_CONTACT_WIDTH``, the width at which a device reaches the
+       track of its rail contact.
+     - ``tests/test_slice.py`` (a rule changed in ``slice.RULES`` reaches the
+       technology file, the pins and the generator; the two widths apart).
+   * - J7
+     - The cell list stood in five places.
+     - minor
+     - A cell added to ``signoff/senslice.toml`` was neither built by the
+       Makefile nor characterised.
+     - ``[library] cells`` in ``signoff/senslice.toml`` is the list. The
+       Makefile and ``senslice/library.py`` read it, and the
+       characterisation stops with the cell's name when the list and its
+       descriptions disagree.
+     - ``tests/test_library.py``.
