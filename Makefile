@@ -9,7 +9,8 @@ FILLS := $(filter senslice_fill_%,$(CELLS))
 # cells drawn by the project's own placer and router, whose placement files list columns
 COLUMNS := $(basename $(notdir $(shell grep -l '"columns"' cells/placement/*.json)))
 LOGIC := $(filter-out $(FILLS) $(COLUMNS),$(CELLS))
-ARRAY := senslice_offset_array
+# the offset arrays that signoff/senslice.toml lists; 'senslice array' fails unless the row cells give exactly these
+ARRAYS := $(shell sed -n 's/^name = "\(senslice_offset_array_[a-z0-9_]*\)"$$/\1/p' signoff/senslice.toml)
 
 
 .PHONY: all env layouts lef array core extract characterise benches views test functional signoff check clean
@@ -40,11 +41,12 @@ $(FILLS:%=$(BUILD)/gds/%.gds): $(BUILD)/gds/%.gds: cells/%.spice senslice/slice.
 		senslice/layout/finish.py $(VENV)/.installed
 	$(BIN)/senslice --build $(BUILD) layout $*
 
-# the offset array of every pair of row cells; its schematic is committed under
-# cells/arrays by 'make views', and signoff's rebuilt check holds the two equal
-array: $(BUILD)/arrays/$(ARRAY).gds
+# the offset arrays of every pair of row cells; their schematics are committed
+# under cells/arrays by 'make views', and signoff's rebuilt check holds them equal
+array: $(ARRAYS:%=$(BUILD)/arrays/%.gds)
 
-$(BUILD)/arrays/$(ARRAY).gds: $(CELLS:%=$(BUILD)/gds/%.gds) signoff/senslice.toml senslice/layout/arrays.py
+$(ARRAYS:%=$(BUILD)/arrays/%.gds) $(ARRAYS:%=$(BUILD)/arrays/%.spice) &: $(CELLS:%=$(BUILD)/gds/%.gds) \
+		$(CELLS:%=cells/%.spice) signoff/senslice.toml senslice/layout/arrays.py
 	$(BIN)/senslice --build $(BUILD) array
 
 # the core block: structural Verilog, OpenROAD, then the GDS with the cells' own layouts
@@ -110,7 +112,8 @@ $(BUILD)/lef/%.lef: $(BUILD)/gds/%.gds senslice/views/lef.py
 views: lef array characterise benches
 	cp $(BUILD)/benches/*.sp $(BUILD)/benches/*.inc benches/
 	cp $(BUILD)/lef/*.lef lef/
-	cp $(BUILD)/arrays/$(ARRAY).spice cells/arrays/
+	rm -f cells/arrays/*.spice
+	cp $(BUILD)/arrays/*.spice cells/arrays/
 	mkdir -p lib
 	cp $(BUILD)/lib/*.lib lib/
 	cp $(BUILD)/verilog/*.v cells/

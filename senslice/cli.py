@@ -33,9 +33,12 @@ def _layout(args) -> None:
 
 
 def _array(args) -> None:
-    result = arrays.build(Path(args.config), Path(args.build) / "gds", Path(args.cells), Path(args.build) / "arrays")
-    print(f"array: {arrays.NAME}, {result['offsets']} offsets in {result['blocks']} blocks, "
-          f"{result['instances']} instances, from {len(result['cells'])} row cells")
+    built = arrays.build(Path(args.config), Path(args.build) / "gds", Path(args.cells), Path(args.build) / "arrays")
+    for array in built:
+        print(f"array: {array['name']}, {array['offsets']} offsets in {array['blocks']} blocks, "
+              f"{array['instances']} instances, {array['devices']} devices, {array['area_um2']:.0f} um2")
+    print(f"arrays: {len(built)}, {sum(a['offsets'] for a in built)} offsets in {sum(a['blocks'] for a in built)} "
+          f"blocks, {sum(a['instances'] for a in built)} instances, {sum(a['devices'] for a in built)} devices")
 
 
 def _lef(args) -> None:
@@ -177,7 +180,7 @@ def main(argv=None) -> int:
     command.add_argument("--schematic", help="the schematic, for pin directions (default: cells/CELL.spice)")
     command.set_defaults(run=_lef)
 
-    command = commands.add_parser("array", help="the offset array of every pair of row cells, layout and schematic")
+    command = commands.add_parser("array", help="the offset arrays of every pair of row cells, layouts and schematics")
     command.add_argument("--config", default="signoff/senslice.toml", help="sign-off configuration that lists the cells")
     command.add_argument("--cells", default="cells", help="folder of the cells' schematics")
     command.set_defaults(run=_array)

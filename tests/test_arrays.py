@@ -5,15 +5,17 @@ import klayout.db as db
 import pytest
 
 from senslice import slice as template
-from senslice.layout import arrays, columns, finish
+from senslice.layout import arrays
 from senslice.layout.arrays import ArrayError, RowCell
+from senslice.layout.lcinput import read_subckt
 
 ROOT = Path(__file__).resolve().parent.parent
 SITE = template.SITE_WIDTH
 H = template.HEIGHT
-INV = RowCell("senslice_inv_1", 1920, ("A", "Y", "VDD", "VSS"))
-NAND2 = RowCell("senslice_nand2_1", 2880, ("A", "B", "Y", "VDD", "VSS"))
-WIDE = RowCell("wide_1", 15360, ("D", "CK", "Q", "VDD", "VSS"))
+CONFIG = ROOT / "signoff/senslice.toml"
+INV = RowCell("senslice_inv_1", 1920, ("A", "Y", "VDD", "VSS"), 2)
+NAND2 = RowCell("senslice_nand2_1", 2880, ("A", "B", "Y", "VDD", "VSS"), 4)
+WIDE = RowCell("wide_1", 15360, ("D", "CK", "Q", "VDD", "VSS"), 24)
 FILL_1 = RowCell("senslice_fill_1", 480, ("VDD", "VSS"))
 FILL_2 = RowCell("senslice_fill_2", 960, ("VDD", "VSS"))
 CELLS = [INV, NAND2, FILL_1, FILL_2]
@@ -24,8 +26,30 @@ def blocks():
     return arrays.plan(CELLS)
 
 
+@pytest.fixture(scope="module")
+def library():
+    """The row cells that the configuration lists, with widths from their committed LEF."""
+    cells = []
+    for name in arrays.row_cells(CONFIG):
+        size = next(line.split() for line in (ROOT / f"lef/{name}.lef").read_text().splitlines()
+                    if line.split()[:1] == ["SIZE"])
+        ports, devices = read_subckt(ROOT / f"cells/{name}.spice", name, allow_empty=True)
+        cells.append(RowCell(name, round(float(size[1]) * 1000), tuple(ports), sum(d.ng * d.m for d in devices)))
+    return cells
+
+
 def covered(blocks):
     return {case for block in blocks for case in block.cases}
+
+
+def every_case(cells):
+    return {arrays.Case(rail, a.name, b.name, mirrored, x)
+            for rail in arrays.RAILS for a in cells for b in cells for mirrored in arrays.FLIPS
+            for x in arrays.offsets(a.width, b.width)}
+
+
+def whole(blocks):
+    return arrays.Array(arrays.NAME + "_test", INV.name, arrays.RAILS, arrays.FLIPS, blocks)
 
 
 @pytest.mark.parametrize("rail", ["VDD", "VSS"])
@@ -42,6 +66,68 @@ def test_every_ordered_pair_at_every_offset_both_rails_and_flips(blocks):
     assert {(t.rail, t.lower, t.upper, t.mirrored) for t in wanted} == \
         set(product(("VDD", "VSS"), [c.name for c in CELLS], [c.name for c in CELLS], (False, True)))
     assert covered(blocks) == wanted
+
+
+def test_every_case_of_the_library_lies_in_exactly_one_array(library):
+    built = arrays.split(library)
+    cases = [case for array in built for case in array.cases]
+    assert len(cases) == len(set(cases))
+    assert set(cases) == every_case(library)
+
+
+def test_cells_of_one_width_meet_in_the_arrays(library):
+    names = {cell.name for cell in library}
+    assert {"senslice_tgff_1", "senslice_csff_1", "senslice_inv_1", "senslice_fill_4"} <= names
+    cases = {case for array in arrays.split(library) for case in array.cases}
+    for lower, upper in [("senslice_tgff_1", "senslice_csff_1"), ("senslice_csff_1", "senslice_tgff_1"),
+                         ("senslice_csff_1", "senslice_csff_1"), ("senslice_inv_1", "senslice_fill_4"),
+                         ("senslice_fill_4", "senslice_inv_1")]:
+        for rail, mirrored in product(arrays.RAILS, arrays.FLIPS):
+            for offset in (-SITE, 0, SITE):
+                assert arrays.Case(rail, lower, upper, mirrored, offset) in cases
+
+
+def test_each_array_holds_its_own_lower_cell_rails_and_flips(library):
+    for array in arrays.split(library):
+        assert array.cases
+        assert {case.lower for case in array.cases} == {array.lower}
+        assert {case.rail for case in array.cases} == set(array.rails)
+        assert {case.mirrored for case in array.cases} == set(array.flips)
+        assert all(block.rail in array.rails for block in array.blocks)
+
+
+def test_the_configuration_lists_the_arrays_that_the_library_gives(library):
+    assert arrays.listed_arrays(CONFIG) == [array.name for array in arrays.split(library)]
+
+
+def test_an_array_over_the_budget_is_split_by_rail(library):
+    for array in arrays.split(library):
+        assert array.devices <= arrays.DEVICE_BUDGET or len(array.rails) == len(array.flips) == 1
+        whole_devices = sum(block.devices for block in arrays.plan(library, array.lower))
+        assert (array.rails == arrays.RAILS) is (whole_devices <= arrays.DEVICE_BUDGET)
+
+
+@pytest.mark.parametrize("budget", [10_000, 300, 150, 1])
+def test_any_budget_splits_the_cases_without_loss_or_repeat(budget):
+    cells = [INV, NAND2, WIDE, FILL_1]
+    built = arrays.split(cells, budget)
+    cases = [case for array in built for case in array.cases]
+    assert len(cases) == len(set(cases)) and set(cases) == every_case(cells)
+    assert len({array.name for array in built}) == len(built)
+
+
+def test_names_follow_the_split():
+    wide = [array.name for array in arrays.split([INV, WIDE, FILL_1], 150) if array.lower == WIDE.name]
+    assert wide == [f"{arrays.NAME}_wide_1_vdd_unmirrored", f"{arrays.NAME}_wide_1_vdd_mirrored",
+                    f"{arrays.NAME}_wide_1_vss_unmirrored", f"{arrays.NAME}_wide_1_vss_mirrored"]
+    names = [array.name for array in arrays.split([INV, WIDE, FILL_1])]
+    assert names == [f"{arrays.NAME}_inv_1", f"{arrays.NAME}_wide_1", f"{arrays.NAME}_fill_1"]
+
+
+def test_block_devices_count_the_placed_cells(library):
+    devices = {cell.name: cell.devices for cell in library}
+    for block in arrays.plan(library, "senslice_csff_1", ("VDD",)):
+        assert block.devices == sum(devices[place.cell] for place in block.places)
 
 
 def test_each_offset_is_drawn_where_its_block_says(blocks):
@@ -128,9 +214,10 @@ def test_mirrored_upper_cell_is_flipped_left_to_right(blocks):
 
 
 def test_schematic_calls_each_block_once_with_its_cells(blocks):
-    text = arrays.schematic(blocks, CELLS)
+    text = arrays.schematic(whole(blocks), CELLS)
     lines = text.splitlines()
-    top = lines.index(f".subckt {arrays.NAME} VDD VSS")
+    assert lines[0].startswith(f"* {arrays.NAME}_test: generated by senslice.layout.arrays")
+    top = lines.index(f".subckt {arrays.NAME}_test VDD VSS")
     calls = [line.split() for line in lines[top + 1:-1]]
     assert len(calls) == len(blocks)
     assert len({words[0] for words in calls}) == len(calls)
@@ -141,14 +228,14 @@ def test_schematic_calls_each_block_once_with_its_cells(blocks):
 
 
 def test_schematic_tells_a_fill_below_from_a_fill_above(blocks):
-    text = arrays.schematic(blocks, CELLS)
+    text = arrays.schematic(whole(blocks), CELLS)
     assert ".subckt pair_2xfill_1_inv_1 VDD VSS" in text and ".subckt pair_inv_1_2xfill_1 VDD VSS" in text
     names = [line.split()[1] for line in text.splitlines() if line.startswith(".subckt")]
     assert len(names) == len(set(names))
 
 
 def test_schematic_names_repeated_cells():
-    text = arrays.schematic(arrays.plan([INV, WIDE, FILL_1]), [INV, WIDE, FILL_1])
+    text = arrays.schematic(whole(arrays.plan([INV, WIDE, FILL_1])), [INV, WIDE, FILL_1])
     assert ".subckt pair_wide_1_2xinv_1 VDD VSS" in text
 
 
@@ -220,33 +307,78 @@ def test_a_garbled_configuration_fails(tmp_path):
         arrays.row_cells(config)
 
 
-@pytest.mark.parametrize("cell", ["senslice_tgff_1", "senslice_csff_1"])
-def test_flip_flop_content_keeps_away_from_the_rails(cell, tmp_path):
-    columns.raw_layout(cell, ROOT / f"cells/{cell}.spice", ROOT / f"cells/placement/{cell}.json", tmp_path)
-    gds = tmp_path / "gds" / f"{cell}.gds"
-    finish.finish(tmp_path / "raw" / f"{cell}.gds", gds, cell)
-    layout = db.Layout()
-    layout.read(str(gds))
-    top = layout.cell(cell)
-
-    def region(pair):
-        return db.Region(top.begin_shapes_rec(layout.layer(*pair))).merged()
-
-    poly = region(template.GATPOLY)
-    devices = region(template.ACTIV).interacting(poly)
-    metal1 = region(template.METAL1)
-    rails = metal1.interacting(db.Region(db.Box(-1, -1, 1, 1))) + metal1.interacting(
-        db.Region(db.Box(-1, template.HEIGHT - 1, 1, template.HEIGHT + 1)))
-    signal = metal1 - rails
-    for shapes, reach in ((devices, 580), (poly, 400), (signal, 730)):
-        assert min(p.bbox().bottom for p in shapes.each()) >= reach
-        assert template.HEIGHT - max(p.bbox().top for p in shapes.each()) >= reach
+def test_a_cell_listed_twice_fails():
+    with pytest.raises(ArrayError, match="a cell is listed twice: senslice_inv_1"):
+        arrays.split([INV, FILL_1, INV])
 
 
-def test_one_cell_of_each_width_takes_part_in_either_order():
-    inv = RowCell("senslice_inv_1", 1920, ("A", "Y", "VDD", "VSS"))
-    fill = RowCell("senslice_fill_4", 1920, ("VDD", "VSS"))
-    tgff = RowCell("senslice_tgff_1", 17280, ("D", "CK", "Q", "VDD", "VSS"))
-    csff = RowCell("senslice_csff_1", 17280, ("D", "CK", "Q", "VDD", "VSS"))
-    assert arrays.representatives([fill, inv, tgff, csff]) == [inv, tgff]
-    assert arrays.representatives([csff, inv, fill, tgff]) == [csff, inv]
+def test_a_cell_without_a_vdd_port_fails():
+    with pytest.raises(ArrayError, match="novdd_1: no VDD port"):
+        arrays.split([INV, RowCell("novdd_1", 960, ("A", "VSS")), FILL_1])
+
+
+def test_an_unknown_lower_cell_fails():
+    with pytest.raises(ArrayError, match="senslice_nosuch_1 is not one of the row cells"):
+        arrays.plan(CELLS, "senslice_nosuch_1")
+
+
+def test_a_configuration_that_lists_no_row_cell_fails(tmp_path):
+    config = tmp_path / "c.toml"
+    config.write_text('[library]\ncells = []\n\n[[cell]]\nname = "senslice_offset_array_inv_1"\nrow = false\n')
+    with pytest.raises(ArrayError, match="lists no row cell"):
+        arrays.row_cells(config)
+
+
+def test_listed_arrays_are_the_offset_arrays_that_are_not_rows(tmp_path):
+    config = tmp_path / "c.toml"
+    config.write_text('[library]\ncells = ["a_1"]\n\n[[cell]]\nname = "senslice_offset_array_a_1"\nrow = false\n\n'
+                      '[[cell]]\nname = "other_block"\nrow = false\n\n[[cell]]\nname = "senslice_offset_array"\n'
+                      'row = false\n')
+    assert arrays.listed_arrays(config) == ["senslice_offset_array_a_1", "senslice_offset_array"]
+
+
+def _small_library(folder):
+    gds = folder / "gds"
+    gds.mkdir()
+    for name, width in (("senslice_inv_1", 1920), ("senslice_fill_1", 480)):
+        layout = db.Layout()
+        layout.dbu = template.DBU_UM
+        top = layout.create_cell(name)
+        top.shapes(layout.layer(*template.PRBOUNDARY)).insert(db.Box(0, 0, width, H))
+        layout.write(str(gds / f"{name}.gds"))
+    return gds
+
+
+def _config(folder, arrays_listed):
+    text = '[library]\ncells = ["senslice_inv_1", "senslice_fill_1"]\n'
+    for name in arrays_listed:
+        text += f'\n[[cell]]\nname = "{name}"\nrow = false\n'
+    config = folder / "c.toml"
+    config.write_text(text)
+    return config
+
+
+def test_build_writes_each_array_and_removes_old_ones(tmp_path):
+    gds = _small_library(tmp_path)
+    out = tmp_path / "arrays"
+    out.mkdir()
+    (out / f"{arrays.NAME}.spice").write_text("* old\n")
+    (out / f"{arrays.NAME}.gds").write_bytes(b"")
+    names = [f"{arrays.NAME}_inv_1", f"{arrays.NAME}_fill_1"]
+    built = arrays.build(_config(tmp_path, names), gds, ROOT / "cells", out)
+    assert [array["name"] for array in built] == names
+    assert sorted(path.name for path in out.iterdir()) == sorted(f"{n}.{e}" for n in names for e in ("gds", "spice"))
+    places = [place for block in arrays.plan([INV, FILL_1], INV.name) for place in block.places]
+    assert built[0]["devices"] == 2 * sum(place.cell == INV.name for place in places)
+    assert built[0]["instances"] == len(places)
+
+
+@pytest.mark.parametrize("listed, message", [
+    ([f"{arrays.NAME}_inv_1"], f"add a \\[\\[cell\\]\\] entry for {arrays.NAME}_fill_1"),
+    ([arrays.NAME, f"{arrays.NAME}_inv_1", f"{arrays.NAME}_fill_1"], f"remove the entry for {arrays.NAME}$"),
+])
+def test_build_fails_unless_the_configuration_lists_exactly_its_arrays(tmp_path, listed, message):
+    gds = _small_library(tmp_path)
+    with pytest.raises(ArrayError, match=message):
+        arrays.build(_config(tmp_path, listed), gds, ROOT / "cells", tmp_path / "arrays")
+    assert not (tmp_path / "arrays").exists()

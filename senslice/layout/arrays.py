@@ -1,4 +1,4 @@
-"""The offset array: pairs of row cells in rows that share a rail, at the site offsets where their edges meet."""
+"""The offset arrays: pairs of row cells in rows that share a rail, at the site offsets where their edges meet."""
 
 import tomllib
 from dataclasses import dataclass, field
@@ -15,6 +15,7 @@ NAME = "senslice_offset_array"
 SITE = template.SITE_WIDTH
 HEIGHT = template.HEIGHT
 RAILS = ("VDD", "VSS")
+FLIPS = (False, True)
 POWER = ("VDD", "VSS")
 
 # an offset counts while an edge of one cell lies within this many sites of an edge of the other
@@ -30,6 +31,11 @@ GAP_X = 10 * SITE
 GAP_Y = HEIGHT
 LINE_LENGTH = 400_000
 
+# An array whose schematic holds more devices than this is split by rail, and
+# then by flip. netgen's match takes about six times as long for twice the
+# devices; it matched 9,356 in 68 s and 4,678 in 12 s.
+DEVICE_BUDGET = 6000
+
 
 class ArrayError(Exception):
     pass
@@ -40,6 +46,7 @@ class RowCell:
     name: str
     width: int
     ports: tuple
+    devices: int = 0
 
     @property
     def fill(self) -> bool:
@@ -74,14 +81,35 @@ class Block:
     left: int = 0
     right: int = 0
     origin: tuple = (0, 0)
+    devices: int = 0
 
     @property
     def width(self) -> int:
         return self.right - self.left
 
 
-def row_cells(config: Path) -> list:
-    """The row cells that the sign-off configuration lists, in its order."""
+@dataclass
+class Array:
+    name: str
+    lower: str
+    rails: tuple
+    flips: tuple
+    blocks: list
+
+    @property
+    def cases(self) -> list:
+        return [case for block in self.blocks for case in block.cases]
+
+    @property
+    def instances(self) -> int:
+        return sum(len(block.places) for block in self.blocks)
+
+    @property
+    def devices(self) -> int:
+        return sum(block.devices for block in self.blocks)
+
+
+def _read(config: Path) -> dict:
     config = Path(config)
     try:
         data = tomllib.loads(config.read_text())
@@ -89,13 +117,24 @@ def row_cells(config: Path) -> list:
         raise ArrayError(f"{config}: no such configuration") from None
     except tomllib.TOMLDecodeError as error:
         raise ArrayError(f"{config}: cannot be read as TOML ({error})") from None
+    for entry in data.get("cell", []):
+        if "name" not in entry:
+            raise ArrayError(f"{config}: a [[cell]] entry has no name")
+    return data
+
+
+def _is_row(entry, library) -> bool:
+    return entry.get("row", library.get("row", True)) is not False
+
+
+def row_cells(config: Path) -> list:
+    """The row cells that the sign-off configuration lists, in its order."""
+    data = _read(config)
     library = data.get("library", {})
     names = list(library.get("cells", []))
     not_rows = set()
     for entry in data.get("cell", []):
-        if "name" not in entry:
-            raise ArrayError(f"{config}: a [[cell]] entry has no name")
-        if entry.get("row", library.get("row", True)) is False:
+        if not _is_row(entry, library):
             not_rows.add(entry["name"])
         elif entry["name"] not in names:
             names.append(entry["name"])
@@ -105,8 +144,16 @@ def row_cells(config: Path) -> list:
     return cells
 
 
+def listed_arrays(config: Path) -> list:
+    """The offset arrays that the sign-off configuration lists as cells, in its order."""
+    data = _read(config)
+    library = data.get("library", {})
+    return [entry["name"] for entry in data.get("cell", [])
+            if not _is_row(entry, library) and (entry["name"] == NAME or entry["name"].startswith(NAME + "_"))]
+
+
 def load(names, gds_dir: Path, schematic_dir: Path) -> list:
-    """Width and ports of each named cell, from its finished layout and its schematic."""
+    """Width, ports and devices of each named cell, from its finished layout and its schematic."""
     cells = []
     for name in names:
         gds = Path(gds_dir) / f"{name}.gds"
@@ -121,10 +168,11 @@ def load(names, gds_dir: Path, schematic_dir: Path) -> list:
         if box.empty():
             raise ArrayError(f"{name}: the layout has no boundary on {template.PRBOUNDARY}")
         try:
-            ports, _ = read_subckt(Path(schematic_dir) / f"{name}.spice", name, allow_empty=True)
+            ports, devices = read_subckt(Path(schematic_dir) / f"{name}.spice", name, allow_empty=True)
         except NetlistError as error:
             raise ArrayError(f"{name}: {error}") from None
-        cells.append(RowCell(name, box.width(), tuple(ports)))
+        count = sum(device.ng * device.m for device in devices)
+        cells.append(RowCell(name, box.width(), tuple(ports), count))
     check(cells)
     return cells
 
@@ -192,52 +240,70 @@ def _close(block, fills) -> None:
             x = end
 
 
-def representatives(cells) -> list:
-    """One cell of each width, a cell with devices before a fill cell, else the first listed.
-
-    No cell draws anything within a rule's reach of its rails but the
-    template's rails, ties, wells and implants, which are the same in every
-    cell. Two cells of one width therefore meet a row that shares their rail
-    alike at every offset, and one of them stands for both.
-    """
-    chosen = {}
-    for cell in sorted(cells, key=lambda c: c.fill):
-        chosen.setdefault(cell.width, cell)
-    return [cell for cell in cells if chosen[cell.width] is cell]
-
-
-def plan(cells) -> list:
-    """The blocks of the array, each closed with fill cells and at its own origin."""
+def plan(cells, lower=None, rails=RAILS, flips=FLIPS) -> list:
+    """The blocks of every pair whose lower cell is the one named (every row cell when None), at the
+    rails and flips of the upper cell given, each closed with fill cells and at its own origin."""
     check(cells)
     fills = [cell for cell in cells if cell.fill]
-    paired = representatives(cells)
+    lowers = [cell for cell in cells if lower is None or cell.name == lower]
+    if not lowers:
+        raise ArrayError(f"{lower} is not one of the row cells")
     blocks = []
-    for rail in RAILS:
-        for lower in paired:
-            for upper in paired:
-                for mirrored in (False, True):
-                    shifts = offsets(lower.width, upper.width)
-                    # the wider cell stands once, the narrower one repeats beside it
-                    if lower.width >= upper.width:
-                        for group in _pack(shifts, upper.width):
-                            block = Block(rail, mirrored)
-                            block.places.append(Place(lower.name, 0, False, False, lower.width))
-                            block.places += [Place(upper.name, x, True, mirrored, upper.width) for x in group]
-                            block.cases += [Case(rail, lower.name, upper.name, mirrored, x) for x in group]
-                            blocks.append(block)
-                    else:
-                        for group in _pack([-x for x in shifts], lower.width):
-                            block = Block(rail, mirrored)
-                            block.places.append(Place(upper.name, 0, True, mirrored, upper.width))
-                            block.places += [Place(lower.name, x, False, False, lower.width) for x in group]
-                            block.cases += [Case(rail, lower.name, upper.name, mirrored, -x) for x in group]
-                            blocks.append(block)
+    for rail in rails:
+        for below in lowers:
+            for above in cells:
+                for mirrored in flips:
+                    blocks += _pair(rail, below, above, mirrored)
     for block in blocks:
         block.left = min(p.x for p in block.places)
         block.right = max(p.x + p.width for p in block.places)
         _close(block, fills)
     _arrange(blocks)
     return blocks
+
+
+def _pair(rail, lower, upper, mirrored) -> list:
+    """The blocks of one ordered pair: the wider cell stands once, the narrower one repeats beside it."""
+    shifts = offsets(lower.width, upper.width)
+    blocks = []
+    if lower.width >= upper.width:
+        for group in _pack(shifts, upper.width):
+            block = Block(rail, mirrored, devices=lower.devices + len(group) * upper.devices)
+            block.places.append(Place(lower.name, 0, False, False, lower.width))
+            block.places += [Place(upper.name, x, True, mirrored, upper.width) for x in group]
+            block.cases += [Case(rail, lower.name, upper.name, mirrored, x) for x in group]
+            blocks.append(block)
+    else:
+        for group in _pack([-x for x in shifts], lower.width):
+            block = Block(rail, mirrored, devices=upper.devices + len(group) * lower.devices)
+            block.places.append(Place(upper.name, 0, True, mirrored, upper.width))
+            block.places += [Place(lower.name, x, False, False, lower.width) for x in group]
+            block.cases += [Case(rail, lower.name, upper.name, mirrored, -x) for x in group]
+            blocks.append(block)
+    return blocks
+
+
+def split(cells, budget=DEVICE_BUDGET) -> list:
+    """The arrays: one for each row cell in the lower row, split by rail and then by the upper
+    cell's flip wherever an array would hold more devices than the budget."""
+    check(cells)
+    result = []
+    for lower in cells:
+        result += _parts(cells, lower.name, f"{NAME}_{lower.name.removeprefix('senslice_')}", RAILS, FLIPS, budget)
+    names = [array.name for array in result]
+    if len(set(names)) != len(names):
+        raise ArrayError(f"two arrays would share a name: {', '.join(sorted(n for n in set(names) if names.count(n) > 1))}")
+    return result
+
+
+def _parts(cells, lower, name, rails, flips, budget) -> list:
+    blocks = plan(cells, lower, rails, flips)
+    if sum(block.devices for block in blocks) <= budget or len(rails) == len(flips) == 1:
+        return [Array(name, lower, rails, flips, blocks)]
+    if len(rails) > 1:
+        return [part for rail in rails for part in _parts(cells, lower, f"{name}_{rail.lower()}", (rail,), flips, budget)]
+    return [part for mirrored in flips
+            for part in _parts(cells, lower, f"{name}_{'mirrored' if mirrored else 'unmirrored'}", rails, (mirrored,), budget)]
 
 
 def _arrange(blocks) -> None:
@@ -270,18 +336,22 @@ def rail_nets(rail: str) -> tuple:
     return ("VSS", "VDD", "VSS") if rail == "VDD" else ("VDD", "VSS", "VDD")
 
 
-def write_gds(blocks, cells, gds_dir: Path, out: Path) -> Path:
+def write_gds(array, cells, gds_dir: Path, out: Path) -> float:
+    """Write the array's layout and return the area of its bounding box in square micrometres."""
     layout = db.Layout()
     layout.dbu = template.DBU_UM
-    top = layout.create_cell(NAME)
+    top = layout.create_cell(array.name)
+    used = {place.cell for block in array.blocks for place in block.places}
     masters = {}
     for cell in cells:
+        if cell.name not in used:
+            continue
         _, source = open_cell(Path(gds_dir) / f"{cell.name}.gds", cell.name)
         target = layout.create_cell(cell.name)
         target.copy_tree(source)
         masters[cell.name] = target.cell_index()
     text = layout.layer(*template.METAL1_TEXT)
-    for block in blocks:
+    for block in array.blocks:
         for place in block.places:
             top.insert(db.CellInstArray(masters[place.cell], _trans(block, place)))
         ox, oy = block.origin
@@ -290,7 +360,7 @@ def write_gds(blocks, cells, gds_dir: Path, out: Path) -> Path:
     out = Path(out)
     out.parent.mkdir(parents=True, exist_ok=True)
     layout.write(str(out))
-    return out
+    return top.dbbox().area()
 
 
 def _members(block) -> tuple:
@@ -307,12 +377,12 @@ def block_name(members) -> str:
     return "pair_" + "_".join(words)
 
 
-def schematic(blocks, cells) -> str:
+def schematic(array, cells) -> str:
     """The array's netlist: a subcircuit for each kind of block, called once for each placed
     block. The fill cells that close a block's rows hold no device and are left out."""
     ports = {cell.name: cell.ports for cell in cells}
-    lines = [f"* {NAME}: generated by senslice.layout.arrays from the array's placement; run make views"]
-    kinds = list(dict.fromkeys(_members(block) for block in blocks))
+    lines = [f"* {array.name}: generated by senslice.layout.arrays from the array's placement; run make views"]
+    kinds = list(dict.fromkeys(_members(block) for block in array.blocks))
     for members in kinds:
         lines.append(f".subckt {block_name(members)} VDD VSS")
         for index, (upper, cell) in enumerate(members):
@@ -320,20 +390,36 @@ def schematic(blocks, cells) -> str:
             nets = [port if port in POWER else f"{role}_{port}" for port in ports[cell]]
             lines.append(f"x{role} {' '.join(nets)} {cell}")
         lines.append(f".ends {block_name(members)}")
-    lines.append(f".subckt {NAME} VDD VSS")
-    for number, block in enumerate(blocks):
+    lines.append(f".subckt {array.name} VDD VSS")
+    for number, block in enumerate(array.blocks):
         lines.append(f"x{number} VDD VSS {block_name(_members(block))}")
-    lines.append(f".ends {NAME}")
+    lines.append(f".ends {array.name}")
     return "\n".join(lines) + "\n"
 
 
-def build(config: Path, gds_dir: Path, schematic_dir: Path, out_dir: Path) -> dict:
+def build(config: Path, gds_dir: Path, schematic_dir: Path, out_dir: Path) -> list:
+    """Write every array's layout and schematic, once the configuration lists exactly these arrays."""
     cells = load(row_cells(config), gds_dir, schematic_dir)
-    blocks = plan(cells)
+    planned = split(cells)
+    names = [array.name for array in planned]
+    listed = listed_arrays(config)
+    missing = [name for name in names if name not in listed]
+    stale = [name for name in listed if name not in names]
+    if missing or stale:
+        words = [f"add a [[cell]] entry for {', '.join(missing)}"] if missing else []
+        words += [f"remove the entry for {', '.join(stale)}"] if stale else []
+        raise ArrayError(f"{config}: the row cells give the arrays {', '.join(names)}; {' and '.join(words)}")
     out_dir = Path(out_dir)
-    gds = write_gds(blocks, cells, gds_dir, out_dir / f"{NAME}.gds")
-    spice = out_dir / f"{NAME}.spice"
-    spice.write_text(schematic(blocks, cells))
-    return {"cells": [c.name for c in cells], "blocks": len(blocks),
-            "offsets": sum(len(block.cases) for block in blocks),
-            "instances": sum(len(block.places) for block in blocks), "gds": str(gds), "schematic": str(spice)}
+    for old in [*out_dir.glob(f"{NAME}*.gds"), *out_dir.glob(f"{NAME}*.spice")]:
+        if old.stem not in names:
+            old.unlink()
+    result = []
+    for array in planned:
+        gds = out_dir / f"{array.name}.gds"
+        area = write_gds(array, cells, gds_dir, gds)
+        spice = out_dir / f"{array.name}.spice"
+        spice.write_text(schematic(array, cells))
+        result.append({"name": array.name, "offsets": len(array.cases), "blocks": len(array.blocks),
+                       "instances": array.instances, "devices": array.devices, "area_um2": area,
+                       "gds": str(gds), "schematic": str(spice)})
+    return result

@@ -2,16 +2,16 @@
 
 senslice is a cell library for 3.3 V logic in IHP SG13G2, built only from the kit's `sg13_hv_nmos` and `sg13_hv_pmos` devices, and the Python package that generates it. Every cell is a slice of one row template (`senslice_hv`, 5.04 um high). The inverter and NAND2 are placed and routed by lclayout with the project's technology file, the flip-flops by the project's own placer and router on the same template, and every layout is finished in KLayout Python. The library carries a test-structure set that compares a change-sensing flip-flop (CSFF) with a transmission-gate flip-flop (TGFF).
 
-The cells so far are `senslice_inv_1`, `senslice_nand2_1`, the flip-flops `senslice_tgff_1` and `senslice_csff_1`, and the fill cells `senslice_fill_1`, `senslice_fill_2` and `senslice_fill_4`. `doc/cells.rst` describes each cell. The offset array `senslice_offset_array` places pairs of row cells, one of each width, in rows that share a rail, at the site offsets where their edges meet, and is signed off as a cell. The core block `senslice_core` (`doc/block.rst`) holds a shift-register column of 16 slices of each flip-flop and a ring oscillator, placed and routed by OpenROAD, and is what signoff's `routed` check reads. The Liberty views at tt, ss and ff (`lib/`) come from the project's own ngspice runs on the extracted netlists (`doc/characterisation.rst`), and the Verilog models take their specify blocks from the tt Liberty. The specification's benches are in `benches/` (`doc/study.rst` holds the TGFF and CSFF study, `doc/montecarlo.rst` the capture yield under mismatch). The test chip is listed in `signoff/pending` until it is built.
+The cells so far are `senslice_inv_1`, `senslice_nand2_1`, the flip-flops `senslice_tgff_1` and `senslice_csff_1`, and the fill cells `senslice_fill_1`, `senslice_fill_2` and `senslice_fill_4`. `doc/cells.rst` describes each cell. The offset arrays place every pair of row cells in rows that share a rail, at the site offsets where their edges meet, one array for each cell in the lower row (`senslice_offset_array_inv_1` and so on, split by rail for the flip-flops), and are signed off as cells. The core block `senslice_core` (`doc/block.rst`) holds a shift-register column of 16 slices of each flip-flop and a ring oscillator, placed and routed by OpenROAD, and is what signoff's `routed` check reads. The Liberty views at tt, ss and ff (`lib/`) come from the project's own ngspice runs on the extracted netlists (`doc/characterisation.rst`), and the Verilog models take their specify blocks from the tt Liberty. The specification's benches are in `benches/` (`doc/study.rst` holds the TGFF and CSFF study, `doc/montecarlo.rst` the capture yield under mismatch). The test chip is listed in `signoff/pending` until it is built.
 
 ## Use
 
 On a fresh machine, from the project's root:
 
-    make          # sets up .venv and builds the layouts, LEF views, the offset array, the core block, the Liberty views and the bench decks
+    make          # sets up .venv and builds the layouts, LEF views, the offset arrays, the core block, the Liberty views and the bench decks
     make check    # unit tests, the flip-flops' functional cases at tt, then signoff run signoff/senslice.toml
 
-`make functional` simulates the flip-flops' functional cases on their schematics at tt (`senslice functional --corner ss` runs another corner). `make views` copies the LEF files built under `build/lef` to the committed `lef/`, the offset array's schematic to `cells/arrays/`, the Liberty files to `lib/`, the Verilog models to `cells/` and the bench decks to `benches/`. `make characterise` runs `signoff extract` and the characterisation (`SENSLICE_JOBS` sets the number of workers), and `senslice plots` redraws the figures of the characterisation page. `senslice study` rewrites `doc/study.rst`, and `senslice mc-report` lists the Monte Carlo samples that missed after a sign-off run, with the spread of clock-to-Q, and fails when the samples do not differ.
+`make functional` simulates the flip-flops' functional cases on their schematics at tt (`senslice functional --corner ss` runs another corner). `make views` copies the LEF files built under `build/lef` to the committed `lef/`, the offset arrays' schematics to `cells/arrays/`, the Liberty files to `lib/`, the Verilog models to `cells/` and the bench decks to `benches/`. `make characterise` runs `signoff extract` and the characterisation (`SENSLICE_JOBS` sets the number of workers), and `senslice plots` redraws the figures of the characterisation page. `senslice study` rewrites `doc/study.rst`, and `senslice mc-report` lists the Monte Carlo samples that missed after a sign-off run, with the spread of clock-to-Q, and fails when the samples do not differ.
 
 ## Tools
 
@@ -34,8 +34,8 @@ Only a last line of `SIGNOFF PASS` from `signoff run signoff/senslice.toml` mean
 
 | Path | Contents |
 |---|---|
-| `senslice/` | the package: `slice.py` (the template), `tech/` (lclayout technology file), `layout/` (input copy, lclayout run, the flip-flops' placer and router, fill cells, finish step, offset array), `views/` (LEF and the Verilog models), `characterise/` (ngspice runs, the functional cases and the characterisation), `block/` (the core block's netlist), `study/` (bench decks, the study, the Monte Carlo report) |
-| `cells/` | hand-written schematics, Verilog models, committed placements (lclayout's, and the flip-flops' column lists), the offset array's generated schematic (`cells/arrays/`) |
+| `senslice/` | the package: `slice.py` (the template), `tech/` (lclayout technology file), `layout/` (input copy, lclayout run, the flip-flops' placer and router, fill cells, finish step, offset arrays), `views/` (LEF and the Verilog models), `characterise/` (ngspice runs, the functional cases and the characterisation), `block/` (the core block's netlist), `study/` (bench decks, the study, the Monte Carlo report) |
+| `cells/` | hand-written schematics, Verilog models, committed placements (lclayout's, and the flip-flops' column lists), the offset arrays' generated schematics (`cells/arrays/`) |
 | `lef/` | committed LEF views, generated by `senslice.views.lef` |
 | `lib/` | committed Liberty views at tt, ss and ff, generated by `senslice.characterise.liberty` |
 | `flow/` | the core block's OpenROAD script and its KLayout stream-out |
