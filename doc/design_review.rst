@@ -218,8 +218,9 @@ gives their failing cases.
      - Ties run the full width, with NWell, ThickGateOx and the tie's pSD
        reaching past the edges (the slice template page, section Ties and
        rows). Fill cells of one, two and four sites.
-     - signoff ``drc`` and ``lvs`` on ``senslice_offset_array``; the fault
-       ``ties_pulled_back`` (the old ties) fails that ``drc`` with Act.b;
+     - signoff ``drc`` and ``lvs`` on the offset arrays; the fault
+       ``ties_pulled_back`` (the old ties) fails ``drc`` on
+       ``senslice_offset_array_inv_1`` with Act.b;
        ``tests/test_slice.py`` (tie space just past Act.b, the old ties) and
        ``tests/test_arrays.py``; signoff ``routed``, where the ring's rows
        share rails with cell edges two sites apart.
@@ -291,9 +292,9 @@ faults shown with a failing case are kept.
        gave two NBL.b markers.
      - None in the template: the NAND2's NWell alone is wide enough for
        nBuLay. The template page states that rows end together and every
-       empty site is filled, and the offset array closes each block with
+       empty site is filled, and the offset arrays close each block with
        fill.
-     - signoff ``drc`` on ``senslice_offset_array``, whose blocks are closed;
+     - signoff ``drc`` on the offset arrays, whose blocks are closed;
        signoff ``routed`` (``drc`` of the core block, whose rows all end at
        the core's edges and are closed with fill).
    * - T2
@@ -323,7 +324,7 @@ faults shown with a failing case are kept.
        against 1.80.
      - Blocks stand 10 sites apart across and one row apart up and down,
        which leaves 3.56 and 3.50.
-     - signoff ``drc`` on ``senslice_offset_array``;
+     - signoff ``drc`` on the offset arrays;
        ``tests/test_arrays.py`` (blocks stand apart).
 
 Checks that could not fail

@@ -171,33 +171,19 @@ ties with their contacts, NWell, both pSD bands and ThickGateOx of the
 template, and no device. The finish step draws them on a raw layout of the
 boundary and the labelled rails, and their LEF class is CORE SPACER.
 
-Offset array
-------------
+Offset arrays
+-------------
 
 signoff's ``abutment`` check stacks cells at aligned edges only, and every
 logic cell is a whole number of gate pitches wide, so it never places two
-rows offset by one site. ``senslice_offset_array`` does, and is signed off as
-a cell (``row = false``) with ``drc``, ``lvs`` and ``pex``.
-``senslice array`` (``senslice/layout/arrays.py``) builds it from the row
-cells that ``signoff/senslice.toml`` lists, so it grows with the library.
+rows offset by one site. The offset arrays do, and each is signed off as a
+cell (``row = false``) with ``drc``, ``lvs`` and ``pex``. ``senslice array``
+(``senslice/layout/arrays.py``) builds them from the row cells that
+``signoff/senslice.toml`` lists, so they grow with the library.
 
-One row cell of each width takes part, a cell with devices before a fill
-cell of the same width, and otherwise the first that the configuration
-lists. No cell draws anything within a rule's reach of its rails but the
-template's rails, ties, wells and implants. In the four logic cells built
-now, device Activ keeps 0.58 from a rail centre, poly 0.40 and Metal1 that
-is not a rail or a strap to one 0.73 or more, so the content of two rows
-that share a rail stays 1.16, 0.80 and 1.46 apart at any offset
-(``tests/test_arrays.py`` holds the flip-flops to these distances, and a
-script run outside the project on commit 57cb815 measured them in the
-inverter and the NAND2). Two cells of one width therefore meet the other
-row alike, and one stands for both.
-With the cells listed now, ``senslice_tgff_1`` stands for both flip-flops
-and ``senslice_inv_1`` for ``senslice_fill_4``. Both flip-flops meet every
-other cell at aligned edges in signoff's ``abutment``.
-
-For every ordered pair of these cells (A in the lower row, B in the upper
-row), at both rails, with B unmirrored and mirrored, the array places B at
+Every row cell takes part. For every ordered pair of row cells (A in the
+lower row, B in the upper row), a cell with itself and two cells of one width
+included, at both rails, with B unmirrored and mirrored, an array places B at
 every site offset at which an edge of one cell lies within two sites of an
 edge of the other. Offsets further in meet no edge. At the VDD rail A is R0
 and B is MX or R180, and at the VSS rail A is MX and B is R0 or MY. The wider
@@ -207,21 +193,139 @@ between repeats. Fill closes both rows of a block at a common left and right
 end, and the blocks stand 10 sites apart across and one row apart up and
 down, which keeps their NWells 3.5 apart (NW.b1 1.80).
 
-The array's schematic, ``cells/arrays/senslice_offset_array.spice``, is
-written from the same placement as the layout, with one subcircuit for each
-kind of block. It is committed, and signoff's ``rebuilt`` check holds it
-equal to the one that the build writes. The fill cells that close the rows
-hold no device and are left out of it.
+The cases are split into one array for each row cell in the lower row, named
+``senslice_offset_array_`` followed by the cell's name without
+``senslice_`` (``senslice_offset_array_inv_1``). An array that would hold
+more than 6,000 devices is split into one array for each rail (``_vdd`` and
+``_vss``), and one that still holds more into one for each flip of B
+(``_unmirrored`` and ``_mirrored``). Every case therefore lies in exactly one
+array. The limit keeps netgen's match short, because its time grows about
+sixfold for twice the devices. In a probe of signoff's ``lvs`` on the cells
+of commit 49c6a98, netgen matched the 9,356 devices of the CSFF's unsplit
+array in 68 s and the 4,678 of its VDD half in 12 s. With all cases in one
+array, netgen had not finished its 27,858 devices after 10 minutes of one
+core (commit 57cb815).
 
-With every row cell in every pair, the array of the seven cells held 2,724
-offsets, and netgen, which counted 27,858 devices in it, had not finished
-matching it after 10 minutes of one core (``signoff run
-signoff/senslice.toml`` on the flip-flops of commit 57cb815 with every row
-cell still in the array, stopped unfinished).
-One cell of each width brings it to 1,300 offsets in 652 blocks, 6,296
-instances and 10,184 devices, and signoff's ``lvs`` of all cells then took
-103 s (``senslice array`` and ``signoff run signoff/senslice.toml`` on
-commit f86a6cd, with the flip-flops 18.24 um wide).
+``senslice array`` fails unless ``signoff/senslice.toml`` lists exactly the
+arrays that its row cells give, each as a ``[[cell]]`` with ``row = false``,
+its layout under ``build/arrays`` and its schematic under ``cells/arrays``.
+The Makefile takes the names of the arrays from the same entries.
+
+Each array's schematic, ``cells/arrays/NAME.spice``, is written from the same
+placement as its layout, with one subcircuit for each kind of block. The
+schematics are committed, and signoff's ``rebuilt`` check holds them equal to
+the ones that the build writes. The fill cells that close the rows hold no
+device and are left out of them.
+
+The table gives each array as ``senslice array`` printed it on commit
+d8e688c, with the wall times of ``taskset -c 5,6,7 signoff run
+signoff/senslice.toml --only drc,lvs,pex`` on the same commit. Every array
+passed ``drc``, ``lvs`` and ``pex``, and the run of all 16 cells took 228 s
+(``drc`` 226 s, ``lvs`` and ``pex`` 158 s each, side by side on three cores).
+The area is the bounding box of the layout, as signoff's ``CELL.area_um2``
+gives it. signoff's ``drc`` checks all cells in one layout with three runs of
+the kit's decks, which took 64, 46 and 216 s. The DRC column gives the same
+three runs, with signoff's options, on each array alone, three arrays at a
+time on the three cores. The LVS column runs from the start of Magic's
+extraction to the end of netgen's match in signoff's run, read from the
+times of their logs, and leaves out the wait for a free core.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Array
+     - Offsets
+     - Blocks
+     - Instances
+     - Devices
+     - Area (um\ :sup:`2`)
+     - DRC (s)
+     - LVS (s)
+   * - ``senslice_offset_array_inv_1``
+     - 392
+     - 204
+     - 1,768
+     - 2,488
+     - 46,693
+     - 49
+     - 24
+   * - ``senslice_offset_array_nand2_1``
+     - 440
+     - 216
+     - 1,944
+     - 3,412
+     - 53,039
+     - 52
+     - 39
+   * - ``senslice_offset_array_tgff_1_vdd``
+     - 224
+     - 108
+     - 1,742
+     - 4,354
+     - 52,206
+     - 53
+     - 42
+   * - ``senslice_offset_array_tgff_1_vss``
+     - 224
+     - 108
+     - 1,742
+     - 4,354
+     - 52,475
+     - 50
+     - 37
+   * - ``senslice_offset_array_csff_1_vdd``
+     - 224
+     - 108
+     - 1,742
+     - 4,678
+     - 52,206
+     - 77
+     - 43
+   * - ``senslice_offset_array_csff_1_vss``
+     - 224
+     - 108
+     - 1,742
+     - 4,678
+     - 52,475
+     - 83
+     - 38
+   * - ``senslice_offset_array_fill_1``
+     - 284
+     - 140
+     - 1,192
+     - 1,140
+     - 28,540
+     - 50
+     - 7
+   * - ``senslice_offset_array_fill_2``
+     - 320
+     - 164
+     - 1,344
+     - 1,368
+     - 34,679
+     - 52
+     - 7
+   * - ``senslice_offset_array_fill_4``
+     - 392
+     - 204
+     - 1,768
+     - 1,864
+     - 46,693
+     - 46
+     - 12
+   * - All nine
+     - 2,724
+     - 1,360
+     - 14,984
+     - 28,336
+     - 419,006
+     -
+     -
+
+The fault ``ties_pulled_back`` (the ties of the template before its
+full-width ties) breaks Act.b in every array, and the configuration expects
+it in ``senslice_offset_array_inv_1``, where ``signoff run
+signoff/senslice.toml --only faults`` on commit d8e688c found 96 markers.
 
 Rule margins
 ------------
@@ -288,7 +392,7 @@ no distance to show.
      - 0.140
 
 The kit's DRC confirms the template on the cells as drawn: signoff's ``drc``
-runs the kit's KLayout deck on each lone cell and on the offset array, and
+runs the kit's KLayout deck on each lone cell and on the offset arrays, and
 ``abutment`` runs it on rows of every pair of cells in every flip, with the
 rows stacked about shared rails.
 
