@@ -222,8 +222,9 @@ gives their failing cases.
      - Ties run the full width, with NWell, ThickGateOx and the tie's pSD
        reaching past the edges (the slice template page, section Ties and
        rows). Fill cells of one, two and four sites.
-     - signoff ``drc`` and ``lvs`` on ``senslice_offset_array``; the fault
-       ``ties_pulled_back`` (the old ties) fails that ``drc`` with Act.b;
+     - signoff ``drc`` and ``lvs`` on the offset arrays; the fault
+       ``ties_pulled_back`` (the old ties) fails ``drc`` on
+       ``senslice_offset_array_inv_1`` with Act.b;
        ``tests/test_slice.py`` (tie space just past Act.b, the old ties) and
        ``tests/test_arrays.py``; signoff ``routed``, where the ring's rows
        share rails with cell edges two sites apart.
@@ -295,9 +296,9 @@ faults shown with a failing case are kept.
        gave two NBL.b markers.
      - None in the template: the NAND2's NWell alone is wide enough for
        nBuLay. The template page states that rows end together and every
-       empty site is filled, and the offset array closes each block with
+       empty site is filled, and the offset arrays close each block with
        fill.
-     - signoff ``drc`` on ``senslice_offset_array``, whose blocks are closed;
+     - signoff ``drc`` on the offset arrays, whose blocks are closed;
        signoff ``routed`` (``drc`` of the core block, whose rows all end at
        the core's edges and are closed with fill).
    * - T2
@@ -327,7 +328,7 @@ faults shown with a failing case are kept.
        against 1.80.
      - Blocks stand 10 sites apart across and one row apart up and down,
        which leaves 3.56 and 3.50.
-     - signoff ``drc`` on ``senslice_offset_array``;
+     - signoff ``drc`` on the offset arrays;
        ``tests/test_arrays.py`` (blocks stand apart).
 
 Checks that could not fail
@@ -563,7 +564,22 @@ and criteria, sizes and rules that stood in several files each.
        transition of the tables; stand-ins that take D at both edges pass
        ``capture`` and ``no_change`` and fail ``falling_edge``).
    * - J3
-     - ARRAYS
+     - The signed-off offset array kept one row cell of each width, so the
+       CSFF and ``senslice_fill_4`` stood in it only through a distance
+       argument whose reaches (580, 400 and 730 nm) were not traced to rules
+       and left out Cont, Via1, Metal2, the implants and NWell.
+     - major
+     - A shape of the CSFF near its rails that the TGFF lacks, on a layer
+       that the argument skipped, was never placed against another row.
+     - Every row cell takes part in every pair, in nine arrays, one for
+       each lower cell, and those of the flip-flops split by rail, so that
+       each holds at most 6,000 devices and its ``lvs`` took at most 43 s
+       (the slice template page, section Offset arrays). The distance
+       argument and its test are removed.
+     - signoff ``drc``, ``lvs`` and ``pex`` on the nine arrays;
+       ``tests/test_arrays.py`` (every ordered pair of the library at every
+       offset, rail and flip in exactly one array; the configuration lists
+       exactly the arrays that the row cells give).
    * - J4
      - The pushout of 110 % and the level band of 10 % stood in six files.
      - minor
