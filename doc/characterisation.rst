@@ -272,13 +272,17 @@ Time
 ----
 
 ``.ci/run`` prints the time of each stage. The table gives them from a run
-on a clean clone of commit 53b76dd, with HOME empty and the run held to two
+on a clean clone of commit b7fe5c2, with HOME empty and the run held to two
 cores by ``taskset -c 0,1``. The characterisation runs its 81 jobs, the four
 cells at three corners, with the longest jobs first and one worker a core.
 During that stage a ``signoff run`` of the same commit ran on the machine's
-other six cores, so its figure is an upper bound. The functional cases, whose
-code is the same as at commit 610f4fb, took 96 s against 41 s in the CI run
-of that commit, so the machine ran about twice as slowly as then.
+other six cores, so its figure is an upper bound. No other run overlapped
+the signoff run but a unit test of 2 s. Its ``spec`` check took 1,582 s, and
+the 100 mismatch samples of ``falling_edge`` and the 33 runs of the
+functional cases in it are new since commit 53b76dd, whose signoff run took
+1,190 s. The signoff run is over the 15 minutes that "senslice architecture"
+(section Continuous integration) gives the cells' signoff run, and the whole
+run is within the 60 minutes of CI.
 
 .. list-table::
    :header-rows: 1
@@ -286,18 +290,16 @@ of that commit, so the machine ran about twice as slowly as then.
    * - Stage
      - Time (s)
    * - Environment
-     - 78
-   * - Layouts, LEF and the offset array
-     - 21
+     - 67
+   * - Layouts, LEF and the offset arrays
+     - 20
    * - Core block
-     - 10
+     - 9
    * - Extraction and characterisation
-     - 948
+     - 816
    * - Unit tests
-     - 132
-   * - Functional cases at tt
-     - 96
-   * - signoff run (cells, block, benches, Monte Carlo, faults)
-     - 1,190
+     - 113
+   * - signoff run (cells, offset arrays, block, benches, Monte Carlo, faults)
+     - 1,907
    * - Whole run
-     - 2,476
+     - 2,933

@@ -5,10 +5,10 @@ The findings on the library's design and its checks stand here: the first
 review, made before any design work, a second, filed later as a list of
 cases, the findings of probes on the first cells, a finding of signoff's
 checks during characterisation, the review of the template change that
-answered the probes, and the checks that could not fail. Each finding is kept
-with the fix that the design carries and the test or run that covers it. "Not
-built yet" means that the part is not drawn or written yet and its row stands
-in ``signoff/pending``.
+answered the probes, the checks that could not fail, and the checks that
+stood in several places. Each finding is kept with the fix that the design
+carries and the test or run that covers it. "Not built yet" means that the
+part is not drawn or written yet and its row stands in ``signoff/pending``.
 
 First review
 ------------

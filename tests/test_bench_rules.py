@@ -206,6 +206,15 @@ def test_the_largest_error_is_the_distance_of_a_level_from_its_rail(tmp_path):
     assert figures["tgff_error_mv"] == pytest.approx(0.03 * VDD * 1000, abs=3)
 
 
+# the stored 1 lies 5 % below VDD and the stored 0 2 % above VSS, and the other way round
+@pytest.mark.parametrize("high,low,largest", [(0.95, 0.02, 0.05), (0.98, 0.04, 0.04)])
+def test_the_error_is_the_larger_of_the_two_stored_levels(tmp_path, high, low, largest):
+    settings = {flop: dict(NOMINAL, high=high, low=low) for flop in FLOPS}
+    figures = run_case(tmp_path, "falling_edge", settings, slew_ns=0.2)
+    for flop in FLOPS:
+        assert figures[f"{flop}_error_mv"] == pytest.approx(largest * VDD * 1000, abs=3), flop
+
+
 @pytest.mark.parametrize("name,slew_ns", [("capture", None), ("no_change", 0.05), ("falling_edge", 0.05),
                                           ("falling_edge", 1.0)])
 def test_each_case_fails_flip_flops_that_pass_d_whatever_ck_does(tmp_path, name, slew_ns):
