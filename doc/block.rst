@@ -44,9 +44,10 @@ to the next slice's D and CK shared, ``senslice_csff_1`` in one column and
 ``senslice_tgff_1`` in the other. The ring is one ``senslice_nand2_1``, with
 RO_EN on A and RO_OUT on B, followed by 30 ``senslice_inv_1``, so the loop
 holds 31 inversions. The bench ``ring`` simulates a ring of the same
-size. ``--slices`` and ``--inverters`` write other sizes. The generator reads each cell's pins from its schematic and
-stops on an unknown cell, a column of no slices, or a ring with an odd
-number of inverters, which would not oscillate.
+size. ``--slices`` and ``--inverters`` write other sizes. The generator
+reads each cell's pins from its schematic and stops on an unknown cell, a
+column of no slices, or a ring with an odd number of inverters, which would
+not oscillate.
 
 Floorplan and placement
 -----------------------

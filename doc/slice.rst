@@ -1,16 +1,18 @@
 Slice template
 ==============
 
-Every row cell of senslice is a slice of one template. Cells stand on the site
-``senslice_hv`` and abut in rows that are flipped about their shared rails, so
-that neighbouring rows share a VSS rail with its substrate tie or a VDD rail
-with its well tie and NWell. The template's numbers and the rule values that
-the layouts use are held in ``senslice/slice.py``, which the technology file,
-the flip-flop generator, the finish step and the LEF writer read. This page states the same numbers with the rules that set them,
-all from section 5 of the SG13G2 Layout Rules (NWell 5.1, nBuLay 5.3,
-Activ 5.5, ThickGateOxide 5.7, GatPoly 5.8, pSD 5.10, Cont 5.14, Metal1 5.16,
-Via1 5.19). The thick-oxide values apply everywhere, and the relaxed values inside
-DigiBnd (section 8.1) are not used, so a cell is legal wherever it is placed.
+Every row cell of senslice is a slice of one template. Cells stand on the
+site ``senslice_hv`` and abut in rows that are flipped about their shared
+rails, so that neighbouring rows share a VSS rail with its substrate tie or
+a VDD rail with its well tie and NWell. The template's numbers and the rule
+values that the layouts use are held in ``senslice/slice.py``, which the
+technology file, the flip-flop generator, the finish step and the LEF writer
+read. This page states the same numbers with the rules that set them, all
+from section 5 of the SG13G2 Layout Rules (NWell 5.1, nBuLay 5.3, Activ 5.5,
+ThickGateOxide 5.7, GatPoly 5.8, pSD 5.10, Cont 5.14, Metal1 5.16, Via1
+5.19). The thick-oxide values apply everywhere, and the relaxed values
+inside DigiBnd (section 8.1) are not used, so a cell is legal wherever it is
+placed.
 
 Template
 --------

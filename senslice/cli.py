@@ -7,7 +7,7 @@ from pathlib import Path
 
 from senslice import slice as template
 from senslice.block import core
-from senslice.characterise import jobs, liberty, ngspice, plot, run as pool
+from senslice.characterise import jobs, liberty, ngspice, plot
 from senslice.characterise.cells import LOGIC_CELLS
 from senslice.kit import KitError, check_kit
 from senslice.study import decks, montecarlo, study
