@@ -116,6 +116,15 @@ def test_any_budget_splits_the_cases_without_loss_or_repeat(budget):
     assert len({array.name for array in built}) == len(built)
 
 
+def test_an_array_at_the_budget_stands_whole_and_one_device_over_splits():
+    cells = [INV, NAND2, FILL_1]
+    devices = sum(block.devices for block in arrays.plan(cells, NAND2.name))
+    at = [array.name for array in arrays.split(cells, devices) if array.lower == NAND2.name]
+    over = [array.name for array in arrays.split(cells, devices - 1) if array.lower == NAND2.name]
+    assert at == [f"{arrays.NAME}_nand2_1"]
+    assert over == [f"{arrays.NAME}_nand2_1_vdd", f"{arrays.NAME}_nand2_1_vss"]
+
+
 def test_names_follow_the_split():
     wide = [array.name for array in arrays.split([INV, WIDE, FILL_1], 150) if array.lower == WIDE.name]
     assert wide == [f"{arrays.NAME}_wide_1_vdd_unmirrored", f"{arrays.NAME}_wide_1_vdd_mirrored",

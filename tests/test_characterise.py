@@ -42,6 +42,11 @@ def test_a_probe_where_q_crosses_and_falls_back_fails():
     assert search.judge_capture(TIME, CLOCK, q, VDD, 0.5e-9, 0.4e-9, 1, 3.9e-9) == search.PASS
 
 
+def test_the_criteria_are_those_of_the_architecture():
+    # the tests below work relative to PUSHOUT and LEVEL, so their values are held here
+    assert (search.PUSHOUT, search.LEVEL) == (1.10, 0.10)
+
+
 def test_a_probe_just_past_the_pushout_fails_and_just_inside_passes():
     tcq = 0.3e-9
     for arrival, expected in ((1.05e-9 + (search.PUSHOUT - 0.01) * tcq, search.PASS),

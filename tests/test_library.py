@@ -8,6 +8,7 @@ import pytest
 
 from senslice import library
 from senslice.characterise import cells as described
+from senslice.layout import arrays
 from senslice.study import study
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -22,7 +23,7 @@ def config(tmp_path, names):
 def make_variables(folder):
     result = subprocess.run(["make", "-n", "-p", "-f", str(ROOT / "Makefile"), "env"], cwd=folder,
                             capture_output=True, text=True)
-    found = dict(re.findall(r"^(CELLS|FILLS|LIBERTY_CELLS) := (.*)$", result.stdout, re.M))
+    found = dict(re.findall(r"^(CELLS|FILLS|LIBERTY_CELLS|ARRAYS) := (.*)$", result.stdout, re.M))
     return result, {name: value.split() for name, value in found.items()}
 
 
@@ -39,6 +40,7 @@ def test_the_makefile_builds_the_listed_cells():
     assert variables["CELLS"] == list(library.cells())
     assert variables["LIBERTY_CELLS"] == list(described.LOGIC_CELLS)
     assert variables["FILLS"] == [name for name in library.cells() if name not in described.LOGIC_CELLS]
+    assert variables["ARRAYS"] == arrays.listed_arrays(library.CONFIG)
 
 
 def test_the_makefile_stops_without_a_list(tmp_path):

@@ -98,12 +98,15 @@ def _clock(first_rise, period, count, duty=0.5):
     return points
 
 
-def _judge(ok, checks):
-    """Control lines that set ok to 1, then to 0 when any (value, level) lies more than
-    LEVEL x VDD from level x VDD."""
-    lines = [f"let {ok} = 1"]
+def _levels(name, checks):
+    """Control lines that set NAME_error_mv to the largest distance of a (value, level) from
+    level x VDD, and NAME_ok to 1 when it is within LEVEL x VDD, else 0."""
+    lines = [f"let {name}_error = 0"]
     for value, level in checks:
-        lines += [f"if abs({value} - {level} * supply) > {LEVEL} * supply", f"  let {ok} = 0", "end"]
+        lines += [f"if abs({value} - {level} * supply) > {name}_error",
+                  f"  let {name}_error = abs({value} - {level} * supply)", "end"]
+    lines += [f"let {name}_error_mv = {name}_error * 1000", f"let {name}_ok = 1",
+              f"if {name}_error > {LEVEL} * supply", f"  let {name}_ok = 0", "end"]
     return lines
 
 
@@ -128,22 +131,10 @@ def chain_deck(pattern=CHAIN_PATTERN, slices=CHAIN_SLICES, period=CHAIN_PERIOD_N
     for kind in ("c", "t"):
         for k in range(len(pattern)):
             lines.append(f"meas tran {kind}{k} find v(q{kind}{slices}) at={first + (slices + k) * period - 0.05:.3f}n")
-    for kind, name in (("c", "csff_ok"), ("t", "tgff_ok")):
-        lines += _judge(name, [(f"{kind}{k}", bit) for k, bit in enumerate(pattern)])
-    lines += ["print csff_ok tgff_ok", ".endc", ".end", ""]
+    for kind, name in (("c", "csff"), ("t", "tgff")):
+        lines += _levels(name, [(f"{kind}{k}", bit) for k, bit in enumerate(pattern)])
+    lines += ["print csff_ok tgff_ok csff_error_mv tgff_error_mv", ".endc", ".end", ""]
     return "\n".join(lines)
-
-
-def _levels(name, checks):
-    """Control lines that set NAME_error_mv to the largest distance of a (value, level) from
-    level x VDD, and NAME_ok to 1 when it is within LEVEL x VDD, else 0."""
-    lines = [f"let {name}_error = 0"]
-    for value, level in checks:
-        lines += [f"if abs({value} - {level} * supply) > {name}_error",
-                  f"  let {name}_error = abs({value} - {level} * supply)", "end"]
-    lines += [f"let {name}_error_mv = {name}_error * 1000", f"let {name}_ok = 1",
-              f"if {name}_error > {LEVEL} * supply", f"  let {name}_ok = 0", "end"]
-    return lines
 
 
 def _ramped_clock(edges, period):
@@ -295,9 +286,9 @@ def retention_deck() -> str:
     checks = []
     for level in (0, 1):
         checks += [(f"set{level}", level), (f"high{level}", level), (f"low{level}", level)]
-    lines += _judge("csff_ok", checks)
+    lines += _levels("csff", checks)
     lines += ["let cs_min_v = cs0", "if cs1 < cs0", "  let cs_min_v = cs1", "end",
-              "print csff_ok cs_min_v", ".endc", ".end", ""]
+              "print csff_ok csff_error_mv cs_min_v", ".endc", ".end", ""]
     return "\n".join(lines)
 
 
