@@ -717,9 +717,9 @@ and the clock transition at which it occurs.
      - 0.05
 
 The band is 330, 300 and 360 mV at tt, ss and ff. The CSFF's Q moves most in
-the falling-edge case with the fastest clock, and less with every slower
-one (35 mV at tt with 1 ns). The bench ``chain`` passes at every corner in
-the same run.
+the falling-edge case with the fastest clock, and 35, 48 and 48 mV at tt, ss
+and ff with the 1 ns clock. The bench ``chain`` passes at every corner in the
+same run.
 
 Flip-flop layout
 ----------------

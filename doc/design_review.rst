@@ -554,9 +554,10 @@ and criteria, sizes and rules that stood in several files each.
      - The falling-edge case of the second review (S1) ran at two clock
        edges of the schematics at tt, and never under mismatch.
      - major
-     - Q's move in this case grows with a faster clock (CSFF at tt: 35 mV
-       with a 1 ns transition, 126 mV with 0.05 ns), so a clock edge outside
-       the two simulated ones was never judged.
+     - Q's move in this case is largest with the fastest clock (CSFF at
+       tt: 35 mV with a 1 ns transition, 126 mV with 0.05 ns, in ``signoff
+       run signoff/senslice.toml --only spec`` on commit 3007a9a), so a clock
+       edge outside the two simulated ones was never judged.
      - The rows ``no_change_*`` and ``falling_edge_*`` run at every clock
        transition of the Liberty tables (``at``), and
        ``falling_edge_mc_*`` under mismatch with 100 samples.
