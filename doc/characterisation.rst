@@ -76,6 +76,29 @@ Tables
      - high and low, at a clock transition of 0.1 ns
      -
 
+States reached by clocking
+--------------------------
+
+Every run on a flip-flop opens with a preamble cycle that stores the level
+which Q must hold when the measured edge comes. ``.ic`` seeds the first
+cycle with the other level, the clock rises at 0.1 ns, stays high for 1 ns
+and falls, and D then takes the level that the run needs while the clock is
+low. The measured edge thus follows a whole clock cycle in which Q toggled,
+and no node carries a value that ``.ic`` chose. This matters where a node
+floats. The node between the two PMOS of the TGFF master's keeper floats
+while CK is low. ``.ic`` leaves it at 3.27 V, a real cycle at about 1.5 V,
+and it shares charge with M at the next edge, so a setup searched from
+``.ic`` came out 5 ps short (design review, finding R13). A run stops with
+an error when Q is not within the level band of the stored level as the
+measured part begins.
+
+The preamble's clock edges have the fastest transition of the tables,
+0.05 ns, whatever the transition of the point, so that a slow clock does
+not lengthen every probe. The state that the preamble leaves does not
+depend on it: with the preamble's edges at each point's own transition,
+the TGFF's and the CSFF's setup and hold tables came out as given in the
+section Checks of the figures.
+
 Delays are taken at 50 % of VDD and transitions from 20 % to 80 %, which the
 Liberty files state as their thresholds. Inputs are straight ramps from rail
 to rail, as long as the transition divided by 0.6. The internal energy of an
@@ -97,7 +120,8 @@ Setup and hold follow the method of "Analysis and Optimization of timing
 paths in MTCMOS based Change-Sensing Flip Flop for SoC Design" (section 4,
 Fig. 8 to 10), recomputed for these cells. Tc-q is the clock-to-Q delay of a
 capture with the data settled 5 ns before the clock edge and held past the
-window. Two criteria judge every capture. Clock-to-Q may grow to 110 % of
+window, taken once for each clock transition of a table, because with the
+data settled it does not depend on the data transition. Two criteria judge every capture. Clock-to-Q may grow to 110 % of
 Tc-q (the pushout), and a level counts when it lies within 10 % of VDD of
 its rail (the level band). ``PUSHOUT`` and ``LEVEL`` in
 ``senslice/characterise/search.py`` hold them for the searches, the bench
@@ -111,10 +135,13 @@ level. After a non-capturing edge, at which D equals Q, D changes and Q must
 stay within the level band. Liberty takes the larger of the two at each
 point (design review, finding R1).
 
-Each probe is one transient that starts from ``.ic`` on the stored state.
-Its clock edge comes as early as lets D's ramp start 0.2 ns into the run, and
-no earlier than 0.5 ns, and the run ends 2 Tc-q after the edge, and at least
-1 ns after it. A probe has three outcomes.
+Each probe is one transient that opens with the preamble cycle. For a hold
+after a capturing edge, the preamble stores the new level and D goes back
+to the old one as the preamble's clock has fallen, settled 0.5 ns before the
+probe may start. The probe's clock edge comes as early as lets D's ramp
+start 0.2 ns after the preamble, with the clock low for at least 0.5 ns, and
+the run ends 2 Tc-q after the edge, and at least 1 ns after it. A probe has
+three outcomes.
 
 .. list-table::
    :header-rows: 1

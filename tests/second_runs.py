@@ -1,13 +1,18 @@
 from functools import lru_cache
 from pathlib import Path
 
+import numpy as np
+
 from senslice.characterise import ngspice
-from senslice.characterise.search import LEVEL
+from senslice.characterise.search import LEVEL, PUSHOUT
 
 ROOT = Path(__file__).resolve().parent.parent
 EXTRACTED = ROOT / "build/extracted"
 RUNS = ROOT / "build/test/second_runs"
 MAX_STEP_PS = 1
+# the capture runs are bisected, so they take a coarser step
+CAPTURE_STEP_PS = 2
+SETTLED_NS = 5
 
 
 def _corner(name):
@@ -99,3 +104,66 @@ def inverter_edge_energy(transition_ns=0.05, load_ff=2, corner_name="tt"):
     found = _run("senslice_inv_1 edge energy", corner, ["senslice_inv_1"], body, f"edge_energy_{corner_name}",
                  ["charge_fall", "charge_rise"])
     return -vdd * found["charge_rise"] - load_ff * 1e-15 * vdd * vdd, -vdd * found["charge_fall"]
+
+
+def _waves(path):
+    """Time, CK and Q from a wrdata file of v(ck) and v(q)."""
+    try:
+        rows = np.loadtxt(path, ndmin=2)
+    except (OSError, ValueError) as error:
+        raise ngspice.SimulationError(f"{path}: unreadable waveform ({error})") from None
+    if rows.shape[0] < 2 or rows.shape[1] != 4:
+        raise ngspice.SimulationError(f"{path}: not a waveform of two vectors")
+    return rows[:, 0], rows[:, 1], rows[:, 3]
+
+
+def _first_crossing(time, wave, level, rising, after):
+    sign = 1 if rising else -1
+    above = sign * (wave - level) >= 0
+    for index in np.flatnonzero(above[1:] & ~above[:-1]) + 1:
+        if time[index] > after:
+            t0, t1, v0, v1 = time[index - 1], time[index], wave[index - 1], wave[index]
+            return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+    return None
+
+
+@lru_cache
+def capture_delay(cell, d_rises, setup_s, transition_ns=0.2, load_ff=5, corner_name="tt"):
+    """CK to Q, in s, of a capture of D's new level at the edge at 8 ns, D's 50 % point
+    setup_s before CK's, or None when Q does not end at the new level. The edge at 0.5 ns
+    stores the old level and CK falls at 2.5 ns, so the measured edge follows a whole
+    clock cycle."""
+    corner = _corner(corner_name)
+    vdd, ramp = corner.vdd, _ramp_ns(transition_ns)
+    half = vdd / 2
+    old, new = (0, 1) if d_rises else (1, 0)
+    edge, stop = 8.0, 9.5
+    # the ramps of D and CK are equal, so their starts lie the setup apart
+    body = [f"vck ck 0 {_pwl([(0.5, 1), (2.5, 0), (edge, 1)], ramp, vdd)}",
+            f"vd d 0 {_pwl([(edge - setup_s * 1e9, new)], ramp, vdd, old)}",
+            f"x1 d ck q vdd vss {cell}", f"cl q 0 {load_ff}f",
+            f".tran 1p {stop}n 0 {CAPTURE_STEP_PS}p", ".control", "run",
+            "meas tran stored find v(q) at=2.9n", "wrdata wave.txt v(ck) v(q)", "print stored", ".endc"]
+    name = f"capture_{cell}_{'rise' if d_rises else 'fall'}_{corner_name}_{round(setup_s * 1e15)}fs"
+    found = _run(f"{cell} capture after one cycle", corner, [cell], body, name, ["stored"])
+    if abs(found["stored"] - old * vdd) > LEVEL * vdd:
+        raise ngspice.SimulationError(f"{name}: the first edge did not store {old}")
+    time, clock, q = _waves(RUNS / name / "wave.txt")
+    clock_edge = _first_crossing(time, clock, half, True, (edge - 0.5) * 1e-9)
+    arrive = _first_crossing(time, q, half, d_rises, clock_edge)
+    if arrive is None or _first_crossing(time, q, half, not d_rises, arrive) is not None:
+        return None
+    if abs(q[-1] - new * vdd) > LEVEL * vdd:
+        return None
+    return arrive - clock_edge
+
+
+def captures_within_pushout(cell, d_rises, setup_s, transition_ns=0.2, load_ff=5, corner_name="tt"):
+    """Whether D setup_s before CK still reaches Q within PUSHOUT x the delay of a capture
+    with D settled 5 ns before the edge."""
+    arguments = (transition_ns, load_ff, corner_name)
+    settled = capture_delay(cell, d_rises, SETTLED_NS * 1e-9, *arguments)
+    if settled is None:
+        raise ngspice.SimulationError(f"{cell}: no capture with D settled")
+    delay = capture_delay(cell, d_rises, setup_s, *arguments)
+    return delay is not None and delay <= PUSHOUT * settled

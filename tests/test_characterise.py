@@ -166,6 +166,25 @@ def test_clock_to_q_agrees_with_a_separately_written_bench(cell):
         assert abs(bench_rise - bench_fall) > 0.1 * bench_rise
 
 
+def _liberty_setup(cell, d_rises):
+    """The tt Liberty's setup of one D edge at 0.2 ns data and clock transitions, in s."""
+    from senslice.views import verilog
+    library = verilog.read_liberty(ROOT / "build/lib/senslice_tt.lib")
+    data = verilog._pin(verilog._cell(library, cell), "D")
+    limits = {timing["attributes"]["timing_type"]: timing for timing in verilog._timings(data)}
+    point = described.CONSTRAINT_SLEWS_NS.index(0.2)
+    table = verilog.table(limits["setup_rising"], "rise_constraint" if d_rises else "fall_constraint")
+    return table[point][point] * 1e-9
+
+
+@pytest.mark.parametrize("d_rises", [True, False])
+@pytest.mark.parametrize("cell", ["senslice_tgff_1", "senslice_csff_1"])
+def test_the_setup_agrees_within_2_ps_with_a_bench_that_clocks_the_state(cell, d_rises):
+    setup = _liberty_setup(cell, d_rises)
+    assert second_runs.captures_within_pushout(cell, d_rises, setup + 2e-12)
+    assert not second_runs.captures_within_pushout(cell, d_rises, setup - 2e-12)
+
+
 def test_an_inverter_edge_energy_agrees_with_a_separate_integration():
     tables = _liberty_arc("senslice_inv_1", "Y", "A", "internal_power")
     slew, load = described.SLEWS_NS.index(0.05), described.LOADS_PF.index(0.002)

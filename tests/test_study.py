@@ -64,11 +64,7 @@ def _larger_data_to_q(cell):
                for edge in ("rise", "fall"))
 
 
-@pytest.mark.parametrize("cell", [
-    "senslice_csff_1",
-    pytest.param("senslice_tgff_1", marks=pytest.mark.xfail(strict=True, reason=(
-        "the TGFF's tt setup for a falling D, searched from .ic, is optimistic: from a real capture, "
-        "D at that setup reaches Q 655 ps after D against the 636 ps of the study")))])
+@pytest.mark.parametrize("cell", ["senslice_csff_1", "senslice_tgff_1"])
 def test_the_study_s_data_to_q_agrees_with_one_run_at_the_setup(cell):
     figures = study.flop_figures(ROOT / "build", cell)
     assert abs(figures["dq"] - _larger_data_to_q(cell)) <= 3e-12

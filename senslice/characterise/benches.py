@@ -17,13 +17,33 @@ RAMP = 1 / (described.SLEW_HIGH - described.SLEW_LOW)
 SETUP_GUESS_S = 0.2e-9
 HOLD_GUESS_S = 0.0
 PULSE_GUESS_S = 0.4e-9
-# A probe's clock edge comes as early as lets D start its ramp LEAD_S into the run,
-# and no earlier than EDGE_S; the Tc-q run has D settled 5 ns before its edge.
+# Every run opens with a preamble cycle that brings the flip-flop to its state: the
+# clock rises at PREAMBLE_EDGE_S, stays high PREAMBLE_HIGH_S and falls again.
+PREAMBLE_EDGE_S = 0.1e-9
+PREAMBLE_HIGH_S = 1.0e-9
+# the preamble's clock edges are the fastest of the tables, whatever the point's: the
+# state it leaves does not depend on them, and a slow ramp would only lengthen each run
+PREAMBLE_RAMP_S = described.SLEWS_NS[0] * 1e-9 * RAMP
+# a hold probe's D returns to the old level as the preamble's clock has fallen, and
+# is settled this long before the probe may start
+PREAMBLE_SETTLE_S = 0.5e-9
+# D moves this long before each measured edge of the runs that are not searches,
+# more than three times the largest setup of the tables
+DATA_SETTLE_S = 2e-9
+# A probe's clock edge comes as early as lets D start its ramp LEAD_S after the
+# preamble, and no earlier than EDGE_S after it. The Tc-q run has D settled
+# SETTLED_S before its edge, which comes SETTLED_EDGE_S after the preamble, and runs
+# WINDOW_S past it; a CSFF's Tc-q still shrinks by up to 1.4 ps between 2 and 5 ns.
 EDGE_S = 0.5e-9
 LEAD_S = 0.2e-9
+SETTLED_S = 5e-9
 SETTLED_EDGE_S = 6e-9
 WINDOW_S = 3e-9
-SETTLED_S = 5e-9
+# the CK-to-Q run's clock stays high this long after each measured edge, D moves in
+# DATA_EDGE_S, and the pin run's edges come PINS_WINDOW_S apart
+CLOCK_HIGH_S = 4e-9
+DATA_EDGE_S = 0.05e-9
+PINS_WINDOW_S = 5e-9
 # after the Tc-q run, a probe runs this many Tc-q past the edge, and at least WINDOW_MIN_S
 WINDOW_TCQ = 2.0
 WINDOW_MIN_S = 1.0e-9
@@ -166,51 +186,73 @@ def leakage(cell_name, corner, netlist, folder):
     return found
 
 
-def _clock(edges):
-    """A PWL source from (time in s, level) steps, each a ramp of the parameter ckslew."""
-    points = ["0 0"]
-    level = 0
-    for time, new in edges:
-        if new == level:
-            continue
-        points.append(f"{time:.6g} {{{level}*vdd}}")
-        points.append(f"{{{time:.6g}+ckslew*{RAMP:.6g}}} {{{new}*vdd}}")
-        level = new
-    return "pwl(" + " ".join(points) + ")"
+def _preamble():
+    """The end of the preamble cycle's falling clock ramp, and the time at which that
+    fall starts."""
+    fall = PREAMBLE_EDGE_S + PREAMBLE_RAMP_S + PREAMBLE_HIGH_S
+    return fall + PREAMBLE_RAMP_S, fall
+
+
+def _preamble_clock():
+    """The PWL points of the preamble cycle's clock, which is low again at its end."""
+    ready, fall = _preamble()
+    return (f"0 0 {PREAMBLE_EDGE_S:.6g} 0 {PREAMBLE_EDGE_S + PREAMBLE_RAMP_S:.6g} {{vdd}} {fall:.6g} {{vdd}} "
+            f"{ready:.6g} 0")
+
+
+def _stored(time, q, vdd, level, at, folder):
+    """An error unless Q lies within the level band of its rail at a given time."""
+    value = float(np.interp(at, time, q))
+    if abs(value - level * vdd) > search.LEVEL * vdd:
+        raise SimulationError(f"{folder}: Q is at {value:.3g} V at {at * 1e9:.3g} ns, not at {level * vdd:g} V")
 
 
 def flip_flop_delay(cell_name, corner, netlist, folder, slews=described.SLEWS_NS, loads=described.LOADS_PF,
                     max_step_ps=MAX_STEP_PS):
-    """CK to Q delay, transition and energy over the clock slew and load grid: Q rises at
-    the edge at 1 ns, with the master set to D from the start, and falls at the edge at
-    10 ns, with D changed 5 ns before it."""
+    """CK to Q delay, transition and energy over the clock slew and load grid. A preamble
+    cycle stores 0; D rises as its clock has fallen, Q rises at the next edge 2 ns later,
+    D falls after the clock's fall 4 ns on, and Q falls at the edge 2 ns after that."""
     cell = described.describe(cell_name)
     vdd = corner.vdd
-    body = [".param ckslew=1e-10 cl=1e-14",
-            "vck ck 0 " + _clock([(1e-9, 1), (5e-9, 0), (10e-9, 1)]),
-            "vd d 0 pwl(0 {vdd} 5n {vdd} 5.05n 0)", "cl q 0 {cl}"]
-    initial = cell.initial(1, 1, 0, 0)
-    session = Session(_deck(f"{cell_name} CK to Q", corner, netlist, cell_name, body, initial), folder)
+    ready, _ = _preamble()
+    ck_ramp = f"ckslew*{RAMP:.6g}"
+    body = [".param ckslew=1e-10 cl=1e-14 first=4e-9 back=8e-9 second=1e-8",
+            f"vck ck 0 pwl({_preamble_clock()} {{first}} 0 {{first+{ck_ramp}}} {{vdd}} {{back}} {{vdd}} "
+            f"{{back+{ck_ramp}}} 0 {{second}} 0 {{second+{ck_ramp}}} {{vdd}})",
+            f"vd d 0 pwl(0 0 {ready:.6g} 0 {ready + DATA_EDGE_S:.6g} {{vdd}} {{back+{ck_ramp}}} {{vdd}} "
+            f"{{back+{ck_ramp}+{DATA_EDGE_S:g}}} 0)",
+            "cl q 0 {cl}"]
+    session = Session(_deck(f"{cell_name} CK to Q", corner, netlist, cell_name, body, cell.initial(0, 0, 1, 0)),
+                      folder)
     keys = ("cell_rise", "cell_fall", "rise_transition", "fall_transition", "rise_energy", "fall_energy")
     result = {key: [] for key in keys}
     for slew in slews:
         rows = {key: [] for key in keys}
+        ramp = slew * 1e-9 * RAMP
+        first = ready + DATA_SETTLE_S
+        back = first + CLOCK_HIGH_S
+        second = back + ramp + DATA_SETTLE_S
+        stop = second + CLOCK_HIGH_S
         for load in loads:
-            session.alter(ckslew=slew * 1e-9, cl=load * 1e-12)
-            time = session.tran(1, 14, max_step_ps)
+            session.alter(ckslew=slew * 1e-9, cl=load * 1e-12, first=first, back=back, second=second)
+            time = session.tran(1, stop * 1e9, max_step_ps)
             clock, q, supply = session.vector("v(ck)"), session.vector("v(q)"), session.vector("vdd#branch")
-            first = _required(crossing(time, clock, vdd / 2, True, 0.5e-9), "CK", folder)
-            second = _required(crossing(time, clock, vdd / 2, True, 9.5e-9), "CK", folder)
-            rise = _required(crossing(time, q, vdd / 2, True, first), "Q", folder)
-            fall = _required(crossing(time, q, vdd / 2, False, second), "Q", folder)
-            if rise > 5e-9 or fall > 14e-9:
+            # a heavy load can leave Q moving as the preamble's clock falls
+            _stored(time, q, vdd, 0, first - 0.1e-9, folder)
+            rising_edge = _required(crossing(time, clock, vdd / 2, True, ready), "CK", folder)
+            falling_edge = _required(crossing(time, clock, vdd / 2, True, back), "CK", folder)
+            rise = _required(crossing(time, q, vdd / 2, True, rising_edge), "Q", folder)
+            fall = _required(crossing(time, q, vdd / 2, False, falling_edge), "Q", folder)
+            if rise > back or fall > stop:
                 raise SimulationError(f"{folder}: Q did not follow CK within the window")
-            rows["cell_rise"].append(rise - first)
-            rows["cell_fall"].append(fall - second)
-            rows["rise_transition"].append(_required(_transition(time, q, vdd, True, first), "Q", folder))
-            rows["fall_transition"].append(_required(_transition(time, q, vdd, False, second), "Q", folder))
-            rows["rise_energy"].append(_energy(time, supply, vdd, 0.9e-9, 4.9e-9) - load * 1e-12 * vdd * vdd)
-            rows["fall_energy"].append(_energy(time, supply, vdd, 9.9e-9, 13.9e-9))
+            rows["cell_rise"].append(rise - rising_edge)
+            rows["cell_fall"].append(fall - falling_edge)
+            rows["rise_transition"].append(_required(_transition(time, q, vdd, True, rising_edge), "Q", folder))
+            rows["fall_transition"].append(_required(_transition(time, q, vdd, False, falling_edge), "Q", folder))
+            window = CLOCK_HIGH_S - 0.1e-9
+            rows["rise_energy"].append(_energy(time, supply, vdd, first - 0.1e-9, first + window)
+                                       - load * 1e-12 * vdd * vdd)
+            rows["fall_energy"].append(_energy(time, supply, vdd, second - 0.1e-9, second + window))
         for key, row in rows.items():
             result[key].append(row)
     return result
@@ -218,40 +260,55 @@ def flip_flop_delay(cell_name, corner, netlist, folder, slews=described.SLEWS_NS
 
 def flip_flop_pins(cell_name, corner, netlist, folder):
     """Energy and capacitance of CK while Q does not change, and of D while CK is low,
-    at the middle slew: CK rises at 5 ns and falls at 10 ns with D equal to Q, then
-    D rises at 15 ns and falls at 20 ns."""
+    at the middle slew. A preamble cycle stores 0; 2 ns after it CK rises and 5 ns later
+    falls with D equal to Q, then D rises 5 ns later and falls 5 ns after that."""
     cell = described.describe(cell_name)
     vdd = corner.vdd
     ramp = described.MIDDLE_SLEW_NS * 1e-9 * RAMP
+    ready, _ = _preamble()
+    clock_rise = ready + DATA_SETTLE_S
+    clock_fall, data_rise = clock_rise + PINS_WINDOW_S, clock_rise + 2 * PINS_WINDOW_S
+    data_fall, stop = clock_rise + 3 * PINS_WINDOW_S, clock_rise + 4 * PINS_WINDOW_S
     body = [f".param ckslew={described.MIDDLE_SLEW_NS * 1e-9:g}",
-            "vck ck 0 " + _clock([(5e-9, 1), (10e-9, 0)]),
-            f"vd d 0 pwl(0 0 15n 0 {15e-9 + ramp:.6g} {{vdd}} 20n {{vdd}} {20e-9 + ramp:.6g} 0)",
+            f"vck ck 0 pwl({_preamble_clock()} {clock_rise:.6g} 0 {clock_rise + ramp:.6g} {{vdd}} "
+            f"{clock_fall:.6g} {{vdd}} {clock_fall + ramp:.6g} 0)",
+            f"vd d 0 pwl(0 0 {data_rise:.6g} 0 {data_rise + ramp:.6g} {{vdd}} {data_fall:.6g} {{vdd}} "
+            f"{data_fall + ramp:.6g} 0)",
             f"cl q 0 {described.MIDDLE_LOAD_PF}p"]
-    session = Session(_deck(f"{cell_name} pins", corner, netlist, cell_name, body, cell.initial(0, 0, 0, 0)),
+    session = Session(_deck(f"{cell_name} pins", corner, netlist, cell_name, body, cell.initial(0, 0, 1, 0)),
                       folder)
-    time = session.tran(1, 25, MAX_STEP_PS)
+    time = session.tran(1, stop * 1e9, MAX_STEP_PS)
     q, supply = session.vector("v(q)"), session.vector("vdd#branch")
-    if np.max(np.abs(q)) > search.LEVEL * vdd:
+    _stored(time, q, vdd, 0, ready, folder)
+    if np.max(np.abs(q[time >= ready])) > search.LEVEL * vdd:
         raise SimulationError(f"{folder}: Q moved while it should hold 0")
     clock_source, data_source = session.vector("vck#branch"), session.vector("vd#branch")
+    settle = 0.5e-9
+
+    def charge(source, start, sign):
+        return sign * integral(time, source, start - 0.1e-9, start + settle + ramp) / vdd
+
+    def energy(start):
+        return _energy(time, supply, vdd, start - 0.1e-9, start + PINS_WINDOW_S - 0.1e-9)
+
     return {
-        "CK": {"rise_energy": _energy(time, supply, vdd, 4.9e-9, 9.9e-9),
-               "fall_energy": _energy(time, supply, vdd, 9.9e-9, 14.9e-9),
-               "capacitance": {"rise": -integral(time, clock_source, 4.9e-9, 5.5e-9 + ramp) / vdd,
-                               "fall": integral(time, clock_source, 9.9e-9, 10.5e-9 + ramp) / vdd}},
-        "D": {"rise_energy": _energy(time, supply, vdd, 14.9e-9, 19.9e-9),
-              "fall_energy": _energy(time, supply, vdd, 19.9e-9, 24.9e-9),
-              "capacitance": {"rise": -integral(time, data_source, 14.9e-9, 15.5e-9 + ramp) / vdd,
-                              "fall": integral(time, data_source, 19.9e-9, 20.5e-9 + ramp) / vdd}},
+        "CK": {"rise_energy": energy(clock_rise), "fall_energy": energy(clock_fall),
+               "capacitance": {"rise": charge(clock_source, clock_rise, -1),
+                               "fall": charge(clock_source, clock_fall, 1)}},
+        "D": {"rise_energy": energy(data_rise), "fall_energy": energy(data_fall),
+              "capacitance": {"rise": charge(data_source, data_rise, -1),
+                              "fall": charge(data_source, data_fall, 1)}},
     }
 
 
 class _ConstraintBench:
     """The probe runs of one kind of constraint for one direction of D.
 
-    The clock rises at the probe's edge. kind is setup (D reaches its new level offset
-    before the clock's 50 %), hold (D is at the new level at the edge and goes
-    back offset after it) or still (D equals Q at the edge and changes offset
+    Every run starts with a preamble cycle: the clock rises at PREAMBLE_EDGE_S and
+    captures the level that Q holds at the probe, which toggles Q from its seed, and
+    falls again. The probe's own clock edge follows. kind is setup (D reaches its new
+    level offset before the clock's 50 %), hold (D is at the new level at the edge and
+    goes back offset after it) or still (D equals Q at the edge and changes offset
     after it, and Q must not move)."""
 
     def __init__(self, cell_name, corner, netlist, folder, kind, d_rises):
@@ -268,22 +325,33 @@ class _ConstraintBench:
             d0, self.q0, self.captured = 1 - new, 1 - new, None
         half_d = f"dslew*{RAMP / 2:.6g}"
         d_mid = "ckmid-offset" if kind == "setup" else "ckmid+offset"
-        body = [f".param dslew=1e-10 ckslew=1e-10 offset=1e-9 edge={EDGE_S:g}",
+        ck_ramp, d_ramp = f"ckslew*{RAMP:.6g}", f"dslew*{RAMP:.6g}"
+        body = [f".param dslew=1e-10 ckslew=1e-10 offset=1e-9 edge=1e-8",
                 f".param ckmid={{edge+ckslew*{RAMP / 2:.6g}}}",
-                f"vck ck 0 pwl(0 0 {{edge}} 0 {{edge+ckslew*{RAMP:.6g}}} {{vdd}})",
-                f"vd d 0 pwl(0 {d0 * self.vdd:g} {{{d_mid}-{half_d}}} {d0 * self.vdd:g} "
-                f"{{{d_mid}+{half_d}}} {new * self.vdd:g})",
-                f"cl q 0 {described.CONSTRAINT_LOAD_PF}p"]
-        initial = self.cell.initial(d0, d0, self.q0, 0)
+                f"vck ck 0 pwl({_preamble_clock()} {{edge}} 0 {{edge+{ck_ramp}}} {{vdd}})"]
+        if kind == "hold":
+            # the preamble captures the new level, and D goes back to the old one as the clock falls
+            ready, _ = _preamble()
+            d_points = (f"0 {new * self.vdd:g} {ready:.6g} {new * self.vdd:g} {{{ready:.6g}+{d_ramp}}} "
+                        f"{d0 * self.vdd:g} ")
+        else:
+            d_points = f"0 {d0 * self.vdd:g} "
+        body += [f"vd d 0 pwl({d_points}{{{d_mid}-{half_d}}} {d0 * self.vdd:g} "
+                 f"{{{d_mid}+{half_d}}} {new * self.vdd:g})",
+                 f"cl q 0 {described.CONSTRAINT_LOAD_PF}p"]
+        preamble_d = self.q0
+        initial = self.cell.initial(preamble_d, preamble_d, 1 - self.q0, 0)
         self.session = Session(_deck(f"{cell_name} {kind} D {'rise' if d_rises else 'fall'}", corner, netlist,
                                      cell_name, body, initial), folder)
         self.folder = folder
         self.tcq = None
+        self.tcq_by_clock = {}
 
     def probe_edge(self, offset):
-        """The earliest clock edge that leaves D's ramp LEAD_S after the start."""
+        """The earliest clock edge that leaves D's ramp LEAD_S after the preamble, and the
+        clock low for EDGE_S."""
         shift = offset if self.kind == "setup" else -offset
-        return max(EDGE_S, LEAD_S + shift + (self.d_ramp - self.ck_ramp) / 2)
+        return self.start + max(EDGE_S, LEAD_S + shift + (self.d_ramp - self.ck_ramp) / 2)
 
     def run(self, offset, edge=None):
         edge = self.probe_edge(offset) if edge is None else edge
@@ -292,23 +360,34 @@ class _ConstraintBench:
         window = WINDOW_S if self.tcq is None else max(WINDOW_MIN_S, WINDOW_TCQ * self.tcq)
         stop = edge + self.ck_ramp + window
         time = self.session.tran(1, stop * 1e9, MAX_STEP_PS)
-        return time, self.session.vector("v(ck)"), self.session.vector("v(q)"), stop
+        clock, q = self.session.vector("v(ck)"), self.session.vector("v(q)")
+        stored = float(np.interp(self.start, time, q))
+        if abs(stored - self.q0 * self.vdd) > search.LEVEL * self.vdd:
+            raise SimulationError(f"{self.folder}: the preamble cycle left Q at {stored:.3g} V, "
+                                  f"not at {self.q0 * self.vdd:g} V")
+        return time, clock, q, stop
 
     def point(self, dslew, ckslew):
         self.session.alter(dslew=dslew, ckslew=ckslew)
         self.ck_ramp = ckslew * RAMP
         self.d_ramp = dslew * RAMP
+        ready, _ = _preamble()
+        self.start = ready + (self.d_ramp + PREAMBLE_SETTLE_S if self.kind == "hold" else 0.0)
         self.tcq = None
         if self.kind == "still":
             return
-        # Tc-q with D settled 5 ns before the edge (setup) or held past the window (hold)
+        # Tc-q with D settled 5 ns before the edge (setup) or held past the window (hold);
+        # with D settled it depends on the clock's transition only
+        if ckslew in self.tcq_by_clock:
+            self.tcq = self.tcq_by_clock[ckslew]
+            return
         offset = SETTLED_S if self.kind == "setup" else SETTLED_EDGE_S + self.ck_ramp + WINDOW_S
-        time, clock, q, stop = self.run(offset, SETTLED_EDGE_S)
-        edge = _required(crossing(time, clock, self.vdd / 2, True, SETTLED_EDGE_S - 1e-9), "CK", self.folder)
+        time, clock, q, stop = self.run(offset, self.start + SETTLED_EDGE_S)
+        edge = _required(crossing(time, clock, self.vdd / 2, True, self.start), "CK", self.folder)
         arrive = crossing(time, q, self.vdd / 2, self.captured == 1, edge)
         if arrive is None:
             raise SimulationError(f"{self.folder}: no capture with D settled, so no Tc-q")
-        self.tcq = arrive - edge
+        self.tcq = self.tcq_by_clock[ckslew] = arrive - edge
 
     def probe(self, offset):
         time, clock, q, stop = self.run(offset)
@@ -350,34 +429,43 @@ def flip_flop_constraint(cell_name, corner, netlist, folder, kind, d_rises):
 
 def flip_flop_pulse(cell_name, corner, netlist, folder, high):
     """The shortest CK pulse, high or low, after which the flip-flop still captures within
-    PUSHOUT x its Tc-q and Q stays at the new level."""
+    PUSHOUT x its Tc-q and Q stays at the new level. A preamble edge stores 0 first."""
     cell = described.describe(cell_name)
     vdd = corner.vdd
     slew = described.MIDDLE_SLEW_NS * 1e-9
     ramp = slew * RAMP
+    ready, pfall = _preamble()
     if high:
-        # D settled at 1; CK rises at 1 ns and falls width later (50 % to 50 %)
-        clock = "pwl(0 0 1n 0 {1n+ramp} {vdd} {1n+width} {vdd} {1n+ramp+width} 0)".replace("ramp", f"{ramp:g}")
-        initial = cell.initial(1, 1, 0, 0)
-        rise_at = 1e-9
+        # a full preamble cycle, D rises as its clock has fallen, and CK rises 2 ns later
+        # and falls width later (50 % to 50 %)
+        data_at = ready
+        pulse_at = ready + DATA_SETTLE_S
+        clock = (f"pwl({_preamble_clock()} {pulse_at:.6g} 0 {pulse_at + ramp:.6g} {{vdd}} "
+                 f"{{{pulse_at:.6g}+width}} {{vdd}} {{{pulse_at + ramp:.6g}+width}} 0)")
     else:
-        # CK starts high holding Q = 0 with D already 1, falls at 2 ns and rises width later
-        clock = (f"pwl(0 {{vdd}} 2n {{vdd}} {2e-9 + ramp:g} 0 {{2e-9+width}} 0 {{{2e-9 + ramp:g}+width}} {{vdd}})")
-        initial = cell.initial(1, 0, 0, 1)
-        rise_at = None
-    body = [".param width=1e-9", f"vck ck 0 {clock}", "vd d 0 {vdd}",
+        # the preamble edge stores 0 and CK stays high; D rises as the preamble's high
+        # phase would end, CK falls 2 ns later and rises width later
+        data_at = pfall
+        pulse_at = pfall + DATA_SETTLE_S
+        clock = (f"pwl(0 0 {PREAMBLE_EDGE_S:g} 0 {PREAMBLE_EDGE_S + PREAMBLE_RAMP_S:.6g} {{vdd}} "
+                 f"{pulse_at:.6g} {{vdd}} {pulse_at + ramp:.6g} 0 {{{pulse_at:.6g}+width}} 0 "
+                 f"{{{pulse_at + ramp:.6g}+width}} {{vdd}})")
+    body = [".param width=1e-9", f"vck ck 0 {clock}",
+            f"vd d 0 pwl(0 0 {data_at:.6g} 0 {data_at + DATA_EDGE_S:.6g} {{vdd}})",
             f"cl q 0 {described.CONSTRAINT_LOAD_PF}p"]
     session = Session(_deck(f"{cell_name} pulse {'high' if high else 'low'}", corner, netlist, cell_name, body,
-                            initial), folder)
+                            cell.initial(0, 0, 1, 0)), folder)
 
     def run(width):
         session.alter(width=width)
-        stop = (1e-9 if high else 2e-9) + width + ramp + WINDOW_S
+        stop = pulse_at + width + ramp + WINDOW_S
         time = session.tran(1, stop * 1e9, MAX_STEP_PS)
-        return time, session.vector("v(ck)"), session.vector("v(q)"), stop
+        q = session.vector("v(q)")
+        _stored(time, q, vdd, 0, data_at, folder)
+        return time, session.vector("v(ck)"), q, stop
 
     def edge_of(time, clock):
-        after = rise_at - 1e-9 if high else 2e-9 + ramp
+        after = data_at if high else pulse_at + ramp
         return _required(crossing(time, clock, vdd / 2, True, after), "CK", folder)
 
     time, clock, q, stop = run(SETTLED_S)
