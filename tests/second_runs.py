@@ -8,6 +8,8 @@ ROOT = Path(__file__).resolve().parent.parent
 EXTRACTED = ROOT / "build/extracted"
 RUNS = ROOT / "build/test/second_runs"
 MAX_STEP_PS = 1
+# the clock pin's runs last 40 ns and more, so they take 5 ps steps, which read within 0.2 % of 1 ps ones
+CLOCK_PIN_STEP_PS = 5
 
 
 def _corner(name):
@@ -99,3 +101,37 @@ def inverter_edge_energy(transition_ns=0.05, load_ff=2, corner_name="tt"):
     found = _run("senslice_inv_1 edge energy", corner, ["senslice_inv_1"], body, f"edge_energy_{corner_name}",
                  ["charge_fall", "charge_rise"])
     return -vdd * found["charge_rise"] - load_ff * 1e-15 * vdd * vdd, -vdd * found["charge_fall"]
+
+
+@lru_cache
+def clock_pin_power(cell, bits, load_ff=10, corner_name="tt"):
+    """The power of CK at 100 MHz, in W, as a driver of one senslice_inv_1 draws it: the
+    driver's supply with the cell on its output less that of a like driver without it.
+    Both inverters take an inverted clock of 0.1 ns edges. A lead-in edge at 2 ns stores
+    bits[0], then CK rises at 10 ns and every 10 ns after, and D takes bit k 7 ns after
+    edge k - 1. The power is averaged from 1 ns before the first of these edges over
+    one period a bit, with Gear integration."""
+    corner = _corner(corner_name)
+    vdd = corner.vdd
+    edges = [10.0 + 10.0 * k for k in range(len(bits))]
+    stop = edges[0] - 1 + 10.0 * len(bits)
+    inverted = [(2, 0), (6, 1)] + [step for edge in edges for step in ((edge, 0), (edge + 5, 1))]
+    data = [(edges[k - 1] + 7, int(bit)) for k, bit in enumerate(bits) if k and bit != bits[k - 1]]
+    body = [f"vckb ckb 0 {_pwl(inverted, 0.1, vdd, 1)}", f"vd d 0 {_pwl(data, 0.1, vdd, int(bits[0]))}",
+            f"vdrive vdrive 0 {vdd:g}", "xdrive ckb ck vdrive vss senslice_inv_1",
+            f"vlone vlone 0 {vdd:g}", "xlone ckb lone vlone vss senslice_inv_1",
+            f"x1 d ck q vdd vss {cell}", f"cl q 0 {load_ff}f",
+            ".options method=gear", f".tran 1p {stop + 1:g}n 0 {CLOCK_PIN_STEP_PS}p", ".control", "run",
+            f"meas tran drive integ i(vdrive) from={edges[0] - 1:g}n to={stop:g}n",
+            f"meas tran lone integ i(vlone) from={edges[0] - 1:g}n to={stop:g}n",
+            f"meas tran before find v(q) at={edges[0] - 1:g}n",
+            f"meas tran after find v(q) at={stop:g}n",
+            "print drive lone before after", ".endc"]
+    name = f"clock_pin_{cell}_{bits}_{corner_name}"
+    found = _run(f"{cell} CK pin power through an inverter", corner, ["senslice_inv_1", cell], body, name,
+                 ["drive", "lone", "before", "after"])
+    for level, bit in ((found["before"], bits[0]), (found["after"], bits[-1])):
+        if abs(level - int(bit) * vdd) > LEVEL * vdd:
+            raise ngspice.SimulationError(f"{name}: Q did not hold {bits[0]} before the first edge and "
+                                          f"{bits[-1]} after the last")
+    return (found["lone"] - found["drive"]) * vdd / ((stop - edges[0] + 1) * 1e-9)

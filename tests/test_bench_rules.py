@@ -242,3 +242,53 @@ def test_the_held_cases_run_at_every_clock_transition_of_the_liberty_tables():
     assert {row["figure"] for row in rows} == {f"{name}.{flop}_ok" for name in HELD for flop in FLOPS}
     for row in rows:
         assert [float(value.removesuffix("n")) for value in row["at"]["ckslew"]] == list(SLEWS_NS), row["name"]
+
+
+# the bench power on stand-ins whose CK pins and supplies draw known charges
+POWER_FIGURES = ["csff_uw", "tgff_uw", "csff_vdd_uw", "tgff_vdd_uw", "csff_ck_uw", "tgff_ck_uw", "csff_over_tgff"]
+CLOCK_LOADS = {"csff": {"cap": 15e-15, "res": 2e6, "echo": 5e-15, "supply": 500e3},
+               "tgff": {"cap": 4e-15, "res": 1e6, "echo": 3e-15, "supply": 300e3}}
+
+
+def clock_load_power(load):
+    """Supply and CK power in uW: each rising edge and high phase costs C VDD and the
+    resistor's current over 4.95 ns at VDD, and the echo gives back in the high phase what
+    it took at the edge."""
+    per_cycle = load["cap"] * VDD + VDD / load["res"] * 4.95e-9
+    return VDD * VDD / load["supply"] * 1e6, per_cycle * VDD / (decks.POWER_PERIOD_NS * 1e-9) * 1e6
+
+
+@pytest.mark.parametrize("method", ["trap", "gear"])
+def test_the_power_bench_counts_the_clock_pin_s_net_charge_under_either_method(tmp_path, method):
+    words = " ".join(f"{flop}_{name}={value:g}" for flop, load in CLOCK_LOADS.items()
+                     for name, value in load.items())
+    title, body = decks.power_deck().split("\n", 1)
+    deck = "\n".join([title, f".param vdd={VDD:g}", f".param {words}",
+                      f".include {CASES / 'clock_load_flip_flops.spice'}", f".options method={method}", body])
+    figures = ngspice.run(deck, tmp_path, "power", POWER_FIGURES)
+    totals = {}
+    for flop, load in CLOCK_LOADS.items():
+        supply, clock = clock_load_power(load)
+        assert figures[f"{flop}_vdd_uw"] == pytest.approx(supply, rel=1e-4), flop
+        assert figures[f"{flop}_ck_uw"] == pytest.approx(clock, rel=5e-3), flop
+        totals[flop] = supply + clock
+    assert figures["csff_over_tgff"] == pytest.approx(totals["csff"] / totals["tgff"], rel=5e-3)
+
+
+def test_a_garbled_power_pattern_fails():
+    with pytest.raises(decks.DeckError, match="not a string of 0 and 1"):
+        decks.power_deck("0110x")
+
+
+@pytest.mark.parametrize("bits", ["0110", "1001"])
+def test_both_cells_in_the_power_bench_start_holding_the_first_bit(bits):
+    start = [line for line in decks.power_deck(bits).splitlines() if line.startswith(".ic ")]
+    assert len(start) == 1
+    levels = dict(word.split("=") for word in start[0].split()[1:])
+    level = "{vdd}" if bits[0] == "1" else "0"
+    other = "0" if bits[0] == "1" else "{vdd}"
+    # Q and the master at the first bit; the CSFF's S and the TGFF's SN are its complement
+    for node in ("v(qc)", "v(qt)", "v(xc.m)", "v(xt.mn)"):
+        assert levels[node] == level, node
+    for node in ("v(xc.s)", "v(xt.sn)"):
+        assert levels[node] == other, node

@@ -101,6 +101,48 @@ def test_average_power_against_a_sum_of_liberty_energies(tmp_path):
         assert 0.75 <= power[key] / (per_cycle * frequency) <= 1.33, cell
 
 
+# one capture of each level and one edge at each level that changes nothing
+POWER_POINT = "0110"
+
+
+@pytest.fixture(scope="module")
+def power_at_the_point(tmp_path_factory):
+    return study.run_power(EXTRACTED, tmp_path_factory.mktemp("power"), POWER_POINT)
+
+
+@pytest.mark.parametrize("cell,key", [("senslice_csff_1", "csff_ck_uw"), ("senslice_tgff_1", "tgff_ck_uw")])
+def test_the_clock_pin_s_power_is_what_an_inverter_driving_ck_draws(power_at_the_point, cell, key):
+    """The bench's net charge of CK under the default integration against the draw of an
+    inverter in front of CK, less the same inverter's own, in a separately written run with
+    Gear integration."""
+    driven = second_runs.clock_pin_power(cell, POWER_POINT)
+    assert abs(power_at_the_point[key] - driven) <= 0.02 * driven
+
+
+POWER_PRINTED = {"csff_uw": 38.0, "tgff_uw": 40.0, "csff_vdd_uw": 22.0, "tgff_vdd_uw": 36.0, "csff_ck_uw": 16.0,
+                 "tgff_ck_uw": 4.0, "csff_over_tgff": 0.95}
+
+
+def test_the_study_reads_the_power_bench_s_figures_in_watts():
+    figures = study.power_figures(dict(POWER_PRINTED))
+    assert figures["csff_uw"] == pytest.approx(38e-6) and figures["tgff_ck_uw"] == pytest.approx(4e-6)
+    assert figures["csff_over_tgff"] == 0.95
+
+
+@pytest.mark.parametrize("change,message", [
+    ({"csff_over_tgff": None}, "printed no csff_over_tgff"),
+    ({"tgff_ck_uw": float("nan")}, "tgff_ck_uw is not a number"),
+    ({"csff_ck_uw": 17.0}, "csff_uw is not its supply plus its CK pin"),
+    ({"tgff_vdd_uw": 35.0}, "tgff_uw is not its supply plus its CK pin"),
+    ({"csff_over_tgff": 40.0 / 38.0}, "not the ratio of its totals"),
+    ({"csff_uw": 0.0, "csff_vdd_uw": 0.0, "csff_ck_uw": 0.0, "csff_over_tgff": 0.0}, "supply plus its CK pin")])
+def test_a_missing_or_garbled_power_figure_fails(change, message):
+    printed = dict(POWER_PRINTED, **change)
+    printed = {name: value for name, value in printed.items() if value is not None}
+    with pytest.raises(study.StudyError, match=message):
+        study.power_figures(printed)
+
+
 def test_each_pdp_is_the_power_times_the_delay():
     text = (ROOT / "doc/study.rst").read_text()
 

@@ -62,18 +62,42 @@ def flop_figures(build: Path, cell: str) -> dict:
     return figures
 
 
-def run_power(netlists: Path, folder: Path) -> dict:
-    """The bench power at tt on the extracted netlists, in W."""
+POWER_FIGURES = ("csff_uw", "tgff_uw", "csff_vdd_uw", "tgff_vdd_uw", "csff_ck_uw", "tgff_ck_uw", "csff_over_tgff")
+
+
+def power_figures(printed: dict) -> dict:
+    """The bench power's figures, powers in W, checked against each other: each total is its
+    supply plus its CK pin, and csff_over_tgff the ratio of the totals."""
+    missing = [name for name in POWER_FIGURES if name not in printed]
+    if missing:
+        raise StudyError(f"the bench power printed no {', '.join(missing)}")
+    values = {name: printed[name] for name in POWER_FIGURES}
+    for name, value in values.items():
+        if not isinstance(value, float) or not np.isfinite(value):
+            raise StudyError(f"the bench power's {name} is not a number")
+    for kind in ("csff", "tgff"):
+        total = values[f"{kind}_uw"]
+        if not total > 0 or abs(values[f"{kind}_vdd_uw"] + values[f"{kind}_ck_uw"] - total) > 1e-4 * total:
+            raise StudyError(f"the bench power's {kind}_uw is not its supply plus its CK pin")
+    ratio = values["csff_uw"] / values["tgff_uw"]
+    if abs(values["csff_over_tgff"] - ratio) > 1e-4 * ratio:
+        raise StudyError("the bench power's csff_over_tgff is not the ratio of its totals")
+    figures = {name: value * 1e-6 for name, value in values.items() if name.endswith("_uw")}
+    figures["csff_over_tgff"] = values["csff_over_tgff"]
+    return figures
+
+
+def run_power(netlists: Path, folder: Path, bits: str = None) -> dict:
+    """The bench power at tt on the extracted netlists, powers in W; bits replaces the
+    bench's data pattern."""
     corner = ngspice.corners()["tt"]
-    body = decks.power_deck().splitlines()[1:]
+    body = decks.power_deck(bits).splitlines()[1:]
     header = [f"* power bench of the study at {corner.name}", *ngspice.model_lines(corner),
               f".param vdd={corner.vdd:g}"]
     header += [f".include {(Path(netlists) / f'{cell}.spice').resolve()}" for cell in FLIP_FLOPS]
     # the study's copy also writes the supply power of both cells against time
     body = [line.replace("print csff_uw", "wrdata power_wave.txt pc pt\nprint csff_uw") for line in body]
-    names = ["csff_uw", "tgff_uw", "csff_vdd_uw", "tgff_vdd_uw", "csff_ck_uw", "tgff_ck_uw"]
-    values = ngspice.run("\n".join(header + body) + "\n", folder, "power", names)
-    return {key: value * 1e-6 for key, value in values.items()}
+    return power_figures(ngspice.run("\n".join(header + body) + "\n", folder, "power", list(POWER_FIGURES)))
 
 
 def power_plot(wave: Path, out: Path) -> Path:
@@ -203,8 +227,10 @@ def write(build: Path, netlists: Path, cells_dir: Path, lib: Path, out: Path) ->
              f"of rise and fall at {FLOP_SLEW_NS:g} ns and {FLOP_LOAD_PF * 1000:g} fF. Data-to-Q is the setup plus",
              f"{search.PUSHOUT * 100:g} % of Tc-q, the shortest D to Q that the setup allows, for the data",
              "edge that gives the larger sum. The average power is the bench ``power``: 64",
-             "cycles at 100 MHz with a 25 % data activity, counting the cell's supply and the charge",
-             "of its CK pin at VDD. Each PDP is the average power times the delay.", "",
+             "cycles at 100 MHz with a 25 % data activity, from Q at the first data bit. It counts",
+             "the cell's supply and the net charge into its CK pin over each rising edge and high",
+             "phase at VDD, which is what a clock driver draws from its supply for the pin. Each PDP",
+             "is the average power times the delay.", "",
              ".. list-table::", "   :header-rows: 1", "",
              _row(["Figure", "TGFF", "CSFF", "TGFF (paper, 45 nm)", "CSFF (paper, 45 nm)"])]
     table = [("Transistors", lambda r: f"{r[2]}", "count", "{:g}"),
@@ -225,6 +251,7 @@ def write(build: Path, netlists: Path, cells_dir: Path, lib: Path, out: Path) ->
     for short, key in (("TGFF", "tgff"), ("CSFF", "csff")):
         lines.append(_row([short, f"{power[key + '_vdd_uw'] * 1e6:.2f}", f"{power[key + '_ck_uw'] * 1e6:.2f}",
                            f"{power[key + '_uw'] * 1e6:.2f}"]))
+    lines += ["", f"The CSFF's total is {power['csff_over_tgff']:.3f} times the TGFF's."]
     lines += ["", "Against the kit's cells", "-----------------------", "",
               "The kit's ``sg13g2_inv_1``, ``sg13g2_nand2_1`` and ``sg13g2_dfrbpq_1`` are taken from its",
               "Liberty file at its own typical corner, 1.2 V and 25 C, and the library's cells from",
