@@ -5,8 +5,8 @@ The findings on the library's design and its checks stand here: the first
 review, made before any design work, a second, filed later as a list of
 cases, the findings of probes on the first cells, a finding of signoff's
 checks during characterisation, the review of the template change that
-answered the probes, the checks that could not fail, and the checks that
-stood in several places. Each finding is kept with the fix that the design
+answered the probes, the checks that could not fail, the checks that
+stood in several places, and the power bench's count of the clock pin. Each finding is kept with the fix that the design
 carries and the test or run that covers it. "Not built yet" means that the
 part is not drawn or written yet and its row stands in ``signoff/pending``.
 
@@ -632,3 +632,65 @@ and criteria, sizes and rules that stood in several files each.
        characterisation stops with the cell's name when the list and its
        descriptions disagree.
      - ``tests/test_library.py``.
+
+The power bench
+---------------
+
+A held-out run of the bench ``power`` with Gear integration gave the
+CSFF's CK pin 16.5 uW against the 21.2 uW of the default method, which
+found P1. P2 was found while P1 was fixed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 20 8 25 25 17
+
+   * - #
+     - Finding
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - P1
+     - The clock pin's power counts ringing. The bench counted the positive
+       part of the ideal CK source's current, which rings under ngspice's
+       default trapezoidal integration, and which leaves out the charge that
+       the pin gives back while CK is high.
+     - major
+     - ``signoff sim signoff/senslice.toml power --corner tt`` on commit
+       8d9d57b gave the CSFF's CK pin 21.23 uW and the TGFF's 4.50 uW. The
+       deck of that run with ``.options method=gear`` added gave 16.50 and
+       4.16 uW (ngspice 45 outside the project), so the CSFF's total, and
+       with it ``csff_over_tgff``, depended on the integration method by
+       about 12 %. A stand-in whose pin costs 19.03 uW read 31.39 uW with
+       the default method and 30.01 uW with Gear.
+     - The bench counts, at VDD, the net charge into CK from the start of
+       each rising edge to the start of the falling edge, which is what a
+       clock driver draws from its supply for the pin. The ringing cancels
+       over that window, and the CSFF's pin reads 15.90 uW with the default
+       method and 15.95 uW with Gear, the TGFF's 4.11 and 4.14 uW
+       (``signoff sim signoff/senslice.toml power --corner tt`` on commit
+       38553d6, the second with ``[spice] options = "method=gear"`` in a
+       copy of the configuration).
+     - ``tests/test_bench_rules.py``: stand-ins whose CK pins take a known
+       charge and give part of it back in the high phase, within 0.5 %
+       under both methods; the count of commit 8d9d57b fails it.
+       ``tests/test_study.py``: the bench's figure of each flip-flop for
+       the pattern 0110 against the draw of a ``senslice_inv_1`` in front
+       of CK less that of a like inverter without the cell (23.4 fJ a
+       cycle), a second run with Gear integration in
+       ``tests/second_runs.py``, within 2 %. At commit 38553d6 the CSFF
+       reads 15.99 against 16.17 uW and the TGFF 4.11 against 4.09 uW.
+   * - P2
+     - The CSFF started with Q high, so its first edge toggled Q inside the
+       averaging window.
+     - minor
+     - The bench set no initial state, and the CSFF's operating point held
+       Q high while the first data bit is 0. Its supply read 22.88 uW in
+       the run of commit 8d9d57b above.
+     - Both cells start from ``.ic`` with Q and the master at the first
+       data bit and CK low, the state that ``mc_capture`` also takes from
+       the cells' description. The CSFF's supply reads 22.14 uW in the run
+       of commit 38553d6 above, and the TGFF's stays at 36.68 uW.
+     - ``tests/test_bench_rules.py`` (the ``.ic`` of a pattern that starts
+       with 0 and of one that starts with 1). The second run of P1 stores
+       the first bit by a lead-in edge.
