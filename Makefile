@@ -95,8 +95,8 @@ $(LIBERTY_CELLS:%=$(BUILD)/verilog/%.v): $(BUILD)/lib/senslice_tt.lib senslice/v
 # the specification's bench decks, generated; 'make views' commits them under benches/
 benches: $(BUILD)/benches/.done
 
-$(BUILD)/benches/.done: senslice/study/decks.py senslice/characterise/search.py senslice/block/core.py \
-		senslice/library.py $(BUILD)/lib/senslice_tt.lib $(VENV)/.installed
+$(BUILD)/benches/.done: senslice/study/decks.py senslice/characterise/benches.py senslice/characterise/search.py \
+		senslice/block/core.py senslice/library.py $(BUILD)/lib/senslice_tt.lib $(VENV)/.installed
 	$(BIN)/senslice decks --out $(BUILD)/benches --lib $(BUILD)/lib/senslice_tt.lib
 	touch $@
 

@@ -99,3 +99,29 @@ def inverter_edge_energy(transition_ns=0.05, load_ff=2, corner_name="tt"):
     found = _run("senslice_inv_1 edge energy", corner, ["senslice_inv_1"], body, f"edge_energy_{corner_name}",
                  ["charge_fall", "charge_rise"])
     return -vdd * found["charge_rise"] - load_ff * 1e-15 * vdd * vdd, -vdd * found["charge_fall"]
+
+
+@lru_cache
+def held_leakage(cell, ck, d, q, transition_ns=0.1, corner_name="tt"):
+    """Supply power in W of a flip-flop 200 us after it was clocked into the state (CK, D,
+    Q): the edge at 1 ns stores the other level of Q, the edge at 5 ns captures Q, D then
+    moves to its level, and CK falls at 7 ns where it is low. Gear integration at tight
+    tolerances sets the steps, up to 100 ns."""
+    corner = _corner(corner_name)
+    vdd, ramp = corner.vdd, _ramp_ns(transition_ns)
+    clock = [(1, 1), (3, 0), (5, 1)] + ([] if ck else [(7, 0)])
+    data = [(3.5, q)] + ([(6.5, d)] if d != q else [])
+    last = max(time for time, _ in clock + data) + ramp
+    read = last * 1e-9 + 200e-6
+    body = [".options method=gear reltol=1e-6 abstol=1e-15",
+            f"vck ck 0 {_pwl(clock, ramp, vdd)}", f"vd d 0 {_pwl(data, ramp, vdd, 1 - q)}",
+            f"x1 d ck q vdd vss {cell}", f".ic v(q)={(1 - q) * vdd:g}",
+            f".tran 10p {read * 1e9:.6g}n 0 100n", ".control", "run",
+            "meas tran before find v(q) at=4.9n", f"meas tran after find v(q) at={read * 1e9:.6g}n",
+            f"meas tran charge integ i(vdd) from={(read - 1e-6) * 1e9:.6g}n to={read * 1e9:.6g}n",
+            "print before after charge", ".endc"]
+    name = f"held_leakage_{cell}_{ck}{d}{q}_{corner_name}"
+    found = _run(f"{cell} leakage after a capture", corner, [cell], body, name, ["before", "after", "charge"])
+    if abs(found["before"] - (1 - q) * vdd) > LEVEL * vdd or abs(found["after"] - q * vdd) > LEVEL * vdd:
+        raise ngspice.SimulationError(f"{name}: Q did not go from {1 - q} to {q}")
+    return -vdd * found["charge"] / 1e-6

@@ -37,10 +37,10 @@ def delay_ns(flop, edge, setting):
     return setting[edge] * LIMITS_NS[flop][f"tcq_{edge}"]
 
 
-def prepared(deck, settings, include=None, netlist=STANDIN, slew_ns=None):
+def prepared(deck, settings, include=None, netlist=STANDIN, slew_ns=None, extra=()):
     """The deck with VDD, the clock transition, the stand-ins and their settings, and the
     include of limits."""
-    words = []
+    words = list(extra)
     for flop in FLOPS:
         setting = settings[flop]
         words += [f"{flop}_delay_{edge}={delay_ns(flop, edge, setting):.6g}n" for edge in EDGES]
@@ -162,13 +162,17 @@ CASE_FIGURES = ["csff_ok", "tgff_ok", "csff_error_mv", "tgff_error_mv"]
 HELD = {"no_change": decks.no_change_deck, "falling_edge": decks.falling_edge_deck}
 
 
-def dual_edge(folder):
-    """The ideal flip-flop of the stand-ins followed by flip-flops built of two of them."""
+def built_of_ideal(folder, name):
+    """The ideal flip-flop of the stand-ins followed by the flip-flops of tests/cases/NAME.spice."""
     ideal = STANDIN.read_text()
     ideal = ideal[:ideal.index(".ends ideal_flip_flop")] + ".ends ideal_flip_flop\n"
-    path = folder / "dual_edge.spice"
-    path.write_text(ideal + (CASES / "dual_edge_flip_flops.spice").read_text())
+    path = folder / f"{name}.spice"
+    path.write_text(ideal + (CASES / f"{name}.spice").read_text())
     return path
+
+
+def dual_edge(folder):
+    return built_of_ideal(folder, "dual_edge_flip_flops")
 
 
 def run_case(folder, name, settings, netlist=STANDIN, slew_ns=None):
@@ -242,3 +246,40 @@ def test_the_held_cases_run_at_every_clock_transition_of_the_liberty_tables():
     assert {row["figure"] for row in rows} == {f"{name}.{flop}_ok" for name in HELD for flop in FLOPS}
     for row in rows:
         assert [float(value.removesuffix("n")) for value in row["at"]["ckslew"]] == list(SLEWS_NS), row["name"]
+
+
+# the bench parked: the supply current of each case, the largest of the four per flip-flop
+PARKED_CASES = ("high1", "high0", "low1", "low0")
+PARKED_NA = (7.0, 5.0, 3.0, 1.0)
+PARKED_FIGURES = [f"{flop}_{case}_na" for flop in FLOPS for case in PARKED_CASES]
+
+
+def parked(folder, currents, settings=None, figures=None):
+    settings = settings or {flop: dict(NOMINAL) for flop in FLOPS}
+    words = [f"{flop}_{case}={value:g}" for flop in FLOPS for case, value in currents[flop].items()]
+    deck = prepared(decks.parked_deck(), settings, netlist=built_of_ideal(folder, "leaky_flip_flops"), extra=words)
+    return ngspice.run(deck, folder, "parked", figures or ["csff_na", "tgff_na"] + PARKED_FIGURES)
+
+
+@pytest.mark.parametrize("largest", range(len(PARKED_CASES)))
+def test_parked_prints_the_largest_of_its_four_cases(tmp_path, largest):
+    # each case carries the largest current in turn, the CSFF's and the TGFF's in opposite orders
+    orders = {"csff": largest, "tgff": len(PARKED_CASES) - 1 - largest}
+    currents = {flop: {case: PARKED_NA[(index - first) % len(PARKED_NA)] for index, case in enumerate(PARKED_CASES)}
+                for flop, first in orders.items()}
+    figures = parked(tmp_path, currents)
+    for flop in FLOPS:
+        for case, value in currents[flop].items():
+            assert figures[f"{flop}_{case}_na"] == pytest.approx(value, rel=1e-3), (flop, case)
+        assert figures[f"{flop}_na"] == pytest.approx(max(PARKED_NA), rel=1e-3), flop
+        assert currents[flop][PARKED_CASES[orders[flop]]] == max(PARKED_NA)
+
+
+def test_parked_prints_no_current_for_a_flip_flop_that_never_captures(tmp_path):
+    settings = {"csff": dict(NOMINAL, high=0.0), "tgff": dict(NOMINAL)}
+    currents = {flop: dict(zip(PARKED_CASES, PARKED_NA)) for flop in FLOPS}
+    figures = parked(tmp_path, currents, settings, ["tgff_na", "csff_ok", "tgff_ok"])
+    assert figures["csff_ok"] == 0 and figures["tgff_ok"] == 1
+    assert figures["tgff_na"] == pytest.approx(max(PARKED_NA), rel=1e-3)
+    printed = {name.lower() for name, _ in PRINTED.findall((tmp_path / "parked.log").read_text())}
+    assert "csff_na" not in printed and "tgff_na" in printed

@@ -177,25 +177,64 @@ def test_an_inverter_edge_energy_agrees_with_a_separate_integration():
     assert abs(bench_rise - bench_fall) > 0.5 * abs(bench_rise)
 
 
-def leakage_against_an_operating_point():
+def settled_leakage_at(cell, states, after_s):
     corner = ngspice.corners(ROOT / "signoff/senslice.limits.toml")["tt"]
-    cell = "senslice_csff_1"
+    return benches.settled_leakage(cell, corner, EXTRACTED / f"{cell}.spice", ROOT / "build/test/leakage_settled",
+                                   after_s, states)
+
+
+# CK parked high after a capture of a 1: the CSFF's CS floats between the rails
+FLOATING = [{"CK": 1, "D": 0, "Q": 1}, {"CK": 1, "D": 1, "Q": 1}]
+
+
+def test_the_floating_state_reads_alike_100_and_200_us_after_the_last_edge():
+    found = in_own_process(settled_leakage_at, "senslice_csff_1", FLOATING, (100e-6, 200e-6))
+    for state, (early, late) in found:
+        # microwatts, not the picowatts of a state held by its devices
+        assert late > 1e-6, state
+        assert abs(early - late) <= 0.05 * late, state
+
+
+def _stored_leakage(cell, state):
+    found = json.loads((ROOT / "build/char/tt" / f"{cell}.json").read_text())["jobs"]["leakage"]
+    return dict((tuple(sorted(s.items())), watts) for s, watts in found)[tuple(sorted(state.items()))]
+
+
+@pytest.mark.parametrize("cell", ["senslice_tgff_1", "senslice_csff_1"])
+def test_leakage_agrees_with_a_separately_written_run(cell):
     state = {"CK": 1, "D": 0, "Q": 1}
-    found = dict((tuple(sorted(s.items())), w) for s, w in
-                 json.loads((ROOT / "build/char/tt" / f"{cell}.json").read_text())["jobs"]["leakage"])
-    deck = [f"* {cell} leakage at one operating point", *benches.header(corner, [EXTRACTED / f"{cell}.spice"]),
-            "vdd vdd 0 3.3", "vss vss 0 0", "vck ck 0 3.3", "vd d 0 0", f"x1 d ck q vdd vss {cell}"]
-    levels = benches.described.describe(cell).initial(0, 1, 1, 1)
-    deck.append(".nodeset " + " ".join(f"v({'q' if n == 'q' else 'x1.' + n})={v * 3.3:g}"
-                                       for n, v in sorted(levels.items())))
-    session = benches.Session("\n".join(deck) + "\n", ROOT / "build/test/leakage_op")
-    session.op()
-    return found[tuple(sorted(state.items()))], -3.3 * session.vector("vdd#branch")[0]
+    stored = _stored_leakage(cell, state)
+    bench = second_runs.held_leakage(cell, state["CK"], state["D"], state["Q"])
+    assert abs(stored - bench) <= 0.03 * bench
 
 
-def test_leakage_agrees_with_an_operating_point_with_every_node_set():
-    transient, operating_point = in_own_process(leakage_against_an_operating_point)
-    assert 0.8 <= transient / operating_point <= 1.25
+def leakage_of(netlist, folder):
+    corner = ngspice.corners(ROOT / "signoff/senslice.limits.toml")["tt"]
+    try:
+        benches.leakage("senslice_csff_1", corner, netlist, folder)
+    except ngspice.SimulationError as error:
+        return str(error)
+    return None
+
+
+def test_leakage_of_a_missing_or_garbled_netlist_fails(tmp_path):
+    assert "no such netlist" in leakage_of(tmp_path / "missing.spice", tmp_path / "missing")
+    other = tmp_path / "other.spice"
+    other.write_text((ROOT / "tests/cases/garbled.spice").read_text())
+    assert "no subcircuit senslice_csff_1" in leakage_of(other, tmp_path / "other")
+    garbled = tmp_path / "garbled.spice"
+    garbled.write_text(".subckt senslice_csff_1 D CK Q VDD VSS\nXMN Q D VSS sg13_hv_nmos w=0.6u l=0.45u\n"
+                       ".ends senslice_csff_1\n")
+    assert "ngspice failed" in in_own_process(leakage_of, garbled, tmp_path / "garbled")
+
+
+def test_leakage_of_a_flip_flop_that_never_captures_fails(tmp_path):
+    netlist = tmp_path / "never_captures.spice"
+    words = [f"{flop}_delay_{edge}=0.5n" for flop in ("csff", "tgff") for edge in ("rise", "fall")]
+    words += ["csff_high=0", "csff_low=0", "tgff_high=1", "tgff_low=0"]
+    netlist.write_text(f".param {' '.join(words)}\n" + (ROOT / "tests/cases/ideal_flip_flops.spice").read_text())
+    message = in_own_process(leakage_of, netlist, tmp_path / "run")
+    assert message is not None and "did not hold 1" in message
 
 
 def test_the_verilog_specify_comes_from_the_liberty_middle_entries():

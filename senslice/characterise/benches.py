@@ -29,6 +29,19 @@ WINDOW_TCQ = 2.0
 WINDOW_MIN_S = 1.0e-9
 # the static share of an energy window is the mean current over its last STATIC_S
 STATIC_S = 1.0e-9
+# A CSFF parked with CK high after a capture leaves CS floating at a level that the edges
+# set, and F, N1 and N2 carry charge from the cycle before. Every edge is therefore stepped
+# on a breakpoint every BREAKPOINT_S, and only then is the state held for HOLD_S with a
+# maximum step of HOLD_MAX_STEP_S.
+LEAKAGE_EDGES_NS = (1.0, 6.0)
+LEAKAGE_PERIOD_NS = 5.0
+LEAKAGE_DATA_LEAD_NS = 1.5
+LEAKAGE_DATA_AFTER_NS = 1.5
+LEAKAGE_GRID_NS = (0.2, 2.0)
+BREAKPOINT_S = 10e-12
+HOLD_S = 200e-6
+HOLD_MAX_STEP_S = 100e-9
+READ_S = 1e-6
 
 
 def ports_of(netlist, cell):
@@ -132,37 +145,116 @@ def combinational(cell_name, corner, netlist, folder, pin):
 
 def leakage(cell_name, corner, netlist, folder):
     """Static power from VDD in every state, one instance and one supply source a state:
-    inputs held, and for a flip-flop, Q stored. Returns (state, watts) pairs."""
-    cell = described.describe(cell_name)
+    inputs held, and for a flip-flop, Q captured and the state held for HOLD_S. Returns
+    (state, watts) pairs."""
+    if isinstance(described.describe(cell_name), described.FlipFlop):
+        return [(state, readings[-1]) for state, readings in settled_leakage(cell_name, corner, netlist, folder)]
+    return _static_leakage(cell_name, corner, netlist, folder)
+
+
+def _static_leakage(cell_name, corner, netlist, folder):
+    """A gate's states from the DC operating point of its held inputs, which is already the
+    settled state, so a short transient reads it."""
     vdd = corner.vdd
     ports = ports_of(netlist, cell_name)
     states = leakage_states(cell_name)
     lines = [f"* {cell_name} leakage in {len(states)} states", *header(corner, [netlist]), "vss vss 0 0"]
-    initial = {}
     for index, state in enumerate(states):
         nets = {port: f"{port.lower()}{index}" for port in ports}
         nets["VSS"] = "vss"
         lines.append(f"vdd{index} {nets['VDD']} 0 {vdd:g}")
         for pin, level in state.items():
-            if pin != "Q":
-                lines.append(f"v{pin.lower()}{index} {nets[pin]} 0 {level * vdd:g}")
+            lines.append(f"v{pin.lower()}{index} {nets[pin]} 0 {level * vdd:g}")
         lines.append(f"x{index} {' '.join(nets[port] for port in ports)} {cell_name}")
-        if isinstance(cell, described.FlipFlop):
-            master = state["D"] if state["CK"] == 0 else state["Q"]
-            for node, level in cell.initial(state["D"], master, state["Q"], state["CK"]).items():
-                initial[nets["Q"] if node == "q" else f"x{index}.{node}"] = level
-    if initial:
-        lines.append(".ic " + " ".join(f"v({node})={level * vdd:g}" for node, level in sorted(initial.items())))
     session = Session("\n".join(lines) + "\n", folder)
     time = session.tran(10, 20, 100)
+    return [(state, -vdd * integral(time, session.vector(f"vdd{index}#branch"), 15e-9, 20e-9) / 5e-9)
+            for index, state in enumerate(states)]
+
+
+def hold_edges(ck, d, q):
+    """The CK and D steps (time in ns, level) that bring a flip-flop seeded with the
+    other level of q into the state: the first edge takes the seeded level, D moves to q
+    in the low phase, the second edge captures it, D moves to d while CK is high, and CK
+    falls where the state has it low."""
+    first, second = LEAKAGE_EDGES_NS
+    clock = [(first, 1), (first + LEAKAGE_PERIOD_NS / 2, 0), (second, 1)]
+    if not ck:
+        clock.append((second + LEAKAGE_PERIOD_NS / 2, 0))
+    data = [(second - LEAKAGE_DATA_LEAD_NS, q)]
+    if d != q:
+        data.append((second + LEAKAGE_DATA_AFTER_NS, d))
+    return clock, data
+
+
+def breakpoint_source(name, start_s, stop_s, spacing_s=BREAKPOINT_S):
+    """A source on a node of its own with a point every spacing_s from start_s to stop_s.
+    ngspice sets a breakpoint at each point and takes its next step no longer than a tenth
+    of the spacing, so the steps there stay within the spacing whatever the maximum step."""
+    first, count = int(round(start_s / spacing_s)), int(round((stop_s - start_s) / spacing_s))
+    words = ["0 0"] + [f"{(first + k) * spacing_s * 1e12:.0f}p {k % 2}m" for k in range(count + 1)]
+    lines, line = [], f"v{name} {name} 0 pwl("
+    for word in words:
+        if len(line) + len(word) > 100:
+            lines.append(line.rstrip())
+            line = "+ "
+        line += word + " "
+    lines.append(line.rstrip() + ")")
+    return lines
+
+
+def _steps(start, steps, ramp_ns, vdd):
+    points, level = [f"0 {start * vdd:g}"], start
+    for time, new in steps:
+        if new != level:
+            points += [f"{time:.6g}n {level * vdd:g}", f"{time + ramp_ns:.6g}n {new * vdd:g}"]
+            level = new
+    return "pwl(" + " ".join(points) + ")"
+
+
+def settled_leakage(cell_name, corner, netlist, folder, after_s=(HOLD_S,), states=None):
+    """Static power of a flip-flop in each state, reached by clocking (hold_edges), as
+    the mean over READ_S that ends each time of after_s past the last edge of the deck.
+    Returns (state, [watts at each time]) pairs."""
+    cell = described.describe(cell_name)
+    vdd = corner.vdd
+    ramp_ns = described.MIDDLE_SLEW_NS * RAMP
+    ports = ports_of(netlist, cell_name)
+    states = leakage_states(cell_name) if states is None else states
+    last_ns = 0.0
+    lines = [f"* {cell_name} leakage in {len(states)} states, each captured and held",
+             *header(corner, [netlist]), ".options method=gear", "vss vss 0 0"]
+    initial = {}
+    for index, state in enumerate(states):
+        nets = {port: f"{port.lower()}{index}" for port in ports}
+        nets["VSS"] = "vss"
+        clock, data = hold_edges(state["CK"], state["D"], state["Q"])
+        last_ns = max(last_ns, *(time + ramp_ns for time, _ in clock + data))
+        seeded = 1 - state["Q"]
+        lines += [f"vdd{index} {nets['VDD']} 0 {vdd:g}",
+                  f"vck{index} {nets['CK']} 0 {_steps(0, clock, ramp_ns, vdd)}",
+                  f"vd{index} {nets['D']} 0 {_steps(seeded, data, ramp_ns, vdd)}",
+                  f"x{index} {' '.join(nets[port] for port in ports)} {cell_name}"]
+        for node, level in cell.initial(seeded, seeded, seeded, 0).items():
+            initial[nets["Q"] if node == "q" else f"x{index}.{node}"] = level
+    lines.append(".ic " + " ".join(f"v({node})={level * vdd:g}" for node, level in sorted(initial.items())))
+    lines += breakpoint_source("grid", (LEAKAGE_EDGES_NS[0] - LEAKAGE_GRID_NS[0]) * 1e-9,
+                               (last_ns + LEAKAGE_GRID_NS[1]) * 1e-9)
+    session = Session("\n".join(lines) + "\n", folder)
+    last = last_ns * 1e-9
+    time = session.tran(10, (last + max(after_s)) * 1e9, HOLD_MAX_STEP_S * 1e12)
+    before = (LEAKAGE_EDGES_NS[1] - 0.1) * 1e-9
     found = []
     for index, state in enumerate(states):
-        if isinstance(cell, described.FlipFlop):
-            q = session.vector(f"v(q{index})")
-            if abs(q[-1] - state["Q"] * vdd) > search.LEVEL * vdd:
-                raise SimulationError(f"{folder}: the flip-flop in state {state} left it")
+        q = session.vector(f"v(q{index})")
+        held = {"before the capture": (before, 1 - state["Q"]), "at the end": (time[-1], state["Q"])}
+        for moment, (at, level) in held.items():
+            if abs(float(np.interp(at, time, q)) - level * vdd) > search.LEVEL * vdd:
+                raise SimulationError(f"{folder}: the flip-flop for state {state} did not hold {level} "
+                                      f"{moment}")
         supply = session.vector(f"vdd{index}#branch")
-        found.append((state, -vdd * integral(time, supply, 15e-9, 20e-9) / 5e-9))
+        found.append((state, [-vdd * integral(time, supply, last + at - READ_S, last + at) / READ_S
+                              for at in after_s]))
     return found
 
 

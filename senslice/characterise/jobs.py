@@ -48,7 +48,7 @@ def characterise(cell_names, corner_names, netlists: Path, build: Path, limits=N
                 folder = Path(build) / "char" / corner_name / cell / name
                 planned.append((corner_name, cell, name, (cell, table[corner_name], netlist, folder, function, extra)))
     # the longest jobs first, so that the last ones to finish are short
-    weight = {"flip_flop_constraint": 3, "flip_flop_pulse": 2, "flip_flop_delay": 2, "combinational": 1}
+    weight = {"flip_flop_constraint": 3, "leakage": 3, "flip_flop_pulse": 2, "flip_flop_delay": 2, "combinational": 1}
     planned.sort(key=lambda job: -weight.get(job[3][4], 0))
     start = time.monotonic()
     results = {}
