@@ -392,7 +392,10 @@ def parked_deck() -> str:
         # a case that lost its state prints no current, so that its row fails
         lines += [f"if {short}_ok", f"  print {short}_na {' '.join(cases)}", "else",
                   f"  echo {short}: a case did not hold its captured level", "end"]
-    lines += ["print csff_ok tgff_ok csff_error_mv tgff_error_mv", ".endc", ".end", ""]
+    # CS of the CSFF in each case, the node that floats with CK parked high
+    sensed = [f"csff_{parked}{level}_cs_v" for parked in clocks for level in (1, 0)]
+    lines += [f"meas tran {name} find v(x{name.removesuffix('_cs_v')}.cs) at={stop:.6g}n" for name in sensed]
+    lines += ["print csff_ok tgff_ok csff_error_mv tgff_error_mv " + " ".join(sensed), ".endc", ".end", ""]
     return "\n".join(lines)
 
 
