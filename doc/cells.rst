@@ -508,18 +508,58 @@ version before commit f86a6cd (``signoff run signoff/senslice.toml --only
 arcs`` and ``senslice characterise``). MPKC was added in that commit for
 this reason.
 
-After a capturing edge, CS is left low and nothing holds it until CK falls,
-because the path that discharged it turns off once Q has changed. Leakage
-then lifts it slowly toward the level at which the leakage of MP4 and MPKC
-equals that of the paths, which lies between the rails. Q does not move,
-because the slave already holds the master's value, but the CS inverter draws
-a static current once CS reaches that level. A DC operating point of the cell
-with CK high, D and Q at 1 and CS left at its equilibrium gives 1.9 uA at tt
-(an ngspice ``op`` on the extracted netlist of the 26-transistor version, a
-script run outside the project before commit f86a6cd). The clock of a CSFF
-should therefore be stopped low, where MP4 holds CS at VDD. The bench
-``retention`` holds both stored levels through 1 us of CK high after a
-non-capturing edge, and prints the lowest voltage that CS reaches there.
+After a capturing edge, nothing holds CS until CK falls. MP4 is off, MPKC
+turns off as CSB rises, and the path that discharged CS turns off once the
+slave has changed. After a capture of a 1, the new S turns MN7 off before CS
+reaches VSS, so CS stays where its discharge stopped, above the threshold of
+MNCS, and the CS inverter conducts from VDD to VSS. After a capture of a 0,
+the path turns off only when Q falls, one inverter after S, so CS falls
+further, to within 10 mV of VSS at tt and ff and to 0.289 V at ss. Q does
+not move in either case, because the slave already holds the master's
+value. Leakage moves the floating CS only slowly, and the current 100 us
+after the capture lies within 1 % of the current at 200 us (the
+characterisation page, section Leakage).
+
+The bench ``parked`` reads the supply current of both flip-flops 200 us after
+a capture of a 1 and of a 0, with CK parked high and parked low. Its clock
+and data edges take 0.1 ns, and Q carries 5 fF. The figures below come from
+``signoff sim signoff/senslice.toml parked --corner CORNER`` on commit
+25066c5.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - CS, CK high after a 1 (V)
+     - CSFF, CK high after a 1 (nA)
+     - CSFF, largest other case (nA)
+     - TGFF, largest case (nA)
+   * - tt
+     - 0.683
+     - 2,221
+     - 0.0011
+     - 0.0009
+   * - ss
+     - 0.893
+     - 6,800
+     - 1.31
+     - 0.119
+   * - ff
+     - 0.764
+     - 10,893
+     - 0.0028
+     - 0.0030
+
+The CSFF therefore misses the limit of 10 nA with CK parked high after a
+capture of a 1 at every corner, and its row stands in ``signoff/pending``
+until the cell is re-designed. Its clock should be stopped low, where MP4
+holds CS at VDD. The level at which CS stops depends on the edges, so the
+bench's one clock edge does not bound every clock. With a clock transition
+of 1 ns, the cell drew 2.86 uA at tt 1 us after the capture, against
+1.86 uA with 0.06 to 0.3 ns (batch ngspice runs outside the project on the
+extracted CSFF that commit 4fbef18 characterises). The bench ``retention``
+holds both stored levels through 1 us of CK high after a non-capturing edge,
+and prints the lowest voltage that CS reaches there.
 
 Deviations from the paper
 ~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -624,6 +664,7 @@ case on the schematics.
      - D low, high and low at three rising edges, changed 3 ns before each
        edge, with CK and D edges of 0.1 ns. Q, read 8 ns after each edge,
        must take each level.
+     - ``capture_csff``, ``capture_tgff``
    * - ``no_change``
      - Both stored levels. The first edge stores the level, and at the
        second D equals Q. From 0.3 ns after the clock ramp ends, D toggles

@@ -41,10 +41,10 @@ and the circuit once and steps its parameters with ``alterparam`` and
 under ``build/char``, because a second circuit in one process of the shared
 library loses the kit's PSP models. Every session sets ``num_threads=1``.
 Every transient that measures a delay, an energy or a constraint has a
-maximum step of 10 ps, and the leakage run, which only holds its state,
-100 ps. A transient whose last point falls short of its stop time stops the
-job with an error, because ngspice can end a run early without an error
-line.
+maximum step of 10 ps, and the leakage runs are stepped as the section
+Leakage describes. A transient whose last point falls short of its stop time
+stops the job with an error, because ngspice can end a run early without an
+error line.
 
 Tables
 ------
@@ -86,9 +86,7 @@ length. A single sample at the window's end would read the step-to-step
 ringing of trapezoidal integration, which reached 70.6 nA in the inverter's
 supply 5 ns after an edge (design review, finding K13, which names the run). A flip-flop's CK
 energy is taken with D equal to Q, so that Q does not move, and its D energy
-with CK low. Leakage is the mean supply power over 5 ns after 15 ns of a
-transient that starts with every internal node set to the state, one
-instance and one supply source a state in one session.
+with CK low.
 
 Setup and hold
 --------------
@@ -155,6 +153,123 @@ commit 68addf0.
 .. figure:: figures/senslice_csff_1_tcq.svg
 
    ``senslice_csff_1``: Tc-q 532 ps, setup 190 ps, capturing hold -24 ps.
+
+Leakage
+-------
+
+The leakage of a state is the mean power from VDD over the microsecond that
+ends 200 us after the last edge of the run, with one instance and one supply
+source a state in one session. Every state of a flip-flop (CK, D and Q) is
+reached by clocking the cell from its pins. ``.ic`` seeds each instance with
+the other level of Q, and then:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 80
+
+   * - Time (ns)
+     - Edge
+   * - 1.0
+     - CK rises and stores the seeded level.
+   * - 3.5
+     - CK falls.
+   * - 4.5
+     - D moves to the state's Q.
+   * - 6.0
+     - CK rises and captures the state's Q.
+   * - 7.5
+     - D moves to the state's D, where it differs from Q.
+   * - 8.5
+     - CK falls, where the state has it low.
+
+Each edge is a ramp of the tables' middle input transition (0.1 ns from
+20 % to 80 %). Q must hold
+the seeded level just before the capturing edge and the state's level at the
+end, or the job stops with an error.
+
+The run uses Gear integration. From 0.2 ns before the first edge to 2 ns
+after the last, a source with a point every 10 ps sets a breakpoint at each
+point, which keeps every step at 10 ps or less. After that the state is held
+with a maximum step of 100 ns, so that 200 us take a few thousand steps
+instead of 2 x 10\ :sup:`7`. The edges need the short steps because a
+capture of a 1 with CK high leaves the CSFF's CS floating at the level where
+its discharge stopped (the cells page, section CS during a long high phase),
+and that level depends on the charge that F, N1 and N2 carry from the cycle
+before. With the steps that error control alone takes, CS stopped at
+0.605 V instead of 0.669 V at tt and the cell drew 0.69 uA instead of
+1.86 uA. With short steps from the capturing edge on only, it drew 2.61 uA.
+These figures come from runs outside the project on the extracted CSFF that
+commit 4fbef18 characterises, and the short steps from the first edge on
+agreed with a maximum step of 1 ps within 0.1 %.
+
+The inverter and the NAND2 keep a short run. Their transient starts from the
+DC operating point of the held inputs, which is already the settled state, so
+the mean supply power over 5 ns after 15 ns reads it.
+
+The leakage job of each flip-flop at tt, run alone in a fresh process on one
+core at commit 4fbef18, gives:
+
+.. list-table::
+   :header-rows: 1
+
+   * - CK
+     - D
+     - Q
+     - TGFF (pW)
+     - CSFF (pW)
+   * - 0
+     - 0
+     - 0
+     - 2.69
+     - 2.49
+   * - 0
+     - 0
+     - 1
+     - 3.10
+     - 4.21
+   * - 0
+     - 1
+     - 0
+     - 3.37
+     - 3.84
+   * - 0
+     - 1
+     - 1
+     - 2.39
+     - 3.40
+   * - 1
+     - 0
+     - 0
+     - 2.70
+     - 2.99
+   * - 1
+     - 0
+     - 1
+     - 2.98
+     - 6.15 x 10\ :sup:`6`
+   * - 1
+     - 1
+     - 0
+     - 3.50
+     - 2.82
+   * - 1
+     - 1
+     - 1
+     - 2.85
+     - 6.15 x 10\ :sup:`6`
+
+The two CSFF states with CK high after a capture of a 1 draw 1.86 uA, and
+the mean of the eight states, which the Liberty gives as the cell's
+``cell_leakage_power``, is 1.54 uW. In a run of the job at commit 4fbef18
+with readings at 100 and 200 us, their power moved by 0.6 % between the two,
+and ``tests/test_characterise.py`` holds it within 5 %. The states of a few
+pW still move by 6 % to 44 % between 100 and 200 us, because the nodes
+between two off devices of a stack (F, N1 and N2 of the CSFF, MF1, MF2, SF1
+and SF2 of the TGFF) settle by leakage alone.
+
+The job of a flip-flop took 29 to 48 s on one core at each corner at commit
+4fbef18, most of it in the 10 ps steps of the edges. The 20 ns run that it
+replaces took 1.3 to 2.3 s at tt at commit 8d9d57b, timed alike.
 
 Results
 -------
@@ -240,9 +355,9 @@ the pin capacitance, three leakage states, the energy of each pin, and the
 capture at each setup and hold. The figures below are checked once more by
 ``tests/test_characterise.py``, on the netlists of the build. The second
 runs of ``tests/second_runs.py`` are written apart from the characteriser:
-each is a batch ngspice deck with a maximum step of 1 ps, and each
-flip-flop reaches its state by a real capture one cycle before the measured
-edge.
+each is a batch ngspice deck, with a maximum step of 1 ps where it measures
+an edge, and each flip-flop reaches its state by a real capture one cycle
+before the measured edge.
 
 .. list-table::
    :header-rows: 1
@@ -265,8 +380,14 @@ edge.
        -10.8 fJ for the fall at commit 68addf0, so a swap or a factor of 2
        would show.
    * - Leakage
-     - The CSFF with CK high, D low and Q high: the transient within 25 % of
-       a DC operating point with every node set to the state.
+     - The state with CK high, D low and Q high of each flip-flop at tt, from
+       a second run that captures Q one cycle after storing the other level
+       and holds the state for 200 us under Gear integration at a relative
+       tolerance of 10\ :sup:`-6`, with steps of up to 100 ns and no
+       breakpoints: within 3 %. The CSFF's state reads 6.13 uW there against
+       6.15 uW, so a factor of 2 would show. The TGFF's reads 2.98 pW
+       against 2.98 pW, and every other state of the TGFF lies more than
+       3 % from it, so a swapped state would show too.
 
 Time
 ----
@@ -283,6 +404,12 @@ functional cases in it are new since commit 53b76dd, whose signoff run took
 1,190 s. The signoff run is over the 15 minutes that "senslice architecture"
 (section Continuous integration) gives the cells' signoff run, and the whole
 run is within the 60 minutes of CI.
+
+These times predate the leakage run of the section Leakage. Its six
+flip-flop jobs took 205 s in all on one core at commit 4fbef18, where the run
+of the table spent 12 s on them, and each now ranks with the setup and hold
+searches among the longest jobs. The bench ``parked`` took 48 to 50 s a
+corner on one core in ``signoff sim`` on commit 25066c5.
 
 .. list-table::
    :header-rows: 1

@@ -3,8 +3,8 @@ Design review
 
 The findings on the library's design and its checks stand here: the first
 review, made before any design work, a second, filed later as a list of
-cases, the findings of probes on the first cells, a finding of signoff's
-checks during characterisation, the review of the template change that
+cases, the findings of probes on the first cells, the findings during
+characterisation, the review of the template change that
 answered the probes, the checks that could not fail, and the checks that
 stood in several places. Each finding is kept with the fix that the design
 carries and the test or run that covers it. "Not built yet" means that the
@@ -263,9 +263,39 @@ Findings during characterisation
        is still held by nothing until CK falls, so the clock of a CSFF
        should stop low (the cells page, section CS during a long high
        phase).
-     - signoff ``arcs`` (leakage in every state it keeps, at every corner);
-       ``tests/test_characterise.py`` (leakage against an operating point);
-       the bench ``retention`` prints the lowest CS of its high phase.
+     - signoff ``arcs`` (leakage in every state it keeps, at every corner,
+       but the floating states of C2); ``tests/test_characterise.py``
+       (leakage against a second run, C2); the bench ``retention`` prints
+       the lowest CS of its high phase.
+   * - C2
+     - The leakage of a flip-flop was read 15 to 20 ns after an ``.ic``
+       start, so the CSFF's CS, which floats with CK held high after a
+       capture of a 1, read as a state held by its devices.
+     - major
+     - The tt Liberty of commit 8d9d57b gave 3.64 pW for CK&!D&Q of the
+       CSFF, against 2.09 uA from VDD 200 us after such a capture at tt
+       (0.678 V on CS) and 3.95 uA at ss ("Design review of the senslice
+       plan", finding R14).
+     - Every state of a flip-flop is reached by clocking the cell, one cycle
+       from ``.ic`` and then a capture of the state's Q, and is read 200 us
+       after the last edge, with steps of 10 ps or less through the edges
+       (the characterisation page, section Leakage). The tt Liberty gives
+       6.15 x 10\ :sup:`6` pW (1.86 uA) for the two states with CK high
+       after a capture of a 1. The floating CS itself stays until the CSFF
+       is re-designed, and the row ``parked_csff`` stands in
+       ``signoff/pending``.
+     - ``tests/test_characterise.py``: the floating states read within 5 %
+       at 100 and 200 us in one run; CK&!D&Q of each flip-flop at tt within
+       3 % of a second run written apart (``tests/second_runs.py``), which
+       fails on the results behind the Liberty of commit 8d9d57b; a missing
+       or garbled netlist and a flip-flop that never captures fail. The
+       bench ``parked`` at every corner (rows ``parked_csff``, pending, and
+       ``parked_tgff``, met; the cells page, section CS during a long high
+       phase, gives the run), and ``tests/test_bench_rules.py`` (each of
+       the four cases the largest in turn, and a flip-flop that never
+       captures prints no current). signoff ``arcs`` compares leakage with
+       a DC operating point, which holds CS high, so its items of the
+       floating states stand in ``signoff/pending`` as a tool row.
 
 Review of the template change
 -----------------------------
