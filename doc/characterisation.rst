@@ -76,29 +76,6 @@ Tables
      - high and low, at a clock transition of 0.1 ns
      -
 
-States reached by clocking
---------------------------
-
-Every run on a flip-flop opens with a preamble cycle that stores the level
-which Q must hold when the measured edge comes. ``.ic`` seeds the first
-cycle with the other level, the clock rises at 0.1 ns, stays high for 1 ns
-and falls, and D then takes the level that the run needs while the clock is
-low. The measured edge thus follows a whole clock cycle in which Q toggled,
-and no node carries a value that ``.ic`` chose. This matters where a node
-floats. The node between the two PMOS of the TGFF master's keeper floats
-while CK is low. ``.ic`` leaves it at 3.27 V, a real cycle at about 1.5 V,
-and it shares charge with M at the next edge, so a setup searched from
-``.ic`` came out 5 ps short (design review, finding R13). A run stops with
-an error when Q is not within the level band of the stored level as the
-measured part begins.
-
-The preamble's clock edges have the fastest transition of the tables,
-0.05 ns, whatever the transition of the point, so that a slow clock does
-not lengthen every probe. The state that the preamble leaves does not
-depend on it: with the preamble's edges at each point's own transition,
-the TGFF's and the CSFF's setup and hold tables came out as given in the
-section Checks of the figures.
-
 Delays are taken at 50 % of VDD and transitions from 20 % to 80 %, which the
 Liberty files state as their thresholds. Inputs are straight ramps from rail
 to rail, as long as the transition divided by 0.6. The internal energy of an
@@ -107,9 +84,36 @@ less C V\ :sup:`2` of the load when the output rises. The static share is
 the mean supply current over the window's last 1 ns times the window's
 length. A single sample at the window's end would read the step-to-step
 ringing of trapezoidal integration, which reached 70.6 nA in the inverter's
-supply 5 ns after an edge (design review, finding K13, which names the run). A flip-flop's CK
-energy is taken with D equal to Q, so that Q does not move, and its D energy
-with CK low.
+supply 5 ns after an edge (design review, finding K13, which names the
+run). A flip-flop's CK energy is taken with D equal to Q, so that Q does not
+move, and its D energy with CK low.
+
+States reached by clocking
+--------------------------
+
+Every timing and energy run on a flip-flop opens with a preamble cycle that
+stores the level which Q must hold when the measured edge comes (the leakage
+runs reach their states as the section Leakage describes). ``.ic`` seeds the
+first cycle with the other level, the clock rises at 0.1 ns, stays high for
+1 ns and falls, and D then takes the level that the run needs while the
+clock is low. The measured edge thus follows a whole clock cycle in which Q
+toggled, and no node carries a value that ``.ic`` chose. This matters where
+a node floats. The node between the two PMOS of the TGFF master's keeper
+floats while CK is low. ``.ic`` leaves it at 3.27 V, a real cycle at about
+1.5 V, and it shares charge with M at the next edge, so a setup searched
+from ``.ic`` came out 5 ps short (design review, finding C3). A run stops
+with an error when Q is not within the level band of the stored level as the
+measured part begins.
+
+The preamble's clock edges have the fastest transition of the tables, 0.05
+ns, whatever the transition of the point, so that a slow clock does not
+lengthen every probe. With the preamble's edges at each point's own
+transition, the setup and hold tables moved by no more than 3 ps (the
+section Checks of the figures). In the clock-to-Q, pin and pulse-width runs,
+D moves 2 ns before each measured edge, nearly three times the largest setup
+of the tables (689 ps). In the run of the low pulse width, the clock stays
+high after the preamble's edge, D rises, and the clock's fall 2 ns later
+starts the measured pulse.
 
 Setup and hold
 --------------
@@ -119,14 +123,14 @@ paths in MTCMOS based Change-Sensing Flip Flop for SoC Design" (section 4,
 Fig. 8 to 10), recomputed for these cells. Tc-q is the clock-to-Q delay of a
 capture with the data settled 5 ns before the clock edge and held past the
 window, taken once for each clock transition of a table, because with the
-data settled it does not depend on the data transition. Two criteria judge every capture. Clock-to-Q may grow to 110 % of
-Tc-q (the pushout), and a level counts when it lies within 10 % of VDD of
-its rail (the level band). ``PUSHOUT`` and ``LEVEL`` in
-``senslice/characterise/search.py`` hold them for the searches, the bench
-decks and the plots. The setup time is the data-to-clock offset at
-which clock-to-Q reaches the pushout, and the hold time is the offset after
-the edge at which a data edge back to the old level first leaves the
-capture within the pushout.
+data settled it does not depend on the data transition. Two criteria judge
+every capture. Clock-to-Q may grow to 110 % of Tc-q (the pushout), and a
+level counts when it lies within 10 % of VDD of its rail (the level band).
+``PUSHOUT`` and ``LEVEL`` in ``senslice/characterise/search.py`` hold them
+for the searches, the bench decks and the plots. The setup time is the
+data-to-clock offset at which clock-to-Q reaches the pushout, and the hold
+time is the offset after the edge at which a data edge back to the old level
+first leaves the capture within the pushout.
 
 The hold is searched twice. After a capturing edge, D goes back to the old
 level. After a non-capturing edge, at which D equals Q, D changes and Q must
@@ -171,11 +175,11 @@ data edge from the 50 % crossing of CK, with data and clock transitions of
 0.2 ns at tt: the setup curve at negative times (D rises before CK) and the
 hold curve of the capturing case at positive times (D falls back after CK).
 The dashed line is the pushout. They were made by ``senslice plots`` at
-commit 68addf0.
+commit b5e842d.
 
 .. figure:: figures/senslice_tgff_1_tcq.svg
 
-   ``senslice_tgff_1``: Tc-q 451 ps, setup 72 ps, capturing hold 26 ps.
+   ``senslice_tgff_1``: Tc-q 451 ps, setup 73 ps, capturing hold 27 ps.
 
 .. figure:: figures/senslice_csff_1_tcq.svg
 
@@ -301,7 +305,7 @@ replaces took 1.3 to 2.3 s at tt at commit 8d9d57b, timed alike.
 Results
 -------
 
-The figures below are from ``make characterise`` at commit 68addf0, at the
+The figures below are from ``make characterise`` at commit b5e842d, at the
 middle of each table: clock-to-Q at 0.2 ns and 10 fF, setup and hold at
 0.2 ns data and clock transitions, the larger of the two data edges. CK
 energy is one rise and one fall of CK with Q held.
@@ -320,51 +324,51 @@ energy is one rise and one fall of CK with Q held.
    * - tt
      - TGFF
      - 484 / 568
-     - 72
-     - 26 / -34
+     - 72.5
+     - 27 / -39.5
      - 227 / 272
      - 3.73
-     - 299
+     - 297
    * - tt
      - CSFF
-     - 568 / 561
+     - 565 / 560
      - 190
-     - -24 / -94
-     - 267 / 191
+     - -24 / -97.5
+     - 263 / 205
      - 14.48
-     - 70
+     - 66
    * - ss
      - TGFF
-     - 714 / 850
-     - 119
-     - 35 / -46
+     - 715 / 850
+     - 121
+     - 38 / -57
      - 329 / 409
      - 3.56
-     - 243
+     - 242
    * - ss
      - CSFF
-     - 888 / 882
+     - 881 / 881
      - 236
-     - -23 / -110
-     - 430 / 266
+     - -24 / -114
+     - 424 / 282
      - 14.08
-     - 56
+     - 53
    * - ff
      - TGFF
-     - 358 / 417
+     - 359 / 417
      - 48
-     - 17 / -32
-     - 175 / 206
+     - 21.5 / -32.5
+     - 176 / 206
      - 3.89
      - 368
    * - ff
      - CSFF
-     - 401 / 398
-     - 164
-     - -22 / -76
-     - 184 / 152
-     - 15.00
-     - 108
+     - 400 / 397
+     - 165
+     - -21 / -86
+     - 183 / 165
+     - 14.94
+     - 89
 
 The CSFF's CK pin is four times the TGFF's, because CK drives its precharge
 MP4, the foot MN5, the clock inverter and the master's transmission gate and
@@ -396,6 +400,22 @@ before the measured edge.
      - A sweep of the TGFF's data edge in 2 ps steps at tt, 0.05 ns
        transitions, where clock-to-Q crosses the pushout: within 3 ps of
        the bisection.
+   * - Setup from a clocked state
+     - Each D edge of both flip-flops at tt, 0.2 ns transitions and 5 fF,
+       in a second run whose measured edge follows a whole clock cycle
+       (2 ps maximum step): D 2 ps before the tt Liberty's setup fails the
+       pushout and D 2 ps after it meets it. At commit b5e842d the Liberty
+       gives 72.5 and 51.5 ps for the TGFF's rising and falling D, 190 and
+       164 ps for the CSFF's, so a swapped edge would show. The Liberty of
+       commit 8d9d57b, searched from ``.ic``, fails the TGFF's falling D.
+   * - Preamble
+     - The tables with the preamble's clock edges at each point's own
+       transition, and the Tc-q taken at every point: every setup and hold
+       entry of both flip-flops at the three corners within 3 ps of those
+       at commit b5e842d, and within 1 ps at all but six of the 324 entries
+       (the largest, 3 ps, in the TGFF's non-capturing hold at ss), in a run
+       of ``senslice characterise`` on the tree of commit 794c3e3 with those
+       two changes undone.
    * - Clock-to-Q
      - Each edge of both flip-flops at 0.2 ns and 10 fF from a second run:
        within 1 % of the tt Liberty. The TGFF's two edges differ by 17 %, so

@@ -297,6 +297,30 @@ Findings during characterisation
        captures prints no current). signoff ``arcs`` compares leakage with
        a DC operating point, which holds CS high, so its items of the
        floating states stand in ``signoff/pending`` as a tool row.
+   * - C3
+     - Every constraint, clock-to-Q, pin energy and pulse-width run started
+       from ``.ic``, which left nodes that float in the cell at values that
+       no clock leaves there.
+     - major
+     - The node between the two PMOS of the TGFF master's keeper sits at
+       3.27 V after ``.ic`` and at 1.53 V after a clock cycle, and it shares
+       charge with M at the edge, so the tt Liberty of commit 8d9d57b gave
+       46.5 ps for the TGFF's setup of a falling D at 0.2 ns, against
+       51.6 ps from a held-out bench that starts from a real capture
+       (finding R13 of "Design review of the senslice plan"). Three more
+       entries of that Liberty were short: 64.0 against 73.4 ps (ss, TGFF,
+       setup, D falling), 17.0 against 21.4 ps (ff, TGFF, hold, D falling)
+       and 128.5 against 136.7 ps (ff, CSFF, setup, D falling).
+     - Every run on a flip-flop opens with a preamble cycle that toggles Q
+       into the level that the run needs, so the measured edge follows a
+       whole clock cycle (the characterisation page, section States reached
+       by clocking). The four entries read 51.5, 73.0, 21.5 and 136.5 ps at
+       commit b5e842d.
+     - ``tests/test_characterise.py``: the tt setup of both D edges of both
+       flip-flops at 0.2 ns lies within 2 ps of a second run that clocks
+       the state (``tests/second_runs.py``), which fails on the Liberty of
+       commit 8d9d57b; a run whose preamble leaves Q off its level stops
+       with an error. ``tests/test_study.py`` (finding K14).
 
 Review of the template change
 -----------------------------
@@ -443,9 +467,9 @@ K6.
        grids and the factor from the search.
      - ``tests/test_study.py``: clock-to-Q against the mean of a rise and a
        fall measured in a separately written run; data-to-Q against D to Q
-       measured in one run with D at the setup of each edge (the CSFF;
-       the TGFF is the listed miss K14); the larger data-to-Q in both
-       orders; clock-to-Q read at its point of the table.
+       measured in one run with D at the setup of each edge (the TGFF was
+       the listed miss K14 until commit 794c3e3); the larger data-to-Q in
+       both orders; clock-to-Q read at its point of the table.
    * - K6
      - The clock-to-Q check compared the characteriser with itself, and the
        energy check hid the internal energy under C V\ :sup:`2`.
@@ -542,10 +566,11 @@ K6.
      - D at the tt setup of 46.5 ps before CK, after a real capture, reaches
        Q 655 ps after D against the study's 636 ps (the second run of
        ``tests/second_runs.py`` at commit 68addf0).
-     - Not fixed here: every probe must reach its state by clocking, which
-       is a repair of its own.
-     - ``tests/test_study.py`` holds the case as an expected failure, which
-       turns into a failure once the setup is right.
+     - Every run reaches its state by clocking (finding C3). The study's
+       data-to-Q reads 640.7 ps at commit b5e842d.
+     - ``tests/test_study.py`` (the study's data-to-Q of each flip-flop
+       within 3 ps of one run with D at the setup), which held the TGFF as
+       an expected failure until commit 794c3e3.
 
 Checks in one place
 -------------------

@@ -16,7 +16,8 @@ Bench
 
 ``benches/mc_capture.sp`` clocks both flip-flops at 100 MHz with clock and
 data transitions of 0.2 ns and 5 fF on Q. Q starts low with every stored node
-set. D rises so that it settles the cell's tt setup time plus a stated margin
+set by ``.ic``, so the rising capture at the first edge, unlike every run of
+the characterisation, starts from a state that no clock reached. D rises so that it settles the cell's tt setup time plus a stated margin
 of 10 ps before the rising edge at 5 ns, and falls the same way before the
 edge at 15 ns. The setup times, for a rising and a falling D, and the nominal
 Tc-q of Q rising and falling come from the committed tt Liberty through the
@@ -70,10 +71,9 @@ same in every sample, which would mean that the models carried no mismatch.
 Results
 -------
 
-The figures below are from ``signoff sim signoff/senslice.toml mc_capture
---corner tt --samples 100`` and ``senslice mc-report`` on its runs, at
-commit 68addf0. The run took 6 min 40 s of wall time, held to two cores with
-``taskset`` while a CI run held two others.
+The figures below are from the ``spec`` check of ``signoff run
+signoff/senslice.toml`` and ``senslice mc-report`` on its runs, at commit
+b5e842d, whose characterisation reaches every state by clocking.
 
 .. list-table::
    :header-rows: 1
@@ -87,18 +87,18 @@ commit 68addf0. The run took 6 min 40 s of wall time, held to two cores with
    * - ``senslice_csff_1``
      - 100 of 100
      - 548.6 to 568.3
-     - 560.2 to 578.1
-     - 3.82 / 3.68
-     - 587.1 / 578.6
+     - 558.8 to 576.7
+     - 3.82 / 3.67
+     - 584.5 / 578.3
    * - ``senslice_tgff_1``
-     - 97 of 100
-     - 467.5 to 486.0
-     - 567.3 to 594.9
-     - 3.75 / 5.20
-     - 495.9 / 589.2
+     - 100 of 100
+     - 466.9 to 485.2
+     - 562.0 to 580.0
+     - 3.71 / 3.93
+     - 496.0 / 589.2
 
-The three samples of the TGFF that missed (seeds 27, 64 and 66) captured the
-falling D, but 2.1 to 5.7 ps past 110 % of Tc-q. With a setup margin of
-10 ps, the TGFF's falling capture lies close to its limit, because its setup
-for a falling D at these transitions is 46.5 ps and its clock-to-Q grows
-quickly as D comes later. Every row is met.
+Every sample of both flip-flops captured. At commit 68addf0, whose Liberty
+gave the TGFF a setup of 46.5 ps for a falling D, searched from ``.ic``,
+three samples of the TGFF (seeds 27, 64 and 66) captured the falling D 2.1
+to 5.7 ps past 110 % of Tc-q. Its setup is now 51.5 ps (design review,
+finding C3), so D comes 5 ps earlier in every sample. Every row is met.

@@ -256,6 +256,30 @@ def test_leakage_of_a_flip_flop_that_never_captures_fails(tmp_path):
     assert message is not None and "did not hold 1" in message
 
 
+def first_point_of(netlist, folder):
+    """The Tc-q run of a setup search for a falling D, whose preamble must store a 1."""
+    corner = ngspice.corners(ROOT / "signoff/senslice.limits.toml")["tt"]
+    bench = benches._ConstraintBench("senslice_csff_1", corner, netlist, folder, "setup", False)
+    try:
+        bench.point(0.2e-9, 0.2e-9)
+    except ngspice.SimulationError as error:
+        return str(error)
+    return None
+
+
+@pytest.mark.parametrize("high, stored", [(0.89, False), (0.91, True)])
+def test_a_preamble_that_leaves_q_just_outside_its_level_band_stops_the_run(tmp_path, high, stored):
+    netlist = tmp_path / "weak_one.spice"
+    words = [f"{flop}_delay_{edge}=0.5n" for flop in ("csff", "tgff") for edge in ("rise", "fall")]
+    words += [f"csff_high={high}", "csff_low=0", "tgff_high=1", "tgff_low=0"]
+    netlist.write_text(f".param {' '.join(words)}\n" + (ROOT / "tests/cases/ideal_flip_flops.spice").read_text())
+    message = in_own_process(first_point_of, netlist, tmp_path / "run")
+    if stored:
+        assert message is None
+    else:
+        assert message is not None and "the preamble cycle left Q" in message
+
+
 def test_the_verilog_specify_comes_from_the_liberty_middle_entries():
     from senslice.views import verilog
     library = verilog.read_liberty(ROOT / "lib/senslice_tt.lib")

@@ -21,14 +21,15 @@ PULSE_GUESS_S = 0.4e-9
 # clock rises at PREAMBLE_EDGE_S, stays high PREAMBLE_HIGH_S and falls again.
 PREAMBLE_EDGE_S = 0.1e-9
 PREAMBLE_HIGH_S = 1.0e-9
-# the preamble's clock edges are the fastest of the tables, whatever the point's: the
-# state it leaves does not depend on them, and a slow ramp would only lengthen each run
+# The preamble's clock edges are the fastest of the tables, whatever the point's. Edges
+# at the point's own transition moved no constraint by more than 3 ps and lengthened
+# every run.
 PREAMBLE_RAMP_S = described.SLEWS_NS[0] * 1e-9 * RAMP
 # a hold probe's D returns to the old level as the preamble's clock has fallen, and
 # is settled this long before the probe may start
 PREAMBLE_SETTLE_S = 0.5e-9
 # D moves this long before each measured edge of the runs that are not searches,
-# more than three times the largest setup of the tables
+# nearly three times the largest setup of the tables
 DATA_SETTLE_S = 2e-9
 # A probe's clock edge comes as early as lets D start its ramp LEAD_S after the
 # preamble, and no earlier than EDGE_S after it. The Tc-q run has D settled
