@@ -213,10 +213,9 @@ the other level of Q, and then:
    * - 8.5
      - CK falls, where the state has it low.
 
-Each edge is a ramp of the tables' middle input transition (0.1 ns from
-20 % to 80 %). Q must hold
-the seeded level just before the capturing edge and the state's level at the
-end, or the job stops with an error.
+Each edge is a ramp of the tables' middle input transition (0.1 ns from 20 %
+to 80 %). Q must hold the seeded level just before the capturing edge and
+the state's level at the end, or the job stops with an error.
 
 The run uses Gear integration. From 0.2 ns before the first edge to 2 ns
 after the last, a source with a point every 10 ps sets a breakpoint at each

@@ -149,8 +149,9 @@ def test_the_decks_judge_by_the_characterisation_s_criteria():
     # changed before the decks are imported, so that only a deck that reads the criteria follows
     script = "\n".join(["from senslice.characterise import search", "search.LEVEL, search.PUSHOUT = 0.2, 1.3",
                          "from senslice.study import decks",
-                         "print(decks.chain_deck(), decks.retention_deck(), decks.mc_capture_deck(), decks.capture_deck(),"
-                         " decks.no_change_deck(), decks.falling_edge_deck())"])
+                         "print(decks.chain_deck(), decks.retention_deck(), decks.mc_capture_deck(),"
+                         " decks.capture_deck(), decks.no_change_deck(), decks.falling_edge_deck(),"
+                         " decks.parked_deck())"])
     result = subprocess.run([sys.executable, "-c", script], capture_output=True, text=True, cwd=ROOT)
     assert result.returncode == 0, result.stderr
     assert result.stdout.count("> 0.2 * supply") > 10 and "> 1.3 * csff_tcq_rise" in result.stdout
