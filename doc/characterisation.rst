@@ -402,11 +402,14 @@ before the measured edge.
    * - Setup from a clocked state
      - Each D edge of both flip-flops at tt, 0.2 ns transitions and 5 fF,
        in a second run whose measured edge follows a whole clock cycle
-       (2 ps maximum step): D 2 ps before the tt Liberty's setup fails the
-       pushout and D 2 ps after it meets it. At commit b5e842d the Liberty
-       gives 72.5 and 51.5 ps for the TGFF's rising and falling D, 190 and
-       164 ps for the CSFF's, so a swapped edge would show. The Liberty of
-       commit 8d9d57b, searched from ``.ic``, fails the TGFF's falling D.
+       (2 ps maximum step): a setup 2 ps shorter than the tt Liberty's
+       fails the pushout and one 2 ps longer meets it. At commit b5e842d the
+       Liberty gives 72.5 and 51.5 ps for the TGFF's rising and falling D,
+       190 and 164.5 ps for the CSFF's, so a swapped edge would show, and
+       the second run bisected to 0.25 ps gives 72.1, 51.4, 189.6 and
+       163.6 ps (a script outside the tests, on the tree of commit
+       79c438c). The Liberty of commit 8d9d57b, searched from ``.ic``,
+       fails the TGFF's falling D.
    * - Preamble
      - The tables with the preamble's clock edges at each point's own
        transition, and the Tc-q taken at every point: every setup and hold
@@ -438,41 +441,55 @@ before the measured edge.
 Time
 ----
 
-``.ci/run`` prints the time of each stage. The table gives them from a run
-on a clean clone of commit b7fe5c2, with HOME empty and the run held to two
-cores by ``taskset -c 0,1``. The characterisation runs its 81 jobs, the four
-cells at three corners, with the longest jobs first and one worker a core.
-During that stage a ``signoff run`` of the same commit ran on the machine's
-other six cores, so its figure is an upper bound. No other run overlapped
-the signoff run but a unit test of 2 s. Its ``spec`` check took 1,582 s, and
-the 100 mismatch samples of ``falling_edge`` and the 33 runs of the
-functional cases in it are new since commit 53b76dd, whose signoff run took
-1,190 s. The signoff run is over the 15 minutes that "senslice architecture"
-(section Continuous integration) gives the cells' signoff run, and the whole
-run is within the 60 minutes of CI.
-
-These times predate the leakage run of the section Leakage. Its six
-flip-flop jobs took 205 s in all on one core at commit 4fbef18, where the run
-of the table spent 12 s on them, and each now ranks with the setup and hold
-searches among the longest jobs. The bench ``parked`` took 48 to 50 s a
-corner on one core in ``signoff sim`` on commit 25066c5.
+``.ci/run`` prints the time of each stage. The table gives them from two
+runs on clean clones, with HOME empty and each run held to two cores by
+``taskset -c 0,1``: one of commit 8d9d57b, before the characterisation
+reached its states by clocking, and one of commit 79c438c. The
+characterisation runs its 81 jobs, the four cells at three corners, with the
+longest jobs first and one worker a core. In the second run the
+characteriser's own wall time was 993 s against 774 s, and its jobs took
+1,927 s against 1,491 s. The hold searches took 147 s more, the
+non-capturing hold searches 55 s and the setup searches 45 s, all of them
+runs that the preamble cycle lengthens, and the leakage jobs grew from 10 to
+233 s. The clock-to-Q jobs took 35 s less, with runs of 13.4 to 14.9 ns
+against 14 ns before. The bench ``parked`` is part of the ``spec`` check.
+Its three corners took 114 s of the second run, read from the times of its
+run folders.
 
 .. list-table::
    :header-rows: 1
 
    * - Stage
-     - Time (s)
+     - 8d9d57b (s)
+     - 79c438c (s)
    * - Environment
-     - 67
+     - 55
+     - 71
    * - Layouts, LEF and the offset arrays
      - 20
+     - 20
    * - Core block
-     - 9
+     - 8
+     - 8
    * - Extraction and characterisation
-     - 816
+     - 786
+     - 1,004
+   * - of which the leakage jobs (job time)
+     - 10
+     - 233
    * - Unit tests
-     - 113
+     - 100
+     - 182
    * - signoff run (cells, offset arrays, block, benches, Monte Carlo, faults)
-     - 1,907
+     - 1,949
+     - 1,696
+   * - of which the bench ``parked``
+     -
+     - 114
    * - Whole run
-     - 2,933
+     - 2,919
+     - 2,982
+
+The characterisation is over the 8 minutes and the signoff run over the 15
+minutes that "senslice architecture" (section Continuous integration) gives
+them, and the whole run is within the 60 minutes of CI.

@@ -694,7 +694,8 @@ The power bench
 
 A held-out run of the bench ``power`` with Gear integration gave the
 CSFF's CK pin 16.5 uW against the 21.2 uW of the default method, which
-found P1. P2 was found while P1 was fixed.
+found P1 (finding R15 of "Design review of the senslice plan"). P2 was
+found while P1 was fixed.
 
 .. list-table::
    :header-rows: 1
