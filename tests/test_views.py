@@ -7,11 +7,18 @@ import klayout.db as db
 import pytest
 
 from senslice import slice as template
-from senslice.layout import finish
+from senslice.layout import columns, fill, finish, generate
+from senslice.layout.lcinput import read_subckt
 from senslice.views import lef
 
 ROOT = Path(__file__).resolve().parent.parent
 INV = ROOT / "cells/senslice_inv_1.spice"
+
+# an inverter's devices as lclayout draws them: Activ, GatPoly, and the contacts of A and Y
+DEVICES = {"n": (db.Box(330, 580, 1590, 1180), db.Box(735, 400, 1185, 2325),
+                 db.Box(880, 2020, 1040, 2180), db.Box(400, 950, 560, 1110)),
+           "p": (db.Box(330, 3160, 1590, 4460), db.Box(735, 2715, 1185, 4640),
+                 db.Box(880, 2860, 1040, 3020), db.Box(400, 3230, 560, 3390))}
 
 
 def run(*args, cwd=ROOT, env=None):
@@ -19,8 +26,9 @@ def run(*args, cwd=ROOT, env=None):
 
 
 def small_cell(path: Path, width=1920, labels=("A", "Y", "VDD", "VSS"), a_box=db.Box(830, 1970, 1090, 3070),
-               other=db.Box(1300, 1000, 1600, 1400), gate=None):
-    """A finished-looking cell with one Metal1 pin shape for each label."""
+               other=db.Box(1300, 1000, 1600, 1400), gate=None, devices=()):
+    """A finished-looking cell with one Metal1 pin shape for each label, and
+    the named devices of DEVICES."""
     layout = db.Layout()
     layout.dbu = 0.001
     top = layout.create_cell("senslice_inv_1")
@@ -35,18 +43,178 @@ def small_cell(path: Path, width=1920, labels=("A", "Y", "VDD", "VSS"), a_box=db
     top.shapes(layout.layer(*template.METAL1)).insert(other)
     if gate is not None:
         top.shapes(layout.layer(*template.GATPOLY)).insert(gate)
+    for device in devices:
+        activ, poly, *contacts = DEVICES[device]
+        top.shapes(layout.layer(*template.ACTIV)).insert(activ)
+        top.shapes(layout.layer(*template.GATPOLY)).insert(poly)
+        for contact in contacts:
+            top.shapes(layout.layer(*template.CONT)).insert(contact)
     layout.write(str(path))
     return path
 
 
+def antenna(text, pin):
+    """The antenna lines of one pin as {keyword: (area, layer)}; a keyword given twice fails."""
+    block = text.split(f"  PIN {pin}\n", 1)[1].split("    PORT\n", 1)[0]
+    found = {}
+    for line in block.splitlines():
+        words = line.split()
+        if words[0].startswith("ANTENNA") and words[0] != "ANTENNAMODEL":
+            assert words[0] not in found
+            found[words[0]] = (float(words[1]), words[3])
+    return found
+
+
+def schematic_of(tmp_path, devices):
+    lines = {"n": "XMN Y A VSS VSS sg13_hv_nmos w=0.6u l=0.45u ng=1",
+             "p": "XMP Y A VDD VDD sg13_hv_pmos w=1.3u l=0.45u ng=1"}
+    path = tmp_path / f"inv_{''.join(devices)}.spice"
+    path.write_text(".subckt senslice_inv_1 A Y VDD VSS\n" + "".join(lines[d] + "\n" for d in devices)
+                    + ".ends senslice_inv_1\n")
+    return path
+
+
+@pytest.fixture(scope="module")
+def inverter(tmp_path_factory):
+    build = tmp_path_factory.mktemp("inverter")
+    generate.raw_layout("senslice_inv_1", INV, ROOT / "cells/placement/senslice_inv_1.json", build)
+    finish.finish(build / "raw/senslice_inv_1.gds", build / "gds/senslice_inv_1.gds", "senslice_inv_1")
+    return build / "gds/senslice_inv_1.gds"
+
+
 def test_lef_of_a_small_cell(tmp_path):
-    text = lef.cell_lef(small_cell(tmp_path / "c.gds"), INV, "senslice_inv_1")
+    text = lef.cell_lef(small_cell(tmp_path / "c.gds", devices="np"), INV, "senslice_inv_1")
     assert "SIZE 1.920 BY 5.040 ;" in text
     assert "SITE senslice_hv ;" in text
     assert "PIN A\n    DIRECTION INPUT ;" in text
     assert "PIN Y\n    DIRECTION OUTPUT ;" in text
     assert "USE GROUND ;" in text and "USE POWER ;" in text
     assert "OBS\n    LAYER Metal1 ;\n      RECT 1.300 1.000 1.600 1.400 ;" in text
+
+
+def test_gate_areas_of_two_gates_on_one_pin_add(tmp_path):
+    areas = {}
+    for devices in ("n", "p", "np"):
+        gds = small_cell(tmp_path / f"c_{devices}.gds", devices=devices)
+        text = lef.cell_lef(gds, schematic_of(tmp_path, devices), "senslice_inv_1")
+        areas[devices] = antenna(text, "A")["ANTENNAGATEAREA"][0]
+    for device in "np":
+        activ, poly, *_ = DEVICES[device]
+        assert areas[device] == pytest.approx((activ & poly).area() * template.DBU_UM ** 2, abs=1e-9)
+    assert areas["np"] == pytest.approx(areas["n"] + areas["p"], abs=1e-9)
+
+
+def test_a_pin_that_reaches_no_gate_has_no_gate_area_and_fill_has_no_antenna_lines(tmp_path):
+    text = lef.cell_lef(small_cell(tmp_path / "c.gds", devices="np"), INV, "senslice_inv_1")
+    assert list(antenna(text, "Y")) == ["ANTENNADIFFAREA"]
+    assert "PIN Y\n    DIRECTION OUTPUT ;\n    USE SIGNAL ;\n    ANTENNADIFFAREA" in text
+    assert "ANTENNAMODEL" not in text.split("PIN Y", 1)[1].split("END Y", 1)[0]
+    assert list(antenna(text, "A")) == ["ANTENNAGATEAREA"]
+    assert "ANTENNAMODEL OXIDE1 ;\n      ANTENNAGATEAREA" in text.split("PIN A", 1)[1]
+    fill.raw_layout("senslice_fill_1", ROOT / "cells/senslice_fill_1.spice", tmp_path)
+    finish.finish(tmp_path / "raw/senslice_fill_1.gds", tmp_path / "gds/senslice_fill_1.gds", "senslice_fill_1")
+    text = lef.cell_lef(tmp_path / "gds/senslice_fill_1.gds", ROOT / "cells/senslice_fill_1.spice", "senslice_fill_1")
+    assert "ANTENNA" not in text
+
+
+def test_a_pin_on_two_metals_carries_its_areas_once_on_the_lower(tmp_path):
+    gds = small_cell(tmp_path / "c.gds", devices="np")
+    layout = db.Layout()
+    layout.read(str(gds))
+    top = layout.cell("senslice_inv_1")
+    strap = db.Box(860, 2230, 1060, 2810)
+    for pair in (template.METAL2, template.METAL2_PIN):
+        top.shapes(layout.layer(*pair)).insert(strap)
+    top.shapes(layout.layer(*template.VIA1)).insert(db.Box(865, 2425, 1055, 2615))
+    top.shapes(layout.layer(*template.METAL2_TEXT)).insert(db.Text("A", strap.center().x, strap.center().y))
+    layout.write(str(gds))
+    text = lef.cell_lef(gds, INV, "senslice_inv_1")
+    assert "LAYER Metal2 ;" in text.split("PIN A", 1)[1].split("END A", 1)[0]
+    single = lef.cell_lef(small_cell(tmp_path / "single.gds", devices="np"), INV, "senslice_inv_1")
+    assert antenna(text, "A") == antenna(single, "A")
+    assert antenna(text, "A")["ANTENNAGATEAREA"][1] == "Metal1"
+
+
+def test_an_input_on_a_pass_gate_carries_diffusion_and_no_gate_area(tmp_path):
+    cell = "senslice_csff_1"
+    schematic = ROOT / f"cells/{cell}.spice"
+    columns.raw_layout(cell, schematic, ROOT / f"cells/placement/{cell}.json", tmp_path)
+    finish.finish(tmp_path / f"raw/{cell}.gds", tmp_path / f"gds/{cell}.gds", cell)
+    text = lef.cell_lef(tmp_path / f"gds/{cell}.gds", schematic, cell)
+    assert list(antenna(text, "D")) == ["ANTENNADIFFAREA"]
+    assert list(antenna(text, "CK")) == ["ANTENNAGATEAREA"]
+    assert sorted(antenna(text, "Q")) == ["ANTENNADIFFAREA", "ANTENNAGATEAREA"]
+
+
+def test_inverter_areas_agree_within_1_percent_with_a_hand_count(inverter):
+    """A's gates from the schematic's W and L, Y's drains from the schematic's
+    W and the drain's extent between the edges of Activ and GatPoly."""
+    _, devices = read_subckt(INV, "senslice_inv_1")
+    um = 1e6
+    gate_a = sum(d.w * um * d.l * um * d.ng * d.m for d in devices if d.gate == "A")
+
+    layout = db.Layout()
+    layout.read(str(inverter))
+    top = layout.cell("senslice_inv_1")
+
+    def boxes(pair):
+        return [p.bbox() for p in db.Region(top.shapes(layout.layer(*pair))).each()]
+
+    label = next(s.text for s in top.shapes(layout.layer(*template.METAL1_TEXT)).each() if s.text.string == "Y")
+    pin = next(b for b in boxes(template.METAL1_PIN) if b.contains(db.Point(label.x, label.y)))
+    diffusion_y = 0.0
+    for contact in boxes(template.CONT):
+        activ = next((b for b in boxes(template.ACTIV) if b.contains(contact.center())), None)
+        if not pin.contains(contact.center()) or activ is None:
+            continue
+        poly = next(b for b in boxes(template.GATPOLY) if b.overlaps(activ))
+        extent = poly.left - activ.left if contact.right <= poly.left else activ.right - poly.right
+        model = "sg13_hv_nmos" if template.NMOS_BAND[0] <= activ.center().y <= template.NMOS_BAND[1] else "sg13_hv_pmos"
+        width = next(d.w for d in devices if d.model == model and "Y" in (d.drain, d.source))
+        diffusion_y += extent * template.DBU_UM * width * um
+
+    built = lef.cell_lef(inverter, INV, "senslice_inv_1")
+    committed = (ROOT / "lef/senslice_inv_1.lef").read_text()
+    for text in (built, committed):
+        assert antenna(text, "A")["ANTENNAGATEAREA"][0] == pytest.approx(gate_a, rel=0.01)
+        assert antenna(text, "Y")["ANTENNADIFFAREA"][0] == pytest.approx(diffusion_y, rel=0.01)
+
+
+def damaged(source, path, case):
+    """A copy of a layout without its Activ, or without the contacts on its devices' diffusion."""
+    layout = db.Layout()
+    layout.read(str(source))
+    top = layout.cell("senslice_inv_1")
+    activ = top.shapes(layout.layer(*template.ACTIV))
+    if case == "no Activ":
+        activ.clear()
+    else:
+        bands = db.Region(db.Box(top.bbox().left, template.NMOS_BAND[0], top.bbox().right, template.PMOS_BAND[1]))
+        diffusion = db.Region(activ) & bands
+        contacts = top.shapes(layout.layer(*template.CONT))
+        for shape in list(contacts.each()):
+            if not diffusion.interacting(db.Region(shape.bbox())).is_empty():
+                contacts.erase(shape)
+    layout.write(str(path))
+    return path
+
+
+@pytest.mark.parametrize("case,message", [
+    ("missing", "no such layout"),
+    ("truncated", "cannot be read as GDS"),
+    ("no Activ", "pin A of senslice_inv_1 reaches 0 gates in the layout and 2 in the schematic"),
+    ("no diffusion contacts", "pin Y of senslice_inv_1 reaches 0.000000 um2 of diffusion in the layout, "
+                              "and the schematic joins it"),
+])
+def test_antenna_areas_of_a_missing_or_garbled_layout_fail(inverter, tmp_path, case, message):
+    gds = tmp_path / "inv.gds"
+    if case == "truncated":
+        data = inverter.read_bytes()
+        gds.write_bytes(data[:len(data) // 2])
+    elif case != "missing":
+        damaged(inverter, gds, case)
+    with pytest.raises(lef.LefError, match=message):
+        lef.cell_lef(gds, INV, "senslice_inv_1")
 
 
 def test_site_lef():

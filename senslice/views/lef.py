@@ -26,6 +26,11 @@ def _um(value: int) -> str:
     return f"{value * template.DBU_UM:.3f}"
 
 
+def _um2(value: int) -> str:
+    # six places hold any area of the 1 nm grid exactly
+    return f"{value * template.DBU_UM ** 2:.6f}"
+
+
 def _rects(region: db.Region) -> list:
     boxes = []
     for piece in region.merged().decompose_trapezoids_to_region(db.Polygon.TD_htrapezoids).each():
@@ -57,6 +62,67 @@ def port_directions(schematic: Path, cell: str) -> dict:
     return directions
 
 
+class Nets:
+    """The cell's wiring from GatPoly and diffusion up to Metal2, joined into
+    nets, with the gates (GatPoly over Activ) and the source and drain
+    diffusion (Activ not under GatPoly) as layers of their own."""
+
+    def __init__(self, layout: db.Layout, top: db.Cell):
+        self.l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, top, []))
+
+        def layer(pair, name):
+            index = layout.find_layer(*pair)
+            return self.l2n.make_layer(name) if index is None else self.l2n.make_layer(index, name)
+
+        activ = layer(template.ACTIV, "activ")
+        gatpoly = layer(template.GATPOLY, "gatpoly")
+        cont = layer(template.CONT, "cont")
+        self.metals = {name: layer(drawn, name) for name, drawn, _, _ in METALS}
+        cuts = {name: layer(drawn, name) for name, drawn in CUTS}
+        self.gate = gatpoly & activ
+        self.diffusion = activ - gatpoly
+        self.l2n.register(self.gate, "gate")
+        self.l2n.register(self.diffusion, "diffusion")
+
+        # bottom up, each conductor joined to the next one
+        stack = [gatpoly, cont, self.metals["Metal1"], cuts["Via1"], self.metals["Metal2"]]
+        for conductor in stack + [self.gate, self.diffusion]:
+            self.l2n.connect(conductor)
+        for lower, upper in zip(stack, stack[1:]):
+            self.l2n.connect(lower, upper)
+        self.l2n.connect(self.gate, gatpoly)
+        self.l2n.connect(self.diffusion, cont)
+        self.l2n.extract_netlist()
+
+    def antenna(self, places: list) -> tuple:
+        """Gate area, gate count and diffusion area in nm2 of the nets at the
+        given (metal name, point) places."""
+        nets = {}
+        for name, point in places:
+            net = self.l2n.probe_net(self.metals[name], point)
+            if net is None:
+                raise LefError(f"no {name} net at {point}")
+            nets[net.cluster_id] = net
+        gates, diffusion = db.Region(), db.Region()
+        for net in nets.values():
+            gates += self.l2n.shapes_of_net(net, self.gate, True)
+            diffusion += self.l2n.shapes_of_net(net, self.diffusion, True)
+        gates.merge()
+        return gates.area(), gates.count(), diffusion.merged().area()
+
+
+def antenna_lines(gate_area: int, diffusion_area: int, layer: str) -> list:
+    """The kit's order: the diffusion first, then the oxide model and the gates
+    that it applies to."""
+    lines = []
+    if diffusion_area:
+        lines.append(f"    ANTENNADIFFAREA {_um2(diffusion_area)} LAYER {layer} ;")
+    if gate_area:
+        lines.append("    ANTENNAMODEL OXIDE1 ;")
+        lines.append(f"      ANTENNAGATEAREA {_um2(gate_area)} LAYER {layer} ;")
+    return lines
+
+
 def macro(gds: Path, schematic: Path, cell: str) -> str:
     try:
         layout, top = open_cell(gds, cell)
@@ -64,6 +130,7 @@ def macro(gds: Path, schematic: Path, cell: str) -> str:
         raise LefError(str(error)) from None
     try:
         directions = port_directions(schematic, cell)
+        _, devices = read_subckt(schematic, cell, allow_empty=True)
     except NetlistError as error:
         raise LefError(str(error)) from None
 
@@ -81,6 +148,7 @@ def macro(gds: Path, schematic: Path, cell: str) -> str:
         raise LefError(f"{gds}: {cell} boundary {box} is not on the {_um(template.HEIGHT)} um slice")
 
     pins = {}
+    places = {}
     for name, drawn, pin, text in METALS:
         metal = region(drawn)
         pin_shapes = region(pin)
@@ -95,6 +163,7 @@ def macro(gds: Path, schematic: Path, cell: str) -> str:
             if under.is_empty():
                 raise LefError(f"{gds}: label {shape.text.string} has no pin shape on {name}")
             pins.setdefault(shape.text.string, []).append((name, under))
+            places.setdefault(shape.text.string, []).append((name, db.Point(shape.text.x, shape.text.y)))
 
     missing = sorted(set(directions) - set(pins))
     if missing:
@@ -102,6 +171,26 @@ def macro(gds: Path, schematic: Path, cell: str) -> str:
     extra = sorted(set(pins) - set(directions))
     if extra:
         raise LefError(f"{gds}: {cell} labels {', '.join(extra)}, which the schematic does not have")
+
+    # antenna areas of the signal pins, held to the schematic's gates and diffusion
+    nets = Nets(layout, top)
+    antenna = {}
+    for name in directions:
+        if name in POWER:
+            continue
+        gate_area, gate_count, diffusion_area = nets.antenna(places[name])
+        fingers = sum(d.ng * d.m for d in devices if d.gate == name)
+        if gate_count != fingers:
+            raise LefError(f"{gds}: pin {name} of {cell} reaches {gate_count} gates in the layout "
+                           f"and {fingers} in the schematic")
+        on_diffusion = any(name in (d.drain, d.source) for d in devices)
+        if bool(diffusion_area) != on_diffusion:
+            raise LefError(f"{gds}: pin {name} of {cell} reaches {_um2(diffusion_area)} um2 of diffusion in the "
+                           f"layout, and the schematic {'joins' if on_diffusion else 'does not join'} it to a "
+                           "source or drain")
+        # the areas belong to the whole net, so they stand once, on the pin's lowest layer
+        lowest = next(metal for metal, *_ in METALS if metal in {layer for layer, _ in pins[name]})
+        antenna[name] = antenna_lines(gate_area, diffusion_area, lowest)
 
     spacer = set(pins) == set(POWER)
     lines = [f"MACRO {cell}",
@@ -118,6 +207,7 @@ def macro(gds: Path, schematic: Path, cell: str) -> str:
         lines.append(f"    USE {POWER.get(name, 'SIGNAL')} ;")
         if name in POWER:
             lines.append("    SHAPE ABUTMENT ;")
+        lines.extend(antenna.get(name, []))
         lines.append("    PORT")
         for layer_name, shapes in pins[name]:
             lines.append(f"      LAYER {layer_name} ;")
