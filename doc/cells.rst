@@ -919,6 +919,73 @@ and one width, and differ in area, wiring capacitance, delay and power only
 through their circuits. In ``senslice layout`` at commit 7f86d34, the
 generator routed each flip-flop in under a second, in two or three rounds.
 
+LEF views
+---------
+
+``senslice lef`` writes the LEF view of each cell from its finished layout and
+its schematic. Besides the size, the site, the pins and the obstructions,
+every signal pin carries the antenna figures of its net inside the cell. The
+writer joins GatPoly, the source and drain diffusion, Cont, Metal1, Via1 and
+Metal2 into nets and takes the net under each label of the pin. A gate is
+GatPoly over Activ, and the diffusion is Activ outside GatPoly.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Statement
+     - Written when the net reaches
+     - Area
+   * - ``ANTENNADIFFAREA``
+     - source or drain diffusion
+     - the diffusion of the net
+   * - ``ANTENNAMODEL OXIDE1`` with ``ANTENNAGATEAREA``
+     - a gate
+     - the gates of the net, W x L of each
+
+The rule is the same for every direction. An input that reaches the source
+or drain of a pass gate (the CSFF's D) therefore carries ``ANTENNADIFFAREA``,
+and an output that also drives gates inside the cell (the CSFF's Q) carries
+both statements. Supply pins and the fill cells carry none. Areas are in
+um\ :sup:`2` with six decimals, which is exact on the 1 nm grid. The
+statements name the layer of the pin's shapes, which is Metal1 for every pin
+of the library. A pin with shapes on two metals would carry them once, on the
+lower layer, because they are areas of the whole net and not of one layer.
+
+The writer stops with an error when a pin reaches a different number of
+gates in the layout than its port has gate terminals in the schematic, or
+when the layout and the schematic disagree on whether the port reaches a
+source or drain. A layout that has lost its Activ or its contacts therefore
+fails instead of giving zero areas.
+
+Every device is a thick-oxide ``sg13_hv`` device, but the kit's technology LEF
+defines only the oxide model OXIDE1, and the kit's KLayout antenna deck takes
+a gate as GatPoly over Activ without reading ThickGateOx. The deck draws no
+line between thick and thin gate oxide, so the gates are written under
+OXIDE1, the model of the kit's own cells.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin of ``senslice_inv_1``
+     - Statement
+     - LEF (um\ :sup:`2`)
+     - By hand (um\ :sup:`2`)
+   * - A
+     - ``ANTENNAGATEAREA``
+     - 0.855000
+     - 0.45 x (0.6 + 1.3) = 0.855
+   * - Y
+     - ``ANTENNADIFFAREA``
+     - 0.769500
+     - 0.405 x (0.6 + 1.3) = 0.7695
+
+The hand count takes W and L of MN and MP from the schematic, and the drain's
+extent of 0.405 um from the layout, between the left edge of Activ at
+x = 0.33 and the left edge of GatPoly at x = 0.735 in both devices. The LEF
+column is the committed view as ``senslice lef`` wrote it on commit 46fece5.
+A unit test repeats the hand count on an inverter drawn afresh, and holds
+the view written from it and the committed view within 1 % of the count.
+
 Area against the kit
 --------------------
 
