@@ -181,7 +181,8 @@ def test_inverter_areas_agree_within_1_percent_with_a_hand_count(inverter):
 
 
 def damaged(source, path, case):
-    """A copy of a layout without its Activ, or without the contacts on its devices' diffusion."""
+    """A copy of a layout without its Activ, or without the contacts on the
+    diffusion of its devices or of its PMOS."""
     layout = db.Layout()
     layout.read(str(source))
     top = layout.cell("senslice_inv_1")
@@ -189,7 +190,8 @@ def damaged(source, path, case):
     if case == "no Activ":
         activ.clear()
     else:
-        bands = db.Region(db.Box(top.bbox().left, template.NMOS_BAND[0], top.bbox().right, template.PMOS_BAND[1]))
+        bottom = template.PMOS_BAND[0] if case == "no PMOS diffusion contacts" else template.NMOS_BAND[0]
+        bands = db.Region(db.Box(top.bbox().left, bottom, top.bbox().right, template.PMOS_BAND[1]))
         diffusion = db.Region(activ) & bands
         contacts = top.shapes(layout.layer(*template.CONT))
         for shape in list(contacts.each()):
@@ -202,9 +204,11 @@ def damaged(source, path, case):
 @pytest.mark.parametrize("case,message", [
     ("missing", "no such layout"),
     ("truncated", "cannot be read as GDS"),
-    ("no Activ", "pin A of senslice_inv_1 reaches 0 gates in the layout and 2 in the schematic"),
-    ("no diffusion contacts", "pin Y of senslice_inv_1 reaches 0.000000 um2 of diffusion in the layout, "
-                              "and the schematic joins it"),
+    ("no Activ", "pin A of senslice_inv_1, gates that its net reaches: 0 in the layout, 2 in the schematic"),
+    ("no diffusion contacts", "pin Y of senslice_inv_1, sources or drains that its net reaches: 0 in the layout, "
+                              "2 in the schematic"),
+    ("no PMOS diffusion contacts", "pin Y of senslice_inv_1, sources or drains that its net reaches: 1 in the "
+                                   "layout, 2 in the schematic"),
 ])
 def test_antenna_areas_of_a_missing_or_garbled_layout_fail(inverter, tmp_path, case, message):
     gds = tmp_path / "inv.gds"

@@ -1,5 +1,6 @@
 """LEF abstracts of finished cells, and the site LEF of the slice."""
 
+from dataclasses import dataclass
 from pathlib import Path
 
 import klayout.db as db
@@ -62,6 +63,14 @@ def port_directions(schematic: Path, cell: str) -> dict:
     return directions
 
 
+@dataclass
+class Antenna:
+    gate_area: int
+    gates: int
+    diffusion_area: int
+    terminals: int
+
+
 class Nets:
     """The cell's wiring from GatPoly and diffusion up to Metal2, joined into
     nets, with the gates (GatPoly over Activ) and the source and drain
@@ -94,9 +103,17 @@ class Nets:
         self.l2n.connect(self.diffusion, cont)
         self.l2n.extract_netlist()
 
-    def antenna(self, places: list) -> tuple:
-        """Gate area, gate count and diffusion area in nm2 of the nets at the
-        given (metal name, point) places."""
+        # every channel of the cell, whatever its net, to count the sources and drains beside it
+        def flat(pair):
+            index = layout.find_layer(*pair)
+            return db.Region() if index is None else db.Region(top.begin_shapes_rec(index))
+
+        self.channels = flat(template.GATPOLY) & flat(template.ACTIV)
+
+    def antenna(self, places: list) -> Antenna:
+        """The gates and diffusion of the nets at the given (metal name, point)
+        places, with areas in nm2. A source or drain terminal is a channel
+        that the net's diffusion touches."""
         nets = {}
         for name, point in places:
             net = self.l2n.probe_net(self.metals[name], point)
@@ -108,7 +125,8 @@ class Nets:
             gates += self.l2n.shapes_of_net(net, self.gate, True)
             diffusion += self.l2n.shapes_of_net(net, self.diffusion, True)
         gates.merge()
-        return gates.area(), gates.count(), diffusion.merged().area()
+        diffusion.merge()
+        return Antenna(gates.area(), gates.count(), diffusion.area(), self.channels.interacting(diffusion).count())
 
 
 def antenna_lines(gate_area: int, diffusion_area: int, layer: str) -> list:
@@ -178,19 +196,18 @@ def macro(gds: Path, schematic: Path, cell: str) -> str:
     for name in directions:
         if name in POWER:
             continue
-        gate_area, gate_count, diffusion_area = nets.antenna(places[name])
-        fingers = sum(d.ng * d.m for d in devices if d.gate == name)
-        if gate_count != fingers:
-            raise LefError(f"{gds}: pin {name} of {cell} reaches {gate_count} gates in the layout "
-                           f"and {fingers} in the schematic")
-        on_diffusion = any(name in (d.drain, d.source) for d in devices)
-        if bool(diffusion_area) != on_diffusion:
-            raise LefError(f"{gds}: pin {name} of {cell} reaches {_um2(diffusion_area)} um2 of diffusion in the "
-                           f"layout, and the schematic {'joins' if on_diffusion else 'does not join'} it to a "
-                           "source or drain")
+        found = nets.antenna(places[name])
+        # every finger is one channel, which the net meets at its gate or beside it at a source or drain
+        gates = sum(d.ng * d.m for d in devices if d.gate == name)
+        terminals = sum(d.ng * d.m for d in devices if name in (d.drain, d.source))
+        for kind, layout_count, schematic_count in (("gates", found.gates, gates),
+                                                    ("sources or drains", found.terminals, terminals)):
+            if layout_count != schematic_count:
+                raise LefError(f"{gds}: pin {name} of {cell}, {kind} that its net reaches: {layout_count} in the "
+                               f"layout, {schematic_count} in the schematic")
         # the areas belong to the whole net, so they stand once, on the pin's lowest layer
         lowest = next(metal for metal, *_ in METALS if metal in {layer for layer, _ in pins[name]})
-        antenna[name] = antenna_lines(gate_area, diffusion_area, lowest)
+        antenna[name] = antenna_lines(found.gate_area, found.diffusion_area, lowest)
 
     spacer = set(pins) == set(POWER)
     lines = [f"MACRO {cell}",
