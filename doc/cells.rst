@@ -951,11 +951,11 @@ statements name the layer of the pin's shapes, which is Metal1 for every pin
 of the library. A pin with shapes on two metals would carry them once, on the
 lower layer, because they are areas of the whole net and not of one layer.
 
-The writer stops with an error when a pin reaches a different number of
-gates in the layout than its port has gate terminals in the schematic, or
-when the layout and the schematic disagree on whether the port reaches a
-source or drain. A layout that has lost its Activ or its contacts therefore
-fails instead of giving zero areas.
+The writer counts the channels that each pin's net reaches at a gate and
+those it reaches beside them at a source or drain, and stops with an error
+when a count differs from the schematic's, where every finger is one channel.
+A layout that has lost its Activ, or a contact on the net of a signal pin,
+therefore fails instead of giving zero or short areas.
 
 Every device is a thick-oxide ``sg13_hv`` device, but the kit's technology LEF
 defines only the oxide model OXIDE1, and the kit's KLayout antenna deck takes
@@ -982,9 +982,10 @@ OXIDE1, the model of the kit's own cells.
 The hand count takes W and L of MN and MP from the schematic, and the drain's
 extent of 0.405 um from the layout, between the left edge of Activ at
 x = 0.33 and the left edge of GatPoly at x = 0.735 in both devices. The LEF
-column is the committed view as ``senslice lef`` wrote it on commit 46fece5.
-A unit test repeats the hand count on an inverter drawn afresh, and holds
-the view written from it and the committed view within 1 % of the count.
+column is the committed view as ``senslice lef`` wrote it on commit 46fece5,
+and wrote it again unchanged on commit 87cc3f0. A unit test repeats the hand
+count on an inverter drawn afresh, and holds the view written from it and the
+committed view within 1 % of the count.
 
 Area against the kit
 --------------------
