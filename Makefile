@@ -15,7 +15,7 @@ LOGIC := $(filter-out $(FILLS) $(COLUMNS),$(CELLS))
 ARRAYS := $(shell sed -n 's/^name = "\(senslice_offset_array_[a-z0-9_]*\)"$$/\1/p' signoff/senslice.toml)
 
 
-.PHONY: all env layouts lef array core extract characterise benches views test signoff check clean
+.PHONY: all env layouts lef array core antenna extract characterise benches views test signoff check clean
 .DELETE_ON_ERROR:
 
 all: lef array core characterise benches
@@ -69,6 +69,12 @@ $(BUILD)/core/core.odb: $(BUILD)/core/senslice_core.v flow/core.tcl lef/senslice
 
 $(BUILD)/core/core.gds: $(BUILD)/core/core.odb flow/stream.py $(CELLS:%=$(BUILD)/gds/%.gds)
 	$(CORE_ENV) $(BIN)/python flow/stream.py $(BUILD)/core/core.def lef $(BUILD)/gds $@
+
+# the kit's antenna deck on the routed block's GDS and OpenROAD's check_antennas on its
+# database; every run starts afresh, and any marker or violation stops make
+antenna: $(BUILD)/core/core.gds
+	$(BIN)/senslice antenna $(BUILD)/core/core.gds --top senslice_core --odb $(BUILD)/core/core.odb \
+		--out $(BUILD)/core/antenna
 
 # Liberty at every corner from the netlists that signoff extracts, then the Verilog
 # models with specify blocks from the tt Liberty; 'make views' commits both

@@ -6,7 +6,7 @@ import sys
 from pathlib import Path
 
 from senslice import slice as template
-from senslice.block import core
+from senslice.block import antenna, core
 from senslice.characterise import jobs, liberty, ngspice, plot
 from senslice.characterise.cells import LOGIC_CELLS
 from senslice.kit import KitError, check_kit
@@ -123,6 +123,11 @@ def _core(args) -> None:
     print(f"core: {out}, columns of {args.slices} slices, a ring of one NAND2 and {args.inverters} inverters")
 
 
+def _antenna(args) -> None:
+    for line in antenna.check(Path(args.gds), args.top, Path(args.odb), Path(args.out), args.threads):
+        print(line)
+
+
 def _slice(args) -> None:
     rows = template.margins(template.Slice())
     for rule, value in rows.items():
@@ -215,6 +220,14 @@ def main(argv=None) -> int:
     command.add_argument("--inverters", type=int, default=core.RING_INVERTERS, help="inverters in the ring")
     command.set_defaults(run=_core)
 
+    command = commands.add_parser("antenna", help="the kit's antenna deck and check_antennas on a routed block")
+    command.add_argument("gds", help="the routed block's GDS")
+    command.add_argument("--top", required=True, help="the block's top cell")
+    command.add_argument("--odb", required=True, help="the routed OpenROAD database")
+    command.add_argument("--out", required=True, help="folder for the reports")
+    command.add_argument("--threads", type=int, default=2)
+    command.set_defaults(run=_antenna)
+
     command = commands.add_parser("slice", help="the template's rule margins")
     command.set_defaults(run=_slice)
 
@@ -225,7 +238,7 @@ def main(argv=None) -> int:
         check_kit(args.kit)
         args.run(args)
     except (KitError, generate.LayoutError, arrays.ArrayError, finish.FinishError, lef.LefError, lcinput.NetlistError,
-            ngspice.SimulationError, core.BlockError, liberty.LibertyError,
+            ngspice.SimulationError, core.BlockError, antenna.AntennaError, liberty.LibertyError,
             verilog.VerilogError, decks.DeckError, study.StudyError,
             montecarlo.ReportError, ValueError) as error:
         print(f"senslice: {error}", file=sys.stderr)
