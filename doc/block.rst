@@ -92,6 +92,43 @@ writes ``build/core/core.gds``, with each cell's finished layout from
 ``build/gds`` in place of its LEF view. It stops when a cell is left as an
 abstract.
 
+Antenna rules
+-------------
+
+``make antenna``, which CI runs once the block and the Liberty are built,
+runs two antenna checks on the routed block with ``senslice antenna``:
+
+* the kit's KLayout antenna deck, the rules of section 7.1 (Antenna Rules)
+  of the SG13G2 Layout Rules, on ``build/core/core.gds``. The deck writes
+  one category for each rule and layer, 31 in all (Ant.a, Ant.c, Ant.b and
+  Ant.e for seven metals, Ant.d and Ant.f for six vias, Ant.g, Ant.h and
+  Ant.i).
+* OpenROAD's ``check_antennas`` on ``build/core/core.odb``, which reads the
+  gate and diffusion areas of the cells' LEF views (section LEF views of
+  "Cells").
+
+The target fails on any marker of the deck, on a report that is missing,
+cannot be read or lacks one of the 31 categories, on a deck or OpenROAD run
+that stops with an error, on a log without exactly one count of net and of
+pin violations, and on any violation. It also fails on an input pin whose LEF
+gives no antenna area, and on an input pin with a gate area that the verbose
+report of ``check_antennas`` does not list, because a pin without a gate area
+is not judged at all. The same command takes another GDS, top cell and
+database, so a larger block can reuse it.
+
+``tests/cases/antenna_inverter.py`` draws the planted cases of the deck: the
+library's inverter with a Metal1 wire on A whose net holds 1.01 and 0.99
+times the Metal1 that Ant.b allows (200 times the gate area of 0.855
+um\ :sup:`2`). The tests draw both into a temporary folder and run the deck
+on each. The first gives 14 markers of Ant.b (two gates, seven cumulative
+metal levels) and the second none.
+
+On commit 0e14e2f, ``make antenna`` found no marker of the deck and 0 net
+and 0 pin violations of ``check_antennas`` over the block's 96 input pins,
+of which 80 carry a gate area. The other 16 are the CSFF's D pins, which
+reach only the diffusion of a pass gate. The target took 5.8 s of wall time
+with two threads.
+
 Figures
 -------
 
