@@ -6,7 +6,8 @@ review, made before any design work, a second, filed later as a list of
 cases, the findings of probes on the first cells, the findings during
 characterisation, the review of the template change that answered the
 probes, the checks that could not fail, the checks that stood in several
-places, and the power bench's count of the clock pin. Each finding is kept
+places, the power bench's count of the clock pin, and the checks of the
+routed block that signoff leaves out. Each finding is kept
 with the fix that the design carries and the test or run that covers it.
 "Not built yet" means that the part is not drawn or written yet and its row
 stands in ``signoff/pending``.
@@ -751,3 +752,55 @@ found while P1 was fixed.
      - ``tests/test_bench_rules.py`` (the ``.ic`` of a pattern that starts
        with 0 and of one that starts with 1). The second run of P1 stores
        the first bit by a lead-in edge.
+
+The routed block
+----------------
+
+Two of signoff's notes on a CI run of commit 49c6a98 named checks that
+nothing in the project made: ``routed`` says that the block's timing,
+antennas and density are not checked there, and ``drc`` that antenna rules
+are not run. The block's density is left to the test chip, whose fill it
+needs, and stands in ``signoff/pending`` until then.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 20 8 25 25 17
+
+   * - #
+     - Finding
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - B1
+     - The LEF views carried no antenna data, so OpenROAD's
+       ``check_antennas`` and ``repair_antennas`` cannot see a long net to
+       a senslice gate in a user's block.
+     - major
+     - On the routed block of commit b40f14b, ``check_antennas -verbose``
+       reported 0 violations and listed none of the 96 input pins, because
+       no pin had a gate area (``senslice antenna`` on commit 0e14e2f with
+       the LEF of b40f14b).
+     - ``senslice lef`` writes ``ANTENNAGATEAREA`` under ``ANTENNAMODEL
+       OXIDE1`` and ``ANTENNADIFFAREA`` from the nets of the layout, held
+       to the schematic's count of gates, sources and drains (section LEF
+       views of "Cells").
+     - ``tests/test_views.py``: the inverter's A and Y against a hand count
+       within 1 %, two gates that add, a pin without gates, fill cells, and
+       missing or garbled layouts. ``make antenna`` fails on an input pin
+       without antenna data and on a gate pin that ``check_antennas`` does
+       not list.
+   * - B2
+     - The kit's antenna rules were not run on the routed block.
+     - major
+     - Only a run outside the project had applied the kit's antenna deck
+       to the routed block (of commit 49c6a98, with no marker), so a change
+       that broke a rule would have landed unseen.
+     - ``make antenna``, a stage of CI after the characterisation, runs the
+       kit's deck and ``check_antennas`` (section Antenna rules of "Core
+       block").
+     - ``tests/test_antenna.py``: the library's inverter with a Metal1 wire
+       on A at 1.01 and 0.99 times Ant.b, of which the deck flags the first
+       only, and reports with a marker, a missing rule, an unknown rule, no
+       file and garbled text.
+
