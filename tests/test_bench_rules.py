@@ -145,6 +145,23 @@ def test_chain_passes_a_level_just_inside_and_fails_one_just_past(tmp_path, case
         assert figures[f"{flop}_ok"] == wanted[flop], flop
 
 
+def test_the_chain_s_clock_to_d_is_the_stand_ins_delay_of_each_flip_flop_and_edge(tmp_path):
+    settings = {flop: dict(NOMINAL) for flop in FLOPS}
+    names = [f"{flop}_ck_d_{edge}_ps" for flop in FLOPS for edge in EDGES]
+    figures = ngspice.run(prepared(decks.chain_deck(), settings), tmp_path, "chain", names)
+    for flop in FLOPS:
+        for edge in EDGES:
+            wanted = 1000 * delay_ns(flop, edge, settings[flop])
+            assert figures[f"{flop}_ck_d_{edge}_ps"] == pytest.approx(wanted, abs=1), (flop, edge)
+
+
+def test_the_chain_times_the_middle_slice_at_its_first_rise_and_fall_once_every_slice_is_set():
+    # slice 4 holds bit e - 3 after edge e: bits 5 and 6 are 1 and 0, bits 8 and 9 are 0 and 1
+    assert decks.chain_q_edges(CHAIN_PATTERN, 8, 4) == {"fall": 9, "rise": 12}
+    with pytest.raises(decks.DeckError, match="only rise"):
+        decks.chain_q_edges("0000000000001111", 8, 4)
+
+
 def test_the_decks_judge_by_the_characterisation_s_criteria():
     # changed before the decks are imported, so that only a deck that reads the criteria follows
     script = "\n".join(["from senslice.characterise import search", "search.LEVEL, search.PUSHOUT = 0.2, 1.3",

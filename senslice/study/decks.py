@@ -133,8 +133,37 @@ def chain_deck(pattern=CHAIN_PATTERN, slices=CHAIN_SLICES, period=CHAIN_PERIOD_N
             lines.append(f"meas tran {kind}{k} find v(q{kind}{slices}) at={first + (slices + k) * period - 0.05:.3f}n")
     for kind, name in (("c", "csff"), ("t", "tgff")):
         lines += _levels(name, [(f"{kind}{k}", bit) for k, bit in enumerate(pattern)])
-    lines += ["print csff_ok tgff_ok csff_error_mv tgff_error_mv", ".endc", ".end", ""]
+
+    # clock to the next slice's D, which is the Q of the middle slice
+    middle = slices // 2
+    lines.append("let half = supply / 2")
+    delays = []
+    moves = chain_q_edges(pattern, slices, middle)
+    for sense in ("rise", "fall"):
+        start = first + moves[sense] * period - period / 4
+        for kind, name in (("c", "csff"), ("t", "tgff")):
+            figure = f"{name}_ck_d_{sense}"
+            lines += [f"meas tran {figure} trig v(ck) val=$&half td={start:g}n rise=1 "
+                      f"targ v(q{kind}{middle}) val=$&half td={start:g}n {sense}=1",
+                      f"let {figure}_ps = {figure} * 1e12"]
+            delays.append(f"{figure}_ps")
+    lines += ["print csff_ok tgff_ok csff_error_mv tgff_error_mv " + " ".join(delays), ".endc", ".end", ""]
     return "\n".join(lines)
+
+
+def chain_q_edges(pattern=CHAIN_PATTERN, slices=CHAIN_SLICES, slice_number=CHAIN_SLICES // 2) -> dict:
+    """The first clock edge, counted from 0, at which the Q of slice slice_number (from 1)
+    rises and the first at which it falls, once every slice holds a bit of the pattern.
+    Edge e stores bit e in the first slice, so slice m holds bit e - m + 1 after it."""
+    found = {}
+    for edge in range(slices, len(pattern) + slice_number - 1):
+        before, after = pattern[edge - slice_number], pattern[edge - slice_number + 1]
+        if before != after:
+            found.setdefault("rise" if after == "1" else "fall", edge)
+    if set(found) != {"rise", "fall"}:
+        raise DeckError(f"the pattern {pattern} moves the Q of slice {slice_number} of {slices} in only "
+                        f"{', '.join(found) or 'no'} direction once the chain is full")
+    return found
 
 
 def _ramped_clock(edges, period):
