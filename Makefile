@@ -70,6 +70,20 @@ $(BUILD)/core/core.odb: $(BUILD)/core/senslice_core.v flow/core.tcl lef/senslice
 $(BUILD)/core/core.gds: $(BUILD)/core/core.odb flow/stream.py $(CELLS:%=$(BUILD)/gds/%.gds)
 	$(CORE_ENV) $(BIN)/python flow/stream.py $(BUILD)/core/core.def lef $(BUILD)/gds $@
 
+# the routed core block's timing at ss and ff, extracted with the flow platform's
+# rules; the reports of every run replace the last, and 'senslice timing' judges them
+TIMING_ENV := SENSLICE_ODB=$(BUILD)/core/core.odb SENSLICE_LIB=$(BUILD)/lib SENSLICE_OUT=$(BUILD)/timing \
+	SENSLICE_RCX=$(FLOW_HOME)/platforms/ihp-sg13g2/rcx_patterns.rules
+
+.PHONY: timing
+timing: $(BUILD)/core/core.odb $(BUILD)/lib/senslice_ss.lib $(BUILD)/lib/senslice_ff.lib flow/timing.tcl \
+		flow/core.sdc $(VENV)/.installed
+	rm -rf $(BUILD)/timing
+	mkdir -p $(BUILD)/timing
+	$(TIMING_ENV) openroad -exit -no_init -threads 2 flow/timing.tcl > $(BUILD)/timing/openroad.log 2>&1 \
+		|| { tail -20 $(BUILD)/timing/openroad.log; exit 1; }
+	$(BIN)/senslice timing --reports $(BUILD)/timing
+
 # Liberty at every corner from the netlists that signoff extracts, then the Verilog
 # models with specify blocks from the tt Liberty; 'make views' commits both
 CORNERS := tt ss ff

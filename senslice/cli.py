@@ -6,7 +6,7 @@ import sys
 from pathlib import Path
 
 from senslice import slice as template
-from senslice.block import core
+from senslice.block import core, timing
 from senslice.characterise import jobs, liberty, ngspice, plot
 from senslice.characterise.cells import LOGIC_CELLS
 from senslice.kit import KitError, check_kit
@@ -123,6 +123,40 @@ def _core(args) -> None:
     print(f"core: {out}, columns of {args.slices} slices, a ring of one NAND2 and {args.inverters} inverters")
 
 
+def _timing(args) -> None:
+    result = timing.check(Path(args.reports), Path(args.limits))
+    for (check, corner), path in result.worst.items():
+        print(f"timing: {check} at {corner}, worst slack {path.slack:.4f} ns, {path.name()}")
+        for (group_check, group_corner, group), worst in result.groups.items():
+            if (group_check, group_corner) == (check, corner):
+                print(f"timing:   group {group}: {worst.slack:.4f} ns, {worst.name()}")
+        between = result.between_flip_flops.get((check, corner))
+        if between is not None:
+            print(f"timing:   between flip-flops: {between.slack:.4f} ns, {between.name()}")
+    for corner, cells in result.conditions.items():
+        seen = sorted({condition for conditions in cells.values() for condition in conditions})
+        print(f"timing: {corner} times {len(cells)} cells at " + ", ".join(f"{v:g} V {t:g} C" for v, t in seen))
+    print(f"timing: combinational loops {len(result.loops)}, cut at "
+          + (", ".join(cut for _, cut in result.loops) or "none"))
+    rows = [(delay, None, None, True) for delay in result.delays]
+    if args.chain:
+        if not Path(args.chain).is_file():
+            raise timing.TimingError(f"{args.chain}: no such file of the chain bench's figures")
+        rows = timing.compare(result.delays, timing.read_bench(Path(args.chain).read_text(), args.chain))
+    for delay, measured, difference, within in rows:
+        line = (f"timing: clock to D at ss, {delay.launch} to {delay.capture}, D {delay.sense}: {delay.ns:.4f} ns "
+                f"({delay.cell_ns:.4f} cell, {delay.wire_ns:.4f} wire, CK slew {delay.clock_slew_ns:.4f} ns "
+                "at the pin)")
+        if measured is not None:
+            line += f"; chain bench {measured:.4f} ns, {100 * difference:+.1f} %"
+            if not within:
+                result.failures.append(f"{delay.flop} D {delay.sense}: STA and the chain bench differ by "
+                                       f"{100 * difference:+.1f} %, more than {100 * timing.TOLERANCE:g} %")
+        print(line)
+    if result.failures:
+        raise timing.TimingError("\n".join(["timing fails:"] + result.failures))
+
+
 def _slice(args) -> None:
     rows = template.margins(template.Slice())
     for rule, value in rows.items():
@@ -215,6 +249,12 @@ def main(argv=None) -> int:
     command.add_argument("--inverters", type=int, default=core.RING_INVERTERS, help="inverters in the ring")
     command.set_defaults(run=_core)
 
+    command = commands.add_parser("timing", help="the core block's slacks from the reports of make timing")
+    command.add_argument("--reports", default="build/timing", help="the folder that flow/timing.tcl writes")
+    command.add_argument("--limits", default=str(ngspice.LIMITS), help="the locked limits, for the corners")
+    command.add_argument("--chain", help="the printed figures of the chain bench at ss, to compare clock to D")
+    command.set_defaults(run=_timing)
+
     command = commands.add_parser("slice", help="the template's rule margins")
     command.set_defaults(run=_slice)
 
@@ -225,7 +265,7 @@ def main(argv=None) -> int:
         check_kit(args.kit)
         args.run(args)
     except (KitError, generate.LayoutError, arrays.ArrayError, finish.FinishError, lef.LefError, lcinput.NetlistError,
-            ngspice.SimulationError, core.BlockError, liberty.LibertyError,
+            ngspice.SimulationError, core.BlockError, timing.TimingError, liberty.LibertyError,
             verilog.VerilogError, decks.DeckError, study.StudyError,
             montecarlo.ReportError, ValueError) as error:
         print(f"senslice: {error}", file=sys.stderr)
