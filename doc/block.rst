@@ -124,3 +124,158 @@ commit f86a6cd.
    * - signoff ``routed``
      - every row cell used as now drawn, the kit's DRC deck clean, LVS
        matched on 880 devices, 16 s in a full run
+
+Timing
+------
+
+``make timing`` runs OpenROAD on ``build/core/core.odb`` with
+``flow/timing.tcl``. It extracts the routed block with OpenRCX and the
+extraction rules of the flow platform's ``ihp-sg13g2``, reads the SPEF at
+two corners, ss and ff, each with its own Liberty from ``build/lib``, and
+times the block against ``flow/core.sdc``. The rules hold one process
+corner, so both corners carry the same parasitics, and no maximum or
+minimum RC is timed. ``senslice timing`` then reads the reports in
+``build/timing`` and takes the least slack of each check and corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 30 48
+
+   * - Constraint
+     - Value
+     - Reason
+   * - Clock
+     - 10 ns (100 MHz) on CK, high for 5 ns, propagated
+     - The block has no clock tree, and the wire delay of the extracted CK
+       net to each slice is the skew that a hold check between neighbours
+       must see.
+   * - CK transition
+     - 0.06 ns at the port, an ideal driver
+     - The clock driver is not built. 0.06 ns is the 20 % to 80 % part of
+       the chain bench's 0.1 ns ramp, and only the RC of the CK net slows
+       the edge on its way to the slices.
+   * - D_CSFF, D_TGFF
+     - input delay 0 from the falling edge of CK
+     - The tester changes D at the falling edge, which leaves half a
+       period each to setup and hold of the first slice.
+   * - Input drive
+     - ``senslice_inv_1`` on D_CSFF, D_TGFF and RO_EN
+     - The pads are not built, and the library's smallest driver makes
+       the transition follow the extracted load.
+   * - Q_CSFF, Q_TGFF
+     - output delay 0 to the falling edge of CK, 5 fF
+     - The tester samples Q at the same edge at which it drives D. 5 fF is
+       the load of the chain bench's last slice.
+   * - Ring loop
+     - ``set_disable_timing`` of the NAND2's arc from B to Y
+     - The loop is cut where RO_OUT returns, so the cut does not depend on
+       OpenSTA's levelling and the path from RO_EN runs once round the
+       ring.
+   * - RO_EN to RO_OUT
+     - maximum delay 10 ns, path group ``ring``
+     - Neither port has a relation to CK. A false path would leave RO_OUT
+       an unconstrained endpoint, and one period of CK bounds the enable's
+       trip round the ring. The path has no hold check. The ring's
+       frequency is the figure of the bench ``ring``.
+
+The check fails on a negative slack, on any endpoint that OpenSTA's
+``check_setup`` reports as unconstrained, on its reports of a register
+without a clock, of multiple clocks and of generated clocks, on a net
+without extracted parasitics, on a combinational loop that is not cut at
+``ro_nand/B``, and on a missing report or a line of a report that it cannot
+read. OpenSTA times a corner whose Liberty was not read with the
+Liberty of another corner and does not warn. The Tcl script therefore
+reports the delay calculation of one arc of each cell at each corner, and
+the check fails unless every cell is timed at the supply and temperature
+of that corner in the specification's limits (3.0 V and 125 C at ss, 3.6 V
+and -40 C at ff).
+
+The figures below are from ``make timing`` on commit e460919, which took
+0.86 s to 0.99 s of wall time in three runs, OpenROAD with two threads.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 16 54
+
+   * - Check
+     - Worst slack
+     - Path
+   * - Setup at ss
+     - 4.175 ns
+     - ``csff_15`` to Q_CSFF, which the tester samples half a period
+       after the launching edge
+   * - Setup at ss, group ``ring``
+     - 7.235 ns
+     - RO_EN to RO_OUT, 2.765 ns through the NAND2 and the 30 inverters
+   * - Setup at ss, between slices
+     - 8.849 ns
+     - ``csff_14`` to ``csff_15``
+   * - Hold at ss
+     - 0.689 ns
+     - ``tgff_9`` to ``tgff_10``
+   * - Hold at ff
+     - 0.326 ns
+     - ``tgff_9`` to ``tgff_10``; the CSFF column's least is 0.400 ns
+       (``csff_13`` to ``csff_14``)
+
+The CK net loads the port with 0.30 pF at ss. Its wire delay reaches the
+slices from 5.2 ps to 13.8 ps after the port at ss, with transitions of
+0.070 ns to 0.088 ns at the CK pins.
+
+Clock to D against the chain bench
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The bench ``chain`` prints the delay from CK at 50 % to the Q of its
+middle slice, the fourth of eight, at 50 %, which is also the next slice's
+D. It is taken at the first rising and the first falling Q after all eight
+slices hold a bit of the pattern. STA's counterpart is the path from the CK
+pin of ``csff_7`` or ``tgff_7`` to the D pin of the next slice of the
+column, with its clock-to-Q and wire delay, for a rising and a falling D.
+Both start at a rising edge of CK. The conditions differ in two ways. The bench's slices abut, so Q carries
+no routing, where STA adds the wire of one row. The bench drives CK with a
+0.060 ns transition at every pin, where STA's CK pins see 0.076 ns
+(``csff_7``) and 0.087 ns (``tgff_7``) after the CK net's RC. The figures
+are from ``make timing`` on commit e460919 and ``signoff sim
+signoff/senslice.toml chain --corner ss`` on commit 4c84835. The
+comparison is a test in ``tests/test_timing.py`` on copies of both, and
+``senslice timing --chain`` makes it with the lines that a run of the bench
+printed.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Slice to slice, D
+     - STA (clock-to-Q + wire)
+     - Bench
+     - STA against bench
+   * - CSFF, rise
+     - 0.8920 ns (0.8911 + 0.0010)
+     - 0.7650 ns
+     - +16.6 %
+   * - CSFF, fall
+     - 0.8889 ns (0.8880 + 0.0010)
+     - 0.7644 ns
+     - +16.3 %
+   * - TGFF, rise
+     - 0.6283 ns (0.6279 + 0.0004)
+     - 0.5989 ns
+     - +4.9 %
+   * - TGFF, fall
+     - 0.7673 ns (0.7669 + 0.0004)
+     - 0.7388 ns
+     - +3.9 %
+
+The TGFF is within the 5 % that the test allows, and the CSFF is not. The
+ss Liberty gives the CSFF's D a capacitance of 11 fF, which the
+characterisation takes with CK low, as it takes D's energy (see
+"Characterisation", section Tables), and so with the D transmission gate
+open. When the slice before switches its Q, CK is high and that gate is
+closed, so Q drives much less. The bench's 0.765 ns lies below the
+table's 0.775 ns at its smallest load, 2 fF. STA's clock-to-Q between CSFF
+slices is therefore about 0.13 ns too long at ss, which makes its setup
+slack pessimistic and its hold slack optimistic by about as much. At ff the
+difference was not measured. The two CSFF cases stand in
+``tests/test_timing.py`` as expected failures with this reason. The TGFF's
+D capacitance of 3.5 fF agrees with what the bench's delay implies, and the
+rest of its difference is about what the wire's load and the slower clock
+edge at the pin add in the Liberty's tables.

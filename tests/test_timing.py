@@ -8,9 +8,9 @@ from senslice import cli
 from senslice.block import timing
 
 ROOT = Path(__file__).resolve().parent.parent
-# Paths picked from the reports of 'make timing' on commit 4c84835 (the other reports
+# Paths picked from the reports of 'make timing' on commit e460919 (the other reports
 # whole), and the lines that 'signoff sim signoff/senslice.toml chain --corner ss'
-# printed on the same commit, in chain_ss.txt.
+# printed on commit 4c84835, in chain_ss.txt.
 CASES = ROOT / "tests" / "cases" / "timing"
 REPORTS = sorted(path.name for path in CASES.glob("*.rpt"))
 
