@@ -273,8 +273,12 @@ open. When the slice before switches its Q, CK is high and that gate is
 closed, so Q drives much less. The bench's 0.765 ns lies below the
 table's 0.775 ns at its smallest load, 2 fF. STA's clock-to-Q between CSFF
 slices is therefore about 0.13 ns too long at ss, which makes its setup
-slack pessimistic and its hold slack optimistic by about as much. At ff the
-difference was not measured. The two CSFF cases stand in
+slack pessimistic and its hold slack optimistic by about as much. At ff
+the bench's middle CSFF takes 0.342 ns to a falling D and 0.352 ns to a
+rising one (``signoff sim signoff/senslice.toml chain --corner ff`` on
+commit 0c5d094), where STA's hold path from ``csff_14`` to ``csff_15`` takes
+0.407 ns to a falling D. The CSFF column's hold slack at ff is therefore
+about 0.06 ns less than STA's 0.400 ns. The two CSFF cases stand in
 ``tests/test_timing.py`` as expected failures with this reason. The TGFF's
 D capacitance of 3.5 fF agrees with what the bench's delay implies, and the
 rest of its difference is about what the wire's load and the slower clock
