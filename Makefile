@@ -15,7 +15,7 @@ LOGIC := $(filter-out $(FILLS) $(COLUMNS),$(CELLS))
 ARRAYS := $(shell sed -n 's/^name = "\(senslice_offset_array_[a-z0-9_]*\)"$$/\1/p' signoff/senslice.toml)
 
 
-.PHONY: all env layouts lef array core antenna extract characterise benches views test signoff check clean
+.PHONY: all env layouts lef array core antenna timing extract characterise benches views test signoff check clean
 .DELETE_ON_ERROR:
 
 all: lef array core characterise benches
@@ -75,6 +75,19 @@ $(BUILD)/core/core.gds: $(BUILD)/core/core.odb flow/stream.py $(CELLS:%=$(BUILD)
 antenna: $(BUILD)/core/core.gds
 	$(BIN)/senslice antenna $(BUILD)/core/core.gds --top senslice_core --odb $(BUILD)/core/core.odb \
 		--out $(BUILD)/core/antenna
+
+# the routed core block's timing at ss and ff, extracted with the flow platform's
+# rules; the reports of every run replace the last, and 'senslice timing' judges them
+TIMING_ENV := SENSLICE_ODB=$(BUILD)/core/core.odb SENSLICE_LIB=$(BUILD)/lib SENSLICE_OUT=$(BUILD)/timing \
+	SENSLICE_RCX=$(FLOW_HOME)/platforms/ihp-sg13g2/rcx_patterns.rules
+
+timing: $(BUILD)/core/core.odb $(BUILD)/lib/senslice_ss.lib $(BUILD)/lib/senslice_ff.lib flow/timing.tcl \
+		flow/core.sdc $(VENV)/.installed
+	rm -rf $(BUILD)/timing
+	mkdir -p $(BUILD)/timing
+	$(TIMING_ENV) openroad -exit -no_init -threads 2 flow/timing.tcl > $(BUILD)/timing/openroad.log 2>&1 \
+		|| { tail -20 $(BUILD)/timing/openroad.log; exit 1; }
+	$(BIN)/senslice timing --reports $(BUILD)/timing
 
 # Liberty at every corner from the netlists that signoff extracts, then the Verilog
 # models with specify blocks from the tt Liberty; 'make views' commits both
