@@ -803,4 +803,32 @@ needs, and stands in ``signoff/pending`` until then.
        on A at 1.01 and 0.99 times Ant.b, of which the deck flags the first
        only, and reports with a marker, a missing rule, an unknown rule, no
        file and garbled text.
+   * - B3
+     - The routed block's timing was not run, so nothing showed that the
+       library's Liberty times a block at all.
+     - major
+     - Only a run of OpenSTA outside the project had timed the routed
+       block (of commit 49c6a98, at ss, 100 MHz on CK).
+     - ``make timing``, a stage of CI with ``make antenna``, extracts the
+       block with the flow platform's rules and times it at ss and ff
+       against ``flow/core.sdc`` (section Timing of "Core block").
+     - ``tests/test_timing.py``: unequal slacks in both orders, a report
+       with no path, garbled lines, a negative slack, an unconstrained
+       endpoint, a corner timed with another corner's Liberty, a net
+       without parasitics, a missing report, and the TGFF's clock-to-D
+       against the bench ``chain`` at ss within 5 %.
+   * - B4
+     - The CSFF's D capacitance in the Liberty is that of CK low, with the
+       D gate open, but the slice before switches D while CK is high.
+     - minor
+     - At ss, STA's clock-to-D from ``csff_7`` to ``csff_8`` is 0.892 ns
+       to a rising D against the bench ``chain``'s 0.765 ns (+16.6 %), so
+       the setup slack between CSFF slices is pessimistic and the hold
+       slack optimistic, by about 0.06 ns at ff (section Timing of "Core
+       block").
+     - Not fixed. It stands in ``signoff/pending`` until the
+       characterisation takes D's capacitance in the state that a chain
+       drives it in, or the re-designed CSFF changes its D input.
+     - ``tests/test_timing.py``: the two CSFF cases of the comparison, as
+       expected failures.
 
