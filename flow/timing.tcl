@@ -44,7 +44,8 @@ report_checks -path_delay min -scenes ss {*}$options > $out/hold_ss.rpt
 report_checks -path_delay min -scenes ff {*}$options > $out/hold_ff.rpt
 
 # the middle slice of each column to the next, for a rising and a falling D, which
-# the chain bench measures at ss
+# the chain bench measures at ss; the setup path loads Q with the greatest of D's
+# capacitance range and the hold path with the least
 set slices 0
 foreach inst [[ord::get_db_block] getInsts] {
   if {[regexp {^csff_[0-9]+$} [$inst getName]]} {
@@ -52,11 +53,12 @@ foreach inst [[ord::get_db_block] getInsts] {
   }
 }
 set launch [expr {$slices / 2 - 1}]
-set file $out/clock_to_d_ss.rpt
-file delete $file
-foreach kind {csff tgff} {
-  foreach to {-rise_to -fall_to} {
-    report_checks -path_delay max -scenes ss -from [get_pins ${kind}_$launch/CK] \
-      $to [get_pins ${kind}_[expr {$launch + 1}]/D] {*}$options >> $file
+foreach {delay file} [list max $out/clock_to_d_ss.rpt min $out/clock_to_d_min_ss.rpt] {
+  file delete $file
+  foreach kind {csff tgff} {
+    foreach to {-rise_to -fall_to} {
+      report_checks -path_delay $delay -scenes ss -from [get_pins ${kind}_$launch/CK] \
+        $to [get_pins ${kind}_[expr {$launch + 1}]/D] {*}$options >> $file
+    }
   }
 }

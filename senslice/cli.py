@@ -143,21 +143,27 @@ def _timing(args) -> None:
         print(f"timing: {corner} times {len(cells)} cells at " + ", ".join(f"{v:g} V {t:g} C" for v, t in seen))
     print(f"timing: combinational loops {len(result.loops)}, cut at "
           + (", ".join(cut for _, cut in result.loops) or "none"))
-    rows = [(delay, None, None, True) for delay in result.delays]
+    # The hold path loads Q with the least of D's capacitance range, which a chain sees
+    # because each slice switches the next one's D while CK is high. Only it is held to
+    # the chain bench; the setup path's difference is printed.
+    bench = None
     if args.chain:
         if not Path(args.chain).is_file():
             raise timing.TimingError(f"{args.chain}: no such file of the chain bench's figures")
-        rows = timing.compare(result.delays, timing.read_bench(Path(args.chain).read_text(), args.chain))
-    for delay, measured, difference, within in rows:
-        line = (f"timing: clock to D at ss, {delay.launch} to {delay.capture}, D {delay.sense}: {delay.ns:.4f} ns "
-                f"({delay.cell_ns:.4f} cell, {delay.wire_ns:.4f} wire, CK slew {delay.clock_slew_ns:.4f} ns "
-                "at the pin)")
-        if measured is not None:
-            line += f"; chain bench {measured:.4f} ns, {100 * difference:+.1f} %"
-            if not within:
-                result.failures.append(f"{delay.flop} D {delay.sense}: STA and the chain bench differ by "
-                                       f"{100 * difference:+.1f} %, more than {100 * timing.TOLERANCE:g} %")
-        print(line)
+        bench = timing.read_bench(Path(args.chain).read_text(), args.chain)
+    for kind, delays in (("setup", result.delays), ("hold", result.min_delays)):
+        rows = timing.compare(delays, bench) if bench else [(delay, None, None, True) for delay in delays]
+        for delay, measured, difference, within in rows:
+            line = (f"timing: clock to D at ss, {kind} path, {delay.launch} to {delay.capture}, D {delay.sense}: "
+                    f"{delay.ns:.4f} ns ({delay.cell_ns:.4f} cell, {delay.wire_ns:.4f} wire, CK slew "
+                    f"{delay.clock_slew_ns:.4f} ns at the pin)")
+            if measured is not None:
+                line += f"; chain bench {measured:.4f} ns, {100 * difference:+.1f} %"
+                if kind == "hold" and not within:
+                    result.failures.append(f"{delay.flop} D {delay.sense}: STA's hold path and the chain bench "
+                                           f"differ by {100 * difference:+.1f} %, more than "
+                                           f"{100 * timing.TOLERANCE:g} %")
+            print(line)
     if result.failures:
         raise timing.TimingError("\n".join(["timing fails:"] + result.failures))
 

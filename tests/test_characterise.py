@@ -380,6 +380,7 @@ def test_an_integral_over_empty_or_unequal_waveforms_fails(time, wave):
 
 
 SINGLE_VALUES = [("pins", "CK", "capacitance", "rise"), ("pins", "D", "capacitance", "fall"),
+                 ("pins", "D", "capacitance_clock_high", "rise"),
                  ("pins", "CK", "fall_energy"), ("pins", "D", "rise_energy"), ("pulse_high", "width"),
                  ("pulse_low", "width"), ("leakage", 3, 1)]
 
@@ -400,6 +401,37 @@ def test_liberty_refuses_a_single_value_that_is_no_number(tmp_path, path, bad):
     (folder / f"{cell}.json").write_text(json.dumps(data))
     with pytest.raises(liberty.LibertyError, match="not a number"):
         liberty.library("tt", [cell], {cell: 91.93}, tmp_path)
+
+
+def liberty_of(tmp_path, cell, data):
+    folder = tmp_path / "char" / "tt"
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / f"{cell}.json").write_text(json.dumps(data))
+    return liberty.library("tt", [cell], {cell: 91.93}, tmp_path)
+
+
+@pytest.mark.parametrize("high_is_less", [True, False])
+def test_the_d_capacitance_range_spans_both_clock_states_in_either_order(tmp_path, high_is_less):
+    cell = "senslice_csff_1"
+    data = json.loads((ROOT / "build/char/tt" / f"{cell}.json").read_text())
+    low, high = (11e-15, 1.25e-15) if high_is_less else (3.5e-15, 4.5e-15)
+    data["jobs"]["pins"]["D"]["capacitance"] = {"rise": low, "fall": low + 0.1e-15}
+    data["jobs"]["pins"]["D"]["capacitance_clock_high"] = {"rise": high, "fall": high + 0.2e-15}
+    text = liberty_of(tmp_path, cell, data)
+    pin = text[text.index("pin (D)"):text.index("timing ()", text.index("pin (D)"))]
+    least, greatest = sorted((low, high))
+    assert f"rise_capacitance_range ({least * 1e12:.6g}, {greatest * 1e12:.6g});" in pin
+    least, greatest = sorted((low + 0.1e-15, high + 0.2e-15))
+    assert f"fall_capacitance_range ({least * 1e12:.6g}, {greatest * 1e12:.6g});" in pin
+    assert f"rise_capacitance : {low * 1e12:.6g};" in pin
+
+
+def test_liberty_refuses_a_flip_flop_without_d_s_capacitance_while_ck_is_high(tmp_path):
+    cell = "senslice_tgff_1"
+    data = json.loads((ROOT / "build/char/tt" / f"{cell}.json").read_text())
+    del data["jobs"]["pins"]["D"]["capacitance_clock_high"]
+    with pytest.raises(liberty.LibertyError, match="while CK is high"):
+        liberty_of(tmp_path, cell, data)
 
 
 def test_liberty_refuses_an_input_capacitance_of_a_gate_that_is_no_number(tmp_path):

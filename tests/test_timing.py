@@ -51,7 +51,7 @@ def test_the_least_of_two_unequal_slacks_is_taken_in_either_order(order):
     assert len(blocks) == 2
     text = "".join(blocks if order == "as written" else blocks[::-1])
     paths = timing.read_paths(text, "hold_ss.rpt")
-    assert sorted(path.slack for path in paths) == [0.6891, 0.8709]
+    assert sorted(path.slack for path in paths) == [0.6891, 0.7902]
     worst = timing.worst(paths, "hold", "ss")
     assert (worst.slack, worst.name()) == (0.6891, "tgff_9 to tgff_10")
 
@@ -151,8 +151,8 @@ def test_the_bench_s_figures_are_read_once_each():
         timing.read_bench(text.replace("tgff_ck_d_fall_ps", "tgff_ck_d_fell_ps"), "chain_ss.txt")
 
 
-def clock_to_d():
-    paths = timing.read_paths((CASES / timing.CLOCK_TO_D).read_text(), timing.CLOCK_TO_D)
+def clock_to_d(name=timing.CLOCK_TO_D):
+    paths = timing.read_paths((CASES / name).read_text(), name)
     return {(delay.flop, delay.sense): delay for delay in (timing.clock_to_d(path) for path in paths)}
 
 
@@ -164,10 +164,10 @@ def test_clock_to_d_is_the_time_at_d_less_the_time_at_the_launching_ck_pin():
     assert (delay.cell_ns, delay.wire_ns, delay.clock_slew_ns) == (0.8880, 0.0010, 0.0759)
 
 
-CSFF_MISS = ("the CSFF's D capacitance in the Liberty (11 fF) is taken with CK low and the input transmission "
-             "gate open, but when the slice before switches its Q, CK is high and the gate closed; the bench's "
-             "0.765 ns lies below the table's 0.775 ns at its smallest load, 2 fF, and STA's clock-to-Q is about "
-             "0.13 ns longer at ss")
+CSFF_MISS = ("the setup path loads the slice before with the greatest of the CSFF's D capacitance range (11 fF), "
+             "taken with CK low and the master's pass gate open, but a chain switches D while CK is high and the "
+             "gate closed, where D takes 1.3 fF at ss; STA's setup clock-to-Q is about 0.13 ns longer than the "
+             "bench's at ss")
 
 
 @pytest.mark.parametrize("flop,sense", [
@@ -183,10 +183,28 @@ def test_sta_s_clock_to_d_at_ss_is_within_5_percent_of_the_chain_bench(flop, sen
     assert within, f"STA is {100 * difference:+.1f} % off the bench"
 
 
+@pytest.mark.parametrize("flop,sense", [("csff", "rise"), ("csff", "fall"), ("tgff", "rise"), ("tgff", "fall")])
+def test_sta_s_hold_path_clock_to_d_at_ss_is_within_5_percent_of_the_chain_bench(flop, sense):
+    delays = clock_to_d(timing.CLOCK_TO_D_MIN)
+    bench = timing.read_bench((CASES / "chain_ss.txt").read_text(), "chain_ss.txt")
+    rows = {(delay.flop, delay.sense): (difference, within)
+            for delay, _, difference, within in timing.compare(list(delays.values()), bench)}
+    difference, within = rows[(flop, sense)]
+    assert within, f"STA is {100 * difference:+.1f} % off the bench"
+
+
+def test_the_hold_path_loads_the_csff_s_q_less_than_the_setup_path():
+    setup, hold = clock_to_d(), clock_to_d(timing.CLOCK_TO_D_MIN)
+    for sense in ("rise", "fall"):
+        assert hold[("csff", sense)].cell_ns < setup[("csff", sense)].cell_ns - 0.05
+        assert hold[("tgff", sense)].cell_ns == pytest.approx(setup[("tgff", sense)].cell_ns, abs=0.001)
+
+
 @pytest.mark.parametrize("scale,status", [(1.04, 0), (0.96, 0), (1.06, 1), (0.94, 1)])
 def test_the_command_fails_when_sta_and_the_bench_differ_by_more_than_5_percent(tmp_path, capsys, scale, status):
-    # the bench's figures set to STA's own, scaled
-    lines = [f"{flop}_ck_d_{sense}_ps = {1000 * delay.ns / scale:.6e}" for (flop, sense), delay in clock_to_d().items()]
+    # the bench's figures set to those of STA's hold paths, scaled
+    lines = [f"{flop}_ck_d_{sense}_ps = {1000 * delay.ns / scale:.6e}"
+             for (flop, sense), delay in clock_to_d(timing.CLOCK_TO_D_MIN).items()]
     bench = tmp_path / "chain.txt"
     bench.write_text("\n".join(lines) + "\n")
     assert cli.main(["timing", "--reports", str(CASES), "--chain", str(bench)]) == status

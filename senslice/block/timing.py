@@ -10,6 +10,7 @@ from senslice.library import CSFF, INV, NAND2, TGFF
 # the worst slack of each check at each corner, from these reports
 CHECKS = {("setup", "ss"): "setup_ss.rpt", ("hold", "ss"): "hold_ss.rpt", ("hold", "ff"): "hold_ff.rpt"}
 CLOCK_TO_D = "clock_to_d_ss.rpt"
+CLOCK_TO_D_MIN = "clock_to_d_min_ss.rpt"
 # the cells whose Liberty each corner must time with
 TIMED_CELLS = (CSFF, TGFF, NAND2, INV)
 # where flow/core.sdc cuts the ring's loop
@@ -300,6 +301,7 @@ class Result:
     loops: list
     delays: list
     failures: list
+    min_delays: list = field(default_factory=list)
 
 
 def check(folder: Path, limits: Path = ngspice.LIMITS) -> Result:
@@ -343,10 +345,12 @@ def check(folder: Path, limits: Path = ngspice.LIMITS) -> Result:
         if cut != RING_CUT:
             failures.append(f"loops.rpt: a loop through {pins[0]} is cut at {cut}, not at the ring's {RING_CUT}")
 
-    paths = read_paths(_read(folder, CLOCK_TO_D), CLOCK_TO_D)
-    if {(path.check, path.corner) for path in paths} != {("setup", "ss")}:
-        raise TimingError(f"{CLOCK_TO_D}: holds other than setup paths at ss")
-    delays = [clock_to_d(path, CLOCK_TO_D) for path in paths]
-    if sorted((d.flop, d.sense) for d in delays) != sorted((f, s) for f in FLOPS for s in ("rise", "fall")):
-        raise TimingError(f"{CLOCK_TO_D}: not one path for each flip-flop and D edge")
-    return Result(worst_paths, groups, between, conditions, loops, delays, failures)
+    delays = {}
+    for name, kind in ((CLOCK_TO_D, "setup"), (CLOCK_TO_D_MIN, "hold")):
+        paths = read_paths(_read(folder, name), name)
+        if {(path.check, path.corner) for path in paths} != {(kind, "ss")}:
+            raise TimingError(f"{name}: holds other than {kind} paths at ss")
+        delays[kind] = [clock_to_d(path, name) for path in paths]
+        if sorted((d.flop, d.sense) for d in delays[kind]) != sorted((f, s) for f in FLOPS for s in ("rise", "fall")):
+            raise TimingError(f"{name}: not one path for each flip-flop and D edge")
+    return Result(worst_paths, groups, between, conditions, loops, delays["setup"], failures, delays["hold"])

@@ -353,20 +353,26 @@ def flip_flop_delay(cell_name, corner, netlist, folder, slews=described.SLEWS_NS
 
 def flip_flop_pins(cell_name, corner, netlist, folder):
     """Energy and capacitance of CK while Q does not change, and of D while CK is low,
-    at the middle slew. A preamble cycle stores 0; 2 ns after it CK rises and 5 ns later
-    falls with D equal to Q, then D rises 5 ns later and falls 5 ns after that."""
+    at the middle slew, and D's capacitance while CK is high. A preamble cycle stores 0;
+    2 ns after it CK rises and 5 ns later falls with D equal to Q, then D rises 5 ns
+    later and falls 5 ns after that. CK rises again 5 ns later, D rises and falls 5 ns
+    apart while it is high, and CK falls 5 ns after that."""
     cell = described.describe(cell_name)
     vdd = corner.vdd
     ramp = described.MIDDLE_SLEW_NS * 1e-9 * RAMP
     ready, _ = _preamble()
     clock_rise = ready + DATA_SETTLE_S
     clock_fall, data_rise = clock_rise + PINS_WINDOW_S, clock_rise + 2 * PINS_WINDOW_S
-    data_fall, stop = clock_rise + 3 * PINS_WINDOW_S, clock_rise + 4 * PINS_WINDOW_S
+    data_fall, second_rise = clock_rise + 3 * PINS_WINDOW_S, clock_rise + 4 * PINS_WINDOW_S
+    high_data_rise, high_data_fall = second_rise + PINS_WINDOW_S, second_rise + 2 * PINS_WINDOW_S
+    second_fall, stop = second_rise + 3 * PINS_WINDOW_S, second_rise + 4 * PINS_WINDOW_S
     body = [f".param ckslew={described.MIDDLE_SLEW_NS * 1e-9:g}",
             f"vck ck 0 pwl({_preamble_clock()} {clock_rise:.6g} 0 {clock_rise + ramp:.6g} {{vdd}} "
-            f"{clock_fall:.6g} {{vdd}} {clock_fall + ramp:.6g} 0)",
+            f"{clock_fall:.6g} {{vdd}} {clock_fall + ramp:.6g} 0 {second_rise:.6g} 0 {second_rise + ramp:.6g} "
+            f"{{vdd}} {second_fall:.6g} {{vdd}} {second_fall + ramp:.6g} 0)",
             f"vd d 0 pwl(0 0 {data_rise:.6g} 0 {data_rise + ramp:.6g} {{vdd}} {data_fall:.6g} {{vdd}} "
-            f"{data_fall + ramp:.6g} 0)",
+            f"{data_fall + ramp:.6g} 0 {high_data_rise:.6g} 0 {high_data_rise + ramp:.6g} {{vdd}} "
+            f"{high_data_fall:.6g} {{vdd}} {high_data_fall + ramp:.6g} 0)",
             f"cl q 0 {described.MIDDLE_LOAD_PF}p"]
     session = Session(_deck(f"{cell_name} pins", corner, netlist, cell_name, body, cell.initial(0, 0, 1, 0)),
                       folder)
@@ -390,7 +396,9 @@ def flip_flop_pins(cell_name, corner, netlist, folder):
                                "fall": charge(clock_source, clock_fall, 1)}},
         "D": {"rise_energy": energy(data_rise), "fall_energy": energy(data_fall),
               "capacitance": {"rise": charge(data_source, data_rise, -1),
-                              "fall": charge(data_source, data_fall, 1)}},
+                              "fall": charge(data_source, data_fall, 1)},
+              "capacitance_clock_high": {"rise": charge(data_source, high_data_rise, -1),
+                                         "fall": charge(data_source, high_data_fall, 1)}},
     }
 
 

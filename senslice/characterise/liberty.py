@@ -79,6 +79,16 @@ def _capacitance(found, pad):
             f"{pad}fall_capacitance : {fall:.6g};"]
 
 
+def _capacitance_range(low, high, pad):
+    """The least and greatest of the clock's two states, for each edge of D. OpenSTA
+    loads a driver with the least in a hold check and the greatest in a setup check."""
+    lines = []
+    for edge in ("rise", "fall"):
+        values = [_number(state[edge], f"a {edge} capacitance") * PF for state in (low, high)]
+        lines.append(f"{pad}{edge}_capacitance_range ({min(values):.6g}, {max(values):.6g});")
+    return lines
+
+
 def combinational_cell(name, data, area):
     info = described.describe(name)
     jobs = data["jobs"]
@@ -131,6 +141,9 @@ def flip_flop_cell(name, data, area):
     lines += ["    pin (D) {", "      direction : input;", '      related_power_pin : "VDD";',
               '      related_ground_pin : "VSS";']
     lines += _capacitance(pins["D"]["capacitance"], "      ")
+    if not isinstance(pins["D"].get("capacitance_clock_high"), dict):
+        raise LibertyError(f"{name}: no capacitance of D while CK is high; run make characterise")
+    lines += _capacitance_range(pins["D"]["capacitance"], pins["D"]["capacitance_clock_high"], "      ")
     lines += ["      timing () {", '        related_pin : "CK";', "        timing_type : setup_rising;"]
     lines += _table("rise_constraint", "constraint_template", jobs["setup_rise"]["table"], NS, 8)
     lines += _table("fall_constraint", "constraint_template", jobs["setup_fall"]["table"], NS, 8)
