@@ -227,8 +227,10 @@ the check fails unless every cell is timed at the supply and temperature
 of that corner in the specification's limits (3.0 V and 125 C at ss, 3.6 V
 and -40 C at ff).
 
-The figures below are from ``make timing`` on commit e460919, which took
-0.86 s to 0.99 s of wall time in three runs, OpenROAD with two threads.
+The figures below are from ``make timing`` on commit 64cac6e, whose Liberty
+gives each flip-flop's D a capacitance range (section Tables of
+"Characterisation"). The run took 0.86 s to 0.99 s of wall time in three runs
+on commit e460919, OpenROAD with two threads.
 
 .. list-table::
    :header-rows: 1
@@ -252,7 +254,7 @@ The figures below are from ``make timing`` on commit e460919, which took
      - ``tgff_9`` to ``tgff_10``
    * - Hold at ff
      - 0.326 ns
-     - ``tgff_9`` to ``tgff_10``; the CSFF column's least is 0.400 ns
+     - ``tgff_9`` to ``tgff_10``; the CSFF column's least is 0.352 ns
        (``csff_13`` to ``csff_14``)
 
 The CK net loads the port with 0.30 pF at ss. Its wire delay reaches the
@@ -267,56 +269,58 @@ middle slice, the fourth of eight, at 50 %, which is also the next slice's
 D. It is taken at the first rising and the first falling Q after all eight
 slices hold a bit of the pattern. STA's counterpart is the path from the CK
 pin of ``csff_7`` or ``tgff_7`` to the D pin of the next slice of the
-column, with its clock-to-Q and wire delay, for a rising and a falling D.
-Both start at a rising edge of CK. The conditions differ in two ways. The bench's slices abut, so Q carries
-no routing, where STA adds the wire of one row. The bench drives CK with a
+column, with its clock-to-Q and wire delay, for a rising and a falling D,
+once as a setup path and once as a hold path. Both start at a rising edge
+of CK. In the bench each slice switches the next one's D while CK is high,
+which is the state whose D capacitance the hold path takes, the least of
+the pin's range. The setup path takes the greatest, that of CK low, which a
+path that arrives late in the cycle sees. ``senslice timing --chain``
+holds the hold path to the bench within 5 % and prints the setup path's
+difference.
+
+The conditions differ in two ways. The bench's slices abut, so Q carries no
+routing, where STA adds the wire of one row. The bench drives CK with a
 0.060 ns transition at every pin, where STA's CK pins see 0.076 ns
 (``csff_7``) and 0.087 ns (``tgff_7``) after the CK net's RC. The figures
-are from ``make timing`` on commit e460919 and ``signoff sim
+are from ``make timing`` on commit 64cac6e and ``signoff sim
 signoff/senslice.toml chain --corner ss`` on commit 4c84835. The
-comparison is a test in ``tests/test_timing.py`` on copies of both, and
-``senslice timing --chain`` makes it with the lines that a run of the bench
-printed.
+comparison is a test in ``tests/test_timing.py`` on copies of both.
 
 .. list-table::
    :header-rows: 1
 
    * - Slice to slice, D
-     - STA (clock-to-Q + wire)
      - Bench
-     - STA against bench
+     - STA, hold path
+     - STA, setup path
    * - CSFF, rise
-     - 0.8920 ns (0.8911 + 0.0010)
      - 0.7650 ns
-     - +16.6 %
+     - 0.7880 ns (+3.0 %)
+     - 0.8920 ns (+16.6 %)
    * - CSFF, fall
-     - 0.8889 ns (0.8880 + 0.0010)
      - 0.7644 ns
-     - +16.3 %
+     - 0.7888 ns (+3.2 %)
+     - 0.8889 ns (+16.3 %)
    * - TGFF, rise
-     - 0.6283 ns (0.6279 + 0.0004)
      - 0.5989 ns
-     - +4.9 %
+     - 0.6283 ns (+4.9 %)
+     - 0.6283 ns (+4.9 %)
    * - TGFF, fall
-     - 0.7673 ns (0.7669 + 0.0004)
      - 0.7388 ns
-     - +3.9 %
+     - 0.7673 ns (+3.9 %)
+     - 0.7675 ns (+3.9 %)
 
-The TGFF is within the 5 % that the test allows, and the CSFF is not. The
-ss Liberty gives the CSFF's D a capacitance of 11 fF, which the
-characterisation takes with CK low, as it takes D's energy (see
-"Characterisation", section Tables), and so with the D transmission gate
-open. When the slice before switches its Q, CK is high and that gate is
-closed, so Q drives much less. The bench's 0.765 ns lies below the
-table's 0.775 ns at its smallest load, 2 fF. STA's clock-to-Q between CSFF
-slices is therefore about 0.13 ns too long at ss, which makes its setup
-slack pessimistic and its hold slack optimistic by about as much. At ff
-the bench's middle CSFF takes 0.342 ns to a falling D and 0.352 ns to a
-rising one (``signoff sim signoff/senslice.toml chain --corner ff`` on
-commit 0c5d094), where STA's hold path from ``csff_14`` to ``csff_15`` takes
-0.407 ns to a falling D. The CSFF column's hold slack at ff is therefore
-about 0.06 ns less than STA's 0.400 ns. The two CSFF cases stand in
+The CSFF's D reaches only the pass gate of its master, and its capacitance
+at ss is 11.0 fF with CK low and 1.3 fF with CK high. The Liberty of commit
+e460919 gave only the first, so STA loaded every CSFF slice with it and
+timed the hold between CSFF slices at ff with 0.400 ns of slack, where the
+bench's middle CSFF takes 0.342 ns to a falling D and 0.352 ns to a rising
+one at ff (``signoff sim signoff/senslice.toml chain --corner ff`` on
+commit 0c5d094) against STA's 0.407 ns then. With the range, the hold path
+from ``csff_13`` to ``csff_14`` at ff has 0.352 ns of slack. The setup
+path's 16 % over the bench is the margin that the greatest capacitance
+leaves a chain, and the two CSFF cases of the setup path stand in
 ``tests/test_timing.py`` as expected failures with this reason. The TGFF's
-D capacitance of 3.5 fF agrees with what the bench's delay implies, and the
-rest of its difference is about what the wire's load and the slower clock
-edge at the pin add in the Liberty's tables.
+D drives an inverter, its two states agree within 1 %, and the rest of its
+difference is about what the wire's load and the slower clock edge at the
+pin add in the Liberty's tables.

@@ -97,7 +97,7 @@ each edge as ``rise_capacitance_range`` and ``fall_capacitance_range``.
 OpenSTA loads a driver with the least in a hold check and with the greatest
 in a setup check. The CSFF's D reaches only the pass gate of its master, so
 its two states differ by almost ten times (11.05 and 1.24 fF for a rising D
-at tt), and a chain, in which each slice switches the next one's D while CK
+at tt in ``make characterise`` on commit 64cac6e), and a chain, in which each slice switches the next one's D while CK
 is high, sees the least (section Timing of "Core block"). The TGFF's D drives
 an inverter, and its two states agree within 1 %.
 

@@ -818,17 +818,22 @@ needs, and stands in ``signoff/pending`` until then.
        without parasitics, a missing report, and the TGFF's clock-to-D
        against the bench ``chain`` at ss within 5 %.
    * - B4
-     - The CSFF's D capacitance in the Liberty is that of CK low, with the
-       D gate open, but the slice before switches D while CK is high.
+     - The CSFF's D capacitance in the Liberty was that of CK low, with the
+       master's pass gate open, but the slice before switches D while CK is
+       high.
      - minor
-     - At ss, STA's clock-to-D from ``csff_7`` to ``csff_8`` is 0.892 ns
-       to a rising D against the bench ``chain``'s 0.765 ns (+16.6 %), so
-       the setup slack between CSFF slices is pessimistic and the hold
-       slack optimistic, by about 0.06 ns at ff (section Timing of "Core
-       block").
-     - Not fixed. It stands in ``signoff/pending`` until the
-       characterisation takes D's capacitance in the state that a chain
-       drives it in, or the re-designed CSFF changes its D input.
-     - ``tests/test_timing.py``: the two CSFF cases of the comparison, as
-       expected failures.
-
+     - At ss, STA's clock-to-D from ``csff_7`` to ``csff_8`` was 0.892 ns
+       to a rising D against the bench ``chain``'s 0.765 ns (+16.6 %), and
+       the hold slack between CSFF slices at ff 0.400 ns, where the bench's
+       delays leave about 0.06 ns less (``make timing`` on commit e460919).
+     - The characterisation also takes D's capacitance with CK high (1.3 fF
+       at ss against 11.0 fF), and the Liberty gives both states as
+       ``rise_capacitance_range`` and ``fall_capacitance_range``. OpenSTA's
+       hold path between CSFF slices then lies within 3.2 % of the bench at
+       ss, and the least hold slack of the CSFF column at ff is 0.352 ns
+       (section Timing of "Core block").
+     - ``tests/test_timing.py``: the hold path's clock-to-D of both
+       flip-flops against the bench within 5 %, the CSFF's setup path as an
+       expected failure. ``tests/test_characterise.py``: the range in
+       either order of the two states, and a result without the CK-high
+       capacitance.

@@ -8,7 +8,7 @@ from senslice import cli
 from senslice.block import timing
 
 ROOT = Path(__file__).resolve().parent.parent
-# Paths picked from the reports of 'make timing' on commit e460919 (the other reports
+# Paths picked from the reports of 'make timing' on commit 64cac6e (the other reports
 # whole), and the lines that 'signoff sim signoff/senslice.toml chain --corner ss'
 # printed on commit 4c84835, in chain_ss.txt.
 CASES = ROOT / "tests" / "cases" / "timing"
