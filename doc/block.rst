@@ -257,9 +257,9 @@ on commit e460919, OpenROAD with two threads.
      - ``tgff_9`` to ``tgff_10``; the CSFF column's least is 0.352 ns
        (``csff_13`` to ``csff_14``)
 
-The CK net loads the port with 0.30 pF at ss. Its wire delay reaches the
-slices from 5.2 ps to 13.8 ps after the port at ss, with transitions of
-0.070 ns to 0.088 ns at the CK pins.
+In the run of commit e460919, the CK net loaded the port with 0.30 pF at
+ss. Its wire delay reached the slices from 5.2 ps to 13.8 ps after the port
+at ss, with transitions of 0.070 ns to 0.088 ns at the CK pins.
 
 Clock to D against the chain bench
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

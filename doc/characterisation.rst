@@ -89,17 +89,18 @@ supply 5 ns after an edge (design review, finding K13, which names the
 run). A flip-flop's CK energy is taken with D equal to Q, so that Q does not
 move, and its D energy with CK low.
 
-A flip-flop's D capacitance is taken with CK low, where the master's input is
-open, and again with CK high, where D rises and falls 5 ns apart and Q must
-not move. The Liberty gives the first as ``capacitance``, ``rise_capacitance``
-and ``fall_capacitance``, and the least and greatest of the two states for
-each edge as ``rise_capacitance_range`` and ``fall_capacitance_range``.
-OpenSTA loads a driver with the least in a hold check and with the greatest
-in a setup check. The CSFF's D reaches only the pass gate of its master, so
-its two states differ by almost ten times (11.05 and 1.24 fF for a rising D
-at tt in ``make characterise`` on commit 64cac6e), and a chain, in which each slice switches the next one's D while CK
-is high, sees the least (section Timing of "Core block"). The TGFF's D drives
-an inverter, and its two states agree within 1 %.
+A flip-flop's D capacitance is taken with CK low, where the master's input
+is open, and again with CK high, where D rises and falls 5 ns apart and Q
+must not move. The Liberty gives the first as ``capacitance``,
+``rise_capacitance`` and ``fall_capacitance``, and the least and greatest of
+the two states for each edge as ``rise_capacitance_range`` and
+``fall_capacitance_range``. OpenSTA loads a driver with the least in a hold
+check and with the greatest in a setup check. The CSFF's D reaches only the
+pass gate of its master, so its two states differ by almost ten times
+(11.05 and 1.24 fF for a rising D at tt in ``make characterise`` on commit
+64cac6e). A chain, in which each slice switches the next one's D while CK
+is high, sees the least (section Timing of "Core block"). The TGFF's D
+drives an inverter, and its two states agree within 1 %.
 
 States reached by clocking
 --------------------------

@@ -777,10 +777,9 @@ needs, and stands in ``signoff/pending`` until then.
        ``check_antennas`` and ``repair_antennas`` cannot see a long net to
        a senslice gate in a user's block.
      - major
-     - On the routed block of commit b40f14b, ``check_antennas -verbose``
-       reported 0 violations and listed none of the 96 input pins, because
-       no pin had a gate area (``senslice antenna`` on commit 0e14e2f with
-       the LEF of b40f14b).
+     - On the routed block that ``make core`` built from commit b40f14b,
+       OpenROAD's ``check_antennas -verbose`` reported 0 violations and
+       listed none of the 96 input pins, because no pin had a gate area.
      - ``senslice lef`` writes ``ANTENNAGATEAREA`` under ``ANTENNAMODEL
        OXIDE1`` and ``ANTENNADIFFAREA`` from the nets of the layout, held
        to the schematic's count of gates, sources and drains (section LEF
