@@ -17,9 +17,9 @@ Bench
 ``benches/mc_capture.sp`` clocks both flip-flops at 100 MHz with clock and
 data transitions of 0.2 ns and 5 fF on Q. Q starts low with every stored node
 set by ``.ic``, so the rising capture at the first edge, unlike every run of
-the characterisation, starts from a state that no clock reached. D rises so that it settles the cell's tt setup time plus a stated margin
-of 10 ps before the rising edge at 5 ns, and falls the same way before the
-edge at 15 ns. The setup times, for a rising and a falling D, and the nominal
+the characterisation, starts from a state that no clock reached. D rises so
+that it settles the cell's tt setup time plus a stated margin of 10 ps before
+the rising edge at 5 ns, and falls the same way before the edge at 15 ns. The setup times, for a rising and a falling D, and the nominal
 Tc-q of Q rising and falling come from the committed tt Liberty through the
 generated include ``benches/mc_capture.inc`` (``senslice decks``).
 

@@ -268,7 +268,6 @@ def main(argv=None) -> int:
     command.add_argument("--threads", type=int, default=2)
     command.set_defaults(run=_antenna)
 
-
     command = commands.add_parser("timing", help="the core block's slacks from the reports of make timing")
     command.add_argument("--reports", default="build/timing", help="the folder that flow/timing.tcl writes")
     command.add_argument("--limits", default=str(ngspice.LIMITS), help="the locked limits, for the corners")
