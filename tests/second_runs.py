@@ -10,7 +10,8 @@ ROOT = Path(__file__).resolve().parent.parent
 EXTRACTED = ROOT / "build/extracted"
 RUNS = ROOT / "build/test/second_runs"
 MAX_STEP_PS = 1
-# a capture run lasts 9.5 ns at 2 ps steps, to keep the twelve runs of the setup test short
+# a capture run lasts 9.5 ns at 2 ps steps, to keep the twelve runs of the setup test short, and
+# the D capacitance run 12.5 ns
 CAPTURE_STEP_PS = 2
 SETTLED_NS = 5
 # the clock pin's runs last 40 ns and more, so they take 5 ps steps, which read within 0.2 % of 1 ps ones
@@ -227,3 +228,31 @@ def held_leakage(cell, ck, d, q, transition_ns=0.1, corner_name="tt"):
     if abs(found["before"] - (1 - q) * vdd) > LEVEL * vdd or abs(found["after"] - q * vdd) > LEVEL * vdd:
         raise ngspice.SimulationError(f"{name}: Q did not go from {1 - q} to {q}")
     return -vdd * found["charge"] / 1e-6
+
+
+@lru_cache
+def d_capacitance(cell, transition_ns=0.1, corner_name="tt"):
+    """D's capacitance in F, as the charge that its source gives over each edge divided by
+    VDD, from 0.1 ns before the edge to 0.5 ns after its ramp: the edge at 0.5 ns stores a
+    0, D rises at 2.5 ns, the edge at 3.5 ns captures the 1 and CK falls at 5 ns. D then
+    falls at 6 ns, its first edge after the capture with CK low, and rises at 7.5 ns. CK
+    rises at 9 ns with D equal to Q, and D falls at 10 ns and rises at 11 ns while CK is
+    high. The run takes steps of up to 2 ps."""
+    corner = _corner(corner_name)
+    vdd, ramp = corner.vdd, _ramp_ns(transition_ns)
+    data = {"low_first_fall": (6, 0), "low_later_rise": (7.5, 1), "high_fall": (10, 0), "high_rise": (11, 1)}
+    body = [f"vck ck 0 {_pwl([(0.5, 1), (2, 0), (3.5, 1), (5, 0), (9, 1), (12, 0)], ramp, vdd)}",
+            f"vd d 0 {_pwl([(2.5, 1)] + sorted(data.values()), ramp, vdd)}",
+            f"x1 d ck q vdd vss {cell}", "cl q 0 10f",
+            f".tran 1p 12.5n 0 {CAPTURE_STEP_PS}p", ".control", "run",
+            "meas tran stored find v(q) at=3.4n", "meas tran captured find v(q) at=5.9n",
+            "meas tran held find v(q) at=12.4n"]
+    for name, (time, _) in data.items():
+        body.append(f"meas tran {name} integ i(vd) from={time - 0.1:g}n to={time + ramp + 0.5:.6g}n")
+    body += [f"print stored captured held {' '.join(data)}", ".endc"]
+    name = f"d_capacitance_{cell}_{corner_name}"
+    found = _run(f"{cell} D capacitance", corner, [cell], body, name, ["stored", "captured", "held", *data])
+    if abs(found["stored"]) > LEVEL * vdd or max(abs(found[key] - vdd) for key in ("captured", "held")) > LEVEL * vdd:
+        raise ngspice.SimulationError(f"{name}: Q did not store 0, then 1, and hold it")
+    # the source's current flows into its positive node, out of D, while D rises
+    return {key: (-found[key] if level else found[key]) / vdd for key, (_, level) in data.items()}

@@ -6,9 +6,11 @@ from pathlib import Path
 import pytest
 
 from senslice.block import antenna
+from senslice.library import CSFF, NAND2
 
 ROOT = Path(__file__).resolve().parent.parent
 INVERTER = ROOT / "build/gds/senslice_inv_1.gds"
+CORE = ROOT / "build/core/core.odb"
 
 
 def generator():
@@ -115,6 +117,116 @@ def test_check_antennas_on_no_gate_pins_or_missing_files_fails(tmp_path):
     rpt.unlink()
     with pytest.raises(antenna.AntennaError, match="did not run"):
         antenna.read_check_antennas(log, rpt, pins)
+
+
+def judged(tmp_path, markers=(), **files):
+    """The judging step on a made-up deck report and check_antennas outputs; its lines, or its error's text."""
+    log, rpt, pins = check_antennas_files(tmp_path, **files)
+    try:
+        return antenna.judge(report(tmp_path / "r.lyrdb", markers=markers), "senslice_core", log, rpt, pins)
+    except antenna.AntennaError as error:
+        return str(error)
+
+
+DECK_CLEAN = "antenna: the kit's deck ran 31 rules on senslice_core, 0 markers"
+CHECK_CLEAN = ("antenna: check_antennas found 0 net and 0 pin violations over 2 input pins, "
+               "1 of them with a gate area")
+
+
+def test_a_clean_block_passes_with_both_summaries(tmp_path):
+    assert judged(tmp_path, log=CLEAN_LOG) == [DECK_CLEAN, CHECK_CLEAN]
+
+
+def test_deck_markers_are_listed_by_rule(tmp_path):
+    text = judged(tmp_path, markers=("Ant.c", "Ant.b_Metal1", "Ant.b_Metal1"), log=CLEAN_LOG)
+    assert text == "\n".join(["antenna: the kit's deck ran 31 rules on senslice_core, 3 markers", CHECK_CLEAN,
+                              "antenna: faults", "  Ant.b_Metal1: 2 markers", "  Ant.c: 1 markers"])
+
+
+def test_net_violations_fail_and_name_the_report(tmp_path):
+    log = "[INFO ANT-0002] Found 3 net violations.\n[INFO ANT-0001] Found 0 pin violations.\n"
+    text = judged(tmp_path, log=log)
+    assert text == "\n".join([DECK_CLEAN, CHECK_CLEAN.replace("found 0 net", "found 3 net"), "antenna: faults",
+                              f"  check_antennas: 3 net and 0 pin violations, see {tmp_path / 'rpt'}"])
+
+
+def test_pin_violations_fail_and_name_the_report(tmp_path):
+    log = "[INFO ANT-0002] Found 0 net violations.\n[INFO ANT-0001] Found 4 pin violations.\n"
+    text = judged(tmp_path, log=log)
+    assert text == "\n".join([DECK_CLEAN, CHECK_CLEAN.replace("0 pin", "4 pin"), "antenna: faults",
+                              f"  check_antennas: 0 net and 4 pin violations, see {tmp_path / 'rpt'}"])
+
+
+def test_input_pins_without_antenna_data_fail_and_the_first_five_are_named(tmp_path):
+    pins = ("u1/A 0.855 0",) + tuple(f"b{i}/A 0 0" for i in range(6))
+    text = judged(tmp_path, log=CLEAN_LOG, pins=pins)
+    assert text == "\n".join([DECK_CLEAN, CHECK_CLEAN.replace("over 2", "over 7"), "antenna: faults",
+                              "  6 input pins have no antenna area in their LEF (b0/A, b1/A, b2/A, b3/A, b4/A)"])
+
+
+def test_a_gated_pin_missing_from_the_verbose_report_fails(tmp_path):
+    pins = ("u1/A 0.855 0", "u2/A 0.855 0", "u3/D 0 0.648")
+    text = judged(tmp_path, log=CLEAN_LOG, pins=pins)
+    assert text == "\n".join([DECK_CLEAN, CHECK_CLEAN.replace("over 2", "over 3").replace("1 of", "2 of"),
+                              "antenna: faults",
+                              "  check_antennas did not report 1 input pins with a gate area (u2/A)"])
+
+
+def test_every_fault_is_listed_at_once(tmp_path):
+    log = "[INFO ANT-0002] Found 1 net violations.\n[INFO ANT-0001] Found 2 pin violations.\n"
+    text = judged(tmp_path, markers=("Ant.g",), log=log, pins=("u1/A 0.855 0", "u2/A 0.855 0", "u3/A 0 0"))
+    assert text.splitlines()[2:] == ["antenna: faults", "  Ant.g: 1 markers",
+                                     f"  check_antennas: 1 net and 2 pin violations, see {tmp_path / 'rpt'}",
+                                     "  1 input pins have no antenna area in their LEF (u3/A)",
+                                     "  check_antennas did not report 1 input pins with a gate area (u2/A)"]
+
+
+def lef_inputs(cell):
+    """The signal input pins of a committed LEF as {pin: (gate area, diffusion area)}, the gate area
+    taken under ANTENNAMODEL OXIDE1 only."""
+    areas, pin = {}, None
+    for line in (ROOT / f"lef/{cell}.lef").read_text().splitlines():
+        words = line.split()
+        if words[:1] == ["PIN"]:
+            pin, model, direction, use, gate, diffusion = words[1], "OXIDE1", None, None, 0.0, 0.0
+        elif pin is None or not words:
+            continue
+        elif words == ["END", pin]:
+            if direction == "INPUT" and use == "SIGNAL":
+                areas[pin] = (gate, diffusion)
+            pin = None
+        elif words[0] == "DIRECTION":
+            direction = words[1]
+        elif words[0] == "USE":
+            use = words[1]
+        elif words[0] == "ANTENNAMODEL":
+            model = words[1]
+        elif words[0] == "ANTENNAGATEAREA" and model == "OXIDE1":
+            gate += float(words[1])
+        elif words[0] == "ANTENNADIFFAREA":
+            diffusion += float(words[1])
+    return areas
+
+
+def test_the_pin_list_of_the_routed_block_carries_each_lef_area_in_its_own_column(tmp_path):
+    """flow/antenna.py on the core block; csff_0's D has only a diffusion area and CK only a gate
+    area, so a swap of the two columns shows."""
+    assert CORE.is_file(), f"{CORE}: no routed block, run make core"
+    antenna.run_check_antennas(CORE, tmp_path)
+    listed = {}
+    for line in (tmp_path / "gate_pins.txt").read_text().splitlines():
+        name, gate, diffusion = line.split()
+        listed[name] = (float(gate), float(diffusion))
+
+    csff = lef_inputs(CSFF)
+    assert csff["D"][0] == 0 < csff["D"][1] and csff["CK"][1] == 0 < csff["CK"][0]
+    for instance, cell in (("csff_0", CSFF), ("ro_nand", NAND2)):
+        expected = lef_inputs(cell)
+        assert expected
+        found = {name.split("/", 1)[1]: areas for name, areas in listed.items() if name.startswith(f"{instance}/")}
+        assert set(found) == set(expected), instance
+        for pin, (gate, diffusion) in expected.items():
+            assert found[pin] == pytest.approx((gate, diffusion), abs=1e-6), f"{instance}/{pin}"
 
 
 def test_the_planted_inverters_straddle_ant_b(tmp_path):

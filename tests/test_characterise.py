@@ -1,4 +1,5 @@
 import json
+import re
 from pathlib import Path
 
 import numpy as np
@@ -8,6 +9,7 @@ import second_runs
 from senslice.characterise import benches, jobs, liberty, ngspice, search
 from senslice.characterise import cells as described
 from senslice.characterise.run import map_fresh
+from senslice.characterise.session import integral
 
 ROOT = Path(__file__).resolve().parent.parent
 EXTRACTED = ROOT / "build/extracted"
@@ -109,9 +111,14 @@ def test_liberty_refuses_a_missing_or_garbled_result(tmp_path):
     (folder / "senslice_inv_1.json").write_text('{"version": 1, "cell": "senslice_inv_1", "jobs": {')
     with pytest.raises(ngspice.SimulationError, match="garbled"):
         jobs.load(tmp_path, "tt", "senslice_inv_1")
+    (folder / "senslice_inv_1.json").write_text(json.dumps({"version": jobs.RESULT_VERSION,
+                                                            "cell": "senslice_inv_1", "jobs": {"leakage": []}}))
+    with pytest.raises(ngspice.SimulationError, match="no result for arc_A"):
+        jobs.load(tmp_path, "tt", "senslice_inv_1")
+    # a result written before the pins were taken in every state
     (folder / "senslice_inv_1.json").write_text(json.dumps({"version": 1, "cell": "senslice_inv_1",
                                                             "jobs": {"leakage": []}}))
-    with pytest.raises(ngspice.SimulationError, match="no result for arc_A"):
+    with pytest.raises(ngspice.SimulationError, match="not a characterisation result of senslice_inv_1"):
         jobs.load(tmp_path, "tt", "senslice_inv_1")
     with pytest.raises(liberty.LibertyError, match="not a number"):
         liberty._values([[0.1, float("nan")]], 1)
@@ -344,29 +351,43 @@ def test_the_verilog_setuphold_takes_the_larger_of_rise_and_fall(larger):
     assert "$setuphold(posedge CK, D, 0.123, 0.031);" in text
 
 
-def a_whole_run_and_one_stopped_at_half_way(folder):
+def whole_runs_and_one_stopped_at_half_way(folder):
     deck = "* a ramp into a resistor\nv1 a 0 pwl(0 0 2n 2)\nr1 a 0 1k\n"
     session = benches.Session(deck, folder)
-    # a stop time that the command rounds to six digits ends where the command says
-    whole = session.tran(10, 1.23456789, 10)[-1]
+    # stop times that six digits would round up and down, read to their very end
+    ends = []
+    for stop_ns in (1.23456789, 1.234564):
+        time = session.tran(10, stop_ns, 10)
+        ends.append((time[-1], integral(time, session.vector("v(a)"), 0, stop_ns * 1e-9)))
     # a breakpoint halts the transient at about 1 ns with no error line
     session.command("stop when v(a) > 1")
     try:
         session.tran(10, 2, 10)
     except ngspice.SimulationError as error:
-        return whole, str(error)
-    return whole, None
+        return ends, str(error)
+    return ends, None
 
 
-def test_a_transient_that_stops_short_of_its_end_fails(tmp_path):
-    whole, message = in_own_process(a_whole_run_and_one_stopped_at_half_way, tmp_path)
-    assert whole == pytest.approx(1.23457e-9, rel=1e-9)
+def test_a_transient_ends_at_its_stop_time_or_fails(tmp_path):
+    ends, message = in_own_process(whole_runs_and_one_stopped_at_half_way, tmp_path)
+    for (end, area), stop in zip(ends, (1.23456789e-9, 1.234564e-9)):
+        assert stop <= end <= stop + 1.001e-15
+        # a ramp of 1 V/ns from 0: the area up to the stop is half its square
+        assert area == pytest.approx(0.5 * stop * stop * 1e9, rel=1e-6, abs=0)
     assert message is not None and "short of its stop time of 2 ns" in message
+
+
+def test_the_settled_leakage_of_a_state_whose_stop_six_digits_round_down():
+    # the last edge of the TGFF's single state CK=1, D=1, Q=1 ends at 6.1667 ns, and
+    # 100 us on the stop of 100006.1667 ns has six digits of 100006
+    state = {"CK": 1, "D": 1, "Q": 1}
+    found = in_own_process(settled_leakage_at, "senslice_tgff_1", [state], (100e-6,))
+    assert [found_state for found_state, _ in found] == [state]
+    assert 0 < found[0][1][0] < 1e-9
 
 
 @pytest.mark.parametrize("start,stop", [(-0.1e-9, 1e-9), (1e-9, 4.1e-9), (2e-9, 1e-9)])
 def test_an_integral_outside_the_run_fails(start, stop):
-    from senslice.characterise.session import integral
     with pytest.raises(ngspice.SimulationError, match="outside the run"):
         integral(TIME, CLOCK, start, stop)
     assert integral(TIME, np.ones_like(TIME), 1e-9, 4e-9) == pytest.approx(3e-9)
@@ -374,13 +395,12 @@ def test_an_integral_outside_the_run_fails(start, stop):
 
 @pytest.mark.parametrize("time,wave", [(TIME[:1], CLOCK[:1]), (TIME, CLOCK[:-1])])
 def test_an_integral_over_empty_or_unequal_waveforms_fails(time, wave):
-    from senslice.characterise.session import integral
     with pytest.raises(ngspice.SimulationError, match="empty or unequal"):
         integral(time, wave, 0.0, 0.0)
 
 
 SINGLE_VALUES = [("pins", "CK", "capacitance", "rise"), ("pins", "D", "capacitance", "fall"),
-                 ("pins", "D", "capacitance_clock_high", "rise"),
+                 ("pins", "D", "states", 5, "capacitance"), ("pins", "CK", "states", 0, "capacitance"),
                  ("pins", "CK", "fall_energy"), ("pins", "D", "rise_energy"), ("pulse_high", "width"),
                  ("pulse_low", "width"), ("leakage", 3, 1)]
 
@@ -410,28 +430,141 @@ def liberty_of(tmp_path, cell, data):
     return liberty.library("tt", [cell], {cell: 91.93}, tmp_path)
 
 
-@pytest.mark.parametrize("high_is_less", [True, False])
-def test_the_d_capacitance_range_spans_both_clock_states_in_either_order(tmp_path, high_is_less):
+def d_pin(text):
+    return text[text.index("pin (D)"):text.index("timing ()", text.index("pin (D)"))]
+
+
+@pytest.mark.parametrize("first_is_greatest", [True, False])
+def test_the_d_capacitance_range_spans_every_state_in_either_order(tmp_path, first_is_greatest):
     cell = "senslice_csff_1"
     data = json.loads((ROOT / "build/char/tt" / f"{cell}.json").read_text())
-    low, high = (11e-15, 1.25e-15) if high_is_less else (3.5e-15, 4.5e-15)
-    data["jobs"]["pins"]["D"]["capacitance"] = {"rise": low, "fall": low + 0.1e-15}
-    data["jobs"]["pins"]["D"]["capacitance_clock_high"] = {"rise": high, "fall": high + 0.2e-15}
-    text = liberty_of(tmp_path, cell, data)
-    pin = text[text.index("pin (D)"):text.index("timing ()", text.index("pin (D)"))]
-    least, greatest = sorted((low, high))
-    assert f"rise_capacitance_range ({least * 1e12:.6g}, {greatest * 1e12:.6g});" in pin
-    least, greatest = sorted((low + 0.1e-15, high + 0.2e-15))
-    assert f"fall_capacitance_range ({least * 1e12:.6g}, {greatest * 1e12:.6g});" in pin
-    assert f"rise_capacitance : {low * 1e12:.6g};" in pin
+    states = data["jobs"]["pins"]["D"]["states"]
+    for state in states:
+        state["capacitance"] = 5e-15
+    rises = [state for state in states if state["edge"] == "rise"]
+    falls = [state for state in states if state["edge"] == "fall"]
+    # the least and greatest of each edge at the two ends of the walk, in either order
+    for group, (least, greatest) in ((rises, (1.2e-15, 11.3e-15)), (falls, (1.25e-15, 12.8e-15))):
+        first, last = (greatest, least) if first_is_greatest else (least, greatest)
+        group[0]["capacitance"], group[-1]["capacitance"] = first, last
+    pin = d_pin(liberty_of(tmp_path, cell, data))
+    assert "rise_capacitance_range (0.0012, 0.0113);" in pin
+    assert "fall_capacitance_range (0.00125, 0.0128);" in pin
 
 
-def test_liberty_refuses_a_flip_flop_without_d_s_capacitance_while_ck_is_high(tmp_path):
-    cell = "senslice_tgff_1"
+def _without(data, pin, drop):
+    data["jobs"]["pins"][pin]["states"] = [state for state in data["jobs"]["pins"][pin]["states"]
+                                          if not drop(state)]
+    return data
+
+
+@pytest.mark.parametrize("case,message", [
+    ("no states", "no capacitance of D by state"),
+    ("no CK-high state", "no capacitance of D in the state D fall, CK=1, Q=0, capture=False, moved=True"),
+    ("no first fall after a capture", "no capacitance of D in the state D fall, CK=0, Q=1, capture=True, "
+                                      "moved=False"),
+    ("a state the walk does not reach", "a capacitance of D in the state D rise, CK=0, Q=1, capture=False, "
+                                        "moved=False, which the pin run does not reach"),
+    ("a state without its levels", "a state of D without its levels"),
+    ("no CK state", "no capacitance of CK in the state CK fall, D=0, Q=0, capture=False")])
+def test_liberty_refuses_a_flip_flop_without_a_pin_s_capacitance_in_every_state(tmp_path, case, message):
+    cell = "senslice_csff_1"
     data = json.loads((ROOT / "build/char/tt" / f"{cell}.json").read_text())
-    del data["jobs"]["pins"]["D"]["capacitance_clock_high"]
-    with pytest.raises(liberty.LibertyError, match="while CK is high"):
+    pins = data["jobs"]["pins"]
+    if case == "no states":
+        del pins["D"]["states"]
+    elif case == "no CK-high state":
+        _without(data, "D", lambda state: state["CK"] == 1 and state["edge"] == "fall" and not state["Q"])
+    elif case == "no first fall after a capture":
+        _without(data, "D", lambda state: not state["CK"] and state["capture"] and not state["moved"]
+                 and state["Q"])
+    elif case == "a state the walk does not reach":
+        # D rising as its first edge after CK rose on a 1 cannot happen: D equals Q then
+        pins["D"]["states"].append({"edge": "rise", "CK": 0, "D": 0, "Q": 1, "capture": False, "moved": False,
+                                    "capacitance": 1e-15})
+    elif case == "a state without its levels":
+        del pins["D"]["states"][3]["Q"]
+    else:
+        _without(data, "CK", lambda state: state["edge"] == "fall" and not state["D"] and not state["Q"]
+                 and not state["capture"])
+    with pytest.raises(liberty.LibertyError, match=re.escape(message)):
         liberty_of(tmp_path, cell, data)
+
+
+def test_the_pin_walk_meets_every_state_and_keeps_the_energy_steps_first():
+    walk = described.pin_walk()
+    assert {label for _, label in walk} == described.pin_states()
+    assert tuple(pin for pin, _ in walk[:8]) == described.PIN_WALK_LEAD
+    # D and CK each move in every level of the other and of Q, CK falls after an edge
+    # that captured and after one that did not, and D moves first after both
+    assert len(described.pin_states()) == 36
+    assert walk[2][1] == ("D", "rise", ("CK", 0), ("Q", 0), ("capture", False), ("moved", False))
+    assert walk[5][1] == ("D", "rise", ("CK", 1), ("Q", 0), ("capture", False), ("moved", False))
+
+
+@pytest.mark.parametrize("pin,state", [
+    ("D", {"CK": 0, "D": 1, "Q": 0, "capture": True, "moved": True}),
+    ("CK", {"CK": 0, "D": 1, "Q": 0, "capture": False, "moved": True}),
+    ("CK", {"CK": 1, "D": 0, "Q": 1, "capture": True, "moved": True})])
+def test_a_pin_step_follows_the_flip_flop(pin, state):
+    after, label = described.pin_step(state, pin)
+    if pin == "D":
+        assert after == dict(state, D=0, moved=True)
+        assert label == ("D", "fall", ("CK", 0), ("Q", 0), ("capture", True), ("moved", True))
+    elif not state["CK"]:
+        # a rising edge with D unlike Q captures D
+        assert after == {"CK": 1, "D": 1, "Q": 1, "capture": True, "moved": False}
+        assert label == ("CK", "rise", ("D", 1), ("Q", 0))
+    else:
+        assert after == dict(state, CK=0)
+        assert label == ("CK", "fall", ("D", 0), ("Q", 1), ("capture", True))
+
+
+def _liberty_d_ranges(cell, corner_name="tt"):
+    """The rise and fall capacitance ranges of D in a built Liberty, in F."""
+    text = (ROOT / f"build/lib/senslice_{corner_name}.lib").read_text()
+    pin = d_pin(text[text.index(f"cell ({cell})"):])
+    found = {}
+    for edge in ("rise", "fall"):
+        low, high = re.search(rf"{edge}_capacitance_range \(([^,]+), ([^)]+)\);", pin).groups()
+        found[edge] = (float(low) * 1e-12, float(high) * 1e-12)
+    return found
+
+
+def test_both_ends_of_the_csff_d_ranges_agree_with_a_second_run():
+    ranges = _liberty_d_ranges("senslice_csff_1")
+    bench = second_runs.d_capacitance("senslice_csff_1")
+    # the greatest with CK low and Q = 1, at D's first fall after the capture or at a later rise
+    assert ranges["fall"][1] == pytest.approx(bench["low_first_fall"], rel=0.03, abs=0)
+    assert ranges["rise"][1] == pytest.approx(bench["low_later_rise"], rel=0.03, abs=0)
+    # the least with CK high and the master's pass gate closed
+    assert ranges["fall"][0] == pytest.approx(bench["high_fall"], rel=0.03, abs=0)
+    assert ranges["rise"][0] == pytest.approx(bench["high_rise"], rel=0.03, abs=0)
+    # the first fall after a capture lies far outside 3 % of the later edges
+    assert bench["low_first_fall"] > 1.1 * bench["low_later_rise"]
+
+
+def test_the_nand2_input_range_spans_both_levels_of_the_other_input(tmp_path):
+    cell = "senslice_nand2_1"
+    data = json.loads((ROOT / "build/char/tt" / f"{cell}.json").read_text())
+    states = data["jobs"]["arc_A"]["capacitance_states"]
+    assert [state["sides"] for state in states] == [{"B": 1}, {"B": 0}]
+    for order in ((5.5e-15, 3.3e-15), (3.3e-15, 5.5e-15)):
+        for state, value in zip(states, order):
+            state["rise"], state["fall"] = value, value + 0.1e-15
+        text = liberty_of(tmp_path, cell, data)
+        pin = text[text.index("pin (A)"):text.index("pin (B)")]
+        assert "rise_capacitance_range (0.0033, 0.0055);" in pin
+        assert "fall_capacitance_range (0.0034, 0.0056);" in pin
+    del states[1]
+    with pytest.raises(liberty.LibertyError, match="not given once at each level of the other inputs"):
+        liberty_of(tmp_path, cell, data)
+
+
+def test_an_inverter_input_has_one_state_and_no_range():
+    text = (ROOT / "build/lib/senslice_tt.lib").read_text()
+    cell = text[text.index("cell (senslice_inv_1)"):]
+    assert "capacitance_range" not in cell[:cell.index("pin (Y)")]
 
 
 def test_liberty_refuses_an_input_capacitance_of_a_gate_that_is_no_number(tmp_path):

@@ -114,6 +114,66 @@ def test_a_cell_without_an_arc_at_a_corner_fails(reports):
         "liberty_ss.rpt: no arc of senslice_inv_1, so the ss Liberty is not shown to load"]
 
 
+def liberty_failure(corner, cell, seen):
+    vdd, temp = {"ss": ("3", "125"), "ff": ("3.6", "-40")}[corner]
+    return (f"liberty_{corner}.rpt: {cell} times at {seen}, not at the {corner} corner's {vdd} V {temp} C, "
+            "so its Liberty did not load")
+
+
+@pytest.mark.parametrize("corner,supply,temperature,seen", [
+    ("ff", "3.6000", "-40.0000", None), ("ff", "3.6000", "25.0000", "3.6 V 25 C"),
+    ("ff", "3.6000", "125.0000", "3.6 V 125 C"), ("ff", "3.6000", "-39.9000", "3.6 V -39.9 C"),
+    ("ss", "3.0000", "125.0000", None), ("ss", "3.0000", "-40.0000", "3 V -40 C")])
+def test_a_corner_whose_cells_time_at_its_supply_but_another_temperature_fails(reports, corner, supply, temperature,
+                                                                                seen):
+    # every arc of the corner timed with a Liberty of the right supply but another temperature
+    right = {"ss": "125.0000", "ff": "-40.0000"}[corner]
+    edit(reports, f"liberty_{corner}.rpt", f"P = 1.0000 V = {supply} T = {right}",
+         f"P = 1.0000 V = {supply} T = {temperature}", count=2 * len(timing.TIMED_CELLS))
+    expected = [] if seen is None else [liberty_failure(corner, cell, seen) for cell in timing.TIMED_CELLS]
+    assert timing.check(reports).failures == expected
+
+
+# the CSFF's second arc at ff, CK to a falling Q, and its conditions
+CSFF_FALL_FF = "Ceff=0.0129\nP = 1.0000 V = 3.6000 T = -40.0000\n"
+
+
+@pytest.mark.parametrize("other,seen", [
+    ("V = 3.6000 T = -40.0000", None), ("V = 3.0000 T = 125.0000", "3 V 125 C, 3.6 V -40 C"),
+    ("V = 3.6000 T = 25.0000", "3.6 V -40 C, 3.6 V 25 C")])
+def test_a_cell_timed_under_two_sets_of_conditions_at_one_corner_fails(reports, other, seen):
+    # the CSFF's first arc at ff keeps the ff conditions; its second takes others
+    edit(reports, "liberty_ff.rpt", CSFF_FALL_FF, f"Ceff=0.0129\nP = 1.0000 {other}\n")
+    conditions = timing.read_conditions((reports / "liberty_ff.rpt").read_text(), "liberty_ff.rpt")
+    assert len(conditions[timing.CSFF]) == (1 if seen is None else 2)
+    expected = [] if seen is None else [liberty_failure("ff", timing.CSFF, seen)]
+    assert timing.check(reports).failures == expected
+
+
+# as OpenSTA 3.1.0's report_parasitic_annotation -report_unannotated prints a count above 0:
+# each driver pin on a line of its own after one space, and under a partially annotated
+# driver each load pin that its parasitic network lacks after two
+PARTIAL = "Found 0 unannotated drivers.\nFound 1 partially unannotated drivers.\n ro_inv_29/Y\n  ro_nand/B\n"
+
+
+def test_a_driver_partly_annotated_with_parasitics_fails(reports):
+    assert timing.read_unannotated(PARTIAL, "parasitics.rpt") == 1
+    (reports / "parasitics.rpt").write_text(PARTIAL)
+    assert timing.check(reports).failures == ["parasitics.rpt: a driver lacks extracted parasitics"]
+
+
+def test_a_second_count_of_one_kind_of_driver_fails(reports):
+    (reports / "parasitics.rpt").write_text(PARTIAL + "Found 0 partially unannotated drivers.\n")
+    with pytest.raises(timing.TimingError, match="parasitics.rpt:5: a second count of partially unannotated"):
+        timing.check(reports)
+
+
+def test_a_pin_after_a_count_of_0_fails(reports):
+    (reports / "parasitics.rpt").write_text(PARTIAL.replace("Found 1 partially", "Found 0 partially"))
+    with pytest.raises(timing.TimingError, match="parasitics.rpt:3: unparsed line ' ro_inv_29/Y'"):
+        timing.check(reports)
+
+
 @pytest.mark.parametrize("name", REPORTS)
 def test_a_missing_report_fails(reports, name):
     (reports / name).unlink()
@@ -164,10 +224,10 @@ def test_clock_to_d_is_the_time_at_d_less_the_time_at_the_launching_ck_pin():
     assert (delay.cell_ns, delay.wire_ns, delay.clock_slew_ns) == (0.8880, 0.0010, 0.0759)
 
 
-CSFF_MISS = ("the setup path loads the slice before with the greatest of the CSFF's D capacitance range (11 fF), "
-             "taken with CK low and the master's pass gate open, but a chain switches D while CK is high and the "
-             "gate closed, where D takes 1.3 fF at ss; STA's setup clock-to-Q is about 0.13 ns longer than the "
-             "bench's at ss")
+CSFF_MISS = ("the setup path loads the slice before with the greatest of the CSFF's D capacitance range (11 fF at "
+             "ss in these reports), taken with CK low and the master's pass gate open, but a chain switches D while "
+             "CK is high and the gate closed, where D takes 1.3 fF at ss; STA's setup clock-to-Q is about 0.13 ns "
+             "longer than the bench's at ss")
 
 
 @pytest.mark.parametrize("flop,sense", [

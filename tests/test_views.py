@@ -8,11 +8,12 @@ import pytest
 
 from senslice import slice as template
 from senslice.layout import columns, fill, finish, generate
-from senslice.layout.lcinput import read_subckt
+from senslice.layout.lcinput import MODELS, read_subckt
 from senslice.views import lef
 
 ROOT = Path(__file__).resolve().parent.parent
 INV = ROOT / "cells/senslice_inv_1.spice"
+CSFF = ROOT / "cells/senslice_csff_1.spice"
 
 # an inverter's devices as lclayout draws them: Activ, GatPoly, and the contacts of A and Y
 DEVICES = {"n": (db.Box(330, 580, 1590, 1180), db.Box(735, 400, 1185, 2325),
@@ -65,6 +66,66 @@ def antenna(text, pin):
     return found
 
 
+def areas(text, pin):
+    """The gate and diffusion areas of one pin, 0 where the LEF gives none."""
+    found = antenna(text, pin)
+    return tuple(found.get(keyword, (0.0,))[0] for keyword in ("ANTENNAGATEAREA", "ANTENNADIFFAREA"))
+
+
+def net_contacts(layout, top, pin):
+    """The contacts of a pin's net, followed from its label across Metal1, Via1 and Metal2."""
+    def region(pair):
+        return db.Region(top.shapes(layout.layer(*pair)))
+
+    metal1, metal2, via1 = region(template.METAL1).merged(), region(template.METAL2).merged(), region(template.VIA1)
+    label = next(s.text for s in top.shapes(layout.layer(*template.METAL1_TEXT)).each() if s.text.string == pin)
+    net = metal1.interacting(db.Region(db.Box(label.x - 1, label.y - 1, label.x + 1, label.y + 1)))
+    while True:
+        grown = metal1.interacting(net + via1.interacting(metal2.interacting(via1.interacting(net))))
+        if grown.count() == net.count():
+            return [c.bbox() for c in region(template.CONT).interacting(net).each()]
+        net = grown
+
+
+def hand_count(gds, schematic, cell, pin):
+    """A pin's gate and diffusion areas in um2, from box geometry and the
+    schematic. The gates are the W times L of each device that the pin drives.
+    The diffusion is, for each strip of Activ that holds one of the net's
+    contacts, the strip's extent from the gate edge to the end of the Activ
+    row, times the W of the one device of that type with the pin on its source
+    or drain. A strip between two gates is refused, because no pin counted
+    here has one."""
+    _, devices = read_subckt(schematic, cell)
+    um = 1e6
+    gate = sum(d.w * um * d.l * um * d.ng * d.m for d in devices if d.gate == pin)
+
+    layout = db.Layout()
+    layout.read(str(gds))
+    top = layout.cell(cell)
+    rows = db.Region(top.shapes(layout.layer(*template.ACTIV))).merged()
+    gatpoly = db.Region(top.shapes(layout.layer(*template.GATPOLY)))
+    strips = {}
+    for contact in net_contacts(layout, top, pin):
+        row = next((p for p in rows.each() if p.inside(contact.center())), None)
+        if row is None:
+            continue
+        gates = [g.bbox() for g in gatpoly.overlapping(db.Region(row)).each()]
+        left = max((g.right for g in gates if g.right <= contact.left), default=row.bbox().left)
+        right = min((g.left for g in gates if g.left >= contact.right), default=row.bbox().right)
+        assert left == row.bbox().left or right == row.bbox().right, f"{pin}: {contact} lies between two gates"
+        kind = "n" if template.NMOS_BAND[0] <= contact.center().y <= template.NMOS_BAND[1] else "p"
+        strips[(kind, left, right)] = right - left
+
+    # one device of each type on the pin's diffusion, each with its own strip
+    beside = [d for d in devices if pin in (d.drain, d.source)]
+    assert sorted(kind for kind, *_ in strips) == sorted(MODELS[d.model][0] for d in beside), f"{pin}: {strips}"
+    diffusion = 0.0
+    for (kind, *_), extent in strips.items():
+        width = next(d.w for d in beside if MODELS[d.model][0] == kind)
+        diffusion += extent * template.DBU_UM * width * um
+    return gate, diffusion
+
+
 def schematic_of(tmp_path, devices):
     lines = {"n": "XMN Y A VSS VSS sg13_hv_nmos w=0.6u l=0.45u ng=1",
              "p": "XMP Y A VDD VDD sg13_hv_pmos w=1.3u l=0.45u ng=1"}
@@ -80,6 +141,14 @@ def inverter(tmp_path_factory):
     generate.raw_layout("senslice_inv_1", INV, ROOT / "cells/placement/senslice_inv_1.json", build)
     finish.finish(build / "raw/senslice_inv_1.gds", build / "gds/senslice_inv_1.gds", "senslice_inv_1")
     return build / "gds/senslice_inv_1.gds"
+
+
+@pytest.fixture(scope="module")
+def csff(tmp_path_factory):
+    build = tmp_path_factory.mktemp("csff")
+    columns.raw_layout("senslice_csff_1", CSFF, ROOT / "cells/placement/senslice_csff_1.json", build)
+    finish.finish(build / "raw/senslice_csff_1.gds", build / "gds/senslice_csff_1.gds", "senslice_csff_1")
+    return build / "gds/senslice_csff_1.gds"
 
 
 def test_lef_of_a_small_cell(tmp_path):
@@ -135,12 +204,8 @@ def test_a_pin_on_two_metals_carries_its_areas_once_on_the_lower(tmp_path):
     assert antenna(text, "A")["ANTENNAGATEAREA"][1] == "Metal1"
 
 
-def test_an_input_on_a_pass_gate_carries_diffusion_and_no_gate_area(tmp_path):
-    cell = "senslice_csff_1"
-    schematic = ROOT / f"cells/{cell}.spice"
-    columns.raw_layout(cell, schematic, ROOT / f"cells/placement/{cell}.json", tmp_path)
-    finish.finish(tmp_path / f"raw/{cell}.gds", tmp_path / f"gds/{cell}.gds", cell)
-    text = lef.cell_lef(tmp_path / f"gds/{cell}.gds", schematic, cell)
+def test_an_input_on_a_pass_gate_carries_diffusion_and_no_gate_area(csff):
+    text = lef.cell_lef(csff, CSFF, "senslice_csff_1")
     assert list(antenna(text, "D")) == ["ANTENNADIFFAREA"]
     assert list(antenna(text, "CK")) == ["ANTENNAGATEAREA"]
     assert sorted(antenna(text, "Q")) == ["ANTENNADIFFAREA", "ANTENNAGATEAREA"]
@@ -149,35 +214,24 @@ def test_an_input_on_a_pass_gate_carries_diffusion_and_no_gate_area(tmp_path):
 def test_inverter_areas_agree_within_1_percent_with_a_hand_count(inverter):
     """A's gates from the schematic's W and L, Y's drains from the schematic's
     W and the drain's extent between the edges of Activ and GatPoly."""
-    _, devices = read_subckt(INV, "senslice_inv_1")
-    um = 1e6
-    gate_a = sum(d.w * um * d.l * um * d.ng * d.m for d in devices if d.gate == "A")
-
-    layout = db.Layout()
-    layout.read(str(inverter))
-    top = layout.cell("senslice_inv_1")
-
-    def boxes(pair):
-        return [p.bbox() for p in db.Region(top.shapes(layout.layer(*pair))).each()]
-
-    label = next(s.text for s in top.shapes(layout.layer(*template.METAL1_TEXT)).each() if s.text.string == "Y")
-    pin = next(b for b in boxes(template.METAL1_PIN) if b.contains(db.Point(label.x, label.y)))
-    diffusion_y = 0.0
-    for contact in boxes(template.CONT):
-        activ = next((b for b in boxes(template.ACTIV) if b.contains(contact.center())), None)
-        if not pin.contains(contact.center()) or activ is None:
-            continue
-        poly = next(b for b in boxes(template.GATPOLY) if b.overlaps(activ))
-        extent = poly.left - activ.left if contact.right <= poly.left else activ.right - poly.right
-        model = "sg13_hv_nmos" if template.NMOS_BAND[0] <= activ.center().y <= template.NMOS_BAND[1] else "sg13_hv_pmos"
-        width = next(d.w for d in devices if d.model == model and "Y" in (d.drain, d.source))
-        diffusion_y += extent * template.DBU_UM * width * um
-
     built = lef.cell_lef(inverter, INV, "senslice_inv_1")
     committed = (ROOT / "lef/senslice_inv_1.lef").read_text()
+    for pin in ("A", "Y"):
+        counted = hand_count(inverter, INV, "senslice_inv_1", pin)
+        for text in (built, committed):
+            assert areas(text, pin) == pytest.approx(counted, rel=0.01)
+
+
+@pytest.mark.parametrize("pin", ["Q", "D"])
+def test_csff_areas_agree_within_1_percent_with_a_hand_count(csff, pin):
+    """Q drives the gates of MN9, MNSK2 and MPSK2 and reaches the drains of
+    MNSI and MPSI. D reaches only the diffusion of the master's pass devices
+    MNMT and MPMT, so its gate count is 0."""
+    counted = hand_count(csff, CSFF, "senslice_csff_1", pin)
+    built = lef.cell_lef(csff, CSFF, "senslice_csff_1")
+    committed = (ROOT / "lef/senslice_csff_1.lef").read_text()
     for text in (built, committed):
-        assert antenna(text, "A")["ANTENNAGATEAREA"][0] == pytest.approx(gate_a, rel=0.01)
-        assert antenna(text, "Y")["ANTENNADIFFAREA"][0] == pytest.approx(diffusion_y, rel=0.01)
+        assert areas(text, pin) == pytest.approx(counted, rel=0.01)
 
 
 def damaged(source, path, case):

@@ -156,20 +156,20 @@ def read_check_antennas(log: Path, report: Path, pins: Path) -> dict:
             "no_antenna_data": sorted(bare), "not_reported": sorted(set(gated) - reported)}
 
 
-def check(gds: Path, top: str, odb: Path, out: Path, threads: int = 2) -> list:
-    """Both checks on a routed block; lines to print, and AntennaError on any fault."""
-    counts = read_report(run_deck(gds, top, out, threads))
+def judge(deck_report: Path, top: str, log: Path, report: Path, pins: Path) -> list:
+    """The deck's report, the check_antennas log, its verbose report and the pin list
+    held together; lines to print, and AntennaError on any fault."""
+    counts = read_report(deck_report)
     lines = [f"antenna: the kit's deck ran {len(counts)} rules on {top}, "
              f"{sum(counts.values())} markers"]
     faults = [f"  {rule}: {count} markers" for rule, count in sorted(deck_markers(counts).items())]
 
-    log = run_check_antennas(odb, out, threads)
-    found = read_check_antennas(log, Path(out) / "check_antennas.rpt", Path(out) / "gate_pins.txt")
+    found = read_check_antennas(log, report, pins)
     lines.append(f"antenna: check_antennas found {found['net']} net and {found['pin']} pin violations "
                  f"over {found['pins']} input pins, {found['gated']} of them with a gate area")
     if found["net"] or found["pin"]:
         faults.append(f"  check_antennas: {found['net']} net and {found['pin']} pin violations, "
-                      f"see {Path(out) / 'check_antennas.rpt'}")
+                      f"see {report}")
     if found["no_antenna_data"]:
         shown = ", ".join(found["no_antenna_data"][:5])
         faults.append(f"  {len(found['no_antenna_data'])} input pins have no antenna area in their LEF ({shown})")
@@ -180,3 +180,10 @@ def check(gds: Path, top: str, odb: Path, out: Path, threads: int = 2) -> list:
     if faults:
         raise AntennaError("\n".join(lines + ["antenna: faults"] + faults))
     return lines
+
+
+def check(gds: Path, top: str, odb: Path, out: Path, threads: int = 2) -> list:
+    """Both checks on a routed block; lines to print, and AntennaError on any fault."""
+    deck_report = run_deck(gds, top, out, threads)
+    log = run_check_antennas(odb, out, threads)
+    return judge(deck_report, top, log, Path(out) / "check_antennas.rpt", Path(out) / "gate_pins.txt")

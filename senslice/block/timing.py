@@ -195,6 +195,8 @@ def read_unannotated(text: str, source: str) -> int:
     counts, last = {}, 0
     for number, line in enumerate(text.splitlines(), 1):
         found = re.fullmatch(r"Found (\d+) (unannotated|partially unannotated) drivers\.", line.strip())
+        if found and found.group(2) in counts:
+            raise TimingError(f"{source}:{number}: a second count of {found.group(2)} drivers")
         if found:
             counts[found.group(2)] = last = int(found.group(1))
         elif line.strip() and not last:

@@ -121,11 +121,21 @@ def combinational(cell_name, corner, netlist, folder, pin):
     body = [".param slew=1e-10 cl=1e-14",
             f"v{pin.lower()} {pin.lower()} 0 pwl(0 0 1n 0 {{1n+slew*{RAMP:.6g}}} {{vdd}} 6n {{vdd}} "
             f"{{6n+slew*{RAMP:.6g}}} 0)"]
-    for side, level in cell.sides[pin].items():
-        body.append(f"v{side.lower()} {side.lower()} 0 {level * vdd:g}")
+    sides = described.side_states(cell, pin)
+    for side, level in sides[0].items():
+        name = side.lower()
+        body += [f".param side_{name}={level}", f"v{name} {name} 0 {{side_{name}*vdd}}"]
     out = cell.output.lower()
     body.append(f"cl {out} 0 {{cl}}")
     session = Session(_deck(f"{cell_name} {pin} to {cell.output}", corner, netlist, cell_name, body), folder)
+    ramp = described.MIDDLE_SLEW_NS * 1e-9 * RAMP
+
+    def capacitance(time):
+        source = session.vector(f"v{pin.lower()}#branch")
+        rise = -integral(time, source, 0.9e-9, 1e-9 + ramp + 0.5e-9) / vdd
+        fall = integral(time, source, 5.9e-9, 6e-9 + ramp + 0.5e-9) / vdd
+        return {"rise": rise, "fall": fall}
+
     # the output falls when the input rises: every cell here inverts
     result = {"pin": pin, "sense": "negative_unate", "cell_rise": [], "cell_fall": [], "rise_transition": [],
               "fall_transition": [], "rise_energy": [], "fall_energy": []}
@@ -154,13 +164,16 @@ def combinational(cell_name, corner, netlist, folder, pin):
             rows["fall_energy"].append(_energy(time, supply, vdd, 0.9e-9, 5.9e-9))
             rows["rise_energy"].append(_energy(time, supply, vdd, 5.9e-9, 11e-9) - load_energy)
             if slew == described.MIDDLE_SLEW_NS and load == described.MIDDLE_LOAD_PF:
-                source = session.vector(f"v{pin.lower()}#branch")
-                ramp = slew * 1e-9 * RAMP
-                rise = -integral(time, source, 0.9e-9, 1e-9 + ramp + 0.5e-9) / vdd
-                fall = integral(time, source, 5.9e-9, 6e-9 + ramp + 0.5e-9) / vdd
-                result["capacitance"] = {"rise": rise, "fall": fall}
+                result["capacitance"] = capacitance(time)
         for key, row in rows.items():
             result[key].append(row)
+
+    # the input's capacitance at every level of the other inputs, the first as above
+    result["capacitance_states"] = [dict(result["capacitance"], sides=sides[0])]
+    for levels in sides[1:]:
+        session.alter(slew=described.MIDDLE_SLEW_NS * 1e-9, cl=described.MIDDLE_LOAD_PF * 1e-12,
+                      **{f"side_{side.lower()}": level for side, level in levels.items()})
+        result["capacitance_states"].append(dict(capacitance(session.tran(1, 14, MAX_STEP_PS)), sides=levels))
     return result
 
 
@@ -351,55 +364,73 @@ def flip_flop_delay(cell_name, corner, netlist, folder, slews=described.SLEWS_NS
     return result
 
 
+def _pin_state(label):
+    """A pin_walk label as the JSON of a result: the edge and the levels and history
+    that the pin moved in."""
+    return {"edge": label[1], **{key: value for key, value in label[2:]}}
+
+
 def flip_flop_pins(cell_name, corner, netlist, folder):
-    """Energy and capacitance of CK while Q does not change, and of D while CK is low,
-    at the middle slew, and D's capacitance while CK is high. A preamble cycle stores 0;
-    2 ns after it CK rises and 5 ns later falls with D equal to Q, then D rises 5 ns
-    later and falls 5 ns after that. CK rises again 5 ns later, D rises and falls 5 ns
-    apart while it is high, and CK falls 5 ns after that."""
+    """Energy and capacitance of CK and D at the middle slew, and the capacitance of each
+    in every state in which it can move. A preamble cycle stores 0, and 2 ns after it
+    the steps of pin_walk follow PINS_WINDOW_S apart: CK rises and falls with D equal
+    to Q, D rises and falls while CK is low, CK rises, D rises and falls while it is
+    high, CK falls, and the walk goes on through every state. The energies and the
+    nominal capacitances are those of the first four steps."""
     cell = described.describe(cell_name)
     vdd = corner.vdd
     ramp = described.MIDDLE_SLEW_NS * 1e-9 * RAMP
     ready, _ = _preamble()
-    clock_rise = ready + DATA_SETTLE_S
-    clock_fall, data_rise = clock_rise + PINS_WINDOW_S, clock_rise + 2 * PINS_WINDOW_S
-    data_fall, second_rise = clock_rise + 3 * PINS_WINDOW_S, clock_rise + 4 * PINS_WINDOW_S
-    high_data_rise, high_data_fall = second_rise + PINS_WINDOW_S, second_rise + 2 * PINS_WINDOW_S
-    second_fall, stop = second_rise + 3 * PINS_WINDOW_S, second_rise + 4 * PINS_WINDOW_S
-    body = [f".param ckslew={described.MIDDLE_SLEW_NS * 1e-9:g}",
-            f"vck ck 0 pwl({_preamble_clock()} {clock_rise:.6g} 0 {clock_rise + ramp:.6g} {{vdd}} "
-            f"{clock_fall:.6g} {{vdd}} {clock_fall + ramp:.6g} 0 {second_rise:.6g} 0 {second_rise + ramp:.6g} "
-            f"{{vdd}} {second_fall:.6g} {{vdd}} {second_fall + ramp:.6g} 0)",
-            f"vd d 0 pwl(0 0 {data_rise:.6g} 0 {data_rise + ramp:.6g} {{vdd}} {data_fall:.6g} {{vdd}} "
-            f"{data_fall + ramp:.6g} 0 {high_data_rise:.6g} 0 {high_data_rise + ramp:.6g} {{vdd}} "
-            f"{high_data_fall:.6g} {{vdd}} {high_data_fall + ramp:.6g} 0)",
+    walk = described.pin_walk()
+    times = [ready + DATA_SETTLE_S + index * PINS_WINDOW_S for index in range(len(walk))]
+    stop = times[-1] + PINS_WINDOW_S
+    clock, data, levels = [], [], {"CK": 0, "D": 0}
+    for at, (pin, _) in zip(times, walk):
+        old, levels[pin] = levels[pin], 1 - levels[pin]
+        (clock if pin == "CK" else data).append(f"{at:.6g} {old * vdd:g} {at + ramp:.6g} {levels[pin] * vdd:g}")
+    body = [f"vck ck 0 pwl({_preamble_clock()} {' '.join(clock)})", f"vd d 0 pwl(0 0 {' '.join(data)})",
             f"cl q 0 {described.MIDDLE_LOAD_PF}p"]
-    session = Session(_deck(f"{cell_name} pins", corner, netlist, cell_name, body, cell.initial(0, 0, 1, 0)),
-                      folder)
+    session = Session(_deck(f"{cell_name} pins in every state", corner, netlist, cell_name, body,
+                            cell.initial(0, 0, 1, 0)), folder)
     time = session.tran(1, stop * 1e9, MAX_STEP_PS)
     q, supply = session.vector("v(q)"), session.vector("vdd#branch")
     _stored(time, q, vdd, 0, ready, folder)
-    if np.max(np.abs(q[time >= ready])) > search.LEVEL * vdd:
-        raise SimulationError(f"{folder}: Q moved while it should hold 0")
-    clock_source, data_source = session.vector("vck#branch"), session.vector("vd#branch")
+
+    # Q holds between the steps, and takes D where CK rises on a change
+    stored = 0
+    ends = [ready] + times[1:] + [stop]
+    for index, (pin, label) in enumerate(walk):
+        state = _pin_state(label)
+        begin, end = ends[index], ends[index + 1] - 0.1e-9
+        if pin == "CK" and state["edge"] == "rise" and state["D"] != stored:
+            stored = state["D"]
+            _stored(time, q, vdd, stored, end, folder)
+            continue
+        inside = (time >= begin) & (time <= end)
+        if np.max(np.abs(q[inside] - stored * vdd)) > search.LEVEL * vdd:
+            raise SimulationError(f"{folder}: Q left {stored} between {begin * 1e9:.4g} and {end * 1e9:.4g} ns, "
+                                  f"in the step of {pin} in state {state}")
+
+    sources = {"CK": session.vector("vck#branch"), "D": session.vector("vd#branch")}
     settle = 0.5e-9
 
-    def charge(source, start, sign):
-        return sign * integral(time, source, start - 0.1e-9, start + settle + ramp) / vdd
+    def charge(pin, start, edge):
+        sign = -1 if edge == "rise" else 1
+        return sign * integral(time, sources[pin], start - 0.1e-9, start + settle + ramp) / vdd
 
     def energy(start):
         return _energy(time, supply, vdd, start - 0.1e-9, start + PINS_WINDOW_S - 0.1e-9)
 
-    return {
-        "CK": {"rise_energy": energy(clock_rise), "fall_energy": energy(clock_fall),
-               "capacitance": {"rise": charge(clock_source, clock_rise, -1),
-                               "fall": charge(clock_source, clock_fall, 1)}},
-        "D": {"rise_energy": energy(data_rise), "fall_energy": energy(data_fall),
-              "capacitance": {"rise": charge(data_source, data_rise, -1),
-                              "fall": charge(data_source, data_fall, 1)},
-              "capacitance_clock_high": {"rise": charge(data_source, high_data_rise, -1),
-                                         "fall": charge(data_source, high_data_fall, 1)}},
-    }
+    found = {"CK": {"rise_energy": energy(times[0]), "fall_energy": energy(times[1]),
+                    "capacitance": {"rise": charge("CK", times[0], "rise"), "fall": charge("CK", times[1], "fall")},
+                    "states": []},
+             "D": {"rise_energy": energy(times[2]), "fall_energy": energy(times[3]),
+                   "capacitance": {"rise": charge("D", times[2], "rise"), "fall": charge("D", times[3], "fall")},
+                   "states": []}}
+    for at, (pin, label) in zip(times, walk):
+        state = _pin_state(label)
+        found[pin]["states"].append(dict(state, capacitance=charge(pin, at, state["edge"])))
+    return found
 
 
 class _ConstraintBench:

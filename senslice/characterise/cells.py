@@ -1,6 +1,8 @@
 """What the characteriser needs to know of each cell: pins, function, arcs and states."""
 
+from collections import deque
 from dataclasses import dataclass, field
+from itertools import product
 from pathlib import Path
 
 from senslice import library
@@ -45,6 +47,99 @@ class FlipFlop:
             return {"m": master, "mn": 1 - master, "s": 1 - q, "ckb": 1 - clock, "cs": 1, "csb": 0,
                     "q": q}
         raise KeyError(self.name)
+
+
+# The pin run of a flip-flop steps CK or D, one at a time, from the state that its
+# preamble leaves (CK low, D and Q at 0, the last edge a capture): first the steps of
+# its energy windows, then on to every state in which a pin can move.
+PIN_WALK_START = {"CK": 0, "D": 0, "Q": 0, "capture": True, "moved": False}
+PIN_WALK_LEAD = ("CK", "CK", "D", "D", "CK", "D", "D", "CK")
+
+
+def pin_step(state: dict, pin: str):
+    """The state after one pin of a flip-flop toggles, and the state in which it moved:
+    the pin, its edge, the levels of CK, D and Q before it, whether the last rising edge
+    of CK captured, and whether D has moved since that edge."""
+    level = 1 - state[pin]
+    moved = {"pin": pin, "edge": "rise" if level else "fall", "CK": state["CK"], "D": state["D"],
+             "Q": state["Q"], "capture": state["capture"], "moved": state["moved"]}
+    after = dict(state, **{pin: level})
+    if pin == "CK" and level:
+        after.update(Q=state["D"], capture=state["D"] != state["Q"], moved=False)
+    elif pin == "D":
+        after["moved"] = True
+    return after, pin_label(moved)
+
+
+def pin_label(moved: dict) -> tuple:
+    """What sets a pin's load: for D, the clock, Q and the history since the last
+    rising edge; for CK, D and Q, and as it falls the last rising edge."""
+    if moved["pin"] == "D":
+        keys = ("CK", "Q", "capture", "moved")
+    elif moved["edge"] == "rise":
+        keys = ("D", "Q")
+    else:
+        keys = ("D", "Q", "capture")
+    return (moved["pin"], moved["edge"]) + tuple((key, moved[key]) for key in keys)
+
+
+def pin_states() -> set:
+    """Every state in which CK or D of a flip-flop can move, as pin_step labels it."""
+    found, start = set(), tuple(PIN_WALK_START.items())
+    seen, queue = {start}, deque([start])
+    while queue:
+        state = dict(queue.popleft())
+        for pin in ("CK", "D"):
+            after, label = pin_step(state, pin)
+            found.add(label)
+            key = tuple(after.items())
+            if key not in seen:
+                seen.add(key)
+                queue.append(key)
+    return found
+
+
+def pin_walk() -> list:
+    """The pins that toggle in turn in a flip-flop's pin run, and the state of each
+    step: the lead steps, then the shortest way on to the nearest state not yet met,
+    until every state of pin_states is met."""
+    wanted, met, walk = pin_states(), set(), []
+    state = dict(PIN_WALK_START)
+
+    def take(pin):
+        nonlocal state
+        state, label = pin_step(state, pin)
+        met.add(label)
+        walk.append((pin, label))
+
+    for pin in PIN_WALK_LEAD:
+        take(pin)
+    while met != wanted:
+        # breadth first from the present state to the first step into an unmet state
+        queue, seen, route = deque([(tuple(state.items()), [])]), {tuple(state.items())}, None
+        while route is None:
+            here, path = queue.popleft()
+            for pin in ("CK", "D"):
+                after, label = pin_step(dict(here), pin)
+                if label not in met:
+                    route = path + [pin]
+                    break
+                key = tuple(after.items())
+                if key not in seen:
+                    seen.add(key)
+                    queue.append((key, path + [pin]))
+        for pin in route:
+            take(pin)
+    return walk
+
+
+def side_states(cell: "Combinational", pin: str) -> list:
+    """Every level of a gate's other inputs while one input moves, the sensitising
+    levels first."""
+    others = [name for name in cell.inputs if name != pin]
+    first = cell.sides[pin]
+    found = [dict(zip(others, levels)) for levels in product((0, 1), repeat=len(others))]
+    return [first] + [levels for levels in found if levels != first]
 
 
 CELLS = {

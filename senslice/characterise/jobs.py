@@ -10,7 +10,7 @@ from senslice.characterise import cells as described
 from senslice.characterise.ngspice import SimulationError, chosen_corners
 from senslice.characterise.run import map_fresh
 
-RESULT_VERSION = 1
+RESULT_VERSION = 2
 
 
 def cell_jobs(cell: str) -> list:

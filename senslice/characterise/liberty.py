@@ -79,14 +79,56 @@ def _capacitance(found, pad):
             f"{pad}fall_capacitance : {fall:.6g};"]
 
 
-def _capacitance_range(low, high, pad):
-    """The least and greatest of the clock's two states, for each edge of D. OpenSTA
-    loads a driver with the least in a hold check and the greatest in a setup check."""
+def _capacitance_range(values, pad):
+    """The least and greatest capacitance of each edge over the states in which the
+    pin can move, from (edge, farads) pairs. OpenSTA loads a driver with the least in
+    a hold check and the greatest in a setup check."""
     lines = []
     for edge in ("rise", "fall"):
-        values = [_number(state[edge], f"a {edge} capacitance") * PF for state in (low, high)]
-        lines.append(f"{pad}{edge}_capacitance_range ({min(values):.6g}, {max(values):.6g});")
+        found = [_number(value, f"a {edge} capacitance") * PF for kind, value in values if kind == edge]
+        if not found:
+            raise LibertyError(f"no {edge} capacitance in any state")
+        lines.append(f"{pad}{edge}_capacitance_range ({min(found):.6g}, {max(found):.6g});")
     return lines
+
+
+def _flip_flop_states(name, pin, states):
+    """(edge, farads) of a flip-flop pin in every state of the pin run, which must be
+    those of described.pin_states, each at least once."""
+    if not isinstance(states, list) or not states:
+        raise LibertyError(f"{name}: no capacitance of {pin} by state; run make characterise")
+    found = set()
+    for state in states:
+        try:
+            found.add(described.pin_label(dict(state, pin=pin)))
+        except (KeyError, TypeError):
+            raise LibertyError(f"{name}: a state of {pin} without its levels: {state!r}") from None
+    wanted = {label for label in described.pin_states() if label[0] == pin}
+    missing, strange = sorted(wanted - found, key=str), sorted(found - wanted, key=str)
+    if missing:
+        raise LibertyError(f"{name}: no capacitance of {pin} in the state {_state_text(missing[0])}; "
+                           f"run make characterise")
+    if strange:
+        raise LibertyError(f"{name}: a capacitance of {pin} in the state {_state_text(strange[0])}, which the "
+                           f"pin run does not reach")
+    return [(state["edge"], state["capacitance"]) for state in states]
+
+
+def _state_text(label):
+    return f"{label[0]} {label[1]}, " + ", ".join(f"{key}={value}" for key, value in label[2:])
+
+
+def _gate_states(name, pin, states, cell):
+    """(edge, farads) of a gate's input at every level of the other inputs."""
+    wanted = sorted(tuple(sorted(levels.items())) for levels in described.side_states(cell, pin))
+    found = []
+    for state in states if isinstance(states, list) else []:
+        if isinstance(state, dict) and isinstance(state.get("sides"), dict):
+            found.append(tuple(sorted(state["sides"].items())))
+    if sorted(found) != wanted or len(found) != len(states):
+        raise LibertyError(f"{name}: the capacitance of {pin} is not given once at each level of the other "
+                           f"inputs; run make characterise")
+    return [(edge, state[edge]) for state in states for edge in ("rise", "fall")]
 
 
 def combinational_cell(name, data, area):
@@ -99,6 +141,9 @@ def combinational_cell(name, data, area):
         lines += [f"    pin ({pin}) {{", "      direction : input;", '      related_power_pin : "VDD";',
                   '      related_ground_pin : "VSS";']
         lines += _capacitance(jobs[f"arc_{pin}"]["capacitance"], "      ")
+        states = _gate_states(name, pin, jobs[f"arc_{pin}"].get("capacitance_states"), info)
+        if len(states) > 2:
+            lines += _capacitance_range(states, "      ")
         lines.append("    }")
     lines += [f"    pin ({info.output}) {{", "      direction : output;", f'      function : "{info.function}";',
               '      related_power_pin : "VDD";', '      related_ground_pin : "VSS";',
@@ -132,6 +177,7 @@ def flip_flop_cell(name, data, area):
     lines += ["    pin (CK) {", "      direction : input;", "      clock : true;", '      related_power_pin : "VDD";',
               '      related_ground_pin : "VSS";']
     lines += _capacitance(pins["CK"]["capacitance"], "      ")
+    lines += _capacitance_range(_flip_flop_states(name, "CK", pins["CK"].get("states")), "      ")
     lines += [f"      min_pulse_width_high : {jobs['pulse_high']['width'] * NS:.6g};",
               f"      min_pulse_width_low : {jobs['pulse_low']['width'] * NS:.6g};",
               "      internal_power () {",
@@ -141,9 +187,7 @@ def flip_flop_cell(name, data, area):
     lines += ["    pin (D) {", "      direction : input;", '      related_power_pin : "VDD";',
               '      related_ground_pin : "VSS";']
     lines += _capacitance(pins["D"]["capacitance"], "      ")
-    if not isinstance(pins["D"].get("capacitance_clock_high"), dict):
-        raise LibertyError(f"{name}: no capacitance of D while CK is high; run make characterise")
-    lines += _capacitance_range(pins["D"]["capacitance"], pins["D"]["capacitance_clock_high"], "      ")
+    lines += _capacitance_range(_flip_flop_states(name, "D", pins["D"].get("states")), "      ")
     lines += ["      timing () {", '        related_pin : "CK";', "        timing_type : setup_rising;"]
     lines += _table("rise_constraint", "constraint_template", jobs["setup_rise"]["table"], NS, 8)
     lines += _table("fall_constraint", "constraint_template", jobs["setup_fall"]["table"], NS, 8)

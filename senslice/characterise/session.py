@@ -3,6 +3,7 @@ and its parameters are stepped with alterparam and reset between runs."""
 
 import ctypes
 import ctypes.util
+import math
 from pathlib import Path
 
 import numpy as np
@@ -112,15 +113,17 @@ class Session:
         self.command("reset")
 
     def tran(self, step_ps: float, stop_ns: float, max_step_ps: float):
-        stop = f"{stop_ns:g}"
-        self.command(f"tran {step_ps:g}p {stop}n 0 {max_step_ps:g}p")
+        # The stop time goes to ngspice in whole femtoseconds, rounded down and then one
+        # added, so that a reader of the time asked for always finds it inside the run.
+        stop_fs = math.floor(stop_ns * 1e6) + 1
+        self.command(f"tran {step_ps:g}p {stop_fs}f 0 {max_step_ps:g}p")
         time = self.vector("time")
         # ngspice can stop a run short of its end without an error line, and every
         # reader of the waveforms would clamp at the last point
-        if time[-1] < float(stop) * 1e-9 * (1 - 1e-9):
+        if time[-1] < stop_ns * 1e-9:
             (self.folder / "session.log").write_text("\n".join(self.log) + "\n")
             raise SimulationError(f"{self.folder}: the transient stopped at {time[-1] * 1e9:.6g} ns, "
-                                  f"short of its stop time of {stop} ns")
+                                  f"short of its stop time of {stop_ns:.10g} ns")
         return time
 
     def op(self):
