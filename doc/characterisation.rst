@@ -70,8 +70,8 @@ Tables
      - every state of the inputs, and of Q in a flip-flop
      -
    * - Pin capacitance
-     - charge over swing at 0.1 ns and 10 fF, and a flip-flop's D with CK
-       low and with CK high
+     - charge over swing at 0.1 ns and 10 fF, in every state in which the
+       pin can move
      -
    * - Minimum pulse width on CK
      - high and low, at a clock transition of 0.1 ns
@@ -89,18 +89,46 @@ supply 5 ns after an edge (design review, finding K13, which names the
 run). A flip-flop's CK energy is taken with D equal to Q, so that Q does not
 move, and its D energy with CK low.
 
-A flip-flop's D capacitance is taken with CK low, where the master's input
-is open, and again with CK high, where D rises and falls 5 ns apart and Q
-must not move. The Liberty gives the first as ``capacitance``,
-``rise_capacitance`` and ``fall_capacitance``, and the least and greatest of
-the two states for each edge as ``rise_capacitance_range`` and
+Pin capacitance
+---------------
+
+An input's capacitance is the charge that its source gives over an edge,
+from 0.1 ns before the edge to 0.5 ns after its ramp, divided by VDD, at the
+middle transition of 0.1 ns and with 10 fF on the output. It is taken in
+every state in which the pin can move. A gate's input moves at every level
+of the other inputs, so the NAND2's A and B are each taken with the other
+input at 1, where the output follows, and at 0.
+
+A flip-flop's pin run opens with the preamble cycle that stores 0. CK or D
+then toggles, one at a time and 5 ns apart, until each pin has moved in
+every state that sets its load. D moves with CK low and with CK high, with
+Q at 0 and at 1, after a rising edge of CK that captured and after one that
+changed nothing, and as its first edge since that rising edge and as a
+later one. CK rises at each level of D and Q, and falls after either kind
+of rising edge. The run meets these 36 states in 62 steps (``pin_walk`` in
+``senslice/characterise/cells.py``), and the job stops unless Q holds
+between the steps and takes D where CK rises on a change. The first four
+steps are those of the CK and D energies: CK rises and falls with D and Q
+at 0, and D rises and falls with CK low.
+
+The Liberty gives the first four steps as ``capacitance``,
+``rise_capacitance`` and ``fall_capacitance``, and the least and greatest
+over every state for each edge as ``rise_capacitance_range`` and
 ``fall_capacitance_range``. OpenSTA loads a driver with the least in a hold
-check and with the greatest in a setup check. The CSFF's D reaches only the
-pass gate of its master, so its two states differ by almost ten times
-(11.05 and 1.24 fF for a rising D at tt in ``make characterise`` on commit
-64cac6e). A chain, in which each slice switches the next one's D while CK
-is high, sees the least (section Timing of "Core block"). The TGFF's D
-drives an inverter, and its two states agree within 1 %.
+check and with the greatest in a setup check. The inverter's A has one
+state and no range. The Liberty writer stops on a result that lacks a state
+or holds one that the run cannot reach.
+
+The CSFF's D reaches only the master's pass gate, so its range spans ten
+times. At tt, ``make characterise`` on commit 19b5013 gives 1.24 fF with CK
+high, where the pass gate is closed, and 12.84 fF at the first falling D
+after a rising edge of CK that left Q at 1, whether that edge captured or
+not. The later falling edges with CK low and Q at 1 draw 11.38 fF, and the
+rising ones 11.05 to 11.30 fF. A chain, in which each slice switches the
+next one's D while CK is high, sees the least (section Timing of "Core
+block"). The TGFF's D drives an inverter, and its states agree within
+0.6 % at every corner. The CSFF's CK spans up to 3.2 % and the TGFF's up to
+1.8 %.
 
 States reached by clocking
 --------------------------
@@ -436,6 +464,18 @@ before the measured edge.
      - Each edge of both flip-flops at 0.2 ns and 10 fF from a second run:
        within 1 % of the tt Liberty. The TGFF's two edges differ by 17 %, so
        a swap would show.
+   * - Pin capacitance
+     - The CSFF's D at tt, 0.1 ns transitions and 10 fF, from a second run
+       that captures a 1 one cycle before it measures (2 ps maximum step),
+       with ngspice's own integration of D's source: the first falling D after the capture
+       with CK low against the greatest of the fall range, the next rising
+       D against the greatest of the rise range, and a falling and a rising
+       D with CK high against the least of each, all within 3 %. At commit
+       19b5013 the second run gives 12.80, 11.31, 1.244 and 1.244 fF against
+       the Liberty's 12.84, 11.30, 1.244 and 1.243 fF. The later edges with
+       CK low draw 11.05 to 11.38 fF, so a range without the first fall
+       after a capture, or one with its CK-high states taken with CK low,
+       would show.
    * - Energy
      - The inverter's rise and fall energy at 0.05 ns and 2 fF, from
        ngspice's own integration of the supply current in a second run:

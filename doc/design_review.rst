@@ -6,8 +6,9 @@ review, made before any design work, a second, filed later as a list of
 cases, the findings of probes on the first cells, the findings during
 characterisation, the review of the template change that answered the
 probes, the checks that could not fail, the checks that stood in several
-places, the power bench's count of the clock pin, and the checks of the
-routed block that signoff leaves out. Each finding is kept
+places, the power bench's count of the clock pin, the checks of the
+routed block that signoff leaves out, and the blind spots of the newest
+checks. Each finding is kept
 with the fix that the design carries and the test or run that covers it.
 "Not built yet" means that the part is not drawn or written yet and its row
 stands in ``signoff/pending``.
@@ -833,6 +834,104 @@ needs, and stands in ``signoff/pending`` until then.
        (section Timing of "Core block").
      - ``tests/test_timing.py``: the hold path's clock-to-D of both
        flip-flops against the bench within 5 %, the CSFF's setup path as an
-       expected failure. ``tests/test_characterise.py``: the range in
-       either order of the two states, and a result without the CK-high
-       capacitance.
+       expected failure. ``tests/test_characterise.py``: the ends of the
+       CSFF's D ranges against a second run, and results that lack a state
+       (N1 and N2).
+
+The newest checks
+-----------------
+
+A run outside the project on the extracted netlists of commit 740f332, and
+a read of the newest checks against small changes to a copy of the code,
+gave these findings ("Design review of the senslice plan", section Findings
+on the repaired library, R24, R25 and R31). Each test below was run once
+against the change that it guards taken out, and failed, as the last
+column says.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 20 8 25 25 17
+
+   * - #
+     - Finding
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - N1
+     - The CSFF's D capacitance was taken in two states only, CK low with
+       Q at 0 and CK high.
+     - major
+     - At tt, with CK low, the first falling D after a capture of a 1 drew
+       12.83 fF, where the Liberty's fall range topped at 11.20 fF, and
+       that greatest figure is what OpenSTA puts on a setup path into D.
+     - The pin run of every flip-flop toggles CK or D through every state
+       in which each can move (36 states in 62 steps), at every corner,
+       and the Liberty writes the least and greatest over them as the
+       ranges. A gate's inputs are taken at every level of the other
+       inputs. The writer stops on a result that lacks a state (section
+       Pin capacitance of "Characterisation").
+     - ``tests/test_characterise.py``: both ends of the CSFF's D ranges at
+       tt against a second run within 3 %, the walk's states, ranges in
+       either order, results without a state, the NAND2's ranges.
+   * - N2
+     - No test held the CK-high capacitance or the first edge after a
+       capture.
+     - major
+     - Measuring the CK-high D capacitance at the CK-low edges collapsed
+       each range to its CK-low figure (undoing B4), and every unit test
+       still passed after the characterisation was run again.
+     - The second run ``d_capacitance`` in ``tests/second_runs.py``, a batch
+       deck that captures a 1 one cycle before the measured edges.
+     - ``tests/test_characterise.py``: the ends of the CSFF's D ranges. It
+       failed with the CK-high states taken at the CK-low edges of the pin
+       run (fall range from 11.20 fF), and with the first edges after a
+       rising edge left out of the ranges (fall range to 11.38 fF).
+   * - N3
+     - Three faults of ``senslice timing`` passed its tests.
+     - major
+     - A corner whose cells time at the right supply and another
+       temperature, a cell timed under two sets of conditions at one
+       corner, and a partly annotated driver all passed when the check was
+       broken.
+     - Tests on copies of the committed reports, the partly annotated
+       driver in the form that OpenSTA 3.1.0 prints it. The reader of the
+       parasitics report also stops on a second count of one kind of
+       driver, which it took in place of the first.
+     - ``tests/test_timing.py``: each case fails the check, and each test
+       failed with the check reduced to the supply, to one right set of
+       conditions, to the count of whole drivers, and to the last count.
+   * - N4
+     - The step of ``senslice antenna`` that joins the kit's deck report,
+       the ``check_antennas`` log and the pin list ran in no unit test,
+       and no test read the pin list of ``flow/antenna.py``.
+     - major
+     - A swap of the pin list's gate and diffusion columns went unseen.
+     - The joining step is ``antenna.judge``, which ``check`` calls after
+       the two tools, so it runs on made-up reports.
+     - ``tests/test_antenna.py``: every failing branch of ``judge``, and
+       the pin list of the routed block against the LEF of ``csff_0`` and
+       ``ro_nand``. Each test failed with its branch removed, and the pin
+       list's test with the columns swapped.
+   * - N5
+     - Only the inverter's Y, which reaches no gate, had its diffusion
+       area held to a hand count.
+     - minor
+     - A halved diffusion area on a pin that also reaches gates, or on a
+       pass-gate input, passed.
+     - Hand counts from box geometry and the schematic for the CSFF's Q
+       (gates and diffusion) and D (a pass-gate input).
+     - ``tests/test_views.py``: both pins of the built and the committed
+       LEF within 1 %. Each failed with the diffusion area halved.
+   * - N6
+     - ``Session.tran`` rounded its stop time to six significant digits.
+     - minor
+     - The TGFF's single state CK=1, D=1, Q=1, whose last edge ends at
+       6.1667 ns, stopped at 200006 ns and the leakage read past the end.
+       The library's eight-state runs round up, so no committed figure was
+       affected.
+     - The stop goes to ngspice in whole femtoseconds, one past the time
+       asked for, and a run that ends before the time asked for fails.
+     - ``tests/test_characterise.py``: stop times that six digits round up
+       and down, read to their end, and that state of the TGFF 100 us on.
+       Both failed on the old ``tran``.
