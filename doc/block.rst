@@ -275,9 +275,8 @@ of CK. In the bench each slice switches the next one's D while CK is high,
 which is the state whose D capacitance the hold path takes, the least of
 the pin's range. The setup path takes the greatest, that of CK low, which a
 path that arrives late in the cycle sees (section Pin capacitance of
-"Characterisation"). ``senslice timing --chain``
-holds the hold path to the bench within 5 % and prints the setup path's
-difference.
+"Characterisation"). ``senslice timing --chain`` holds the hold path to
+the bench within 5 % and prints the setup path's difference.
 
 The conditions differ in two ways. The bench's slices abut, so Q carries no
 routing, where STA adds the wire of one row. The bench drives CK with a
@@ -313,21 +312,23 @@ comparison is a test in ``tests/test_timing.py`` on copies of both.
 
 The CSFF's D reaches only the pass gate of its master, and its capacitance
 at ss was 11.0 fF with CK low and 1.3 fF with CK high in the Liberty of
-commit 64cac6e. The Liberty of commit
-e460919 gave only the first, so STA loaded every CSFF slice with it and
-timed the hold between CSFF slices at ff with 0.400 ns of slack, where the
-bench's middle CSFF takes 0.342 ns to a falling D and 0.352 ns to a rising
-one at ff (``signoff sim signoff/senslice.toml chain --corner ff`` on
-commit 0c5d094) against STA's 0.407 ns then. With the range, the hold path
-from ``csff_13`` to ``csff_14`` at ff has 0.352 ns of slack. The setup
-path's 16 % over the bench is the margin that the greatest capacitance
-leaves a chain, and the two CSFF cases of the setup path stand in
-``tests/test_timing.py`` as expected failures with this reason. Since the
-Liberty takes D in every state, its greatest at ss is 12.52 fF, at the
-first falling D after a rising edge that left Q at 1, and ``make timing`` on
-commit 19b5013 gives the setup path 0.8937 ns to a rising D and 0.9028 ns to
-a falling one, with the worst setup slack at ss 4.1745 ns, and every hold
-slack and hold path within 0.3 ps of the figures above. The TGFF's
-D drives an inverter, its two states agree within 1 %, and the rest of its
-difference is about what the wire's load and the slower clock edge at the
-pin add in the Liberty's tables.
+commit 64cac6e. The Liberty of commit e460919 gave only the first, so STA
+loaded every CSFF slice with it and timed the hold between CSFF slices at
+ff with 0.400 ns of slack, where the bench's middle CSFF takes 0.342 ns to
+a falling D and 0.352 ns to a rising one at ff (``signoff sim
+signoff/senslice.toml chain --corner ff`` on commit 0c5d094) against STA's
+0.407 ns then. With the range, the hold path from ``csff_13`` to
+``csff_14`` at ff has 0.352 ns of slack. The setup path's 16 % over the
+bench is the margin that the greatest capacitance leaves a chain, and the
+two CSFF cases of the setup path stand in ``tests/test_timing.py`` as
+expected failures with this reason. The TGFF's D drives an inverter, its
+states agree within 1 %, and the rest of its difference is about what the
+wire's load and the slower clock edge at the pin add in the Liberty's
+tables.
+
+Since the Liberty takes D in every state, its greatest at ss is 12.52 fF,
+at the first falling D after a rising edge that left Q at 1. ``make
+timing`` on commit 19b5013 gives the setup path 0.8937 ns to a rising D
+and 0.9028 ns to a falling one, the worst setup slack at ss 4.1745 ns,
+the setup slack between slices 8.840 ns (``csff_14`` to ``csff_15``), and
+every hold slack and hold path within 0.3 ps of the figures above.

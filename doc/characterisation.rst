@@ -467,10 +467,11 @@ before the measured edge.
    * - Pin capacitance
      - The CSFF's D at tt, 0.1 ns transitions and 10 fF, from a second run
        that captures a 1 one cycle before it measures (2 ps maximum step),
-       with ngspice's own integration of D's source: the first falling D after the capture
-       with CK low against the greatest of the fall range, the next rising
-       D against the greatest of the rise range, and a falling and a rising
-       D with CK high against the least of each, all within 3 %. At commit
+       with ngspice's own integration of D's source. The first falling D
+       after the capture with CK low is held to the greatest of the fall
+       range, the next rising D to the greatest of the rise range, and a
+       falling and a rising D with CK high to the least of each, all within
+       3 %. At commit
        19b5013 the second run gives 12.80, 11.31, 1.244 and 1.244 fF against
        the Liberty's 12.84, 11.30, 1.244 and 1.243 fF. The later edges with
        CK low draw 11.05 to 11.38 fF, so a range without the first fall

@@ -845,8 +845,8 @@ A run outside the project on the extracted netlists of commit 740f332, and
 a read of the newest checks against small changes to a copy of the code,
 gave these findings ("Design review of the senslice plan", section Findings
 on the repaired library, R24, R25 and R31). Each test below was run once
-against the change that it guards taken out, and failed, as the last
-column says.
+in a copy of the tree of commit 19b5013 with the change that it guards
+taken out, and failed, as the last column says.
 
 .. list-table::
    :header-rows: 1
@@ -885,8 +885,8 @@ column says.
        deck that captures a 1 one cycle before the measured edges.
      - ``tests/test_characterise.py``: the ends of the CSFF's D ranges. It
        failed with the CK-high states taken at the CK-low edges of the pin
-       run (fall range from 11.20 fF), and with the first edges after a
-       rising edge left out of the ranges (fall range to 11.38 fF).
+       run (the least of the fall range 11.20 fF), and with the first edges
+       after a rising edge left out of the ranges (the greatest 11.38 fF).
    * - N3
      - Three faults of ``senslice timing`` passed its tests.
      - major
