@@ -326,9 +326,9 @@ states agree within 1 %, and the rest of its difference is about what the
 wire's load and the slower clock edge at the pin add in the Liberty's
 tables.
 
-Since the Liberty takes D in every state, its greatest at ss is 12.52 fF,
-at the first falling D after a rising edge that left Q at 1. ``make
-timing`` on commit 19b5013 gives the setup path 0.8937 ns to a rising D
+Since the Liberty takes D in every state, the Liberty of commit 19b5013
+gives its greatest at ss as 12.52 fF, at the first falling D after a rising
+edge that left Q at 1. ``make timing`` on that commit gives the setup path 0.8937 ns to a rising D
 and 0.9028 ns to a falling one, the worst setup slack at ss 4.1745 ns,
 the setup slack between slices 8.840 ns (``csff_14`` to ``csff_15``), and
 every hold slack and hold path within 0.3 ps of the figures above.

@@ -107,7 +107,9 @@ changed nothing, and as its first edge since that rising edge and as a
 later one. CK rises at each level of D and Q, and falls after either kind
 of rising edge. The run meets these 36 states in 62 steps (``pin_walk`` in
 ``senslice/characterise/cells.py``), and the job stops unless Q holds
-between the steps and takes D where CK rises on a change. The first four
+between the steps and takes D where CK rises on a change
+(``tests/test_characterise.py`` runs it on stand-ins that capture just
+short of the level band and that are transparent). The first four
 steps are those of the CK and D energies: CK rises and falls with D and Q
 at 0, and D rises and falls with CK low.
 
@@ -126,9 +128,9 @@ after a rising edge of CK that left Q at 1, whether that edge captured or
 not. The later falling edges with CK low and Q at 1 draw 11.38 fF, and the
 rising ones 11.05 to 11.30 fF. A chain, in which each slice switches the
 next one's D while CK is high, sees the least (section Timing of "Core
-block"). The TGFF's D drives an inverter, and its states agree within
-0.6 % at every corner. The CSFF's CK spans up to 3.2 % and the TGFF's up to
-1.8 %.
+block"). In the same run, the TGFF's D, which drives an inverter, spans
+no more than 0.6 % at any corner, the CSFF's CK up to 3.2 % and the TGFF's
+CK up to 1.8 %.
 
 States reached by clocking
 --------------------------

@@ -873,7 +873,9 @@ taken out, and failed, as the last column says.
        Pin capacitance of "Characterisation").
      - ``tests/test_characterise.py``: both ends of the CSFF's D ranges at
        tt against a second run within 3 %, the walk's states, ranges in
-       either order, results without a state, the NAND2's ranges.
+       either order with the nominal figure kept, results without a state,
+       the NAND2's ranges, and pin runs on stand-ins that capture just
+       short of the level band or are transparent.
    * - N2
      - No test held the CK-high capacitance or the first edge after a
        capture.

@@ -450,6 +450,9 @@ def test_the_d_capacitance_range_spans_every_state_in_either_order(tmp_path, fir
     pin = d_pin(liberty_of(tmp_path, cell, data))
     assert "rise_capacitance_range (0.0012, 0.0113);" in pin
     assert "fall_capacitance_range (0.00125, 0.0128);" in pin
+    # the nominal figure stays that of the first D edges with CK low
+    nominal = data["jobs"]["pins"]["D"]["capacitance"]
+    assert f"rise_capacitance : {nominal['rise'] * 1e12:.6g};" in pin
 
 
 def _without(data, pin, drop):
@@ -518,6 +521,34 @@ def test_a_pin_step_follows_the_flip_flop(pin, state):
     else:
         assert after == dict(state, CK=0)
         assert label == ("CK", "fall", ("D", 0), ("Q", 1), ("capture", True))
+
+
+def pins_of(netlist, folder):
+    """The pin run on a netlist, or the text of the error that stopped it."""
+    corner = ngspice.corners(ROOT / "signoff/senslice.limits.toml")["tt"]
+    try:
+        benches.flip_flop_pins("senslice_csff_1", corner, netlist, folder)
+    except ngspice.SimulationError as error:
+        return str(error)
+    return None
+
+
+@pytest.mark.parametrize("high, message", [(0.91, None), (0.89, "not at 3.3 V")])
+def test_a_pin_run_whose_capture_ends_just_outside_its_level_band_stops(tmp_path, high, message):
+    netlist = tmp_path / "weak_one.spice"
+    words = [f"{flop}_delay_{edge}=0.5n" for flop in ("csff", "tgff") for edge in ("rise", "fall")]
+    words += [f"csff_high={high}", "csff_low=0", "tgff_high=1", "tgff_low=0"]
+    netlist.write_text(f".param {' '.join(words)}\n" + (ROOT / "tests/cases/ideal_flip_flops.spice").read_text())
+    found = in_own_process(pins_of, netlist, tmp_path / "run")
+    if message is None:
+        assert found is None
+    else:
+        assert found is not None and message in found
+
+
+def test_a_pin_run_on_a_transparent_flip_flop_stops(tmp_path):
+    found = in_own_process(pins_of, ROOT / "tests/cases/transparent_flip_flops.spice", tmp_path / "run")
+    assert found is not None and "Q left 0" in found
 
 
 def _liberty_d_ranges(cell, corner_name="tt"):
