@@ -139,8 +139,9 @@ views: lef array characterise benches
 	cp $(BUILD)/lib/*.lib lib/
 	cp $(BUILD)/verilog/*.v cells/
 
+# one xdist worker for each core that this process may use
 test: $(VENV)/.installed
-	$(BIN)/python -m pytest -q
+	$(BIN)/python -m pytest -q -n auto
 
 signoff: lef array core characterise benches
 	signoff run signoff/senslice.toml

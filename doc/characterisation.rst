@@ -35,8 +35,10 @@ the built ones.
 
 A job is one ngspice session on one cell at one corner, through ngspice's
 shared library (``senslice/characterise/session.py``). It loads the models
-and the circuit once and steps its parameters with ``alterparam`` and
-``reset``. A pool of workers (``concurrent.futures``, the core count or
+and the circuit once. Between runs it gives the sources new points and the
+load a new value with ngspice's ``alter``, which keeps the loaded circuit,
+where ``alterparam`` and ``reset`` reload it and took about 0.1 s a run.
+Only the NAND2's other input changes level by ``alterparam``. A pool of workers (``concurrent.futures``, the core count or
 ``SENSLICE_JOBS``) runs the jobs, each in a process and a folder of its own
 under ``build/char``, because a second circuit in one process of the shared
 library loses the kit's PSP models. Every session sets ``num_threads=1``.
@@ -100,8 +102,9 @@ of the other inputs, so the NAND2's A and B are each taken with the other
 input at 1, where the output follows, and at 0.
 
 A flip-flop's pin run opens with the preamble cycle that stores 0. CK or D
-then toggles, one at a time and 5 ns apart, until each pin has moved in
-every state that sets its load. D moves with CK low and with CK high, with
+then toggles, one at a time, until each pin has moved in every state that
+sets its load. The first four steps, whose energies are read over 5 ns each,
+come 5 ns apart, and the rest 3 ns apart. D moves with CK low and with CK high, with
 Q at 0 and at 1, after a rising edge of CK that captured and after one that
 changed nothing, and as its first edge since that rising edge and as a
 later one. CK rises at each level of D and Q, and falls after either kind
@@ -206,13 +209,36 @@ three outcomes.
        short of its end, a window that the run does not reach; the job stops
        with no number
 
-A search first shows that the safe end of a 64 ps bracket passes and its
-tight end fails, shifting the bracket by its width at most eight times, and
-then bisects to 1 ps in at most 8 steps. An offset is never probed twice in
-one search, so a shift costs one new probe. Each grid point starts from its
-neighbour's answer, the first from 200 ps for a setup and 0 ps for a hold.
-The minimum pulse widths are searched the same way, with a capture within
-the pushout as the pass.
+A probe also gives a margin. For a capture it is the logarithm of the
+excess of clock-to-Q over Tc-q that the pushout allows (10 % of Tc-q) over
+the probe's own excess, and for a held Q the logarithm of the level band
+over Q's largest distance from its rail. The margin falls through zero at the
+limit, and near it almost along a straight line against the offset, because
+the excess grows about exponentially as the data edge nears the clock. A
+probe in which Q never crosses, or crosses no later than Tc-q, has no
+margin.
+
+A search steps from its start toward the other outcome until it has seen
+both. The first step is 4 ps, or as far as the margin over the slope of the
+search before it places the limit, and each further step goes where the
+margins of the last two probes point, at least twice and at most four times
+as far as the step before. The bracket is then cut just past the zero of the
+line through its two ends, so that one more probe closes it. Where only one
+end has a margin the cut goes to that end's line or to the middle, whichever
+lies nearer that end, and where neither has one, where a cut fell on the
+wrong side of the zero, or where the same end moved twice running, it goes
+to the middle. The search returns the smallest offset that passed once one
+that failed lies within 1 ps below it, never probes an offset twice, and
+stops with an error after 40 probes. The first point of a table starts from
+200 ps for a setup and 0 ps for a hold. Each later point starts where the
+points found so far place it, as a sum of one function of each transition
+inside the table and along a line over the transition in its first row and
+column (``table_start`` in ``senslice/characterise/benches.py``). The
+minimum pulse widths are searched the same way from 400 ps, with a capture
+within the pushout as the pass. A pulse is the sum of a ramp at its start and
+one back at its width, so a pulse shorter than its ramp turns back before it
+reaches the other rail, and one shorter than half its ramp never crosses
+50 % and fails unsimulated.
 
 The plots below show clock-to-Q of a rising capture against the time of the
 data edge from the 50 % crossing of CK, with data and clock transitions of
@@ -439,10 +465,20 @@ before the measured edge.
 
    * - Figure
      - Second run or calculation
-   * - Setup by bisection
+   * - Setup by search
      - A sweep of the TGFF's data edge in 2 ps steps at tt, 0.05 ns
        transitions, where clock-to-Q crosses the pushout: within 3 ps of
-       the bisection.
+       the search.
+   * - Every figure against the methods before
+     - The searches that follow the margin, the constraint tables started
+       from the first corner's, the sources that change without a reset
+       and the pin walk's 3 ns steps were held to the methods of commit
+       2269370 over every entry of the three corners, each method's
+       characterisation run on its own two cores at the same time: every
+       bisected entry within 1 ps and every other figure within 0.2 %
+       (the report "Comparison of the characterisation", written by
+       ``senslice compare``). ``tests/test_old_methods.py`` holds one figure of each
+       kind of the build to the same limits.
    * - Setup from a clocked state
      - Each D edge of both flip-flops at tt, 0.2 ns transitions and 5 fF,
        in a second run whose measured edge follows a whole clock cycle

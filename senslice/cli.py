@@ -7,7 +7,7 @@ from pathlib import Path
 
 from senslice import slice as template
 from senslice.block import antenna, core, timing
-from senslice.characterise import jobs, liberty, ngspice, plot
+from senslice.characterise import compare, jobs, liberty, ngspice, plot
 from senslice.characterise.cells import LOGIC_CELLS
 from senslice.kit import KitError, check_kit
 from senslice.study import decks, montecarlo, study
@@ -168,6 +168,26 @@ def _timing(args) -> None:
         raise timing.TimingError("\n".join(["timing fails:"] + result.failures))
 
 
+def _compare(args) -> None:
+    # exit 1 when an entry moves past its limit, 2 when an input cannot be read
+    pairs = [pair for pair in ((args.before, args.after), (args.benches_before, args.benches_after)) if any(pair)]
+    try:
+        if len(pairs) != 1 or not all(pairs[0]):
+            raise compare.CompareError("give --before and --after, or --benches-before and --benches-after")
+        if args.before:
+            found = compare.characterisation(Path(args.before), Path(args.after))
+        else:
+            found = compare.benches(Path(args.benches_before), Path(args.benches_after), Path(args.config))
+    except compare.CompareError as error:
+        print(f"senslice compare: {error}", file=sys.stderr)
+        raise SystemExit(2) from None
+    Path(args.out).parent.mkdir(parents=True, exist_ok=True)
+    Path(args.out).write_text(compare.report(found))
+    print(f"compare: {compare.verdict(found)}, report {args.out}")
+    if found.failures:
+        raise SystemExit(1)
+
+
 def _slice(args) -> None:
     rows = template.margins(template.Slice())
     for rule, value in rows.items():
@@ -273,6 +293,15 @@ def main(argv=None) -> int:
     command.add_argument("--limits", default=str(ngspice.LIMITS), help="the locked limits, for the corners")
     command.add_argument("--chain", help="the printed figures of the chain bench at ss, to compare clock to D")
     command.set_defaults(run=_timing)
+
+    command = commands.add_parser("compare", help="two characterisations, or two sets of spec runs, entry by entry")
+    command.add_argument("--before", help="the build folder of the old characterisation")
+    command.add_argument("--after", help="the build folder of the new characterisation")
+    command.add_argument("--benches-before", help="the old folder of signoff's spec runs")
+    command.add_argument("--benches-after", help="the new folder of signoff's spec runs")
+    command.add_argument("--config", default=str(compare.CONFIG), help="the sign-off configuration, for its spec rows")
+    command.add_argument("--out", required=True, help="the report, in reStructuredText")
+    command.set_defaults(run=_compare)
 
     command = commands.add_parser("slice", help="the template's rule margins")
     command.set_defaults(run=_slice)

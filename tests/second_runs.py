@@ -8,7 +8,8 @@ from senslice.characterise.search import LEVEL, PUSHOUT
 
 ROOT = Path(__file__).resolve().parent.parent
 EXTRACTED = ROOT / "build/extracted"
-RUNS = ROOT / "build/test/second_runs"
+# the folder of the runs, which conftest.py sets apart for each pytest process
+RUNS = None
 MAX_STEP_PS = 1
 # a capture run lasts 9.5 ns at 2 ps steps, to keep the twelve runs of the setup test short, and
 # the D capacitance run 12.5 ns

@@ -72,27 +72,102 @@ def test_a_held_q_that_moves_just_past_the_level_fails():
         assert search.judge_hold_still(TIME, q, VDD, 0, 1e-9, 3.9e-9) == expected
 
 
-def curve_probe(limit):
-    """A monotonic clock-to-Q curve that reaches PUSHOUT x Tc-q at offset = limit."""
+TAU = 30e-12
+
+
+def curve_probe(limit, margins="all", calls=None):
+    """A monotonic clock-to-Q curve whose excess over Tc-q grows exponentially and reaches
+    PUSHOUT x Tc-q at offset = limit, with the margin that the bench gives. margins is
+    all, none (no probe gives one) or above (only probes above the limit give one, as
+    where Q never crosses below it)."""
     tcq = 0.4e-9
 
-    def clock_to_q(offset):
-        return tcq * (1 + (search.PUSHOUT - 1) * np.exp((limit - offset) / 30e-12))
+    def probe(offset):
+        if calls is not None:
+            calls.append(offset)
+        excess = (search.PUSHOUT - 1) * tcq * np.exp((limit - offset) / TAU)
+        verdict = search.PASS if tcq + excess <= search.PUSHOUT * tcq else search.FAIL
+        given = margins == "all" or margins == "above" and verdict == search.PASS
+        return verdict, float(np.log((search.PUSHOUT - 1) * tcq / excess)) if given else None
 
-    return lambda offset: search.PASS if clock_to_q(offset) <= search.PUSHOUT * tcq else search.FAIL
+    return probe
 
 
-@pytest.mark.parametrize("limit,start", [(123.4e-12, 100e-12), (-57.7e-12, 60e-12), (400e-12, 0.0)])
-def test_the_search_finds_the_pushout_point_within_1_ps(limit, start):
-    found = search.search(curve_probe(limit), start)
-    assert abs(found - limit) <= 1e-12 and found >= limit - 1e-18
+@pytest.mark.parametrize("margins", ["all", "none", "above"])
+@pytest.mark.parametrize("limit,start", [(123.4e-12, 100e-12), (-57.7e-12, 60e-12), (400e-12, 0.0),
+                                         (123.4e-12, 123.9e-12), (-57.7e-12, -300e-12)])
+def test_the_search_finds_the_pushout_point_within_1_ps(limit, start, margins):
+    found, _ = search.search(curve_probe(limit, margins), start)
+    assert 0 <= found - limit <= 1e-12
 
 
-def test_a_bracket_whose_safe_end_fails_is_an_error():
-    with pytest.raises(search.SearchError, match="safe end"):
-        search.bisect(curve_probe(100e-12), safe=90e-12, tight=20e-12)
-    with pytest.raises(search.SearchError, match="tight end"):
-        search.bisect(curve_probe(100e-12), safe=200e-12, tight=150e-12)
+def test_the_search_gives_the_margin_s_slope_at_the_limit():
+    # the margin of curve_probe is (offset - limit) / TAU, so its slope is 1 / TAU
+    _, slope = search.search(curve_probe(80e-12), 0.0)
+    assert slope == pytest.approx(1 / TAU, rel=1e-6)
+    _, slope = search.search(curve_probe(80e-12, "none"), 0.0)
+    assert slope is None
+
+
+def test_a_slope_from_a_search_nearby_takes_the_first_step_to_the_limit():
+    calls = []
+    found, _ = search.search(curve_probe(80e-12, calls=calls), 50e-12, slope=1 / TAU)
+    # the first probe's margin over the slope places the limit exactly, so two probes
+    # just either side of it close the bracket
+    assert 0 <= found - 80e-12 <= 1e-12 and len(calls) == 3
+
+
+def test_a_search_that_needs_more_probes_than_allowed_is_an_error():
+    calls = []
+    search.search(curve_probe(400e-12, "none", calls), 0.0)
+    needed = len(calls)
+    assert 0 <= search.search(curve_probe(400e-12, "none"), 0.0, probes=needed)[0] - 400e-12 <= 1e-12
+    with pytest.raises(search.SearchError, match=f"no limit within {needed - 1} probes"):
+        search.search(curve_probe(400e-12, "none"), 0.0, probes=needed - 1)
+
+
+def test_a_verdict_that_is_neither_pass_nor_fail_is_an_error():
+    with pytest.raises(search.SearchError, match="neither pass nor fail"):
+        search.search(lambda offset: ("maybe", None), 0.0)
+
+
+@pytest.mark.parametrize("share,sign", [(search.PUSHOUT - 0.01, 1), (search.PUSHOUT + 0.01, -1)])
+def test_the_capture_margin_changes_sign_at_the_pushout_point(share, sign):
+    tcq = 0.4e-9
+    q = ramp(TIME, 1.05e-9 + share * tcq - 5e-12, 10e-12, 0, VDD)
+    margin = search.capture_margin(TIME, CLOCK, q, VDD, 0.5e-9, tcq, 1)
+    assert np.sign(margin) == sign
+    # by hand: the log of the allowed excess, 0.1 tcq, over the excess
+    assert margin == pytest.approx(np.log(0.1 / (share - 1)), abs=0.02)
+
+
+def test_the_capture_margin_is_none_without_a_crossing_or_an_excess():
+    assert search.capture_margin(TIME, CLOCK, np.zeros_like(TIME), VDD, 0.5e-9, 0.4e-9, 1) is None
+    early = ramp(TIME, 1.05e-9 + 0.3e-9, 10e-12, 0, VDD)
+    assert search.capture_margin(TIME, CLOCK, early, VDD, 0.5e-9, 0.4e-9, 1) is None
+    with pytest.raises(search.SearchError, match="never rises"):
+        search.capture_margin(TIME, np.zeros_like(TIME), early, VDD, 0.5e-9, 0.4e-9, 1)
+
+
+@pytest.mark.parametrize("bump,sign", [((search.LEVEL - 0.01) * VDD, 1), ((search.LEVEL + 0.01) * VDD, -1)])
+def test_the_still_margin_changes_sign_at_the_level_band(bump, sign):
+    q = np.where((TIME > 2e-9) & (TIME < 2.2e-9), bump, 0.0)
+    margin = search.still_margin(TIME, q, VDD, 0, 1e-9, 3.9e-9)
+    assert np.sign(margin) == sign and margin == pytest.approx(np.log(search.LEVEL * VDD / bump))
+    with pytest.raises(search.SearchError):
+        search.still_margin(TIME, q[:10], VDD, 0, 1e-9, 3.9e-9)
+
+
+def test_a_table_search_starts_where_the_points_before_place_it():
+    slews = (0.05, 0.2, 1.0)
+    assert benches.table_start([], [], slews, 7.0) == 7.0
+    assert benches.table_start([], [1.0], slews, 7.0) == 1.0
+    # along the first row, a line over the clock slew
+    assert benches.table_start([], [1.0, 2.0], slews, 7.0) == pytest.approx(2.0 + 0.8 / 0.15)
+    assert benches.table_start([[1.0, 2.0, 3.0]], [], slews, 7.0) == 1.0
+    assert benches.table_start([[1.0, 2.0, 3.0], [2.0, 4.0, 6.0]], [], slews, 7.0) == pytest.approx(2.0 + 0.8 / 0.15)
+    # inside, the sum of one function of each slew
+    assert benches.table_start([[1.0, 2.0, 3.0]], [5.0], slews, 7.0) == 6.0
 
 
 @pytest.mark.parametrize("order", [0, 1])
@@ -124,13 +199,12 @@ def test_liberty_refuses_a_missing_or_garbled_result(tmp_path):
         liberty._values([[0.1, float("nan")]], 1)
 
 
-def setup_against_a_dense_sweep():
+def setup_against_a_dense_sweep(folder):
     corner = ngspice.corners(ROOT / "signoff/senslice.limits.toml")["tt"]
     cell = "senslice_tgff_1"
-    bench = benches._ConstraintBench(cell, corner, EXTRACTED / f"{cell}.spice", ROOT / "build/test/setup_sweep",
-                                     "setup", True)
+    bench = benches._ConstraintBench(cell, corner, EXTRACTED / f"{cell}.spice", folder, "setup", True)
     bench.point(0.05e-9, 0.05e-9)
-    found = search.search(bench.probe, benches.SETUP_GUESS_S)
+    found, _ = search.search(bench.probe, benches.SETUP_GUESS_S)
     # clock-to-Q on 2 ps steps around the answer, and where it crosses PUSHOUT x Tc-q
     offsets, delays = [], []
     for offset in np.arange(found - 20e-12, found + 21e-12, 2e-12):
@@ -147,8 +221,8 @@ def setup_against_a_dense_sweep():
     return found, None
 
 
-def test_the_bisected_setup_agrees_with_a_dense_sweep():
-    found, swept = in_own_process(setup_against_a_dense_sweep)
+def test_the_bisected_setup_agrees_with_a_dense_sweep(tmp_path):
+    found, swept = in_own_process(setup_against_a_dense_sweep, tmp_path)
     assert swept is not None and abs(found - swept) <= 3e-12
 
 
@@ -203,18 +277,17 @@ def test_an_inverter_edge_energy_agrees_with_a_separate_integration():
     assert abs(bench_rise - bench_fall) > 0.5 * abs(bench_rise)
 
 
-def settled_leakage_at(cell, states, after_s):
+def settled_leakage_at(cell, states, after_s, folder):
     corner = ngspice.corners(ROOT / "signoff/senslice.limits.toml")["tt"]
-    return benches.settled_leakage(cell, corner, EXTRACTED / f"{cell}.spice", ROOT / "build/test/leakage_settled",
-                                   after_s, states)
+    return benches.settled_leakage(cell, corner, EXTRACTED / f"{cell}.spice", folder, after_s, states)
 
 
 # CK parked high after a capture of a 1: the CSFF's CS floats between the rails
 FLOATING = [{"CK": 1, "D": 0, "Q": 1}, {"CK": 1, "D": 1, "Q": 1}]
 
 
-def test_the_floating_state_reads_alike_100_and_200_us_after_the_last_edge():
-    found = in_own_process(settled_leakage_at, "senslice_csff_1", FLOATING, (100e-6, 200e-6))
+def test_the_floating_state_reads_alike_100_and_200_us_after_the_last_edge(tmp_path):
+    found = in_own_process(settled_leakage_at, "senslice_csff_1", FLOATING, (100e-6, 200e-6), tmp_path)
     for state, (early, late) in found:
         # microwatts, not the picowatts of a state held by its devices
         assert late > 1e-6, state
@@ -309,20 +382,6 @@ def test_a_garbled_or_missing_liberty_fails(tmp_path):
         liberty.areas_from_lef(tmp_path, ["senslice_inv_1"])
 
 
-def test_a_bracket_more_shifts_away_than_allowed_is_an_error():
-    # eight shifts of 64 ps reach 544 ps from a start at 0; 600 ps lies past them
-    assert abs(search.search(curve_probe(500e-12), 0.0) - 500e-12) <= 1e-12
-    with pytest.raises(search.SearchError, match="no bracket"):
-        search.search(curve_probe(600e-12), 0.0)
-
-
-def test_bisection_that_runs_out_of_steps_is_an_error():
-    # six halvings of 64 ps leave 1 ps and a rounding error, so seven are needed
-    assert abs(search.bisect(curve_probe(100e-12), 132e-12, 68e-12, steps=7) - 100e-12) <= 1e-12
-    with pytest.raises(search.SearchError, match="6 steps left the bracket 1.0 ps wide"):
-        search.bisect(curve_probe(100e-12), 132e-12, 68e-12, steps=6)
-
-
 @pytest.mark.parametrize("end,expected", [(0.89 * VDD, search.FAIL), (0.91 * VDD, search.PASS)])
 def test_a_capture_that_ends_just_outside_and_inside_its_rail(end, expected):
     q = ramp(TIME, 1.3e-9, 0.2e-9, 0, end)
@@ -377,11 +436,11 @@ def test_a_transient_ends_at_its_stop_time_or_fails(tmp_path):
     assert message is not None and "short of its stop time of 2 ns" in message
 
 
-def test_the_settled_leakage_of_a_state_whose_stop_six_digits_round_down():
+def test_the_settled_leakage_of_a_state_whose_stop_six_digits_round_down(tmp_path):
     # the last edge of the TGFF's single state CK=1, D=1, Q=1 ends at 6.1667 ns, and
     # 100 us on the stop of 100006.1667 ns has six digits of 100006
     state = {"CK": 1, "D": 1, "Q": 1}
-    found = in_own_process(settled_leakage_at, "senslice_tgff_1", [state], (100e-6,))
+    found = in_own_process(settled_leakage_at, "senslice_tgff_1", [state], (100e-6,), tmp_path)
     assert [found_state for found_state, _ in found] == [state]
     assert 0 < found[0][1][0] < 1e-9
 
@@ -607,3 +666,42 @@ def test_liberty_refuses_an_input_capacitance_of_a_gate_that_is_no_number(tmp_pa
     (folder / f"{cell}.json").write_text(json.dumps(data))
     with pytest.raises(liberty.LibertyError, match="not a number"):
         liberty.library("tt", [cell], {cell: 10.0}, tmp_path)
+
+
+def _add(first, second, *given):
+    return first + second + sum(given)
+
+
+def _fail_on(value, *given):
+    if value == 2:
+        raise ValueError("job 2 fails")
+    return value
+
+
+def test_a_job_that_needs_another_s_result_gets_it():
+    from senslice.characterise.run import map_fresh_after
+    assert map_fresh_after(_add, [(1, 2), (10, 20), (100, 200)], [None, 0, 1]) == [3, 33, 333]
+    assert map_fresh_after(_add, [(1, 2), (10, 20), (100, 200)], [2, None, None]) == [303, 30, 300]
+
+
+@pytest.mark.parametrize("needs", [[None, 5], [None, 1], [1, 0], [None]])
+def test_needs_outside_the_list_on_itself_or_in_a_circle_are_refused(needs):
+    from senslice.characterise.run import map_fresh_after
+    with pytest.raises(ValueError):
+        map_fresh_after(_add, [(1, 2), (3, 4)], needs)
+
+
+def test_the_first_failing_job_stops_the_rest():
+    from senslice.characterise.run import map_fresh_after
+    with pytest.raises(ValueError, match="job 2 fails"):
+        map_fresh_after(_fail_on, [(1,), (2,), (3,)], [None, None, 1])
+
+
+def test_a_search_at_another_corner_starts_from_the_reference_and_the_differences():
+    slews = (0.05, 0.2, 1.0)
+    reference = [[100.0, 120.0, 200.0], [150.0, 170.0, 260.0], [300.0, 330.0, 450.0]]
+    # the first point scales the reference's by the ratio of the Tc-q
+    assert benches.reference_start([], [], slews, reference, 1.5) == 150.0
+    assert benches.reference_start([], [160.0], slews, reference, 1.5) == 180.0
+    # inside, the reference plus the differences extended as a table
+    assert benches.reference_start([[160.0, 185.0, 300.0]], [220.0], slews, reference, 1.5) == 245.0

@@ -41,10 +41,14 @@ SETTLED_S = 5e-9
 SETTLED_EDGE_S = 6e-9
 WINDOW_S = 3e-9
 # the CK-to-Q run's clock stays high this long after each measured edge, D moves in
-# DATA_EDGE_S, and the pin run's edges come PINS_WINDOW_S apart
+# DATA_EDGE_S, and the pin run's edges come PINS_WINDOW_S apart through its four
+# energy windows and PINS_STATE_S apart after them, where only each edge's charge
+# over its first 0.5 ns is read
 CLOCK_HIGH_S = 4e-9
 DATA_EDGE_S = 0.05e-9
 PINS_WINDOW_S = 5e-9
+PINS_STATE_S = 3e-9
+PINS_WINDOWS = 4
 # after the Tc-q run, a probe runs this many Tc-q past the edge, and at least WINDOW_MIN_S
 WINDOW_TCQ = 2.0
 WINDOW_MIN_S = 1.0e-9
@@ -118,22 +122,26 @@ def combinational(cell_name, corner, netlist, folder, pin):
     slew and load grid, and the input's capacitance at the middle point."""
     cell = described.describe(cell_name)
     vdd = corner.vdd
-    body = [".param slew=1e-10 cl=1e-14",
-            f"v{pin.lower()} {pin.lower()} 0 pwl(0 0 1n 0 {{1n+slew*{RAMP:.6g}}} {{vdd}} 6n {{vdd}} "
-            f"{{6n+slew*{RAMP:.6g}}} 0)"]
+    source = f"v{pin.lower()}"
+
+    def edges(slew):
+        ramp = slew * RAMP
+        return [(0.0, 0.0), (1e-9, 0.0), (1e-9 + ramp, vdd), (6e-9, vdd), (6e-9 + ramp, 0.0)]
+
+    body = [f"{source} {pin.lower()} 0 pwl({_points(edges(0.1e-9))})"]
     sides = described.side_states(cell, pin)
     for side, level in sides[0].items():
         name = side.lower()
         body += [f".param side_{name}={level}", f"v{name} {name} 0 {{side_{name}*vdd}}"]
     out = cell.output.lower()
-    body.append(f"cl {out} 0 {{cl}}")
+    body.append(f"cl {out} 0 10f")
     session = Session(_deck(f"{cell_name} {pin} to {cell.output}", corner, netlist, cell_name, body), folder)
     ramp = described.MIDDLE_SLEW_NS * 1e-9 * RAMP
 
     def capacitance(time):
-        source = session.vector(f"v{pin.lower()}#branch")
-        rise = -integral(time, source, 0.9e-9, 1e-9 + ramp + 0.5e-9) / vdd
-        fall = integral(time, source, 5.9e-9, 6e-9 + ramp + 0.5e-9) / vdd
+        current = session.vector(f"{source}#branch")
+        rise = -integral(time, current, 0.9e-9, 1e-9 + ramp + 0.5e-9) / vdd
+        fall = integral(time, current, 5.9e-9, 6e-9 + ramp + 0.5e-9) / vdd
         return {"rise": rise, "fall": fall}
 
     # the output falls when the input rises: every cell here inverts
@@ -142,8 +150,9 @@ def combinational(cell_name, corner, netlist, folder, pin):
     for slew in described.SLEWS_NS:
         rows = {key: [] for key in ("cell_rise", "cell_fall", "rise_transition", "fall_transition",
                                      "rise_energy", "fall_energy")}
+        session.pwl(source, edges(slew * 1e-9))
         for load in described.LOADS_PF:
-            session.alter(slew=slew * 1e-9, cl=load * 1e-12)
+            session.set("cl", load * 1e-12)
             # the run goes 3 ns past the last energy window, whose static share is
             # read at its end; a window that ends with the run reads up to 9 % lower
             time = session.tran(1, 14, MAX_STEP_PS)
@@ -171,8 +180,10 @@ def combinational(cell_name, corner, netlist, folder, pin):
     # the input's capacitance at every level of the other inputs, the first as above
     result["capacitance_states"] = [dict(result["capacitance"], sides=sides[0])]
     for levels in sides[1:]:
-        session.alter(slew=described.MIDDLE_SLEW_NS * 1e-9, cl=described.MIDDLE_LOAD_PF * 1e-12,
-                      **{f"side_{side.lower()}": level for side, level in levels.items()})
+        # alter reloads the circuit, so the middle point's slew and load are set again after it
+        session.alter(**{f"side_{side.lower()}": level for side, level in levels.items()})
+        session.pwl(source, edges(described.MIDDLE_SLEW_NS * 1e-9))
+        session.set("cl", described.MIDDLE_LOAD_PF * 1e-12)
         result["capacitance_states"].append(dict(capacitance(session.tran(1, 14, MAX_STEP_PS)), sides=levels))
     return result
 
@@ -299,6 +310,18 @@ def _preamble():
     return fall + PREAMBLE_RAMP_S, fall
 
 
+def _preamble_points(vdd):
+    """The (time, level) points of the preamble cycle's clock, which is low again at its end."""
+    ready, fall = _preamble()
+    return [(0.0, 0.0), (PREAMBLE_EDGE_S, 0.0), (PREAMBLE_EDGE_S + PREAMBLE_RAMP_S, vdd), (fall, vdd),
+            (ready, 0.0)]
+
+
+def _points(points):
+    """(time, level) pairs as the words of a PWL source."""
+    return " ".join(f"{time!r} {level!r}" for time, level in points)
+
+
 def _preamble_clock():
     """The PWL points of the preamble cycle's clock, which is low again at its end."""
     ready, fall = _preamble()
@@ -321,13 +344,16 @@ def flip_flop_delay(cell_name, corner, netlist, folder, slews=described.SLEWS_NS
     cell = described.describe(cell_name)
     vdd = corner.vdd
     ready, _ = _preamble()
-    ck_ramp = f"ckslew*{RAMP:.6g}"
-    body = [".param ckslew=1e-10 cl=1e-14 first=4e-9 back=8e-9 second=1e-8",
-            f"vck ck 0 pwl({_preamble_clock()} {{first}} 0 {{first+{ck_ramp}}} {{vdd}} {{back}} {{vdd}} "
-            f"{{back+{ck_ramp}}} 0 {{second}} 0 {{second+{ck_ramp}}} {{vdd}})",
-            f"vd d 0 pwl(0 0 {ready:.6g} 0 {ready + DATA_EDGE_S:.6g} {{vdd}} {{back+{ck_ramp}}} {{vdd}} "
-            f"{{back+{ck_ramp}+{DATA_EDGE_S:g}}} 0)",
-            "cl q 0 {cl}"]
+
+    def sources(ramp, first, back, second):
+        clock = _preamble_points(vdd) + [(first, 0.0), (first + ramp, vdd), (back, vdd), (back + ramp, 0.0),
+                                         (second, 0.0), (second + ramp, vdd)]
+        data = [(0.0, 0.0), (ready, 0.0), (ready + DATA_EDGE_S, vdd), (back + ramp, vdd),
+                (back + ramp + DATA_EDGE_S, 0.0)]
+        return clock, data
+
+    clock, data = sources(0.1e-9 * RAMP, 4e-9, 8e-9, 10e-9)
+    body = [f"vck ck 0 pwl({_points(clock)})", f"vd d 0 pwl({_points(data)})", "cl q 0 10f"]
     session = Session(_deck(f"{cell_name} CK to Q", corner, netlist, cell_name, body, cell.initial(0, 0, 1, 0)),
                       folder)
     keys = ("cell_rise", "cell_fall", "rise_transition", "fall_transition", "rise_energy", "fall_energy")
@@ -339,8 +365,11 @@ def flip_flop_delay(cell_name, corner, netlist, folder, slews=described.SLEWS_NS
         back = first + CLOCK_HIGH_S
         second = back + ramp + DATA_SETTLE_S
         stop = second + CLOCK_HIGH_S
+        clock, data = sources(ramp, first, back, second)
+        session.pwl("vck", clock)
+        session.pwl("vd", data)
         for load in loads:
-            session.alter(ckslew=slew * 1e-9, cl=load * 1e-12, first=first, back=back, second=second)
+            session.set("cl", load * 1e-12)
             time = session.tran(1, stop * 1e9, max_step_ps)
             clock, q, supply = session.vector("v(ck)"), session.vector("v(q)"), session.vector("vdd#branch")
             # a heavy load can leave Q moving as the preamble's clock falls
@@ -373,7 +402,8 @@ def _pin_state(label):
 def flip_flop_pins(cell_name, corner, netlist, folder):
     """Energy and capacitance of CK and D at the middle slew, and the capacitance of each
     in every state in which it can move. A preamble cycle stores 0, and 2 ns after it
-    the steps of pin_walk follow PINS_WINDOW_S apart: CK rises and falls with D equal
+    the steps of pin_walk follow, PINS_WINDOW_S apart through the four energy windows
+    and PINS_STATE_S apart after them: CK rises and falls with D equal
     to Q, D rises and falls while CK is low, CK rises, D rises and falls while it is
     high, CK falls, and the walk goes on through every state. The energies and the
     nominal capacitances are those of the first four steps."""
@@ -382,8 +412,9 @@ def flip_flop_pins(cell_name, corner, netlist, folder):
     ramp = described.MIDDLE_SLEW_NS * 1e-9 * RAMP
     ready, _ = _preamble()
     walk = described.pin_walk()
-    times = [ready + DATA_SETTLE_S + index * PINS_WINDOW_S for index in range(len(walk))]
-    stop = times[-1] + PINS_WINDOW_S
+    times = [ready + DATA_SETTLE_S + min(index, PINS_WINDOWS) * PINS_WINDOW_S
+             + max(index - PINS_WINDOWS, 0) * PINS_STATE_S for index in range(len(walk))]
+    stop = times[-1] + PINS_STATE_S
     clock, data, levels = [], [], {"CK": 0, "D": 0}
     for at, (pin, _) in zip(times, walk):
         old, levels[pin] = levels[pin], 1 - levels[pin]
@@ -448,29 +479,18 @@ class _ConstraintBench:
         self.vdd = corner.vdd
         self.kind = kind
         # the level D moves to, the level Q starts at, the level captured
-        new = 1 if d_rises else 0
+        self.new = 1 if d_rises else 0
         if kind == "setup":
-            d0, self.q0, self.captured = 1 - new, 1 - new, new
+            self.d0, self.q0, self.captured = 1 - self.new, 1 - self.new, self.new
         elif kind == "hold":
-            d0, self.q0, self.captured = 1 - new, new, 1 - new
+            self.d0, self.q0, self.captured = 1 - self.new, self.new, 1 - self.new
         else:
-            d0, self.q0, self.captured = 1 - new, 1 - new, None
-        half_d = f"dslew*{RAMP / 2:.6g}"
-        d_mid = "ckmid-offset" if kind == "setup" else "ckmid+offset"
-        ck_ramp, d_ramp = f"ckslew*{RAMP:.6g}", f"dslew*{RAMP:.6g}"
-        body = [f".param dslew=1e-10 ckslew=1e-10 offset=1e-9 edge=1e-8",
-                f".param ckmid={{edge+ckslew*{RAMP / 2:.6g}}}",
-                f"vck ck 0 pwl({_preamble_clock()} {{edge}} 0 {{edge+{ck_ramp}}} {{vdd}})"]
-        if kind == "hold":
-            # the preamble captures the new level, and D goes back to the old one as the clock falls
-            ready, _ = _preamble()
-            d_points = (f"0 {new * self.vdd:g} {ready:.6g} {new * self.vdd:g} {{{ready:.6g}+{d_ramp}}} "
-                        f"{d0 * self.vdd:g} ")
-        else:
-            d_points = f"0 {d0 * self.vdd:g} "
-        body += [f"vd d 0 pwl({d_points}{{{d_mid}-{half_d}}} {d0 * self.vdd:g} "
-                 f"{{{d_mid}+{half_d}}} {new * self.vdd:g})",
-                 f"cl q 0 {described.CONSTRAINT_LOAD_PF}p"]
+            self.d0, self.q0, self.captured = 1 - self.new, 1 - self.new, None
+        self.ck_ramp = self.d_ramp = 0.1e-9 * RAMP
+        self.start = _preamble()[0]
+        clock, data = self.sources(0.0, self.start + EDGE_S)
+        body = [f"vck ck 0 pwl({_points(clock)})", f"vd d 0 pwl({_points(data)})",
+                f"cl q 0 {described.CONSTRAINT_LOAD_PF}p"]
         preamble_d = self.q0
         initial = self.cell.initial(preamble_d, preamble_d, 1 - self.q0, 0)
         self.session = Session(_deck(f"{cell_name} {kind} D {'rise' if d_rises else 'fall'}", corner, netlist,
@@ -478,6 +498,20 @@ class _ConstraintBench:
         self.folder = folder
         self.tcq = None
         self.tcq_by_clock = {}
+
+    def sources(self, offset, edge):
+        """The clock and data points of a probe: the preamble cycle, then the clock edge at
+        edge and D's ramp centred offset before (setup) or after (hold, still) the
+        clock's 50 %. A hold probe's D returns to the old level as the preamble's clock
+        has fallen, after the preamble captured the new level."""
+        vdd, ready = self.vdd, _preamble()[0]
+        clock = _preamble_points(vdd) + [(edge, 0.0), (edge + self.ck_ramp, vdd)]
+        middle = edge + self.ck_ramp / 2 + (-offset if self.kind == "setup" else offset)
+        data = [(0.0, self.d0 * vdd)]
+        if self.kind == "hold":
+            data = [(0.0, self.new * vdd), (ready, self.new * vdd), (ready + self.d_ramp, self.d0 * vdd)]
+        data += [(middle - self.d_ramp / 2, self.d0 * vdd), (middle + self.d_ramp / 2, self.new * vdd)]
+        return clock, data
 
     def probe_edge(self, offset):
         """The earliest clock edge that leaves D's ramp LEAD_S after the preamble, and the
@@ -488,7 +522,9 @@ class _ConstraintBench:
     def run(self, offset, edge=None):
         edge = self.probe_edge(offset) if edge is None else edge
         self.edge = edge
-        self.session.alter(offset=offset, edge=edge)
+        clock, data = self.sources(offset, edge)
+        self.session.pwl("vck", clock)
+        self.session.pwl("vd", data)
         window = WINDOW_S if self.tcq is None else max(WINDOW_MIN_S, WINDOW_TCQ * self.tcq)
         stop = edge + self.ck_ramp + window
         time = self.session.tran(1, stop * 1e9, MAX_STEP_PS)
@@ -500,7 +536,6 @@ class _ConstraintBench:
         return time, clock, q, stop
 
     def point(self, dslew, ckslew):
-        self.session.alter(dslew=dslew, ckslew=ckslew)
         self.ck_ramp = ckslew * RAMP
         self.d_ramp = dslew * RAMP
         ready, _ = _preamble()
@@ -522,32 +557,63 @@ class _ConstraintBench:
         self.tcq = self.tcq_by_clock[ckslew] = arrive - edge
 
     def probe(self, offset):
+        """The verdict of one offset and its margin."""
         time, clock, q, stop = self.run(offset)
         if self.kind == "still":
             edge = _required(crossing(time, clock, self.vdd / 2, True, self.edge - 1e-12), "CK", self.folder)
-            return search.judge_hold_still(time, q, self.vdd, self.q0, edge, stop)
-        return search.judge_capture(time, clock, q, self.vdd, self.edge - 1e-12, self.tcq, self.captured, stop)
+            return (search.judge_hold_still(time, q, self.vdd, self.q0, edge, stop),
+                    search.still_margin(time, q, self.vdd, self.q0, edge, stop))
+        return (search.judge_capture(time, clock, q, self.vdd, self.edge - 1e-12, self.tcq, self.captured, stop),
+                search.capture_margin(time, clock, q, self.vdd, self.edge - 1e-12, self.tcq, self.captured))
 
 
-def flip_flop_constraint(cell_name, corner, netlist, folder, kind, d_rises):
+def table_start(table, row, slews, guess):
+    """Where the search of the next point of a table starts: the points found so far
+    extended as a sum of one function of each slew inside the table, along a line
+    over the slew at its first row or column, and at the first point the guess."""
+    i, j = len(table), len(row)
+    if i and j:
+        return row[j - 1] + table[i - 1][j] - table[i - 1][j - 1]
+    line = row if j else [earlier[0] for earlier in table]
+    k = len(line)
+    if k >= 2:
+        return line[-1] + (line[-1] - line[-2]) * (slews[k] - slews[k - 1]) / (slews[k - 1] - slews[k - 2])
+    return line[-1] if k else guess
+
+
+def reference_start(table, row, slews, reference, scale):
+    """Where the search of the next point starts, given the same table at another corner:
+    that corner's entry plus the differences found so far, extended as table_start
+    extends a table, the first difference being the reference's first entry times
+    scale less one."""
+    i, j = len(table), len(row)
+    found = [[value - old for value, old in zip(values, olds)] for values, olds in zip(table, reference)]
+    return reference[i][j] + table_start(found, [value - old for value, old in zip(row, reference[i])], slews,
+                                         reference[0][0] * (scale - 1))
+
+
+def flip_flop_constraint(cell_name, corner, netlist, folder, kind, d_rises, reference=None):
     """A setup, hold or still-hold table over data slew x clock slew, each point searched
-    from its neighbour's answer."""
+    from where the points before it place it, or, given the result of the same table at
+    another corner, from where that table and the differences found so far place it.
+    The first point's difference scales that corner's entry by the ratio of the Tc-q."""
     bench = _ConstraintBench(cell_name, corner, netlist, folder, kind, d_rises)
     guess = SETUP_GUESS_S if kind == "setup" else HOLD_GUESS_S
-    table, tcq = [], []
-    previous_row = None
-    for dslew in described.CONSTRAINT_SLEWS_NS:
+    slews = described.CONSTRAINT_SLEWS_NS
+    table, tcq, slope = [], [], None
+    for dslew in slews:
         row, row_tcq = [], []
-        for column_index, ckslew in enumerate(described.CONSTRAINT_SLEWS_NS):
+        for ckslew in slews:
             bench.point(dslew * 1e-9, ckslew * 1e-9)
-            if column_index:
-                start = row[-1]
-            elif previous_row is not None:
-                start = previous_row[0]
+            if reference is None:
+                start = table_start(table, row, slews, guess)
             else:
-                start = guess
+                old_tcq = reference["tcq"][0][0]
+                scale = bench.tcq / old_tcq if bench.tcq and old_tcq else 1.0
+                start = reference_start(table, row, slews, reference["table"], scale)
             try:
-                value = search.search(bench.probe, start)
+                value, found = search.search(bench.probe, start, slope)
+                slope = found or slope
             except search.SearchError as error:
                 raise SimulationError(f"{folder}: {kind} at data slew {dslew} ns, clock slew {ckslew} ns: "
                                       f"{error}") from None
@@ -555,7 +621,6 @@ def flip_flop_constraint(cell_name, corner, netlist, folder, kind, d_rises):
             row_tcq.append(bench.tcq)
         table.append(row)
         tcq.append(row_tcq)
-        previous_row = row
     return {"kind": kind, "d_rises": d_rises, "table": table, "tcq": tcq}
 
 
@@ -572,24 +637,29 @@ def flip_flop_pulse(cell_name, corner, netlist, folder, high):
         # and falls width later (50 % to 50 %)
         data_at = ready
         pulse_at = ready + DATA_SETTLE_S
-        clock = (f"pwl({_preamble_clock()} {pulse_at:.6g} 0 {pulse_at + ramp:.6g} {{vdd}} "
-                 f"{{{pulse_at:.6g}+width}} {{vdd}} {{{pulse_at + ramp:.6g}+width}} 0)")
+        head, rest, level = _preamble_points(vdd), 0.0, vdd
     else:
         # the preamble edge stores 0 and CK stays high; D rises as the preamble's high
         # phase would end, CK falls 2 ns later and rises width later
         data_at = pfall
         pulse_at = pfall + DATA_SETTLE_S
-        clock = (f"pwl(0 0 {PREAMBLE_EDGE_S:g} 0 {PREAMBLE_EDGE_S + PREAMBLE_RAMP_S:.6g} {{vdd}} "
-                 f"{pulse_at:.6g} {{vdd}} {pulse_at + ramp:.6g} 0 {{{pulse_at:.6g}+width}} 0 "
-                 f"{{{pulse_at + ramp:.6g}+width}} {{vdd}})")
-    body = [".param width=1e-9", f"vck ck 0 {clock}",
-            f"vd d 0 pwl(0 0 {data_at:.6g} 0 {data_at + DATA_EDGE_S:.6g} {{vdd}})",
+        head, rest, level = [(0.0, 0.0), (PREAMBLE_EDGE_S, 0.0), (PREAMBLE_EDGE_S + PREAMBLE_RAMP_S, vdd)], vdd, 0.0
+
+    def clock_points(width):
+        # The pulse is the sum of a ramp at pulse_at and one back width later, so a pulse
+        # shorter than its ramp turns back before it reaches the other rail.
+        top = rest + (level - rest) * min(width / ramp, 1.0)
+        middle = [(pulse_at + min(width, ramp), top), (pulse_at + max(width, ramp), top)]
+        return head + [(pulse_at, rest)] + middle[:1 if width == ramp else 2] + [(pulse_at + width + ramp, rest)]
+
+    body = [f"vck ck 0 pwl({_points(clock_points(SETTLED_S))})",
+            f"vd d 0 pwl(0 0 {data_at!r} 0 {data_at + DATA_EDGE_S!r} {vdd!r})",
             f"cl q 0 {described.CONSTRAINT_LOAD_PF}p"]
     session = Session(_deck(f"{cell_name} pulse {'high' if high else 'low'}", corner, netlist, cell_name, body,
                             cell.initial(0, 0, 1, 0)), folder)
 
     def run(width):
-        session.alter(width=width)
+        session.pwl("vck", clock_points(width))
         stop = pulse_at + width + ramp + WINDOW_S
         time = session.tran(1, stop * 1e9, MAX_STEP_PS)
         q = session.vector("v(q)")
@@ -608,12 +678,19 @@ def flip_flop_pulse(cell_name, corner, netlist, folder, high):
     tcq = arrive - edge
 
     def probe(width):
+        # a pulse shorter than half its ramp never crosses 50 %, so there is no edge to judge
+        if width < ramp / 2:
+            return search.FAIL, None
         time, clock, q, stop = run(width)
         edge = edge_of(time, clock)
-        return search.judge_capture(time, clock, q, vdd, edge - 1e-12, tcq, 1, stop)
+        return (search.judge_capture(time, clock, q, vdd, edge - 1e-12, tcq, 1, stop),
+                search.capture_margin(time, clock, q, vdd, edge - 1e-12, tcq, 1))
 
     try:
-        width = search.search(probe, PULSE_GUESS_S)
+        width, _ = search.search(probe, PULSE_GUESS_S)
+        if width - search.RESOLUTION_S < ramp / 2:
+            raise search.SearchError(f"the limit, {width * 1e12:.1f} ps, lies at half the clock's ramp, "
+                                     f"{ramp / 2 * 1e12:.1f} ps, below which the pulse does not cross 50 %")
     except search.SearchError as error:
         raise SimulationError(f"{folder}: pulse width {'high' if high else 'low'}: {error}") from None
     return {"high": high, "width": width, "tcq": tcq}

@@ -8,7 +8,7 @@ from pathlib import Path
 from senslice.characterise import benches
 from senslice.characterise import cells as described
 from senslice.characterise.ngspice import SimulationError, chosen_corners
-from senslice.characterise.run import map_fresh
+from senslice.characterise.run import map_fresh_after
 
 RESULT_VERSION = 2
 
@@ -28,10 +28,13 @@ def cell_jobs(cell: str) -> list:
     return jobs
 
 
-def _run(cell, corner, netlist, folder, function, extra):
-    """One job, in a process of its own; returns its result and its wall time."""
+def _run(cell, corner, netlist, folder, function, extra, reference=None):
+    """One job, in a process of its own; returns its result and its wall time. A constraint
+    job at a corner after the first takes the first corner's (result, seconds) of the same
+    table as the reference that its searches start from."""
     start = time.monotonic()
-    result = getattr(benches, function)(cell, corner, netlist, folder, *extra)
+    more = {} if reference is None else {"reference": reference[0]}
+    result = getattr(benches, function)(cell, corner, netlist, folder, *extra, **more)
     return result, time.monotonic() - start
 
 
@@ -47,13 +50,18 @@ def characterise(cell_names, corner_names, netlists: Path, build: Path, limits=N
             for name, function, extra in cell_jobs(cell):
                 folder = Path(build) / "char" / corner_name / cell / name
                 planned.append((corner_name, cell, name, (cell, table[corner_name], netlist, folder, function, extra)))
-    # the longest jobs first, so that the last ones to finish are short
+    # the longest jobs first, so that the last ones to finish are short, and the constraint
+    # tables of the first corner ahead of the others, which start their searches from them
     weight = {"flip_flop_constraint": 3, "leakage": 3, "flip_flop_pulse": 2, "flip_flop_delay": 2, "combinational": 1}
-    planned.sort(key=lambda job: -weight.get(job[3][4], 0))
+    first = corner_names[0]
+    planned.sort(key=lambda job: (-weight.get(job[3][4], 0), job[0] != first))
+    index = {(corner_name, cell, name): k for k, (corner_name, cell, name, _) in enumerate(planned)}
+    needs = [index[first, cell, name] if corner_name != first and arguments[4] == "flip_flop_constraint" else None
+             for corner_name, cell, name, arguments in planned]
     start = time.monotonic()
     results = {}
     seconds = {}
-    done = map_fresh(_run, [arguments for _, _, _, arguments in planned])
+    done = map_fresh_after(_run, [arguments for _, _, _, arguments in planned], needs)
     for (corner_name, cell, name, _), (result, spent) in zip(planned, done):
         results.setdefault((corner_name, cell), {})[name] = result
         seconds[(corner_name, cell, name)] = spent

@@ -18,7 +18,7 @@ def sweep(cell, corner, netlist, folder, kind):
     from SPAN_S on the safe side to where the capture fails. kind is setup or hold."""
     bench = benches._ConstraintBench(cell, corner, netlist, folder, kind, kind == "setup")
     bench.point(SLEW_NS * 1e-9, SLEW_NS * 1e-9)
-    limit = search.search(bench.probe, benches.SETUP_GUESS_S if kind == "setup" else benches.HOLD_GUESS_S)
+    limit, _ = search.search(bench.probe, benches.SETUP_GUESS_S if kind == "setup" else benches.HOLD_GUESS_S)
     points = []
     offset = limit + SPAN_S
     while offset > limit - SPAN_S:

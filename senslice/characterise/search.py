@@ -1,9 +1,9 @@
 """The judge of one timing probe and the search for a setup, hold or pulse-width limit.
 
 A probe passes, fails, or stops the job with an error (a SimulationError from
-the run). A search shows that its safe end passes and its tight end fails
-before it bisects, and it never returns a number from a bracket that it has
-not shown.
+the run), and gives its margin: how far the clock-to-Q or the level of Q lies
+inside its limit. A search returns only an offset that passed with one that
+failed within the resolution below it.
 """
 
 import numpy as np
@@ -12,15 +12,15 @@ from senslice.characterise.session import crossing
 
 PASS = "pass"
 FAIL = "fail"
+INSIDE = "inside"
 
 # clock-to-Q may grow to this share of Tc-q, and a level must lie this close to its rail
 PUSHOUT = 1.10
 LEVEL = 0.10
 
-BRACKET_S = 64e-12
 RESOLUTION_S = 1e-12
-MAX_STEPS = 8
-MAX_SHIFTS = 8
+STEP_S = 4e-12
+MAX_PROBES = 40
 
 
 class SearchError(Exception):
@@ -61,51 +61,130 @@ def judge_hold_still(time, q, vdd, level, start, until) -> str:
     return PASS if np.max(np.abs(q[window] - level * vdd)) <= LEVEL * vdd else FAIL
 
 
-def bisect(probe, safe: float, tight: float, steps: int = MAX_STEPS, resolution: float = RESOLUTION_S) -> float:
-    """The limit between a safe end that passes and a tight end that fails, to within
-    resolution, as the last offset that passed. probe(offset) returns PASS or FAIL."""
-    if probe(safe) != PASS:
-        raise SearchError(f"the safe end of the bracket, {safe * 1e12:.1f} ps, fails")
-    if probe(tight) != FAIL:
-        raise SearchError(f"the tight end of the bracket, {tight * 1e12:.1f} ps, passes")
-    for _ in range(steps):
-        if abs(safe - tight) <= resolution:
-            break
-        middle = (safe + tight) / 2
-        if probe(middle) == PASS:
-            safe = middle
-        else:
-            tight = middle
-    if abs(safe - tight) > resolution:
-        raise SearchError(f"{steps} steps left the bracket {abs(safe - tight) * 1e12:.1f} ps wide")
-    return safe
+def capture_margin(time, clock, q, vdd, edge_after, tcq, new_level):
+    """The logarithm of the clock-to-Q's allowed excess over tcq, (PUSHOUT - 1) x tcq,
+    over its excess in this probe: it falls through zero where the clock-to-Q reaches
+    PUSHOUT x tcq, and nearly in a straight line against the data edge's offset, as the
+    excess grows about exponentially near the limit. None where Q never crosses or
+    arrives no later than tcq."""
+    half = vdd / 2
+    edge = crossing(time, clock, half, True, edge_after)
+    if edge is None:
+        raise SearchError("the clock never rises in the probe's window")
+    arrive = crossing(time, q, half, new_level == 1, edge)
+    if arrive is None or arrive - edge <= tcq:
+        return None
+    return float(np.log((PUSHOUT - 1) * tcq / (arrive - edge - tcq)))
 
 
-def find_bracket(probe, start: float, width: float = BRACKET_S, shifts: int = MAX_SHIFTS) -> tuple:
-    """A bracket of the given width around start whose safe end (the larger offset) passes
-    and tight end fails, shifted by its width at most shifts times."""
-    safe, tight = start + width / 2, start - width / 2
-    for _ in range(shifts + 1):
-        safe_passes = probe(safe) == PASS
-        tight_fails = probe(tight) == FAIL
-        if safe_passes and tight_fails:
-            return safe, tight
-        step = width if not safe_passes else -width
-        safe, tight = safe + step, tight + step
-    raise SearchError(f"no bracket of {width * 1e12:.0f} ps found within {shifts} shifts of "
-                      f"{start * 1e12:.1f} ps")
+def still_margin(time, q, vdd, level, start, until):
+    """The logarithm of the level band, LEVEL x vdd, over Q's largest distance from its
+    rail between start and until, which falls through zero where Q leaves the band."""
+    window = (time >= start) & (time <= until)
+    if len(time) != len(q) or not window.any():
+        raise SearchError("the probe's window holds no point")
+    distance = float(np.max(np.abs(q[window] - level * vdd)))
+    return None if distance <= 0 else float(np.log(LEVEL * vdd / distance))
 
 
-def search(probe, start: float) -> float:
-    """A limit found from start: the bracket is shown, then bisected. An offset that was
-    probed once is not run again, so a shifted bracket costs one new probe."""
-    known = {}
+class _Probes:
+    """The probes of one search: each offset runs once, and the closest offsets known
+    to pass and to fail bound the limit."""
 
-    def once(offset):
+    def __init__(self, probe, probes):
+        self.probe = probe
+        self.probes = probes
+        self.known = {}
+
+    def run(self, offset):
         key = round(offset * 1e15)
-        if key not in known:
-            known[key] = probe(offset)
-        return known[key]
+        if key not in self.known:
+            if len(self.known) >= self.probes:
+                raise SearchError(f"no limit within {self.probes} probes")
+            verdict, margin = self.probe(offset)
+            if verdict not in (PASS, FAIL):
+                raise SearchError(f"a probe gave '{verdict}', neither pass nor fail")
+            if margin is not None and not np.isfinite(margin):
+                margin = None
+            self.known[key] = (offset, verdict, margin)
+        return self.known[key][1]
 
-    safe, tight = find_bracket(once, start)
-    return bisect(once, safe, tight)
+    def side(self, verdict):
+        """The known offsets of one verdict with their margins, nearest the limit first."""
+        found = [(offset, margin) for offset, seen, margin in self.known.values() if seen == verdict]
+        return sorted(found, reverse=verdict == FAIL)
+
+    def estimate(self):
+        """Where the margin crosses zero, and from where: INSIDE, by a line through the
+        nearest pass and the nearest fail, or PASS or FAIL, by a line through the two
+        nearest of that verdict; None where no such two points have a margin."""
+        passes = [(x, m) for x, m in self.side(PASS) if m is not None and m > 0]
+        fails = [(x, m) for x, m in self.side(FAIL) if m is not None and m < 0]
+        nearest = self.side(PASS)[:1] + self.side(FAIL)[:1]
+        if passes[:1] + fails[:1] == nearest and len(nearest) == 2:
+            pair, found = nearest, INSIDE
+        elif len(passes) >= 2 and passes[0] == self.side(PASS)[0]:
+            pair, found = passes[:2], PASS
+        elif len(fails) >= 2 and fails[0] == self.side(FAIL)[0]:
+            pair, found = fails[:2], FAIL
+        else:
+            return None, None
+        (x0, m0), (x1, m1) = pair
+        return (None, None) if m0 == m1 else (x0 - m0 * (x1 - x0) / (m1 - m0), found)
+
+
+def search(probe, start: float, slope: float = None, step: float = STEP_S, resolution: float = RESOLUTION_S,
+           probes: int = MAX_PROBES) -> tuple:
+    """The limit between larger offsets that pass and smaller ones that fail, to within
+    resolution, as the smallest offset that passed, and the margin's slope across the
+    last bracket (None where an end has no margin). probe(offset) returns its verdict
+    and its margin, which rises through zero at the limit (None where it has none).
+
+    Steps go from start toward the other verdict until both are known: the first one
+    step, or as far as the margin over the slope of a search nearby places the limit
+    (within 16 steps), the next to where the margins of the last two point, at least
+    twice and at most four times as long as the one before.
+    The bracket is then cut just past the zero of a line through its two ends, so
+    that one more probe can close it. Where only one end has a margin, the cut goes
+    to that end's line or the middle, whichever is nearer the end; where neither has
+    one, where a cut fell on the wrong side of the zero or where the same end moved
+    twice running, it goes to the middle."""
+    probes = _Probes(probe, probes)
+    probes.run(start)
+    first = probes.known[round(start * 1e15)][2]
+    jump = None
+    while not (probes.side(PASS) and probes.side(FAIL)):
+        passed = bool(probes.side(PASS))
+        nearest = probes.side(PASS if passed else FAIL)[0][0]
+        toward = -1 if passed else 1
+        if jump is None:
+            reach = step if first is None or not slope else abs(first) / slope + resolution / 2
+            jump = min(max(reach, resolution), 16 * step)
+        else:
+            target, _ = probes.estimate()
+            reach = 2 * jump if target is None else toward * (target - nearest) + resolution / 2
+            jump = min(max(reach, 2 * jump), 4 * jump)
+        probes.run(nearest + toward * jump)
+    moved = []
+    while True:
+        safe, tight = probes.side(PASS)[0][0], probes.side(FAIL)[0][0]
+        if safe - tight <= resolution:
+            ends = [probes.side(verdict)[0][1] for verdict in (PASS, FAIL)]
+            found = None if None in ends else (ends[0] - ends[1]) / (safe - tight)
+            return safe, found if found and found > 0 else None
+        target, found = probes.estimate()
+        middle = (safe + tight) / 2
+        if target is None or not tight < target < safe or moved[-1:] == [None] \
+                or moved[-2:] in ([PASS] * 2, [FAIL] * 2):
+            offset, expected = middle, None
+        elif found != INSIDE:
+            offset, expected = max(target, middle) if found == PASS else min(target, middle), None
+        elif safe - target <= resolution / 2:
+            offset, expected = safe - resolution, FAIL
+        elif target - tight <= resolution / 2:
+            offset, expected = tight + resolution, PASS
+        else:
+            offset, expected = target + 0.45 * resolution, PASS
+        offset = min(max(offset, tight + resolution / 4), safe - resolution / 4)
+        verdict = probes.run(offset)
+        moved.append(verdict if expected in (None, verdict) else None)

@@ -112,6 +112,19 @@ class Session:
             self.command(f"alterparam {name}={value:.6g}")
         self.command("reset")
 
+    def pwl(self, source: str, points):
+        """New (time, level) points for a PWL source, in seconds and volts. Unlike alter,
+        which resets the circuit, this keeps the loaded circuit."""
+        times = [time for time, _ in points]
+        if len(points) < 2 or any(later < earlier for earlier, later in zip(times, times[1:])):
+            raise SimulationError(f"{self.folder}: the points of {source} do not run forward in time: {points}")
+        words = " ".join(f"{float(value)!r}" for point in points for value in point)
+        self.command(f"alter @{source}[pwl] = [ {words} ]")
+
+    def set(self, device: str, value: float):
+        """A new value for a capacitor or resistor, without a reset."""
+        self.command(f"alter {device} = {float(value)!r}")
+
     def tran(self, step_ps: float, stop_ns: float, max_step_ps: float):
         # The stop time goes to ngspice in whole femtoseconds, rounded down and then one
         # added, so that a reader of the time asked for always finds it inside the run.
