@@ -477,8 +477,14 @@ before the measured edge.
        characterisation run on its own two cores at the same time: every
        bisected entry within 1 ps and every other figure within 0.2 %
        (the report "Comparison of the characterisation", written by
-       ``senslice compare``). ``tests/test_old_methods.py`` holds one figure of each
-       kind of the build to the same limits.
+       ``senslice compare``). ``tests/test_old_methods.py`` holds one
+       figure of each kind of the build to the same limits. The setup
+       entries that the bench ``mc_capture`` reads from the tt Liberty
+       moved by 0.26 ps at most. ``signoff sim signoff/senslice.toml
+       mc_capture --samples 100`` with the limits of either Liberty changed
+       no sample's verdict, and the samples' clock-to-Q moved by 0.59 ps at
+       most, which the five digits of the Monte Carlo report show as a
+       change.
    * - Setup from a clocked state
      - Each D edge of both flip-flops at tt, 0.2 ns transitions and 5 fF,
        in a second run whose measured edge follows a whole clock cycle
@@ -535,54 +541,125 @@ Time
 ----
 
 ``.ci/run`` prints the time of each stage. The table gives them from two
-runs on clean clones, with HOME empty and each run held to two cores by
-``taskset -c 0,1``: one of commit 8d9d57b, before the characterisation
-reached its states by clocking, and one of commit 79c438c. The
-characterisation runs its 81 jobs, the four cells at three corners, with the
-longest jobs first and one worker a core. In the second run the
-characteriser's own wall time was 993 s against 774 s, and its jobs took
-1,927 s against 1,491 s. The hold searches took 147 s more, the
-non-capturing hold searches 55 s and the setup searches 45 s, all of them
-runs that the preamble cycle lengthens, and the leakage jobs grew from 10 to
-233 s. The clock-to-Q jobs took 35 s less, with runs of 13.4 to 14.9 ns
-against 14 ns before. The bench ``parked`` is part of the ``spec`` check.
-Its three corners took 114 s of the second run, read from the times of its
-run folders.
+runs on clean clones, with HOME empty, started a minute apart on one
+eight-core machine and each held to two cores by ``taskset``: commit 740f332,
+before the methods of this page's sections Setup and hold and Pin
+capacitance were made cheaper and the pass/fail decks were given longer
+steps, and commit 2570714, after. The run of 2570714 failed signoff's
+``rebuilt`` check on the flip-flops' committed Verilog models, which the
+next commit regenerated, and its stage times stand. The target of each
+stage is its share of 740f332's time. The characterisation's 81 jobs took 2,075 s before and
+1,425 s after, and its setup and hold searches about half their time before
+(the report "Comparison of the characterisation").
 
 .. list-table::
    :header-rows: 1
 
    * - Stage
-     - 8d9d57b (s)
-     - 79c438c (s)
+     - 740f332 (s)
+     - 2570714 (s)
+     - Share
+     - Target
    * - Environment
-     - 55
-     - 71
+     - 67
+     - 69
+     -
+     -
    * - Layouts, LEF and the offset arrays
-     - 20
-     - 20
+     - 19
+     - 18
+     -
+     -
    * - Core block
      - 8
-     - 8
-   * - Extraction and characterisation
-     - 786
-     - 1,004
-   * - of which the leakage jobs (job time)
-     - 10
-     - 233
-   * - Unit tests
-     - 100
-     - 182
-   * - signoff run (cells, offset arrays, block, benches, Monte Carlo, faults)
-     - 1,949
-     - 1,696
-   * - of which the bench ``parked``
+     - 9
      -
-     - 114
+     -
+   * - Extraction and characterisation
+     - 1,084
+     - 761
+     - 0.70
+     - 0.40
+   * - Routed block: antenna rules and timing
+     - 9
+     - 10
+     -
+     -
+   * - Unit tests
+     - 242
+     - 147
+     - 0.61
+     - 0.70
+   * - signoff run
+     - 2,111
+     - 1,577
+     - 0.75
+     - 0.55
+   * - of which the check ``spec`` (its end)
+     - 1,721
+     - 1,225
+     - 0.71
+     -
    * - Whole run
-     - 2,919
-     - 2,982
+     - 3,541
+     - 2,592
+     - 0.73
+     - 0.50
 
-The characterisation is over the 8 minutes and the signoff run over the 15
-minutes that "senslice architecture" (section Continuous integration) gives
-them, and the whole run is within the 60 minutes of CI.
+Only the unit tests meet their target, and the three rows that miss stand
+in ``signoff/pending``. The searches and benches keep every figure within
+one step of the methods before (section Checks of the figures), so what is
+left is the work itself. The setup and hold jobs take about half their time
+before and the non-capturing hold jobs 0.7 of it, and each probe still runs
+the preamble cycle and the window that the judge needs at a maximum step of
+10 ps. The leakage, clock-to-Q and
+pulse-width jobs kept their methods, and so did the benches whose figures
+are printed to five digits (``mc_capture``, ``power``, ``parked``). In
+signoff, the kit's DRC, LVS and extraction of the cells and offset arrays,
+``arcs`` and the three planted faults take about the same time as before,
+and the fault ``ties_pulled_back`` runs the kit's DRC on one core after
+every other check has ended.
+
+The budget below holds the stage times of 2570714 on the slow figure, the
+whole run of 740f332 at 68.0 min (a run on the same machine with its other
+cores loaded), 1.15 times the run above, and adds what the open items bring
+at their estimated cost.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 12 48
+
+   * - Part
+     - Slow figure (min)
+     - Reasoning
+   * - The library and core block as built at 2570714
+     - 49.8
+     - the whole run above, times 1.15
+   * - The CSFF's mismatch rows at ss and ff
+     - 15.8
+     - 200 more runs of ``mc_capture``, 8.2 s of CPU each at tt on one
+       idle core (slower corners taken alike), on two cores, times 1.15
+   * - The pad-driver cells, the clock buffer and the divider
+     - 8.6
+     - three cells at three corners, about 150 s of CPU in the
+       characterisation as three gates take now; the bench ``divider``, 64
+       ring periods and six TGFF slices at each corner, about three
+       times the ring's run, 450 s; the checks of three more cells and
+       their offset arrays, about 300 s; on two cores, times 1.15
+   * - The test chip
+     - 22.1
+     - the kit's DRC of a 12-pad ring on an 880 um die, 2.9 times the
+       772 s that eight pads took outside the project, 1,150 s of CPU
+       before fill, on one core as signoff runs it, with LVS, the chip's
+       block and its fill about the same again on the other core, times
+       1.15
+   * - Total
+     - 96.3
+     -
+   * - CI limit less 10 % spare
+     - 54.0
+     -
+
+The total is over the limit by 42.3 min, so the open items do not fit
+with the methods of 2570714, and ``signoff/pending`` holds that as a
+``plan:`` row too.

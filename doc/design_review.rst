@@ -7,8 +7,8 @@ cases, the findings of probes on the first cells, the findings during
 characterisation, the review of the template change that answered the
 probes, the checks that could not fail, the checks that stood in several
 places, the power bench's count of the clock pin, the checks of the
-routed block that signoff leaves out, and the blind spots of the newest
-checks. Each finding is kept
+routed block that signoff leaves out, the blind spots of the newest
+checks, and the time of CI. Each finding is kept
 with the fix that the design carries and the test or run that covers it.
 "Not built yet" means that the part is not drawn or written yet and its row
 stands in ``signoff/pending``.
@@ -937,3 +937,67 @@ taken out, and failed, as the last column says.
      - ``tests/test_characterise.py``: stop times that six digits round up
        and down, read to their end, and that state of the TGFF 100 us on.
        Both failed on the old ``tran``.
+
+The time of CI
+--------------
+
+The failing cases are those of findings R26, R28 and R29 of "Design review
+of the senslice plan".
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 20 8 25 25 17
+
+   * - #
+     - Finding
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - E1
+     - CI does not fit its 60 minutes on two cores, and the
+       characterisation and signoff each take about twice their budget
+       before the CSFF's mismatch rows at ss and ff, the pad-driver cells
+       and the test chip are added.
+     - major
+     - Commit 740f332 on clean clones held to two cores: 62.0 to 68.0
+       min, characterisation 1,084 to 1,204 s against 8 min, signoff
+       2,111 to 2,448 s against 15 min (the closing note of the
+       pin-capacitance repair and the runs of the characterisation page,
+       section Time).
+     - Searches that step along the margin's line and close the bracket
+       in one more probe, the other corners' tables started from the
+       first corner's, sources changed without reloading the circuit, the
+       pin walk's later steps 3 ns apart, pass/fail decks with long
+       maximum steps and grids of breakpoints where they read a peak or
+       time an edge, and the unit tests on both cores. Characterisation,
+       signoff and the whole run still miss their targets, and the open
+       items do not fit; each stands in ``signoff/pending`` as a ``plan:``
+       row.
+     - The stage times of 740f332 and 2570714 in one pair of runs (the
+       characterisation page, section Time).
+   * - E2
+     - A faster method could move a mismatch verdict.
+     - major
+     - A shift of the Liberty's setup moves the data edge of every sample
+       of ``mc_capture``, and samples near the margin could flip.
+     - The setup entries that ``mc_capture`` reads moved by 0.26 ps at
+       most, and the bench kept its method.
+     - ``signoff sim signoff/senslice.toml mc_capture --samples 100`` with
+       the limits of both Liberty files on commit 2269370's decks: no
+       sample of either flip-flop changed its verdict (the report
+       "Comparison of the spec runs" of the Monte Carlo runs).
+   * - E3
+     - A faster method held at one point only, or tighter than its
+       resolution, hides a change elsewhere.
+     - major
+     - A search returns the smallest passing offset on its own lattice, so
+       two correct methods differ by up to one step, and one point leaves
+       323 entries unchecked.
+     - Every entry of every job at every corner compared once, a bisected
+       entry within 1 ps and every other figure within 0.2 %, and every
+       run of every changed bench with no pass or fail changed.
+     - The reports "Comparison of the characterisation" and "Comparison of
+       the spec runs" (``senslice compare``, ``tests/test_compare.py``),
+       and ``tests/test_old_methods.py``, which holds one figure of each
+       kind of each build to the methods of commit 2269370.

@@ -12,7 +12,7 @@ On a fresh machine, from the project's root:
     make antenna timing   # the kit's antenna deck, check_antennas and OpenSTA at ss and ff on the routed core block
     make check    # unit tests, then signoff run signoff/senslice.toml
 
-The flip-flops' functional cases are the benches `capture`, `no_change` and `falling_edge`, which signoff judges at every corner on the extracted netlists. Before a layout exists, `signoff sim signoff/senslice.toml falling_edge --schematic` runs one of them on the schematics (`--corner ss` selects a corner, `--samples 0` leaves out the mismatch samples). `make views` copies the LEF files built under `build/lef` to the committed `lef/`, the offset arrays' schematics to `cells/arrays/`, the Liberty files to `lib/`, the Verilog models to `cells/` and the bench decks to `benches/`. `make characterise` runs `signoff extract` and the characterisation (`SENSLICE_JOBS` sets the number of workers), and `senslice plots` redraws the figures of the characterisation page. `senslice study` rewrites `doc/study.rst`, and `senslice mc-report` lists the Monte Carlo samples that missed after a sign-off run, with the spread of clock-to-Q, and fails when the samples do not differ.
+The flip-flops' functional cases are the benches `capture`, `no_change` and `falling_edge`, which signoff judges at every corner on the extracted netlists. Before a layout exists, `signoff sim signoff/senslice.toml falling_edge --schematic` runs one of them on the schematics (`--corner ss` selects a corner, `--samples 0` leaves out the mismatch samples). `make views` copies the LEF files built under `build/lef` to the committed `lef/`, the offset arrays' schematics to `cells/arrays/`, the Liberty files to `lib/`, the Verilog models to `cells/` and the bench decks to `benches/`. `make characterise` runs `signoff extract` and the characterisation (`SENSLICE_JOBS` sets the number of workers), and `senslice plots` redraws the figures of the characterisation page. `senslice study` rewrites `doc/study.rst`, and `senslice mc-report` lists the Monte Carlo samples that missed after a sign-off run, with the spread of clock-to-Q, and fails when the samples do not differ. `senslice compare --before BUILD --after BUILD --out REPORT` holds every characterisation result of one build to another's (a searched limit within 1 ps, every other figure within 0.2 %), and `--benches-before`/`--benches-after` does the same for two sets of spec run folders (no pass or fail changed, other spec figures to five digits); the reports under `doc/reports/` were written so.
 
 ## Tools
 
