@@ -283,8 +283,12 @@ routing, where STA adds the wire of one row. The bench drives CK with a
 0.060 ns transition at every pin, where STA's CK pins see 0.076 ns
 (``csff_7``) and 0.087 ns (``tgff_7``) after the CK net's RC. The figures
 are from ``make timing`` on commit 64cac6e and ``signoff sim
-signoff/senslice.toml chain --corner ss`` on commit 4c84835. The
-comparison is a test in ``tests/test_timing.py`` on copies of both.
+signoff/senslice.toml chain --corner ss`` on commit 4c84835, when the chain
+deck ran with a maximum step of 10 ps. The deck of commit 2570714 times
+these edges on a grid of breakpoints every 50 ps with a maximum step of
+200 ps elsewhere, which moves the bench's figures by 1.3 ps at most (the
+report "Comparison of the spec runs"). The comparison is a test in
+``tests/test_timing.py`` on copies of both.
 
 .. list-table::
    :header-rows: 1
