@@ -257,3 +257,70 @@ def d_capacitance(cell, transition_ns=0.1, corner_name="tt"):
         raise ngspice.SimulationError(f"{name}: Q did not store 0, then 1, and hold it")
     # the source's current flows into its positive node, out of D, while D rises
     return {key: (-found[key] if level else found[key]) / vdd for key, (_, level) in data.items()}
+
+
+def _pulse(start_ns, width_ns, ramp_ns, vdd, high):
+    """PWL points of a CK pulse that starts at start_ns and is width_ns wide from 50 % to 50 %,
+    drawn as the sum of a ramp at its start and one back width_ns later, so that a pulse
+    narrower than its ramp turns back short of the other rail."""
+    rest, top = (0.0, vdd) if high else (vdd, 0.0)
+    peak = rest + (top - rest) * min(width_ns / ramp_ns, 1.0)
+    return [(start_ns, rest), (start_ns + min(width_ns, ramp_ns), peak),
+            (start_ns + max(width_ns, ramp_ns), peak), (start_ns + width_ns + ramp_ns, rest)]
+
+
+PULSE_START_NS = {True: 9.0, False: 7.0}
+
+
+def pulse_points(high, width_ns, ramp_ns, vdd):
+    """CK as (time in ns, volts) of a pulse-width run: CK rises at 0.5 ns and stores the old
+    level, falls at 2.5 ns and rises again at 4.5 ns with D still at the old level. A high
+    pulse follows at 9 ns, after CK fell at 6.5 ns. A low pulse starts at 7 ns, so the edge
+    that ends it captures."""
+    clock = [(0, 0.0)]
+    for time, level in ((0.5, vdd), (2.5, 0.0), (4.5, vdd)):
+        clock += [(time, vdd - level), (time + ramp_ns, level)]
+    if high:
+        clock += [(6.5, vdd), (6.5 + ramp_ns, 0.0)]
+    return clock + _pulse(PULSE_START_NS[high], width_ns, ramp_ns, vdd, high)
+
+
+def capture_of(time, clock, q, vdd, new, edge_after):
+    """CK to Q of a capture of the level new at the first rising CK after edge_after: Q
+    crosses 50 % toward it, never crosses back, and ends within the level band of its
+    rail. None where it does not."""
+    clock_edge = _first_crossing(time, clock, vdd / 2, True, edge_after)
+    if clock_edge is None:
+        raise ngspice.SimulationError("the clock does not rise in the pulse's window")
+    arrive = _first_crossing(time, q, vdd / 2, new == 1, clock_edge)
+    if arrive is None or _first_crossing(time, q, vdd / 2, new != 1, arrive) is not None:
+        return None
+    if abs(q[-1] - new * vdd) > LEVEL * vdd:
+        return None
+    return arrive - clock_edge
+
+
+@lru_cache
+def pulse_capture(cell, high, width_s, new, transition_ns=0.1, load_ff=5, corner_name="tt"):
+    """CK to Q, in s, of a capture of the level new by a CK pulse of width_s (pulse_points),
+    or None when Q does not take it. D moves from the old level to new 2 ns before the
+    pulse starts, and the run ends 3 ns after it."""
+    corner = _corner(corner_name)
+    vdd, ramp = corner.vdd, _ramp_ns(transition_ns)
+    start, width = PULSE_START_NS[high], width_s * 1e9
+    clock = pulse_points(high, width, ramp, vdd)
+    # the edge that captures starts the high pulse and ends the low one
+    edge_after = start - 0.1 if high else start + width / 2
+    stop = start + width + ramp + 3
+    points = " ".join(f"{time:.6g}n {level:.6g}" for time, level in clock)
+    body = [f"vck ck 0 pwl({points})", f"vd d 0 {_pwl([(start - 2, new)], ramp, vdd, 1 - new)}",
+            f"x1 d ck q vdd vss {cell}", f"cl q 0 {load_ff}f",
+            f".tran 1p {stop:.6g}n 0 {CAPTURE_STEP_PS}p", ".control", "run",
+            f"meas tran stored find v(q) at={start - 2.1:g}n", "wrdata wave.txt v(ck) v(q)", "print stored",
+            ".endc"]
+    name = f"pulse_{cell}_{'high' if high else 'low'}_{new}_{corner_name}_{round(width_s * 1e15)}fs"
+    found = _run(f"{cell} pulse width", corner, [cell], body, name, ["stored"])
+    if abs(found["stored"] - (1 - new) * vdd) > LEVEL * vdd:
+        raise ngspice.SimulationError(f"{name}: the first edges did not store {1 - new}")
+    time, clock_wave, q = _waves(RUNS / name / "wave.txt")
+    return capture_of(time, clock_wave, q, vdd, new, edge_after * 1e-9)
