@@ -6,7 +6,7 @@ module senslice_csff_1 (input D, input CK, output reg Q);
   specify
     (posedge CK => (Q +: D)) = (0.5652, 0.5605);
     $setuphold(posedge CK, D, 0.1897, -0.02356);
-    $width(posedge CK, 0.2631);
-    $width(negedge CK, 0.205);
+    $width(posedge CK, 0.311);
+    $width(negedge CK, 0.2094);
   endspecify
 endmodule

@@ -7,6 +7,6 @@ module senslice_tgff_1 (input D, input CK, output reg Q);
     (posedge CK => (Q +: D)) = (0.4842, 0.5684);
     $setuphold(posedge CK, D, 0.07262, 0.02689);
     $width(posedge CK, 0.2268);
-    $width(negedge CK, 0.272);
+    $width(negedge CK, 0.2898);
   endspecify
 endmodule

@@ -301,10 +301,11 @@ def capture_of(time, clock, q, vdd, new, edge_after):
 
 
 @lru_cache
-def pulse_capture(cell, high, width_s, new, transition_ns=0.1, load_ff=5, corner_name="tt"):
-    """CK to Q, in s, of a capture of the level new by a CK pulse of width_s (pulse_points),
-    or None when Q does not take it. D moves from the old level to new 2 ns before the
-    pulse starts, and the run ends 3 ns after it."""
+def pulse_captures(cell, high, width_s, transition_ns=0.1, load_ff=5, corner_name="tt"):
+    """CK to Q, in s, of a capture of 0 and of a capture of 1 by a CK pulse of width_s
+    (pulse_points), each None where Q does not take the new level. One instance of the cell
+    captures each level from the same clock, with D moving from the old level 2 ns before
+    the pulse starts, and the run ends 3 ns after the pulse."""
     corner = _corner(corner_name)
     vdd, ramp = corner.vdd, _ramp_ns(transition_ns)
     start, width = PULSE_START_NS[high], width_s * 1e9
@@ -313,14 +314,20 @@ def pulse_capture(cell, high, width_s, new, transition_ns=0.1, load_ff=5, corner
     edge_after = start - 0.1 if high else start + width / 2
     stop = start + width + ramp + 3
     points = " ".join(f"{time:.6g}n {level:.6g}" for time, level in clock)
-    body = [f"vck ck 0 pwl({points})", f"vd d 0 {_pwl([(start - 2, new)], ramp, vdd, 1 - new)}",
-            f"x1 d ck q vdd vss {cell}", f"cl q 0 {load_ff}f",
-            f".tran 1p {stop:.6g}n 0 {CAPTURE_STEP_PS}p", ".control", "run",
-            f"meas tran stored find v(q) at={start - 2.1:g}n", "wrdata wave.txt v(ck) v(q)", "print stored",
-            ".endc"]
-    name = f"pulse_{cell}_{'high' if high else 'low'}_{new}_{corner_name}_{round(width_s * 1e15)}fs"
-    found = _run(f"{cell} pulse width", corner, [cell], body, name, ["stored"])
-    if abs(found["stored"] - (1 - new) * vdd) > LEVEL * vdd:
-        raise ngspice.SimulationError(f"{name}: the first edges did not store {1 - new}")
-    time, clock_wave, q = _waves(RUNS / name / "wave.txt")
-    return capture_of(time, clock_wave, q, vdd, new, edge_after * 1e-9)
+    body = [f"vck ck 0 pwl({points})"]
+    for new in (0, 1):
+        body += [f"vd{new} d{new} 0 {_pwl([(start - 2, new)], ramp, vdd, 1 - new)}",
+                 f"x{new} d{new} ck q{new} vdd vss {cell}", f"cl{new} q{new} 0 {load_ff}f"]
+    body += [f".tran 1p {stop:.6g}n 0 {CAPTURE_STEP_PS}p", ".control", "run"]
+    for new in (0, 1):
+        body += [f"meas tran stored{new} find v(q{new}) at={start - 2.1:g}n", f"wrdata wave{new}.txt v(ck) v(q{new})"]
+    body += ["print stored0 stored1", ".endc"]
+    name = f"pulse_{cell}_{'high' if high else 'low'}_{corner_name}_{round(width_s * 1e15)}fs"
+    found = _run(f"{cell} pulse width", corner, [cell], body, name, ["stored0", "stored1"])
+    delays = []
+    for new in (0, 1):
+        if abs(found[f"stored{new}"] - (1 - new) * vdd) > LEVEL * vdd:
+            raise ngspice.SimulationError(f"{name}: the first edges did not store {1 - new}")
+        time, clock_wave, q = _waves(RUNS / name / f"wave{new}.txt")
+        delays.append(capture_of(time, clock_wave, q, vdd, new, edge_after * 1e-9))
+    return tuple(delays)

@@ -178,6 +178,15 @@ def test_liberty_takes_the_larger_hold_in_either_order(order):
     assert liberty.larger(*pair) == [[0.10, -0.10], [0.40, 0.30]]
 
 
+@pytest.mark.parametrize("high", [True, False])
+@pytest.mark.parametrize("wider", ["rise", "fall"])
+def test_liberty_takes_the_wider_pulse_of_either_captured_level(high, wider):
+    kind = "high" if high else "low"
+    found = {f"pulse_{kind}_rise": {"width": 263e-12}, f"pulse_{kind}_fall": {"width": 263e-12}}
+    found[f"pulse_{kind}_{wider}"]["width"] = 314e-12
+    assert liberty.pulse_width(found, high) == 314e-12
+
+
 def test_liberty_refuses_a_missing_or_garbled_result(tmp_path):
     with pytest.raises(ngspice.SimulationError, match="no characterisation result"):
         jobs.load(tmp_path, "tt", "senslice_inv_1")
@@ -460,8 +469,9 @@ def test_an_integral_over_empty_or_unequal_waveforms_fails(time, wave):
 
 SINGLE_VALUES = [("pins", "CK", "capacitance", "rise"), ("pins", "D", "capacitance", "fall"),
                  ("pins", "D", "states", 5, "capacitance"), ("pins", "CK", "states", 0, "capacitance"),
-                 ("pins", "CK", "fall_energy"), ("pins", "D", "rise_energy"), ("pulse_high", "width"),
-                 ("pulse_low", "width"), ("leakage", 3, 1)]
+                 ("pins", "CK", "fall_energy"), ("pins", "D", "rise_energy"), ("pulse_high_rise", "width"),
+                 ("pulse_high_fall", "width"), ("pulse_low_rise", "width"), ("pulse_low_fall", "width"),
+                 ("leakage", 3, 1)]
 
 
 @pytest.mark.parametrize("path", SINGLE_VALUES, ids=["-".join(map(str, p)) for p in SINGLE_VALUES])

@@ -9,6 +9,10 @@ ROOT = Path(__file__).resolve().parent.parent
 POINTS = json.loads((ROOT / "tests/cases/old_methods/points.json").read_text())
 
 
+# the old methods searched each pulse width with D rising only, as the jobs named _rise still do
+RENAMED = {"pulse_high": "pulse_high_rise", "pulse_low": "pulse_low_rise"}
+
+
 def value(result, path):
     for key in path:
         result = result[key]
@@ -25,7 +29,8 @@ def test_the_build_holds_the_old_methods_figure(point):
     path = ROOT / "build/char" / POINTS["corner"] / f"{point['cell']}.json"
     if not path.is_file():
         pytest.fail(f"{path}: no characterisation result; run make characterise")
-    new = value(json.loads(path.read_text())["jobs"][point["job"]], point["path"])
+    job = RENAMED.get(point["job"], point["job"])
+    new = value(json.loads(path.read_text())["jobs"][job], point["path"])
     assert holds(point["kind"], point["value"], new), (point, new)
 
 

@@ -6,6 +6,7 @@ import pytest
 
 import second_runs
 from senslice.characterise import ngspice
+from senslice.characterise.search import PUSHOUT
 from senslice.characterise import cells as described
 from senslice.views import verilog
 
@@ -32,17 +33,33 @@ def published_width(lib, cell, high):
     return value * 1e-9
 
 
-CASES = [(cell, corner, high, new) for cell in described.FLIP_FLOPS for corner in CORNERS
-         for high in (True, False) for new in (0, 1)]
+CASES = [(cell, corner, high) for cell in described.FLIP_FLOPS for corner in CORNERS for high in (True, False)]
+IDS = [f"{cell}-{corner}-{'high' if high else 'low'}" for cell, corner, high in CASES]
+# A pulse this much narrower than the published width must lose a capture or push its
+# clock-to-Q past PUSHOUT x that of a pulse of SETTLED_S, the criterion of the search.
+SHORTER_S = 5e-12
+SETTLED_S = 2e-9
 
 
-@pytest.mark.parametrize("cell, corner, high, new", CASES,
-                         ids=[f"{cell}-{corner}-{'high' if high else 'low'}-captures-{new}"
-                              for cell, corner, high, new in CASES])
-def test_a_pulse_of_the_published_width_captures_either_level(cell, corner, high, new):
+@pytest.mark.parametrize("cell, corner, high", CASES, ids=IDS)
+def test_a_pulse_of_the_published_width_captures_either_level(cell, corner, high):
     width = published_width(ROOT / f"lib/senslice_{corner}.lib", cell, high)
-    delay = second_runs.pulse_capture(cell, high, width, new, corner_name=corner)
-    assert delay is not None, f"a {'high' if high else 'low'} pulse of {width * 1e12:.1f} ps loses a capture of {new}"
+    delays = second_runs.pulse_captures(cell, high, width, corner_name=corner)
+    lost = [level for level, delay in enumerate(delays) if delay is None]
+    assert not lost, f"a {'high' if high else 'low'} pulse of {width * 1e12:.1f} ps loses a capture of {lost}"
+
+
+SHORT_CASES = [(cell, high) for cell in described.FLIP_FLOPS for high in (True, False)]
+
+
+@pytest.mark.parametrize("cell, high", SHORT_CASES,
+                         ids=[f"{cell}-{'high' if high else 'low'}" for cell, high in SHORT_CASES])
+def test_a_pulse_just_short_of_the_published_width_fails_a_capture_at_tt(cell, high):
+    width = published_width(ROOT / "lib/senslice_tt.lib", cell, high) - SHORTER_S
+    settled = second_runs.pulse_captures(cell, high, SETTLED_S)
+    assert None not in settled
+    short = second_runs.pulse_captures(cell, high, width)
+    assert any(delay is None or delay > PUSHOUT * tcq for delay, tcq in zip(short, settled)), (short, settled)
 
 
 @pytest.mark.parametrize("width_ns", [0.3, 0.1])

@@ -624,23 +624,25 @@ def flip_flop_constraint(cell_name, corner, netlist, folder, kind, d_rises, refe
     return {"kind": kind, "d_rises": d_rises, "table": table, "tcq": tcq}
 
 
-def flip_flop_pulse(cell_name, corner, netlist, folder, high):
-    """The shortest CK pulse, high or low, after which the flip-flop still captures within
-    PUSHOUT x its Tc-q and Q stays at the new level. A preamble edge stores 0 first."""
+def flip_flop_pulse(cell_name, corner, netlist, folder, high, d_rises):
+    """The shortest CK pulse, high or low, after which the flip-flop still captures D's new
+    level within PUSHOUT x its Tc-q and Q stays at it. A preamble edge stores the old level
+    first."""
     cell = described.describe(cell_name)
     vdd = corner.vdd
+    new = 1 if d_rises else 0
     slew = described.MIDDLE_SLEW_NS * 1e-9
     ramp = slew * RAMP
     ready, pfall = _preamble()
     if high:
-        # a full preamble cycle, D rises as its clock has fallen, and CK rises 2 ns later
+        # a full preamble cycle, D moves as its clock has fallen, and CK rises 2 ns later
         # and falls width later (50 % to 50 %)
         data_at = ready
         pulse_at = ready + DATA_SETTLE_S
         head, rest, level = _preamble_points(vdd), 0.0, vdd
     else:
-        # the preamble edge stores 0 and CK stays high; D rises as the preamble's high
-        # phase would end, CK falls 2 ns later and rises width later
+        # the preamble edge stores the old level and CK stays high; D moves as the
+        # preamble's high phase would end, CK falls 2 ns later and rises width later
         data_at = pfall
         pulse_at = pfall + DATA_SETTLE_S
         head, rest, level = [(0.0, 0.0), (PREAMBLE_EDGE_S, 0.0), (PREAMBLE_EDGE_S + PREAMBLE_RAMP_S, vdd)], vdd, 0.0
@@ -652,18 +654,18 @@ def flip_flop_pulse(cell_name, corner, netlist, folder, high):
         middle = [(pulse_at + min(width, ramp), top), (pulse_at + max(width, ramp), top)]
         return head + [(pulse_at, rest)] + middle[:1 if width == ramp else 2] + [(pulse_at + width + ramp, rest)]
 
-    body = [f"vck ck 0 pwl({_points(clock_points(SETTLED_S))})",
-            f"vd d 0 pwl(0 0 {data_at!r} 0 {data_at + DATA_EDGE_S!r} {vdd!r})",
+    data = [(0.0, (1 - new) * vdd), (data_at, (1 - new) * vdd), (data_at + DATA_EDGE_S, new * vdd)]
+    body = [f"vck ck 0 pwl({_points(clock_points(SETTLED_S))})", f"vd d 0 pwl({_points(data)})",
             f"cl q 0 {described.CONSTRAINT_LOAD_PF}p"]
-    session = Session(_deck(f"{cell_name} pulse {'high' if high else 'low'}", corner, netlist, cell_name, body,
-                            cell.initial(0, 0, 1, 0)), folder)
+    session = Session(_deck(f"{cell_name} pulse {'high' if high else 'low'} D {'rise' if d_rises else 'fall'}",
+                            corner, netlist, cell_name, body, cell.initial(1 - new, 1 - new, new, 0)), folder)
 
     def run(width):
         session.pwl("vck", clock_points(width))
         stop = pulse_at + width + ramp + WINDOW_S
         time = session.tran(1, stop * 1e9, MAX_STEP_PS)
         q = session.vector("v(q)")
-        _stored(time, q, vdd, 0, data_at, folder)
+        _stored(time, q, vdd, 1 - new, data_at, folder)
         return time, session.vector("v(ck)"), q, stop
 
     def edge_of(time, clock):
@@ -672,7 +674,7 @@ def flip_flop_pulse(cell_name, corner, netlist, folder, high):
 
     time, clock, q, stop = run(SETTLED_S)
     edge = edge_of(time, clock)
-    arrive = crossing(time, q, vdd / 2, True, edge)
+    arrive = crossing(time, q, vdd / 2, new == 1, edge)
     if arrive is None:
         raise SimulationError(f"{folder}: no capture with a long pulse, so no Tc-q")
     tcq = arrive - edge
@@ -683,8 +685,8 @@ def flip_flop_pulse(cell_name, corner, netlist, folder, high):
             return search.FAIL, None
         time, clock, q, stop = run(width)
         edge = edge_of(time, clock)
-        return (search.judge_capture(time, clock, q, vdd, edge - 1e-12, tcq, 1, stop),
-                search.capture_margin(time, clock, q, vdd, edge - 1e-12, tcq, 1))
+        return (search.judge_capture(time, clock, q, vdd, edge - 1e-12, tcq, new, stop),
+                search.capture_margin(time, clock, q, vdd, edge - 1e-12, tcq, new))
 
     try:
         width, _ = search.search(probe, PULSE_GUESS_S)
@@ -692,8 +694,9 @@ def flip_flop_pulse(cell_name, corner, netlist, folder, high):
             raise search.SearchError(f"the limit, {width * 1e12:.1f} ps, lies at half the clock's ramp, "
                                      f"{ramp / 2 * 1e12:.1f} ps, below which the pulse does not cross 50 %")
     except search.SearchError as error:
-        raise SimulationError(f"{folder}: pulse width {'high' if high else 'low'}: {error}") from None
-    return {"high": high, "width": width, "tcq": tcq}
+        raise SimulationError(f"{folder}: pulse width {'high' if high else 'low'} with D "
+                              f"{'rising' if d_rises else 'falling'}: {error}") from None
+    return {"high": high, "d_rises": d_rises, "width": width, "tcq": tcq}
 
 
 def leakage_states(cell_name):

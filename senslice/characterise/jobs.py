@@ -3,6 +3,7 @@ run by a pool of workers, with each cell's results written as JSON."""
 
 import json
 import time
+from itertools import product
 from pathlib import Path
 
 from senslice.characterise import benches
@@ -22,7 +23,9 @@ def cell_jobs(cell: str) -> list:
         for kind in ("setup", "hold", "still"):
             for d_rises in (True, False):
                 jobs.append((f"{kind}_{'rise' if d_rises else 'fall'}", "flip_flop_constraint", (kind, d_rises)))
-        jobs += [("pulse_high", "flip_flop_pulse", (True,)), ("pulse_low", "flip_flop_pulse", (False,))]
+        for high, d_rises in product((True, False), repeat=2):
+            jobs.append((f"pulse_{'high' if high else 'low'}_{'rise' if d_rises else 'fall'}", "flip_flop_pulse",
+                         (high, d_rises)))
     else:
         jobs += [(f"arc_{pin}", "combinational", (pin,)) for pin in info.inputs]
     return jobs

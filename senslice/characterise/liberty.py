@@ -54,6 +54,13 @@ def larger(first, second):
     return [[max(a, b) for a, b in zip(row_a, row_b)] for row_a, row_b in zip(first, second)]
 
 
+def pulse_width(jobs, high, name=""):
+    """The minimum CK pulse width, high or low, at which a capture of either level holds:
+    the larger of the searches with D rising and D falling."""
+    kinds = [f"pulse_{'high' if high else 'low'}_{edge}" for edge in ("rise", "fall")]
+    return max(_number(jobs[kind]["width"], f"{name}: the {kind.replace('_', ' ')} width") for kind in kinds)
+
+
 def _leakage(found, indent):
     pad = " " * indent
     lines = []
@@ -168,8 +175,7 @@ def flip_flop_cell(name, data, area):
     for pin in ("CK", "D"):
         for edge in ("rise_energy", "fall_energy"):
             _number(pins[pin][edge], f"{name}: the {edge.replace('_', ' ')} of {pin}")
-    for kind in ("pulse_high", "pulse_low"):
-        _number(jobs[kind]["width"], f"{name}: the {kind.replace('_', ' ')} width")
+    widths = {high: pulse_width(jobs, high, name) for high in (True, False)}
     lines = [f"  cell ({name}) {{", f"    area : {area:.6g};"]
     lines += _pg(4)
     lines += _leakage(jobs["leakage"], 4)
@@ -178,8 +184,8 @@ def flip_flop_cell(name, data, area):
               '      related_ground_pin : "VSS";']
     lines += _capacitance(pins["CK"]["capacitance"], "      ")
     lines += _capacitance_range(_flip_flop_states(name, "CK", pins["CK"].get("states")), "      ")
-    lines += [f"      min_pulse_width_high : {jobs['pulse_high']['width'] * NS:.6g};",
-              f"      min_pulse_width_low : {jobs['pulse_low']['width'] * NS:.6g};",
+    lines += [f"      min_pulse_width_high : {widths[True] * NS:.6g};",
+              f"      min_pulse_width_low : {widths[False] * NS:.6g};",
               "      internal_power () {",
               f"        rise_power (scalar) {{ values (\"{pins['CK']['rise_energy'] * PJ:.6g}\"); }}",
               f"        fall_power (scalar) {{ values (\"{pins['CK']['fall_energy'] * PJ:.6g}\"); }}",
