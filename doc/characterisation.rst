@@ -76,7 +76,8 @@ Tables
        pin can move
      -
    * - Minimum pulse width on CK
-     - high and low, at a clock transition of 0.1 ns
+     - high and low, at a clock transition of 0.1 ns, the larger of a
+       capture of 0 and a capture of 1
      -
 
 Delays are taken at 50 % of VDD and transitions from 20 % to 80 %, which the
@@ -159,7 +160,7 @@ transition, the setup and hold tables moved by no more than 3 ps (the
 section Checks of the figures). In the clock-to-Q, pin and pulse-width runs,
 D moves 2 ns before each measured edge, nearly three times the largest setup
 of the tables (689 ps). In the run of the low pulse width, the clock stays
-high after the preamble's edge, D rises, and the clock's fall 2 ns later
+high after the preamble's edge, D moves, and the clock's fall 2 ns later
 starts the measured pulse.
 
 Setup and hold
@@ -235,7 +236,10 @@ points found so far place it, as a sum of one function of each transition
 inside the table and along a line over the transition in its first row and
 column (``table_start`` in ``senslice/characterise/benches.py``). The
 minimum pulse widths are searched the same way from 400 ps, with a capture
-within the pushout as the pass. A pulse is the sum of a ramp at its start and
+within the pushout as the pass. Each width is searched twice, with D rising
+to capture a 1 and with D falling to capture a 0, and the Liberty gives the
+larger, because a pulse that is wide enough for one level can lose the
+other. A pulse is the sum of a ramp at its start and
 one back at its width, so a pulse shorter than its ramp turns back before it
 reaches the other rail, and one shorter than half its ramp never crosses
 50 % and fails unsimulated.
@@ -374,10 +378,10 @@ replaces took 1.3 to 2.3 s at tt at commit 8d9d57b, timed alike.
 Results
 -------
 
-The figures below are from ``make characterise`` at commit b5e842d, at the
-middle of each table: clock-to-Q at 0.2 ns and 10 fF, setup and hold at
-0.2 ns data and clock transitions, the larger of the two data edges. CK
-energy is one rise and one fall of CK with Q held.
+The figures below are from ``make characterise`` on the tree of commit
+6ddf6d5, at the middle of each table: clock-to-Q at 0.2 ns and 10 fF, setup
+and hold at 0.2 ns data and clock transitions, the larger of the two data
+edges. CK energy is one rise and one fall of CK with Q held.
 
 .. list-table::
    :header-rows: 1
@@ -393,49 +397,49 @@ energy is one rise and one fall of CK with Q held.
    * - tt
      - TGFF
      - 484 / 568
-     - 72.5
-     - 27 / -39.5
-     - 227 / 272
+     - 72.6
+     - 26.9 / -39.3
+     - 226.8 / 289.8
      - 3.73
      - 297
    * - tt
      - CSFF
      - 565 / 560
-     - 190
-     - -24 / -97.5
-     - 263 / 205
+     - 189.7
+     - -23.6 / -97.5
+     - 311.0 / 209.4
      - 14.48
      - 66
    * - ss
      - TGFF
      - 715 / 850
-     - 121
-     - 38 / -57
-     - 329 / 409
+     - 120.8
+     - 38.0 / -57.1
+     - 329.5 / 439.5
      - 3.56
      - 242
    * - ss
      - CSFF
      - 881 / 881
-     - 236
-     - -24 / -114
-     - 424 / 282
+     - 235.7
+     - -23.7 / -114.4
+     - 506.0 / 292.9
      - 14.08
      - 53
    * - ff
      - TGFF
      - 359 / 417
-     - 48
-     - 21.5 / -32.5
-     - 176 / 206
+     - 48.2
+     - 21.0 / -32.2
+     - 175.6 / 215.1
      - 3.89
      - 368
    * - ff
      - CSFF
      - 400 / 397
-     - 165
-     - -21 / -86
-     - 183 / 165
+     - 164.6
+     - -21.0 / -85.7
+     - 213.0 / 165.5
      - 14.94
      - 89
 
@@ -443,7 +447,10 @@ The CSFF's CK pin is four times the TGFF's, because CK drives its precharge
 MP4, the foot MN5, the clock inverter and the master's transmission gate and
 keeper directly, where the TGFF's CK drives one inverter. Its internal CK
 energy is a quarter of the TGFF's, because no node of its slave switches
-when Q holds. signoff's ``liberty``, ``arcs``, ``logic`` and ``rebuilt``
+when Q holds. A capture of 0 sets every minimum pulse width except the
+TGFF's high pulse, which a capture of 1 sets. The CSFF's high pulse must be
+17 to 19 % wider for a 0 than for a 1 (311.0 against 263.1 ps at tt), and
+the TGFF's low pulse 4 to 8 % wider. signoff's ``liberty``, ``arcs``, ``logic`` and ``rebuilt``
 checks pass on all four cells at the three corners in the CI run of commit
 53b76dd that the section Time names.
 
@@ -521,6 +528,15 @@ before the measured edge.
        CK low draw 11.05 to 11.38 fF, so a range without the first fall
        after a capture, or one with its CK-high states taken with CK low,
        would show.
+   * - Minimum pulse width
+     - A high and a low CK pulse of each flip-flop's width in ``lib/`` at
+       every corner, in a second run that stores the old level by a whole
+       clock cycle and moves D 2 ns before the pulse (0.1 ns transitions,
+       5 fF, 2 ps maximum step), captures a 0 and a 1
+       (``tests/test_pulse_width.py``). At tt, a pulse 5 ps narrower loses a
+       capture or pushes its clock-to-Q past the pushout. The Liberty of
+       commit b15e876, which searched a capture of 1 only, fails six of the
+       twelve cases, each on a capture of 0.
    * - Energy
      - The inverter's rise and fall energy at 0.05 ns and 2 fF, from
        ngspice's own integration of the supply current in a second run:

@@ -323,6 +323,12 @@ Findings during characterisation
        the state (``tests/second_runs.py``), which fails on the Liberty of
        commit 8d9d57b; a run whose preamble leaves Q off its level stops
        with an error. ``tests/test_study.py`` (finding K14).
+   * - C4
+     - Minimum pulse widths held for a capture of 1 only.
+     - major
+     - At tt, a CSFF high pulse of the published 263.1 ps kept Q at 1.
+     - Both levels searched, the larger published.
+     - ``tests/test_pulse_width.py``, which fails on commit b15e876.
 
 Review of the template change
 -----------------------------
