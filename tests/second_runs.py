@@ -131,6 +131,21 @@ def _first_crossing(time, wave, level, rising, after):
     return None
 
 
+def capture_of(time, clock, q, vdd, new, edge_after):
+    """CK to Q of a capture of the level new at the first rising CK after edge_after: Q
+    crosses 50 % toward it, never crosses back, and ends within the level band of its
+    rail. None where it does not."""
+    clock_edge = _first_crossing(time, clock, vdd / 2, True, edge_after)
+    if clock_edge is None:
+        raise ngspice.SimulationError("the clock does not rise in the measured window")
+    arrive = _first_crossing(time, q, vdd / 2, new == 1, clock_edge)
+    if arrive is None or _first_crossing(time, q, vdd / 2, new != 1, arrive) is not None:
+        return None
+    if abs(q[-1] - new * vdd) > LEVEL * vdd:
+        return None
+    return arrive - clock_edge
+
+
 @lru_cache
 def capture_delay(cell, d_rises, setup_s, transition_ns=0.2, load_ff=5, corner_name="tt"):
     """CK to Q, in s, of a capture of D's new level at the edge at 8 ns, D's 50 % point
@@ -139,7 +154,6 @@ def capture_delay(cell, d_rises, setup_s, transition_ns=0.2, load_ff=5, corner_n
     clock cycle."""
     corner = _corner(corner_name)
     vdd, ramp = corner.vdd, _ramp_ns(transition_ns)
-    half = vdd / 2
     old, new = (0, 1) if d_rises else (1, 0)
     edge, stop = 8.0, 9.5
     # the ramps of D and CK are equal, so their starts lie the setup apart
@@ -153,13 +167,7 @@ def capture_delay(cell, d_rises, setup_s, transition_ns=0.2, load_ff=5, corner_n
     if abs(found["stored"] - old * vdd) > LEVEL * vdd:
         raise ngspice.SimulationError(f"{name}: the first edge did not store {old}")
     time, clock, q = _waves(RUNS / name / "wave.txt")
-    clock_edge = _first_crossing(time, clock, half, True, (edge - 0.5) * 1e-9)
-    arrive = _first_crossing(time, q, half, d_rises, clock_edge)
-    if arrive is None or _first_crossing(time, q, half, not d_rises, arrive) is not None:
-        return None
-    if abs(q[-1] - new * vdd) > LEVEL * vdd:
-        return None
-    return arrive - clock_edge
+    return capture_of(time, clock, q, vdd, new, (edge - 0.5) * 1e-9)
 
 
 def captures_within_pushout(cell, d_rises, setup_s, transition_ns=0.2, load_ff=5, corner_name="tt"):
@@ -283,21 +291,6 @@ def pulse_points(high, width_ns, ramp_ns, vdd):
     if high:
         clock += [(6.5, vdd), (6.5 + ramp_ns, 0.0)]
     return clock + _pulse(PULSE_START_NS[high], width_ns, ramp_ns, vdd, high)
-
-
-def capture_of(time, clock, q, vdd, new, edge_after):
-    """CK to Q of a capture of the level new at the first rising CK after edge_after: Q
-    crosses 50 % toward it, never crosses back, and ends within the level band of its
-    rail. None where it does not."""
-    clock_edge = _first_crossing(time, clock, vdd / 2, True, edge_after)
-    if clock_edge is None:
-        raise ngspice.SimulationError("the clock does not rise in the pulse's window")
-    arrive = _first_crossing(time, q, vdd / 2, new == 1, clock_edge)
-    if arrive is None or _first_crossing(time, q, vdd / 2, new != 1, arrive) is not None:
-        return None
-    if abs(q[-1] - new * vdd) > LEVEL * vdd:
-        return None
-    return arrive - clock_edge
 
 
 @lru_cache

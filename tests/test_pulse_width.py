@@ -5,9 +5,9 @@ import numpy as np
 import pytest
 
 import second_runs
+from senslice.characterise import cells as described
 from senslice.characterise import ngspice
 from senslice.characterise.search import PUSHOUT
-from senslice.characterise import cells as described
 from senslice.views import verilog
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -111,7 +111,7 @@ def test_a_q_that_crosses_back_or_never_crosses_is_no_capture(new):
 
 
 def test_a_run_without_a_rising_clock_fails():
-    with pytest.raises(ngspice.SimulationError, match="does not rise"):
+    with pytest.raises(ngspice.SimulationError, match="does not rise in the measured window"):
         second_runs.capture_of(TIME, np.zeros_like(TIME), CLOCK, VDD, 1, 0.5e-9)
 
 
