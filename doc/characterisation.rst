@@ -450,9 +450,11 @@ energy is a quarter of the TGFF's, because no node of its slave switches
 when Q holds. A capture of 0 sets every minimum pulse width except the
 TGFF's high pulse, which a capture of 1 sets. The CSFF's high pulse must be
 17 to 19 % wider for a 0 than for a 1 (311.0 against 263.1 ps at tt), and
-the TGFF's low pulse 4 to 8 % wider. signoff's ``liberty``, ``arcs``, ``logic`` and ``rebuilt``
-checks pass on all four cells at the three corners in the CI run of commit
-53b76dd that the section Time names.
+the TGFF's low pulse 4 to 8 % wider. In ``.ci/run`` of commit 7b27ade on a
+clean clone, signoff's ``liberty``, ``logic`` and ``rebuilt`` checks pass on
+all four cells at the three corners, and ``arcs`` on every item but the
+leakage of four CSFF states, which stand in ``signoff/pending`` as a tool
+row.
 
 Checks of the figures
 ---------------------
@@ -534,9 +536,7 @@ before the measured edge.
        clock cycle and moves D 2 ns before the pulse (0.1 ns transitions,
        5 fF, 2 ps maximum step), captures a 0 and a 1
        (``tests/test_pulse_width.py``). At tt, a pulse 5 ps narrower loses a
-       capture or pushes its clock-to-Q past the pushout. The Liberty of
-       commit b15e876, which searched a capture of 1 only, fails six of the
-       twelve cases, each on a capture of 0.
+       capture or pushes its clock-to-Q past the pushout.
    * - Energy
      - The inverter's rise and fall energy at 0.05 ns and 2 fF, from
        ngspice's own integration of the supply current in a second run:
