@@ -535,7 +535,7 @@ before the measured edge.
        every corner, in a second run that stores the old level by a whole
        clock cycle and moves D 2 ns before the pulse (0.1 ns transitions,
        5 fF, 2 ps maximum step), captures a 0 and a 1
-       (``tests/test_pulse_width.py``). A pulse 5 ps narrower loses a
+       (``tests/test_pulse_width.py``). At tt, a pulse 5 ps narrower loses a
        capture or pushes its clock-to-Q past the pushout.
    * - Energy
      - The inverter's rise and fall energy at 0.05 ns and 2 fF, from

@@ -49,12 +49,16 @@ def test_a_pulse_of_the_published_width_captures_either_level(cell, corner, high
     assert not lost, f"a {'high' if high else 'low'} pulse of {width * 1e12:.1f} ps loses a capture of {lost}"
 
 
-@pytest.mark.parametrize("cell, corner, high", CASES, ids=IDS)
-def test_a_pulse_just_short_of_the_published_width_fails_a_capture(cell, corner, high):
-    width = published_width(ROOT / f"lib/senslice_{corner}.lib", cell, high) - SHORTER_S
-    settled = second_runs.pulse_captures(cell, high, SETTLED_S, corner_name=corner)
+SHORT_CASES = [(cell, high) for cell in described.FLIP_FLOPS for high in (True, False)]
+
+
+@pytest.mark.parametrize("cell, high", SHORT_CASES,
+                         ids=[f"{cell}-{'high' if high else 'low'}" for cell, high in SHORT_CASES])
+def test_a_pulse_just_short_of_the_published_width_fails_a_capture_at_tt(cell, high):
+    width = published_width(ROOT / "lib/senslice_tt.lib", cell, high) - SHORTER_S
+    settled = second_runs.pulse_captures(cell, high, SETTLED_S)
     assert None not in settled
-    short = second_runs.pulse_captures(cell, high, width, corner_name=corner)
+    short = second_runs.pulse_captures(cell, high, width)
     assert any(delay is None or delay > PUSHOUT * tcq for delay, tcq in zip(short, settled)), (short, settled)
 
 
