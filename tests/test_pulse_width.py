@@ -62,6 +62,21 @@ def test_a_pulse_just_short_of_the_published_width_fails_a_capture_at_tt(cell, h
     assert any(delay is None or delay > PUSHOUT * tcq for delay, tcq in zip(short, settled)), (short, settled)
 
 
+# A lost capture alone is not the search's criterion. Where the pushout sets the width, both
+# levels still capture 5 ps short of it: the CSFF's low pulse at tt, ss and ff and the TGFF's
+# high pulse at ss, in a run outside the tests. The case at tt is a listed miss.
+PUSHED_OUT = "the pushout sets the CSFF's low pulse width, and 5 ps short of it both levels still capture"
+LOSS_CASES = [pytest.param(cell, high, marks=pytest.mark.xfail(strict=True, reason=PUSHED_OUT))
+              if (cell, high) == ("senslice_csff_1", False) else (cell, high) for cell, high in SHORT_CASES]
+
+
+@pytest.mark.parametrize("cell, high", LOSS_CASES,
+                         ids=[f"{cell}-{'high' if high else 'low'}" for cell, high in SHORT_CASES])
+def test_a_pulse_just_short_of_the_published_width_loses_a_capture_at_tt(cell, high):
+    width = published_width(ROOT / "lib/senslice_tt.lib", cell, high) - SHORTER_S
+    assert None in second_runs.pulse_captures(cell, high, width)
+
+
 @pytest.mark.parametrize("width_ns", [0.3, 0.1])
 @pytest.mark.parametrize("high", [True, False])
 def test_the_drawn_pulse_is_its_width_wide_from_50_to_50(high, width_ns):
