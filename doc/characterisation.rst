@@ -536,7 +536,9 @@ before the measured edge.
        clock cycle and moves D 2 ns before the pulse (0.1 ns transitions,
        5 fF, 2 ps maximum step), captures a 0 and a 1
        (``tests/test_pulse_width.py``). At tt, a pulse 5 ps narrower loses a
-       capture or pushes its clock-to-Q past the pushout.
+       capture or pushes its clock-to-Q past the pushout. A lost capture
+       alone does not follow for the CSFF's low pulse, whose width the
+       pushout sets, and that case is a listed miss.
    * - Energy
      - The inverter's rise and fall energy at 0.05 ns and 2 fF, from
        ngspice's own integration of the supply current in a second run:
