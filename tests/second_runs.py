@@ -110,6 +110,65 @@ def inverter_edge_energy(transition_ns=0.05, load_ff=2, corner_name="tt"):
     return -vdd * found["charge_rise"] - load_ff * 1e-15 * vdd * vdd, -vdd * found["charge_fall"]
 
 
+
+# The clock-to-Q energy run holds CK high, and then low, ENERGY_HOLD_NS after each measured
+# edge. Each edge's energy is read over ENERGY_WINDOWS_NS from 0.1 ns before it, less the
+# mean supply current over the last 1 ns of the hold that follows, when the cell has long
+# settled, times the window. The two windows must agree within ENERGY_SETTLED.
+ENERGY_HOLD_NS = 12
+ENERGY_WINDOWS_NS = (8, 10)
+ENERGY_SETTLED = 0.005
+ENERGY_STEP_PS = 2
+
+
+@lru_cache
+def clock_to_q_energy(cell, transition_ns=1.0, load_ff=50, corner_name="ss"):
+    """The supply energy, in J, of the clock edge at which Q rises less the load's C V2,
+    and of the edge at which Q falls. The edge at 1 ns stores a 0 and CK falls at 5 ns; D
+    rises at 7 ns, 2 ns before the edge at 9 ns; CK falls ENERGY_HOLD_NS later, D falls
+    2 ns after that and the edge 2 ns later again captures the 0."""
+    corner = _corner(corner_name)
+    vdd, ramp = corner.vdd, _ramp_ns(transition_ns)
+    rise_at = 9
+    back = rise_at + ENERGY_HOLD_NS
+    fall_at = back + 4
+    stop = fall_at + ENERGY_HOLD_NS
+    body = [f"vck ck 0 {_pwl([(1, 1), (5, 0), (rise_at, 1), (back, 0), (fall_at, 1)], ramp, vdd)}",
+            f"vd d 0 {_pwl([(rise_at - 2, 1), (back + 2, 0)], 0.05, vdd)}",
+            f"x1 d ck q vdd vss {cell}", f"cl q 0 {load_ff}f",
+            f".tran 1p {stop}n 0 {ENERGY_STEP_PS}p", ".control", "run",
+            f"meas tran before find v(q) at={rise_at - 0.1:g}n",
+            f"meas tran high find v(q) at={back:g}n",
+            f"meas tran after find v(q) at={stop:g}n"]
+    names = ["before", "high", "after"]
+    for edge, at, end in (("rise", rise_at, back), ("fall", fall_at, stop)):
+        body.append(f"meas tran {edge}_static integ i(vdd) from={end - 1:g}n to={end:g}n")
+        names.append(f"{edge}_static")
+        for window in ENERGY_WINDOWS_NS:
+            body.append(f"meas tran {edge}_{window} integ i(vdd) from={at - 0.1:g}n to={at - 0.1 + window:g}n")
+            names.append(f"{edge}_{window}")
+    body += [f"print {' '.join(names)}", ".endc"]
+    name = f"clock_to_q_energy_{cell}_{corner_name}_{transition_ns:g}ns_{load_ff:g}fF"
+    found = _run(f"{cell} clock-to-Q energy", corner, [cell], body, name, names)
+    levels = (found["before"], found["high"] - vdd, found["after"])
+    if max(abs(level) for level in levels) > LEVEL * vdd:
+        raise ngspice.SimulationError(f"{name}: Q did not store 0, 1 and 0 ({levels})")
+    load_energy = load_ff * 1e-15 * vdd * vdd
+    return (settled_energy(found, "rise", vdd, load_energy, name), settled_energy(found, "fall", vdd, 0.0, name))
+
+
+def settled_energy(found, edge, vdd, load_energy, name):
+    """An edge's energy in J from the charges of a clock-to-Q energy run: over the longer
+    window, less the static share and load_energy, and an error unless the shorter window
+    reads within ENERGY_SETTLED of it."""
+    static = found[f"{edge}_static"] / 1e-9
+    short, long = (-vdd * (found[f"{edge}_{window}"] - static * window * 1e-9) - load_energy
+                   for window in ENERGY_WINDOWS_NS)
+    if abs(short - long) > ENERGY_SETTLED * abs(long):
+        raise ngspice.SimulationError(f"{name}: the {edge} energy reads {short:.4g} J over {ENERGY_WINDOWS_NS[0]} ns "
+                                      f"and {long:.4g} J over {ENERGY_WINDOWS_NS[1]} ns; the edge has not settled")
+    return long
+
 def _waves(path):
     """Time, CK and Q from a wrdata file of v(ck) and v(q)."""
     try:
