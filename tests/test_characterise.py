@@ -286,6 +286,74 @@ def test_an_inverter_edge_energy_agrees_with_a_separate_integration():
     assert abs(bench_rise - bench_fall) > 0.5 * abs(bench_rise)
 
 
+
+# A synthetic supply current for the energy window from 0 to 8 ns draws STATIC_A throughout,
+# PULSE_C over the edge's first ns, and a step more or less in the ns before the window's
+# last one, which is the drift that the settled check reads.
+WINDOW = (0.0, 8e-9)
+ENERGY_TIME = np.linspace(-1e-9, 10e-9, 11001)
+STATIC_A = 2e-6
+PULSE_C = 30e-15
+
+
+def supply_of(step_a, pulse_c=PULSE_C):
+    """The branch current of VDD, negative where it gives current, with each segment's
+    ramps of 1 ps inside the segment."""
+    pulse = (ramp(ENERGY_TIME, 1e-9, 1e-12, 0, 1) - ramp(ENERGY_TIME, 2e-9 - 1e-12, 1e-12, 0, 1)) * pulse_c / 1e-9
+    late = (ramp(ENERGY_TIME, 6e-9, 1e-12, 0, 1) - ramp(ENERGY_TIME, 7e-9 - 1e-12, 1e-12, 0, 1)) * step_a
+    return -(STATIC_A + pulse + late)
+
+
+def step_for(share, sign, pulse_c=PULSE_C):
+    """The step whose drift over the window is share of the window's energy, which the
+    step itself raises or lowers by VDD step 1 ns."""
+    length = WINDOW[1] - WINDOW[0]
+    return sign * share * VDD * pulse_c / (VDD * (length - sign * share * 1e-9))
+
+
+def energy_of(current, window=WINDOW):
+    return benches._energy(ENERGY_TIME, current, VDD, *window, "synthetic")
+
+
+def test_a_settled_window_reads_the_edge_less_its_static_share():
+    assert energy_of(supply_of(0.0)) == pytest.approx(VDD * PULSE_C, rel=1e-3)
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+@pytest.mark.parametrize("share, settled", [(0.99 * benches.SETTLED_SHARE, True),
+                                            (1.01 * benches.SETTLED_SHARE, False)])
+def test_a_current_just_past_the_settled_share_fails_in_either_direction(share, settled, sign):
+    current = supply_of(step_for(share, sign))
+    if settled:
+        assert energy_of(current) == pytest.approx(VDD * (PULSE_C + step_for(share, sign) * 1e-9), rel=1e-3)
+    else:
+        with pytest.raises(ngspice.SimulationError, match="has not settled"):
+            energy_of(current)
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+@pytest.mark.parametrize("scale, settled", [(0.99, True), (1.01, False)])
+def test_a_small_edge_is_held_to_the_floor_in_either_direction(scale, settled, sign):
+    # no edge: the step alone, whose drift over the window is scale times the floor
+    step = sign * scale * benches.SETTLED_FLOOR_J / (VDD * (WINDOW[1] - WINDOW[0]))
+    current = supply_of(step, pulse_c=0.0)
+    if settled:
+        assert abs(energy_of(current)) < benches.SETTLED_FLOOR_J
+    else:
+        with pytest.raises(ngspice.SimulationError, match="has not settled"):
+            energy_of(current)
+
+
+def test_a_window_too_short_for_two_static_reads_or_a_garbled_current_fails():
+    with pytest.raises(ngspice.SimulationError, match="too short"):
+        energy_of(supply_of(0.0), (0.0, 1.9e-9))
+    garbled = supply_of(0.0)
+    garbled[7500] = np.nan
+    with pytest.raises(ngspice.SimulationError, match="not a number"):
+        energy_of(garbled)
+    with pytest.raises(ngspice.SimulationError, match="outside the run"):
+        energy_of(supply_of(0.0), (0.0, 11e-9))
+
 def settled_leakage_at(cell, states, after_s, folder):
     corner = ngspice.corners(ROOT / "signoff/senslice.limits.toml")["tt"]
     return benches.settled_leakage(cell, corner, EXTRACTED / f"{cell}.spice", folder, after_s, states)

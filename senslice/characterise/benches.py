@@ -40,20 +40,31 @@ LEAD_S = 0.2e-9
 SETTLED_S = 5e-9
 SETTLED_EDGE_S = 6e-9
 WINDOW_S = 3e-9
-# the CK-to-Q run's clock stays high this long after each measured edge, D moves in
-# DATA_EDGE_S, and the pin run's edges come PINS_WINDOW_S apart through its four
-# energy windows and PINS_STATE_S apart after them, where only each edge's charge
-# over its first 0.5 ns is read
-CLOCK_HIGH_S = 4e-9
+# a gate's input rises at GATE_EDGE_S and falls GATE_WINDOW_S later, and the run goes on
+# GATE_TAIL_S past the last energy window
+GATE_EDGE_S = 1e-9
+GATE_WINDOW_S = 8e-9
+GATE_TAIL_S = 3e-9
+# The CK-to-Q run's clock stays high CLOCK_HIGH_S after each measured edge, and the run
+# ends as long after the last. D moves in DATA_EDGE_S. The pin run's edges come
+# PINS_WINDOW_S apart through its four energy windows and PINS_STATE_S apart after them,
+# where only each edge's charge over its first 0.5 ns is read. The windows are as long as
+# GATE_WINDOW_S, CLOCK_HIGH_S and PINS_WINDOW_S, which _energy checks for a settled current.
+CLOCK_HIGH_S = 8e-9
 DATA_EDGE_S = 0.05e-9
-PINS_WINDOW_S = 5e-9
+PINS_WINDOW_S = 8e-9
 PINS_STATE_S = 3e-9
 PINS_WINDOWS = 4
 # after the Tc-q run, a probe runs this many Tc-q past the edge, and at least WINDOW_MIN_S
 WINDOW_TCQ = 2.0
 WINDOW_MIN_S = 1.0e-9
-# the static share of an energy window is the mean current over its last STATIC_S
+# The static share of an energy window is the mean current over its last STATIC_S. The
+# window is read only where the edge's current has settled: over the window's length, the
+# mean current of its last STATIC_S and that of the STATIC_S before it differ by at most
+# SETTLED_SHARE of the edge's energy, or SETTLED_FLOOR_J where that is larger.
 STATIC_S = 1.0e-9
+SETTLED_SHARE = 0.01
+SETTLED_FLOOR_J = 0.1e-15
 # A CSFF parked with CK high after a capture leaves CS floating at a level that the edges
 # set, and F, N1 and N2 carry charge from the cycle before. Every edge is therefore stepped
 # on a breakpoint every BREAKPOINT_S, and only then is the state held for HOLD_S with a
@@ -93,14 +104,28 @@ def _deck(title, corner, netlist, cell, body, initial=None):
     return "\n".join(lines) + "\n"
 
 
-def _energy(time, current, vdd, start, stop):
+def _energy(time, current, vdd, start, stop, folder):
     """Energy that the supply gives between start and stop, less its static share, taken
-    as the mean current of the window's last STATIC_S."""
+    as the mean current of the window's last STATIC_S; an error where the current has
+    not settled by then."""
+    if stop - start < 2 * STATIC_S:
+        raise SimulationError(f"{folder}: an energy window of {(stop - start) * 1e9:.4g} ns is too short to "
+                              f"read its static share twice")
     total = -vdd * integral(time, current, start, stop)
     # a single point would read the step-to-step ringing of trapezoidal integration,
     # which is about 70 nA in the inverter's supply after an edge; a mean cancels it
     static = -vdd * integral(time, current, stop - STATIC_S, stop) / STATIC_S
-    return total - static * (stop - start)
+    before = -vdd * integral(time, current, stop - 2 * STATIC_S, stop - STATIC_S) / STATIC_S
+    energy = total - static * (stop - start)
+    drift = abs(before - static) * (stop - start)
+    window = f"the energy window from {start * 1e9:.4g} to {stop * 1e9:.4g} ns"
+    if not (np.isfinite(energy) and np.isfinite(drift)):
+        raise SimulationError(f"{folder}: the supply current in {window} is not a number")
+    if drift > max(SETTLED_SHARE * abs(energy), SETTLED_FLOOR_J):
+        raise SimulationError(f"{folder}: the supply current has not settled by the end of {window}: the static "
+                              f"shares read over its last ns and the ns before differ by {drift * 1e15:.3g} fJ, "
+                              f"against an energy of {energy * 1e15:.4g} fJ")
+    return energy
 
 
 def _transition(time, wave, vdd, rising, after):
@@ -124,9 +149,12 @@ def combinational(cell_name, corner, netlist, folder, pin):
     vdd = corner.vdd
     source = f"v{pin.lower()}"
 
+    rise_at, fall_at = GATE_EDGE_S, GATE_EDGE_S + GATE_WINDOW_S
+    run = fall_at + GATE_WINDOW_S + GATE_TAIL_S
+
     def edges(slew):
         ramp = slew * RAMP
-        return [(0.0, 0.0), (1e-9, 0.0), (1e-9 + ramp, vdd), (6e-9, vdd), (6e-9 + ramp, 0.0)]
+        return [(0.0, 0.0), (rise_at, 0.0), (rise_at + ramp, vdd), (fall_at, vdd), (fall_at + ramp, 0.0)]
 
     body = [f"{source} {pin.lower()} 0 pwl({_points(edges(0.1e-9))})"]
     sides = described.side_states(cell, pin)
@@ -140,8 +168,8 @@ def combinational(cell_name, corner, netlist, folder, pin):
 
     def capacitance(time):
         current = session.vector(f"{source}#branch")
-        rise = -integral(time, current, 0.9e-9, 1e-9 + ramp + 0.5e-9) / vdd
-        fall = integral(time, current, 5.9e-9, 6e-9 + ramp + 0.5e-9) / vdd
+        rise = -integral(time, current, rise_at - 0.1e-9, rise_at + ramp + 0.5e-9) / vdd
+        fall = integral(time, current, fall_at - 0.1e-9, fall_at + ramp + 0.5e-9) / vdd
         return {"rise": rise, "fall": fall}
 
     # the output falls when the input rises: every cell here inverts
@@ -155,7 +183,7 @@ def combinational(cell_name, corner, netlist, folder, pin):
             session.set("cl", load * 1e-12)
             # the run goes 3 ns past the last energy window, whose static share is
             # read at its end; a window that ends with the run reads up to 9 % lower
-            time = session.tran(1, 14, MAX_STEP_PS)
+            time = session.tran(1, run * 1e9, MAX_STEP_PS)
             wave_in = session.vector(f"v({pin.lower()})")
             wave_out = session.vector(f"v({out})")
             supply = session.vector("vdd#branch")
@@ -170,8 +198,9 @@ def combinational(cell_name, corner, netlist, folder, pin):
             rows["rise_transition"].append(_required(_transition(time, wave_out, vdd, True, t_in_fall - 1e-9),
                                                      "the output", folder))
             load_energy = load * 1e-12 * vdd * vdd
-            rows["fall_energy"].append(_energy(time, supply, vdd, 0.9e-9, 5.9e-9))
-            rows["rise_energy"].append(_energy(time, supply, vdd, 5.9e-9, 11e-9) - load_energy)
+            rows["fall_energy"].append(_energy(time, supply, vdd, rise_at - 0.1e-9, fall_at - 0.1e-9, folder))
+            rows["rise_energy"].append(_energy(time, supply, vdd, fall_at - 0.1e-9, fall_at + GATE_WINDOW_S, folder)
+                                       - load_energy)
             if slew == described.MIDDLE_SLEW_NS and load == described.MIDDLE_LOAD_PF:
                 result["capacitance"] = capacitance(time)
         for key, row in rows.items():
@@ -184,7 +213,7 @@ def combinational(cell_name, corner, netlist, folder, pin):
         session.alter(**{f"side_{side.lower()}": level for side, level in levels.items()})
         session.pwl(source, edges(described.MIDDLE_SLEW_NS * 1e-9))
         session.set("cl", described.MIDDLE_LOAD_PF * 1e-12)
-        result["capacitance_states"].append(dict(capacitance(session.tran(1, 14, MAX_STEP_PS)), sides=levels))
+        result["capacitance_states"].append(dict(capacitance(session.tran(1, run * 1e9, MAX_STEP_PS)), sides=levels))
     return result
 
 
@@ -340,7 +369,9 @@ def flip_flop_delay(cell_name, corner, netlist, folder, slews=described.SLEWS_NS
                     max_step_ps=MAX_STEP_PS):
     """CK to Q delay, transition and energy over the clock slew and load grid. A preamble
     cycle stores 0; D rises as its clock has fallen, Q rises at the next edge 2 ns later,
-    D falls after the clock's fall 4 ns on, and Q falls at the edge 2 ns after that."""
+    D falls after the clock's fall CLOCK_HIGH_S on, and Q falls at the edge 2 ns after
+    that. Each edge's energy window ends 0.1 ns before the clock's next edge or the run's
+    end."""
     cell = described.describe(cell_name)
     vdd = corner.vdd
     ready, _ = _preamble()
@@ -385,9 +416,9 @@ def flip_flop_delay(cell_name, corner, netlist, folder, slews=described.SLEWS_NS
             rows["rise_transition"].append(_required(_transition(time, q, vdd, True, rising_edge), "Q", folder))
             rows["fall_transition"].append(_required(_transition(time, q, vdd, False, falling_edge), "Q", folder))
             window = CLOCK_HIGH_S - 0.1e-9
-            rows["rise_energy"].append(_energy(time, supply, vdd, first - 0.1e-9, first + window)
+            rows["rise_energy"].append(_energy(time, supply, vdd, first - 0.1e-9, first + window, folder)
                                        - load * 1e-12 * vdd * vdd)
-            rows["fall_energy"].append(_energy(time, supply, vdd, second - 0.1e-9, second + window))
+            rows["fall_energy"].append(_energy(time, supply, vdd, second - 0.1e-9, second + window, folder))
         for key, row in rows.items():
             result[key].append(row)
     return result
@@ -450,7 +481,7 @@ def flip_flop_pins(cell_name, corner, netlist, folder):
         return sign * integral(time, sources[pin], start - 0.1e-9, start + settle + ramp) / vdd
 
     def energy(start):
-        return _energy(time, supply, vdd, start - 0.1e-9, start + PINS_WINDOW_S - 0.1e-9)
+        return _energy(time, supply, vdd, start - 0.1e-9, start + PINS_WINDOW_S - 0.1e-9, folder)
 
     found = {"CK": {"rise_energy": energy(times[0]), "fall_energy": energy(times[1]),
                     "capacitance": {"rise": charge("CK", times[0], "rise"), "fall": charge("CK", times[1], "fall")},
