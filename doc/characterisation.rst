@@ -84,13 +84,24 @@ Delays are taken at 50 % of VDD and transitions from 20 % to 80 %, which the
 Liberty files state as their thresholds. Inputs are straight ramps from rail
 to rail, as long as the transition divided by 0.6. The internal energy of an
 edge is what VDD supplies in the edge's window less its static share, and
-less C V\ :sup:`2` of the load when the output rises. The static share is
-the mean supply current over the window's last 1 ns times the window's
-length. A single sample at the window's end would read the step-to-step
-ringing of trapezoidal integration, which reached 70.6 nA in the inverter's
-supply 5 ns after an edge (design review, finding K13, which names the
-run). A flip-flop's CK energy is taken with D equal to Q, so that Q does not
-move, and its D energy with CK low.
+less C V\ :sup:`2` of the load when the output rises. Each window opens
+0.1 ns before the edge and lasts 8 ns, or 8.1 ns for a gate's second edge,
+after which its run goes on for 3 ns. In the clock-to-Q run the clock stays
+high for 8 ns after the edge that raises Q, and the run ends 8 ns after the
+edge that lowers it. The static share is the mean supply current over the
+window's last 1 ns times the window's length. A single sample at the
+window's end would read the step-to-step ringing of trapezoidal
+integration, which reached 70.6 nA in the inverter's supply 5 ns after an
+edge (design review, finding K13, which names the run). The job stops with
+an error unless the edge's current has settled by then. The static shares
+read over the window's last 1 ns and over the 1 ns before it may differ by
+no more than 1 % of the edge's energy, or 0.1 fJ where that is larger.
+The CSFF's rising D and rising CK energies still grow slowly with a longer
+window, because a node settles by leakage. Pin runs with windows of 30 ns
+instead of 8 ns, made outside the tests on commit 4d824cc, read its rising
+D 2.0 % higher at ss (23.21 against 22.75 fJ), and every other pin energy
+within 0.6 %. A flip-flop's CK energy is taken with D equal to Q, so that Q does not move,
+and its D energy with CK low.
 
 Pin capacitance
 ---------------
@@ -104,8 +115,8 @@ input at 1, where the output follows, and at 0.
 
 A flip-flop's pin run opens with the preamble cycle that stores 0. CK or D
 then toggles, one at a time, until each pin has moved in every state that
-sets its load. The first four steps, whose energies are read over 5 ns each,
-come 5 ns apart, and the rest 3 ns apart. D moves with CK low and with CK high, with
+sets its load. The first four steps, whose energies are read over 8 ns each,
+come 8 ns apart, and the rest 3 ns apart. D moves with CK low and with CK high, with
 Q at 0 and at 1, after a rising edge of CK that captured and after one that
 changed nothing, and as its first edge since that rising edge and as a
 later one. CK rises at each level of D and Q, and falls after either kind
@@ -545,6 +556,19 @@ before the measured edge.
        within 3 % of the tt Liberty, which gives 33.7 fJ for the rise and
        -10.8 fJ for the fall at commit 68addf0, so a swap or a factor of 2
        would show.
+   * - Clock-to-Q energy
+     - The ``rise_power`` and ``fall_power`` of each flip-flop's CK to Q
+       arc at ss, 1.0 ns and 50 fF, where Q's edges last longest, within
+       3 % of a second run (``tests/test_edge_energy.py``). It holds CK
+       high for 12 ns after the edge that raises Q and runs 12 ns past the
+       edge that lowers it (2 ps maximum step). Each edge's energy is
+       ngspice's own integration of the supply current over 10 ns, less
+       the mean current over the last 1 ns of the hold times the window,
+       and the run stops unless a window of 8 ns reads within 0.5 % of it.
+       At commit 4d824cc the second run gives 288.3 and 300.5 fJ for the
+       CSFF and 211.2 and 242.1 fJ for the TGFF, against the Liberty's
+       289.9, 300.4, 211.2 and 242.1 fJ. The TGFF's two edges lie 13 %
+       apart, so a swap would show there, and the CSFF's only 4 % apart.
    * - Leakage
      - The state with CK high, D low and Q high of each flip-flop at tt, from
        a second run that captures Q one cycle after storing the other level

@@ -329,6 +329,12 @@ Findings during characterisation
      - At tt, a CSFF high pulse of the published 263.1 ps kept Q at 1.
      - Both levels searched, the larger published.
      - ``tests/test_pulse_width.py``, which fails on commit b15e876.
+   * - C5
+     - Energy windows closed before the edge's current settled.
+     - major
+     - The ss CSFF's rising Q at 1.0 ns and 50 fF read 72.3 against 288 fJ.
+     - 8 ns windows, checked for a settled current.
+     - ``tests/test_edge_energy.py``, failing on commit 1316339.
 
 Review of the template change
 -----------------------------
