@@ -110,7 +110,6 @@ def inverter_edge_energy(transition_ns=0.05, load_ff=2, corner_name="tt"):
     return -vdd * found["charge_rise"] - load_ff * 1e-15 * vdd * vdd, -vdd * found["charge_fall"]
 
 
-
 # The clock-to-Q energy run holds CK high, and then low, ENERGY_HOLD_NS after each measured
 # edge. Each edge's energy is read over ENERGY_WINDOWS_NS from 0.1 ns before it, less the
 # mean supply current over the last 1 ns of the hold that follows, when the cell has long
@@ -168,6 +167,7 @@ def settled_energy(found, edge, vdd, load_energy, name):
         raise ngspice.SimulationError(f"{name}: the {edge} energy reads {short:.4g} J over {ENERGY_WINDOWS_NS[0]} ns "
                                       f"and {long:.4g} J over {ENERGY_WINDOWS_NS[1]} ns; the edge has not settled")
     return long
+
 
 def _waves(path):
     """Time, CK and Q from a wrdata file of v(ck) and v(q)."""

@@ -286,7 +286,6 @@ def test_an_inverter_edge_energy_agrees_with_a_separate_integration():
     assert abs(bench_rise - bench_fall) > 0.5 * abs(bench_rise)
 
 
-
 # A synthetic supply current for the energy window from 0 to 8 ns draws STATIC_A throughout,
 # PULSE_C over the edge's first ns, and a step more or less in the ns before the window's
 # last one, which is the drift that the settled check reads.
@@ -353,6 +352,7 @@ def test_a_window_too_short_for_two_static_reads_or_a_garbled_current_fails():
         energy_of(garbled)
     with pytest.raises(ngspice.SimulationError, match="outside the run"):
         energy_of(supply_of(0.0), (0.0, 11e-9))
+
 
 def settled_leakage_at(cell, states, after_s, folder):
     corner = ngspice.corners(ROOT / "signoff/senslice.limits.toml")["tt"]

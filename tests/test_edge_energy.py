@@ -72,7 +72,7 @@ def test_windows_just_past_the_settled_limit_fail_in_either_order(short, long, s
 def test_the_energies_are_read_from_the_clock_to_q_arc_of_the_cell():
     lib = ROOT / "lib/senslice_ss.lib"
     found = {cell: clock_to_q_energy(lib, cell, TRANSITION_NS, LOAD_FF) for cell in described.FLIP_FLOPS}
-    # the middle point of another table, the D pin's energy and the CK pin's lie elsewhere
+    # a wrong cell or edge would repeat a figure, and another point of the table reads otherwise
     assert len({energy for pair in found.values() for energy in pair}) == 4
     assert clock_to_q_energy(lib, "senslice_tgff_1", 0.05, 2) != found["senslice_tgff_1"]
 
