@@ -99,9 +99,10 @@ no more than 1 % of the edge's energy, or 0.1 fJ where that is larger.
 The CSFF's rising D and rising CK energies still grow slowly with a longer
 window, because a node settles by leakage. Pin runs with windows of 30 ns
 instead of 8 ns, made outside the tests on commit 4d824cc, read its rising
-D 2.0 % higher at ss (23.21 against 22.75 fJ), and every other pin energy
-within 0.6 %. A flip-flop's CK energy is taken with D equal to Q, so that Q does not move,
-and its D energy with CK low.
+D 1.2, 2.0 and 0.7 % higher at tt, ss and ff (23.21 against 22.75 fJ at
+ss), its rising CK up to 0.5 % higher and its falling edges within
+0.01 %. A flip-flop's CK energy is taken with D equal to Q, so that Q does
+not move, and its D energy with CK low.
 
 Pin capacitance
 ---------------

@@ -235,9 +235,9 @@ def test_the_bisected_setup_agrees_with_a_dense_sweep(tmp_path):
     assert swept is not None and abs(found - swept) <= 3e-12
 
 
-def _liberty_arc(cell, output, related, kind):
+def _liberty_arc(cell, output, related, kind, lib=ROOT / "build/lib/senslice_tt.lib"):
     from senslice.views import verilog
-    library = verilog.read_liberty(ROOT / "build/lib/senslice_tt.lib")
+    library = verilog.read_liberty(lib)
     for group in verilog._pin(verilog._cell(library, cell), output)["groups"]:
         if group["kind"] == kind and group["attributes"].get("related_pin") == related:
             return {g["kind"]: verilog.table(group, g["kind"]) for g in group["groups"]}

@@ -5,6 +5,7 @@ import pytest
 import second_runs
 from senslice.characterise import cells as described
 from senslice.views import verilog
+from test_characterise import _liberty_arc
 
 ROOT = Path(__file__).resolve().parent.parent
 # the slowest clock transition and the heaviest load of the tables, where Q's edge lasts longest
@@ -21,12 +22,10 @@ def clock_to_q_energy(lib, cell, slew_ns, load_ff):
     if units.get("voltage_unit") != "1V" or units.get("capacitive_load_unit") != [["1", "pf"]]:
         raise verilog.VerilogError(f"{lib}: energies are not in pJ (voltage_unit {units.get('voltage_unit')!r}, "
                                    f"capacitive_load_unit {units.get('capacitive_load_unit')!r})")
-    for group in verilog._pin(verilog._cell(library, cell), "Q")["groups"]:
-        if group["kind"] == "internal_power" and group["attributes"].get("related_pin") == "CK":
-            tables = {kind: verilog.table(group, kind) for kind in ("rise_power", "fall_power")}
-            break
-    else:
-        raise verilog.VerilogError(f"{lib}: {cell} has no internal_power of Q related to CK")
+    tables = _liberty_arc(cell, "Q", "CK", "internal_power", lib)
+    missing = sorted({"rise_power", "fall_power"} - set(tables))
+    if missing:
+        raise verilog.VerilogError(f"{lib}: {cell} has no {' or '.join(missing)} of Q related to CK")
     slew, load = described.SLEWS_NS.index(slew_ns), described.LOADS_PF.index(load_ff / 1000)
     return tuple(tables[kind][slew][load] * 1e-12 for kind in ("rise_power", "fall_power"))
 
@@ -91,13 +90,16 @@ def liberty_with(tmp_path, old, new, cell="senslice_tgff_1"):
 @pytest.mark.parametrize("old, new, message", [
     ("capacitive_load_unit (1, pf);", "capacitive_load_unit (1, ff);", "not in pJ"),
     ('voltage_unit : "1V";', 'voltage_unit : "1mV";', "not in pJ"),
-    ("internal_power () {\n        related_pin", "internal_powers () {\n        related_pin", "no internal_power"),
-    ('related_pin : "CK";\n        rise_power', 'related_pin : "D";\n        rise_power', "no internal_power"),
+    ("internal_power () {\n        related_pin", "internal_powers () {\n        related_pin",
+     "no internal_power of Q related to CK"),
+    ('related_pin : "CK";\n        rise_power', 'related_pin : "D";\n        rise_power',
+     "no internal_power of Q related to CK"),
+    ("rise_power (energy_template)", "rise_powers (energy_template)", "no rise_power of Q"),
     ("cell (senslice_tgff_1) {", "cell (senslice_tgff_1) {{", "cannot read")])
 def test_a_missing_or_garbled_energy_fails(tmp_path, old, new, message):
     # the units lie in the library's header, before the first cell
     cell = None if "unit" in old else "senslice_tgff_1"
-    with pytest.raises(verilog.VerilogError, match=message):
+    with pytest.raises((verilog.VerilogError, AssertionError), match=message):
         clock_to_q_energy(liberty_with(tmp_path, old, new, cell), "senslice_tgff_1", TRANSITION_NS, LOAD_FF)
 
 
