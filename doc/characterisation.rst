@@ -37,16 +37,16 @@ A job is one ngspice session on one cell at one corner, through ngspice's
 shared library (``senslice/characterise/session.py``). It loads the models
 and the circuit once. Between runs it gives the sources new points and the
 load a new value with ngspice's ``alter``, which keeps the loaded circuit,
-where ``alterparam`` and ``reset`` reload it and took about 0.1 s a run.
-Only the NAND2's other input changes level by ``alterparam``. A pool of workers (``concurrent.futures``, the core count or
-``SENSLICE_JOBS``) runs the jobs, each in a process and a folder of its own
-under ``build/char``, because a second circuit in one process of the shared
-library loses the kit's PSP models. Every session sets ``num_threads=1``.
-Every transient that measures a delay, an energy or a constraint has a
-maximum step of 10 ps, and the leakage runs are stepped as the section
-Leakage describes. A transient whose last point falls short of its stop time
-stops the job with an error, because ngspice can end a run early without an
-error line.
+where ``alterparam`` and ``reset`` reload it and took about 0.1 s a run. Only
+the NAND2's other input changes level by ``alterparam``. A pool of workers
+(``concurrent.futures``, the core count or ``SENSLICE_JOBS``) runs the jobs,
+each in a process and a folder of its own under ``build/char``, because a
+second circuit in one process of the shared library loses the kit's PSP
+models. Every session sets ``num_threads=1``. Every transient that measures a
+delay, an energy or a constraint has a maximum step of 10 ps, and the leakage
+runs are stepped as the section Leakage describes. A transient whose last
+point falls short of its stop time stops the job with an error, because
+ngspice can end a run early without an error line.
 
 Tables
 ------
@@ -101,7 +101,7 @@ window, because a node settles by leakage. Pin runs with windows of 30 ns
 instead of 8 ns, made outside the tests on commit 4d824cc, read its rising
 D 1.2, 2.0 and 0.7 % higher at tt, ss and ff (23.21 against 22.75 fJ at
 ss), its rising CK up to 0.5 % higher and its falling edges within
-0.01 %. A flip-flop's CK energy is taken with D equal to Q, so that Q does
+0.01 %. A flip-flop's CK energy is taken with D and Q at 0, so that Q does
 not move, and its D energy with CK low.
 
 Pin capacitance
@@ -117,17 +117,17 @@ input at 1, where the output follows, and at 0.
 A flip-flop's pin run opens with the preamble cycle that stores 0. CK or D
 then toggles, one at a time, until each pin has moved in every state that
 sets its load. The first four steps, whose energies are read over 8 ns each,
-come 8 ns apart, and the rest 3 ns apart. D moves with CK low and with CK high, with
-Q at 0 and at 1, after a rising edge of CK that captured and after one that
-changed nothing, and as its first edge since that rising edge and as a
-later one. CK rises at each level of D and Q, and falls after either kind
+come 8 ns apart, and the rest 3 ns apart. D moves with CK low and with CK
+high, with Q at 0 and at 1, after a rising edge of CK that captured and after
+one that changed nothing, and as its first edge since that rising edge and as
+a later one. CK rises at each level of D and Q, and falls after either kind
 of rising edge. The run meets these 36 states in 62 steps (``pin_walk`` in
-``senslice/characterise/cells.py``), and the job stops unless Q holds
-between the steps and takes D where CK rises on a change
-(``tests/test_characterise.py`` runs it on stand-ins that capture just
-short of the level band and that are transparent). The first four
-steps are those of the CK and D energies: CK rises and falls with D and Q
-at 0, and D rises and falls with CK low.
+``senslice/characterise/cells.py``), and the job stops unless Q holds between
+the steps and takes D where CK rises on a change
+(``tests/test_characterise.py`` runs it on stand-ins that capture just short
+of the level band and that are transparent). The first four steps are those
+of the CK and D energies: CK rises and falls with D and Q at 0, and D rises
+and falls with CK low.
 
 The Liberty gives the first four steps as ``capacitance``,
 ``rise_capacitance`` and ``fall_capacitance``, and the least and greatest
@@ -393,7 +393,8 @@ Results
 The figures below are from ``make characterise`` on the tree of commit
 6ddf6d5, at the middle of each table: clock-to-Q at 0.2 ns and 10 fF, setup
 and hold at 0.2 ns data and clock transitions, the larger of the two data
-edges. CK energy is one rise and one fall of CK with Q held.
+edges. CK energy is one rise and one fall of CK with D and Q held at 0.
+With both at 1 the CSFF's is higher.
 
 .. list-table::
    :header-rows: 1
@@ -583,17 +584,17 @@ before the measured edge.
 Time
 ----
 
-``.ci/run`` prints the time of each stage. The table gives them from two
-runs on clean clones, with HOME empty, started a minute apart on one
-eight-core machine and each held to two cores by ``taskset``: commit 740f332,
-before the methods of this page's sections Setup and hold and Pin
-capacitance were made cheaper and the pass/fail decks were given longer
-steps, and commit 2570714, after. The run of 2570714 failed signoff's
-``rebuilt`` check on the flip-flops' committed Verilog models, which the
-next commit regenerated, and its stage times stand. The target of each
-stage is its share of 740f332's time. The characterisation's 81 jobs took 2,075 s before and
-1,425 s after, and its setup and hold searches about half their time before
-(the report "Comparison of the characterisation").
+``.ci/run`` prints the time of each stage. The table gives them from two runs
+on clean clones, with HOME empty, started a minute apart on one eight-core
+machine and each held to two cores by ``taskset``: commit 740f332, before the
+methods of this page's sections Setup and hold and Pin capacitance were made
+cheaper and the pass/fail decks were given longer steps, and commit 2570714,
+after. The run of 2570714 failed signoff's ``rebuilt`` check on the
+flip-flops' committed Verilog models, which the next commit regenerated, and
+its stage times stand. The target of each stage is its share of 740f332's
+time. The characterisation's 81 jobs took 2,075 s before and 1,425 s after,
+and its setup and hold searches about half their time before (the report
+"Comparison of the characterisation").
 
 .. list-table::
    :header-rows: 1

@@ -335,6 +335,13 @@ Findings during characterisation
      - The ss CSFF's rising Q at 1.0 ns and 50 fF read 72.3 against 288 fJ.
      - 8 ns windows, checked for a settled current.
      - ``tests/test_edge_energy.py``, failing on commit 1316339.
+   * - C6
+     - Capture was called met, which holds at tt only, and CK energy named
+       no state of D and Q.
+     - minor
+     - At ss the CSFF misses the target on the falling D.
+     - Both stated on their pages.
+     - ``plan:row:mc-capture-ss``
 
 Review of the template change
 -----------------------------

@@ -19,9 +19,10 @@ data transitions of 0.2 ns and 5 fF on Q. Q starts low with every stored node
 set by ``.ic``, so the rising capture at the first edge, unlike every run of
 the characterisation, starts from a state that no clock reached. D rises so
 that it settles the cell's tt setup time plus a stated margin of 10 ps before
-the rising edge at 5 ns, and falls the same way before the edge at 15 ns. The setup times, for a rising and a falling D, and the nominal
-Tc-q of Q rising and falling come from the committed tt Liberty through the
-generated include ``benches/mc_capture.inc`` (``senslice decks``).
+the rising edge at 5 ns, and falls the same way before the edge at 15 ns. The
+setup times, for a rising and a falling D, and the nominal Tc-q of Q rising
+and falling come from the committed tt Liberty through the generated include
+``benches/mc_capture.inc`` (``senslice decks``).
 
 A sample captures only when all of these hold:
 
@@ -42,16 +43,16 @@ just past each limit.
 The yield rows pass whatever the models carry: with models that hold no
 mismatch, every sample is the nominal one and captures. signoff stops a
 spread row with an error when all its samples give the same figure, and the
-row fails when their standard deviation is under 1 ps, a floor well below
-the smallest one measured, 3.68 ps (see Results). The fault ``mc_spread_shrunk`` cuts the
-spread of the CSFF's rising clock-to-Q a hundredfold and must fail
+row fails when their standard deviation is under 1 ps, a floor well below the
+smallest one measured, 3.68 ps (see Results). The fault ``mc_spread_shrunk``
+cuts the spread of the CSFF's rising clock-to-Q a hundredfold and must fail
 ``mc_spread_csff_rise``. Its clean copy runs the whole ``spec`` check once
-more, so it runs only at a release (``release = true``). In ``signoff run
-signoff/senslice.toml --only faults`` on the working tree just before
-commit 53b76dd, with the fault not yet limited to a release,
-the row read 0.038 ps against at least 1 ps, all four faults were caught,
-and the check took 1,259 s, of which the clean ``spec`` run took 845 s and
-the fault's 406 s.
+more, so it runs only at a release (``release = true``). In
+``signoff run signoff/senslice.toml --only faults`` on the working tree just
+before commit 53b76dd, with the fault not yet limited to a release, the row
+read 0.038 ps against at least 1 ps, all four faults were caught, and the
+check took 1,259 s, of which the clean ``spec`` run took 845 s and the
+fault's 406 s.
 
 Report
 ------
@@ -102,3 +103,8 @@ gave the TGFF a setup of 46.5 ps for a falling D, searched from ``.ic``,
 three samples of the TGFF (seeds 27, 64 and 66) captured the falling D 2.1
 to 5.7 ps past 110 % of Tc-q. Its setup is now 51.5 ps (design review,
 finding C3), so D comes 5 ps earlier in every sample. Every row is met.
+
+The rows run at tt only, and rows at ss and ff are not run in CI. At ss, with
+the ss Liberty's setup plus the same 10 ps, the CSFF misses the target on the
+falling D. Its samples that miss take the right level, but Q falls later than
+110 % of Tc-q after the clock. A row for it stands in ``signoff/pending``.

@@ -434,8 +434,8 @@ def flip_flop_pins(cell_name, corner, netlist, folder):
     """Energy and capacitance of CK and D at the middle slew, and the capacitance of each
     in every state in which it can move. A preamble cycle stores 0, and 2 ns after it
     the steps of pin_walk follow, PINS_WINDOW_S apart through the four energy windows
-    and PINS_STATE_S apart after them: CK rises and falls with D equal
-    to Q, D rises and falls while CK is low, CK rises, D rises and falls while it is
+    and PINS_STATE_S apart after them: CK rises and falls with D and Q
+    at 0, D rises and falls while CK is low, CK rises, D rises and falls while it is
     high, CK falls, and the walk goes on through every state. The energies and the
     nominal capacitances are those of the first four steps."""
     cell = described.describe(cell_name)
