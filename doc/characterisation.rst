@@ -126,8 +126,7 @@ of rising edge. The run meets these 36 states in 62 steps (``pin_walk`` in
 the steps and takes D where CK rises on a change
 (``tests/test_characterise.py`` runs it on stand-ins that capture just short
 of the level band and that are transparent). The first four steps are those
-of the CK and D energies: CK rises and falls with D and Q at 0, and D rises
-and falls with CK low.
+of the CK and D energies (section Tables).
 
 The Liberty gives the first four steps as ``capacitance``,
 ``rise_capacitance`` and ``fall_capacitance``, and the least and greatest
